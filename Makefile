@@ -1,0 +1,47 @@
+# cv_readout build, tests and sign-off
+PYTHON ?= python3
+CONFIG := signoff/cv_readout.toml
+CHANNEL_RUN := build/signoff/cv_readout.sim.channel/spec/channel/tt
+
+.PHONY: all setup build test signoff check channel blocks cells clean
+
+all: build
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+build: build/sar_cal.vvp
+
+build/sar_cal.vvp: rtl/sar_cal.sv rtl/sar_cal_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ rtl/sar_cal_cosim.sv rtl/sar_cal.sv
+
+# the trim bank netlist is generated; regenerate after editing its script
+cells: cells/trim_bank.spice
+
+cells/trim_bank.spice: cells/trim_bank.py
+	$(PYTHON) cells/trim_bank.py
+
+test: setup build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+check: test signoff
+
+# main job: the whole channel at the typical corner, with its plot
+channel: setup build
+	signoff sim $(CONFIG) channel --corner tt
+	$(PYTHON) doc/plot_channel.py $(CHANNEL_RUN)/channel.dat doc/channel_tt.png
+
+# block checks outside CI: the pseudo-resistor time constant at both temperature ends, the latch,
+# level shifters, clock generator and driver at the three corners
+blocks: build
+	signoff sim $(CONFIG) pseudo_res --corner ff
+	signoff sim $(CONFIG) pseudo_res --corner ss
+	for corner in tt ss ff; do signoff sim $(CONFIG) blocks_latch --corner $$corner; done
+	for corner in tt ss ff; do signoff sim $(CONFIG) blocks_logic --corner $$corner; done
+
+clean:
+	rm -rf build

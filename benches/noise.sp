@@ -1,0 +1,81 @@
+noise: input-referred noise estimate of the channel, chopper in one state and sample-and-hold tracking
+.param vdd=3.3 vddd=1.2
+
+* supplies and references; the references carry the antiphase AC drive for the gain
+VDD vdd 0 {vdd}
+Vrefp refp_src 0 dc {vdd/2+1} ac 1
+Rrefp refp_src vrefp 20
+Crefp vrefp 0 1n
+Vrefn refn_src 0 dc {vdd/2-1} ac 1 180
+Rrefn refn_src vrefn 20
+Crefn vrefn 0 1n
+Vcm cm_src 0 {vdd/2}
+Rcm cm_src vcm 20
+Ccm vcm 0 1n
+Ibias vdd ibias 10u
+
+.option gmin=1e-15
+
+* static controls: VDP high, VDM low, amplifying, chopper straight, tracking, latch precharged
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+
+* sensor bridge at dC = 0.1 pF, so the AC drive gives the gain
+Cpp vdp cip 5.05p
+Cmp vdm cip 4.95p
+Cmm vdm cim 5.05p
+Cpm vdp cim 4.95p
+Cparp cip 0 5p
+Cparm cim 0 5p
+
+Xbias vdd 0 ibias ib_amp ib_cmfb ib_bufp ib_bufm ib_clk vcmo bias
+Rclk_load ib_clk 0 50k
+XdrvP vdd 0 vrefp vrefn vcm lo lo hi vdp exc_driver
+XdrvM vdd 0 vrefp vrefn vcm hi lo hi vdm exc_driver
+Xtrim vdd 0 cip cim vdm vcm lo lo lo lo lo lo lo hi trim_bank
+Xamp vdd 0 ib_amp cip cim vop von vcmfb lo hi vcmo charge_amp
+Xcmfb vdd 0 ib_cmfb vop von vcmo vcmfb cmfb
+Xlatch vdd 0 vop von lo cmp cmpb strongarm
+Xchop vdd 0 vop von chp chn hi lo chopper
+Xsh vdd 0 chp chn hp hn hi lo sample_hold
+XbufP vdd 0 ib_bufp hp outp out_buffer
+XbufM vdd 0 ib_bufm hn outm out_buffer
+Cloadp outp 0 10p
+Cloadm outm 0 10p
+
+* a quiet buffer alone gives the buffers' own noise
+Vquiet quiet 0 dc {0.4*vdd} ac 0
+Iquiet vdd ib_quiet 10u
+XbufQ vdd 0 ib_quiet quiet outq out_buffer
+Cloadq outq 0 10p
+
+.control
+set num_threads=1
+* the buffers at 1 kHz, two uncorrelated sides
+noise v(outq) Vquiet lin 1 1k 1k
+let buffer = sqrt(2)*onoise_spectrum
+set buffer_density = "$&buffer"
+
+* gain at 20 kHz: the held output per pF of dC with Vex = 1 V
+ac lin 1 20k 20k
+let gain = mag(v(outp) - v(outm))
+set sensitivity = "$&gain"
+
+* stage-one noise at the hold capacitors; below half the chopping frequency the chopper moves it
+* out of the baseband, so the integral starts at 100 kHz
+noise v(hp,hn) Vrefp dec 20 100k 10g
+* the current plot is now the integrated noise
+let stage1_rms = onoise_total
+
+let sensitivity_v_per_pf = $sensitivity/0.1
+let stage1_density = stage1_rms/sqrt(200e3)
+let total = sqrt(stage1_density^2 + $buffer_density^2)
+let noise_zf_rthz = 1e9*total/sensitivity_v_per_pf
+let stage1_rms_uv = 1e6*stage1_rms
+let buffer_nv_rthz = 1e9*$buffer_density
+echo "sensitivity_ac_v_per_pf = $&sensitivity_v_per_pf"
+echo "stage1_rms_uv = $&stage1_rms_uv"
+echo "buffer_nv_rthz = $&buffer_nv_rthz"
+echo "noise_zf_rthz = $&noise_zf_rthz"
+.endc
+.end

@@ -1,0 +1,68 @@
+transfer: held output of cv_channel against a fixed sensor dC, trim code 128
+.include ../cells/cv_channel.spice
+.param vdd=3.3 vddd=1.2
+.param dc=0
+
+* supplies and references ramp up from 0 V in 0.5 us, 20 ohm with 1 nF at each reference pin
+* The run starts from zero (uic): the operating point of the whole channel does not converge.
+VDD vdd 0 pwl(0 0 0.5u {vdd})
+VDDD vddd 0 pwl(0 0 0.5u {vddd})
+Vrefp refp_src 0 pwl(0 0 0.5u {vdd/2+1})
+Rrefp refp_src vrefp 20
+Crefp vrefp 0 1n
+Vrefn refn_src 0 pwl(0 0 0.5u {vdd/2-1})
+Rrefn refn_src vrefn 20
+Crefn vrefn 0 1n
+Vcm cm_src 0 pwl(0 0 0.5u {vdd/2})
+Rcm cm_src vcm 20
+Ccm vcm 0 1n
+Ibias vdd ibias 10u
+
+* clock: first rise at 1 us, 2 ns edges through 50 ohm
+Vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n 2.498u 5u)
+Rclk clk_src clk 50
+
+* logic inputs: one reset-and-park period, then code 128 held. The first hold window after the
+* release starts from VCMO and kicks stage one, so the bench reads the two periods after it.
+Vcal cal_src 0 pwl(0 0 0.5u {vddd} 6.1u {vddd} 6.102u 0)
+Rcal cal_src calen 1k
+Vc7 c7_src 0 pwl(0 0 0.5u {vddd})
+Rc7 c7_src code7 1k
+Rc6 code6 0 1k
+Rc5 code5 0 1k
+Rc4 code4 0 1k
+Rc3 code3 0 1k
+Rc2 code2 0 1k
+Rc1 code1 0 1k
+Rc0 code0 0 1k
+Cclk_lv clk_lv 0 5f
+Ccmp_lv cmp_lv 0 5f
+
+* sensor bridge: 5 pF +- dC/2 branches, 5 pF parasitic per sense input
+Cpp vdp cip {5p + dc*0.5e-15}
+Cmp vdm cip {5p - dc*0.5e-15}
+Cmm vdm cim {5p + dc*0.5e-15}
+Cpm vdp cim {5p - dc*0.5e-15}
+Cparp cip 0 5p
+Cparm cim 0 5p
+
+Xch vdd 0 vddd vrefp vrefn vcm ibias clk vdp vdm cip cim outp outm
++ clk_lv cmp_lv calen code7 code6 code5 code4 code3 code2 code1 code0 cv_channel
+
+* off-chip load
+Cloadp outp 0 10p
+Cloadm outm 0 10p
+
+.save v(clk) v(vdp) v(xch.vop) v(xch.von) v(outp) v(outm) v(xch.vcmo)
+
+.control
+set num_threads=1
+foreach d -300 -150 0 150 300
+  alterparam dc = $d
+  reset
+  tran 2n 19.1u 0 10n uic
+  set name = transfer_{$d}.dat
+  wrdata $name v(clk) v(vdp) v(xch.vop) v(xch.von) v(outp) v(outm) v(xch.vcmo)
+end
+.endc
+.end

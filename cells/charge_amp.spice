@@ -1,0 +1,79 @@
+* charge_amp: folded-cascode charge amplifier of stage one
+
+.subckt charge_amp VDD VSS IB CIP CIM VOP VON VCMFB RST RSTB VCMO
+
+* bias from IB
+XMNB0 IB IB VSS VSS sg13_hv_nmos w=2u l=1u ng=1            $ 10 uA diode
+XMNB1 BP IB VSS VSS sg13_hv_nmos w=4u l=1u ng=1            $ 20 uA into the PMOS diode
+XMPB0 BP BP VDD VDD sg13_hv_pmos w=6.6u l=1u ng=1          $ 20 uA, same density as tail and tops
+XMPB1 CN BP VDD VDD sg13_hv_pmos w=3.3u l=1u ng=1          $ 10 uA
+XMNB2 CN CN VSS VSS sg13_hv_nmos w=1u l=3u ng=1            $ weak diode puts the fold nodes near 0.45 V
+XMNB3 CP IB VSS VSS sg13_hv_nmos w=2u l=1u ng=1            $ 10 uA
+XMPB2 CP CP VDD VDD sg13_hv_pmos w=2u l=2u ng=1            $ weak diode leaves about 0.45 V across the tops
+
+* input pair and tail
+XMPT TAIL BP VDD VDD sg13_hv_pmos w=297u l=1u ng=27        $ 0.9 mA, 45x the diode
+XMP1 F1 CIP TAIL TAIL sg13_hv_pmos w=1000u l=0.5u ng=100   $ 5.8 mS at 0.45 mA, near weak inversion for noise
+XMP2 F2 CIM TAIL TAIL sg13_hv_pmos w=1000u l=0.5u ng=100
+
+* folding sinks, driven by the CMFB
+XMN1 F1 VCMFB VSS VSS sg13_hv_nmos w=198u l=2u ng=22       $ 0.55 mA, high overdrive keeps gm low for noise
+XMN2 F2 VCMFB VSS VSS sg13_hv_nmos w=198u l=2u ng=22
+
+* cascodes
+XMNC1 VON CN F1 VSS sg13_hv_nmos w=80u l=2u ng=8            $ 0.1 mA, long for gm*ro
+XMNC2 VOP CN F2 VSS sg13_hv_nmos w=80u l=2u ng=8
+XMPC1 VON CP T1 VDD sg13_hv_pmos w=40u l=0.5u ng=4          $ 0.1 mA
+XMPC2 VOP CP T2 VDD sg13_hv_pmos w=40u l=0.5u ng=4
+XMPT1 T1 BP VDD VDD sg13_hv_pmos w=33u l=1u ng=3            $ 0.1 mA, 5x the diode
+XMPT2 T2 BP VDD VDD sg13_hv_pmos w=33u l=1u ng=3
+
+* integration caps, two halves per side
+XCI1A CIP VON cap_cmim w=14.09u l=14.09u                    $ 0.3 pF
+XCI1B CIP VON cap_cmim w=14.09u l=14.09u
+XCI2A CIM VOP cap_cmim w=14.09u l=14.09u
+XCI2B CIM VOP cap_cmim w=14.09u l=14.09u
+
+* reset switches
+* The PMOS halves are kept small. Their junction leakage from the well flows into
+* CIP and CIM and shortens the pseudo-resistor time constant when hot.
+XMSN1 CIP RST VON VSS sg13_hv_nmos w=20u l=0.45u ng=4       $ low Ron keeps the reset loop's second pole high
+XMSP1 CIP RSTB VON VDD sg13_hv_pmos w=6u l=0.4u ng=2
+XMSN2 CIM RST VOP VSS sg13_hv_nmos w=20u l=0.45u ng=4
+XMSP2 CIM RSTB VOP VDD sg13_hv_pmos w=6u l=0.4u ng=2
+
+* pseudo-resistor bias
+XMPR0 NR BP VDD VDD sg13_hv_pmos w=0.5u l=1.5u ng=1        $ 1 uA
+XMNR0 NR NR VSS VSS sg13_hv_nmos w=10u l=1u ng=2            $ 1 uA diode
+XMNR1 PG NR VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1          $ 5 nA each
+XMNR2 PGP NR VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1
+XMNR3 PGN NR VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1
+XMRV PG PG VCMO VCMO sg13_hv_pmos w=20u l=1u ng=2           $ replica, input side
+XMRP PGP PGP VOP VOP sg13_hv_pmos w=20u l=1u ng=2           $ replica, follows VOP
+XMRN PGN PGN VON VON sg13_hv_pmos w=20u l=1u ng=2           $ replica, follows VON
+
+* pseudo-resistors
+* Each half has its gate one replica Vsg below its own outer terminal, so the
+* half that faces the higher terminal limits the current for either sign of swing.
+XMA1 M1 PG CIP CIP sg13_hv_pmos w=0.5u l=40u ng=1           $ 1/1600 of the replica
+XMB1 M1 PGN VON VON sg13_hv_pmos w=0.5u l=40u ng=1
+XMA2 M2 PG CIM CIM sg13_hv_pmos w=0.5u l=40u ng=1
+XMB2 M2 PGP VOP VOP sg13_hv_pmos w=0.5u l=40u ng=1
+
+* output load
+XCL1 VON VSS cap_cmim w=84u l=84u                           $ 10.6 pF, sets the closed-loop bandwidth
+XCL2 VOP VSS cap_cmim w=84u l=84u
+
+* CMFB compensation
+* The sink gates form a high-impedance node, so the CM loop is Miller compensated
+* here. The caps cancel for differential signals and act as part of the load.
+XCC1 VOP VCMFB cap_cmim w=35.5u l=35.5u                     $ 1.9 pF
+XCC2 VON VCMFB cap_cmim w=35.5u l=35.5u
+
+* wires
+Cwire_cip CIP VSS 50f
+Cwire_cim CIM VSS 50f
+Cwire_vop VOP VSS 50f
+Cwire_von VON VSS 50f
+
+.ends charge_amp

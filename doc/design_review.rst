@@ -1,0 +1,80 @@
+Design review of the cv_readout plan
+====================================
+
+The plan was reviewed before any circuit was drawn, against the specification and the locked
+limits, by working concrete cases through it. Nine faults were found and the plan was fixed as
+below. No limit was eased. The last column names the run in this project that covers each fault.
+Figures in that run come from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - transfer at ss, +0.3 pF, stage one released with VDP low: one output toggles between
+       1.2 V and 0.2 V, the NMOS cascode leaves saturation and the wave re-centres only over
+       milliseconds.
+     - serious
+     - The excitation drivers are parked at VCM whenever stage one is in reset, so the first edge
+       after release is a half step and the wave starts centred.
+     - ``transfer`` at ±0.3 pF, every corner of the sensitivity, settling and nonlinearity rows.
+       It prints ``stage1_high_v``, ``stage1_low_v`` and ``stage1_excursion_v``, which must stay
+       under 0.55 V.
+   * - R2
+     - 3.5 nV/√Hz with a 3 MHz closed-loop bandwidth folds to about 180 zF/√Hz at 85 C, and the
+       buffers' flicker had no line in the budget.
+     - serious
+     - Noise is budgeted as integrated stage-one noise at the hold capacitor (under 180 µV rms at
+       ss and 85 C), the closed-loop bandwidth stays within 1.3 to 2.0 MHz and each buffer's
+       flicker stays under 100 nV/√Hz at 1 kHz.
+     - The ``noise`` row at ss and 85 C (``benches/noise.sp``), which prints ``stage1_rms_uv`` and
+       ``buffer_nv_rthz`` too. ``stage1_loop`` prints ``bw_mhz`` at tt, ss and ff.
+   * - R3
+     - A pseudo-resistor sized for 2 ms at 27 C falls to about 20 µs at ff and 85 C, so the output
+       droops 2.6% before the next sample.
+     - serious
+     - The pseudo-resistor gates are biased from replicas that track process and temperature, and
+       τ is held above 2.5 ms at ff and 85 C.
+     - The settling row at ff (85 C), which counts droop up to the next edge, and
+       ``make pseudo-res``, which prints ``tau_ms`` at ff (85 C) and ss (−40 C).
+   * - R4
+     - channel at ff with the MIM capacitor at bcs: Cint is 0.54 pF and the reading is 11.1% high
+       before any circuit error.
+     - serious
+     - The function rows hold the MIM capacitor typical (tt, ss_mimtyp, ff_mimtyp). The spread is
+       reported by the sensitivity_mim_spread row.
+     - The locked function and sensitivity_mim_spread rows.
+   * - R5
+     - A 0.2 pF step on one arm injects 0.2 pF × 0.33 V of charge and a ±110 mV ripple on a 333 mV
+       reading.
+     - serious
+     - The channel bench steps dC on all four branches, so each arm stays at 10 pF, and a reading is
+       the mean of the two held phases of one period.
+     - ``channel``: 0.1 pF on each arm moves from one excitation output to the other.
+   * - R6
+     - Code 128 with dC = 0: CIP carries 255 units and CIM 128, which gives about 42 fF of offset.
+     - minor
+     - Arm M carries 127 more units resting on VCM.
+     - ``transfer`` prints ``offset_dc0_ff`` at dC = 0 and code 128.
+   * - R7
+     - The timing table had no hold window before the falling excitation edge.
+     - minor
+     - The sample-and-hold window is CLK xor its 250 ns delay, two windows a period.
+     - ``transfer`` and ``channel`` read both held phases of a period.
+   * - R8
+     - RSTN rising just after a CLK edge adds two periods of synchroniser, and CAL_DONE could reach
+       60 µs.
+     - minor
+     - The mid code is sar_cal's reset value and CAL_DONE rises on the edge that registers the last
+       decision, at most 10 periods after release.
+     - The calibration_time row at tt, ss and ff. ``channel`` raises RSTN 100 ns after a CLK edge.
+   * - R9
+     - 33 channel runs would take 10 to 21 minutes of CI.
+     - minor
+     - The offset before trim comes from the first calibration period of the residual-offset runs.
+     - The CI time recorded in :doc:`ci_time`.
