@@ -32,7 +32,7 @@ check: test signoff
 
 # main job: the whole channel at the typical corner, with its plot
 channel: setup build
-	signoff sim $(CONFIG) channel --corner tt
+	signoff sim $(CONFIG) channel --corner tt --samples 0
 	$(PYTHON) doc/plot_channel.py $(CHANNEL_RUN)/channel.dat doc/channel_tt.png
 
 # block checks outside CI: the pseudo-resistor time constant at both temperature ends, the latch,

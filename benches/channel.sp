@@ -49,58 +49,16 @@ Xdut vdd 0 vddd vrefp vrefn vcm ibias clk rstn vdp vdm cip cim outp outm cal_don
 Cloadp outp 0 10p
 Cloadm outm 0 10p
 
-.save v(vddd) v(outp) v(outm) v(xdut.xch.vop) v(xdut.xch.von) v(cal_done) v(vrefp) v(vrefn) i(VDD)
-+ v(xdut.code7) v(xdut.code6) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
+.save v(clk) v(rstn) v(vdp) v(vrefp) v(vrefn) v(step) v(outp) v(outm) v(xdut.xch.vop) v(xdut.xch.von)
++ v(cal_done) i(VDD) v(xdut.code7) v(xdut.code6) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2)
++ v(xdut.code1) v(xdut.code0)
 
 .control
 set num_threads=1
-tran 5n 68.5u 0 10n uic
+tran 5n 68.6u 0 10n uic
 let held = v(outp) - v(outm)
 let stage1 = v(xdut.xch.vop) - v(xdut.xch.von)
-let vex = 0.5*(v(vrefp) - v(vrefn))
 let supply = -i(VDD)
-wrdata channel.dat held stage1 v(cal_done)
-
-* calibration time from the RSTN edge at 1.1017 us
-meas tran vddd_level find v(vddd) at=1u
-let half = 0.5*vddd_level
-meas tran done_at when v(cal_done)=$&half rise=1
-* offset before trim: first calibration period, released at 11.25 us, strobed at 13.5 us
-meas tran released find stage1 at=11.45u
-meas tran strobed find stage1 at=13.45u
-* readings: mean of the two held phases, read 50 ns before each track window
-meas tran before_high find held at=55.95u
-meas tran before_low find held at=58.45u
-meas tran after_high find held at=65.95u
-meas tran after_low find held at=68.45u
-meas tran vex_mean avg vex from=53u to=68.5u
-meas tran idd avg supply from=56u to=66u
-
-let sensitivity = 2*vex_mean/0.6e-12*1e-12
-let before = 0.5*(before_low + before_high)
-let after = 0.5*(after_low + after_high)
-let expected = 2*vex_mean*0.2e-12/0.6e-12
-let readout_error_pct = 100*abs(after - before - expected)/expected
-let offset_ff = 1e3*before/sensitivity
-let offset_before_trim_ff = 1e3*(strobed - released)/sensitivity
-let cal_time_us = 1e6*(done_at - 1.1017e-6)
-let idd_ma = 1e3*idd
-let code = 0
-let bit = 1
-foreach node v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.code7)
-  meas tran level find $node at=68u
-  if level > half
-    let code = code + bit
-  end
-  let bit = 2*bit
-end
-let readout_v = after - before
-echo "readout_error_pct = $&readout_error_pct"
-echo "readout_v = $&readout_v"
-echo "offset_ff = $&offset_ff"
-echo "offset_before_trim_ff = $&offset_before_trim_ff"
-echo "cal_time_us = $&cal_time_us"
-echo "idd_ma = $&idd_ma"
-echo "trim_code = $&code"
+wrdata channel.dat held stage1 v(cal_done) v(clk) v(rstn) v(vdp) v(vrefp) v(vrefn) v(step) supply v(xdut.code7) v(xdut.code6) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
 .endc
 .end

@@ -25,8 +25,9 @@ def read_wrdata(path, names):
             raise MeasureError(f"{path}:{number}: not a number") from None
         if any(math.isnan(value) for value in values):
             raise MeasureError(f"{path}:{number}: nan")
-        if time and values[0] <= time[-1]:
-            raise MeasureError(f"{path}:{number}: time does not increase")
+        # ngspice repeats a time point at some breakpoints
+        if time and values[0] < time[-1]:
+            raise MeasureError(f"{path}:{number}: time runs backwards")
         time.append(values[0])
         for index, name in enumerate(names):
             columns[name].append(values[2 * index + 1])
@@ -61,6 +62,18 @@ def crossings(time, values, level, rising):
             share = before / (before - after)
             found.append(time[index - 1] + share * (time[index] - time[index - 1]))
     return found
+
+
+def mean(time, values, start, end):
+    """Time average of a waveform between two instants inside its span, by the trapezoid rule."""
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError("averaging window outside the waveform")
+    points = [(start, value_at(time, values, start))]
+    points += [(instant, value) for instant, value in zip(time, values) if start < instant < end]
+    points.append((end, value_at(time, values, end)))
+    area = sum(0.5 * (low_value + high_value) * (high - low)
+               for (low, low_value), (high, high_value) in zip(points, points[1:]))
+    return area / (end - start)
 
 
 def settle_time(time, values, edge, next_edge, tolerance=1e-3, guard=25e-9):

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from measure import MeasureError, crossings, endpoint_fit, read_wrdata, settle_time, value_at  # noqa: E402
+from measure import MeasureError, crossings, endpoint_fit, mean, read_wrdata, settle_time, value_at  # noqa: E402
 
 
 def write_columns(path, time, *waves):
@@ -22,6 +22,19 @@ def test_value_at_interpolates():
 def test_value_at_outside_fails():
     with pytest.raises(MeasureError):
         value_at([0.0, 1.0], [0.0, 1.0], 2.0)
+
+
+def test_mean_of_a_window():
+    time = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 2.0, 2.0, 8.0]
+    assert mean(time, values, 1.0, 2.0) == pytest.approx(2.0)
+    assert mean(time, values, 0.0, 2.0) == pytest.approx(1.5)
+    assert mean(time, values, 1.5, 3.0) == pytest.approx((2.0 * 0.5 + 5.0) / 1.5)
+
+
+def test_mean_outside_fails():
+    with pytest.raises(MeasureError):
+        mean([0.0, 1.0], [0.0, 1.0], 0.5, 2.0)
 
 
 def test_crossings_direction():
@@ -90,6 +103,13 @@ def test_read_wrdata(tmp_path):
     assert wave["time"] == [0.0, 1.0] and wave["b"] == [3.0, 4.0]
 
 
+def test_read_wrdata_keeps_a_repeated_time_point(tmp_path):
+    path = tmp_path / "repeat.dat"
+    path.write_text("0 0\n1e-9 1\n1e-9 1\n2e-9 3\n")
+    wave = read_wrdata(path, ["a"])
+    assert value_at(wave["time"], wave["a"], 1.5e-9) == pytest.approx(2.0)
+
+
 def test_read_wrdata_rejects_bad_input(tmp_path):
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "absent.dat", ["a"])
@@ -101,6 +121,10 @@ def test_read_wrdata_rejects_bad_input(tmp_path):
     short.write_text("0 1 0\n1 2 1\n")
     with pytest.raises(MeasureError):
         read_wrdata(short, ["a", "b"])
+    backwards = tmp_path / "backwards.dat"
+    backwards.write_text("0 1\n2e-9 2\n1e-9 3\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(backwards, ["a"])
     empty = tmp_path / "empty.dat"
     empty.write_text("")
     with pytest.raises(MeasureError):
