@@ -18,9 +18,8 @@ Rcm cm_src vcm 20
 Ccm vcm 0 1n
 Ibias vdd ibias 10u
 
-* clock rises at 1 + 5k us, RSTN 100 ns after the first edge, the slow case for the synchroniser.
-* The 0.7 ns offset keeps the clock's breakpoints off the logic's event times: with the edges on whole
-* microseconds ngspice stopped at 31 us with "timestep too small" in some runs.
+* clock rises at 1.0007 + 5k us, RSTN 100 ns after the first edge, the slow case for the synchroniser.
+* The 0.7 ns offset from whole microseconds moved one "timestep too small" stop at a CLK edge.
 Vclk clk_src 0 pulse(0 {vdd} 1.0007u 2n 2n 2.498u 5u)
 Rclk clk_src clk 50
 Vrst rst_src 0 pwl(0 0 1.1007u 0 1.1027u {vddd})
@@ -49,6 +48,9 @@ Xdut vdd 0 vddd vrefp vrefn vcm ibias clk rstn vdp vdm cip cim outp outm cal_don
 Cloadp outp 0 10p
 Cloadm outm 0 10p
 
+* 1 Tohm from every node to ground, about 1 pA at these levels: without it ngspice stopped with
+* "timestep too small" in some runs, at a VREFP switching instant or a CLK edge
+.option rshunt=1e12
 .save v(clk) v(rstn) v(vdp) v(vrefp) v(vrefn) v(step) v(outp) v(outm) v(xdut.xch.vop) v(xdut.xch.von)
 + v(cal_done) i(VDD) v(xdut.code7) v(xdut.code6) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2)
 + v(xdut.code1) v(xdut.code0)

@@ -53,6 +53,9 @@ Xch vdd 0 vddd vrefp vrefn vcm ibias clk vdp vdm cip cim outp outm
 Cloadp outp 0 10p
 Cloadm outm 0 10p
 
+* 1 Tohm from every node to ground, about 1 pA at these levels: without it ngspice stopped with
+* "timestep too small" in some runs, at a VREFP switching instant or a CLK edge
+.option rshunt=1e12
 .save v(clk) v(vdp) v(xch.vop) v(xch.von) v(outp) v(outm) v(xch.vcmo)
 
 .control
