@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/cv_readout.toml
 CHANNEL_RUN := build/signoff/cv_readout.sim.channel/spec/channel/tt
 
-.PHONY: all setup build test signoff check channel blocks cells clean
+.PHONY: all setup build test signoff check channel plots blocks cells clean
 
 all: build
 
@@ -34,6 +34,10 @@ check: test signoff
 channel: setup build
 	signoff sim $(CONFIG) channel --corner tt --samples 0
 	$(PYTHON) doc/plot_channel.py $(CHANNEL_RUN)/channel.dat doc/channel_tt.png
+
+# the transfer curve of the datasheet, from the last sign-off run
+plots:
+	$(PYTHON) doc/plot_transfer.py build/signoff/cv_readout/spec/transfer/tt doc/transfer_tt.png tt
 
 # block checks outside CI: the pseudo-resistor time constant at both temperature ends, the latch,
 # level shifters, clock generator and driver at the three corners

@@ -1,8 +1,7 @@
 """Readout error, residual offset, offset before trim, calibration time and supply current from the channel bench."""
 import os
-import sys
 
-from measure import MeasureError, crossings, mean, read_wrdata, value_at
+from measure import MeasureError, crossings, mean, read_wrdata, run_post, value_at
 
 COLUMNS = ["held", "stage1", "cal_done", "clk", "rstn", "vdp", "vrefp", "vrefn", "step", "supply",
            "code7", "code6", "code5", "code4", "code3", "code2", "code1", "code0"]
@@ -78,7 +77,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR") or sys.argv[1])
-    except (MeasureError, IndexError) as error:
-        sys.exit(f"channel_post: {error}")
+    run_post("channel_post", main)

@@ -1,5 +1,7 @@
 """Waveform measurements shared by the bench post scripts."""
 import math
+import os
+import sys
 from pathlib import Path
 
 
@@ -104,3 +106,11 @@ def endpoint_fit(inputs, outputs):
     slope = (y_high - y_low) / (x_high - x_low)
     worst = max((y - (y_low + slope * (x - x_low)) for x, y in pairs), key=abs)
     return slope, worst
+
+
+def run_post(name, main):
+    """Runs a post script on signoff's run folder, or on the folder given, and fails on any measure error."""
+    try:
+        main(os.environ.get("SIGNOFF_DIR") or sys.argv[1])
+    except (MeasureError, IndexError) as error:
+        sys.exit(f"{name}: {error}")

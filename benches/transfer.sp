@@ -53,8 +53,8 @@ Xch vdd 0 vddd vrefp vrefn vcm ibias clk vdp vdm cip cim outp outm
 Cloadp outp 0 10p
 Cloadm outm 0 10p
 
-* 1 Tohm from every node to ground, about 1 pA at these levels: without it ngspice stopped with
-* "timestep too small" in some runs, at a VREFP switching instant or a CLK edge
+* 1 Tohm from every node to ground, about 1 pA at these levels, and a 2 ns step limit: without them
+* ngspice stopped some runs at ss with "timestep too small" at VREFP
 .option rshunt=1e12
 .save v(clk) v(vdp) v(xch.vop) v(xch.von) v(outp) v(outm) v(xch.vcmo)
 
@@ -63,7 +63,7 @@ set num_threads=1
 foreach d -300 -150 0 150 300
   alterparam dc = $d
   reset
-  tran 2n 19.1u 0 10n uic
+  tran 2n 19.1u 0 2n uic
   set name = transfer_{$d}.dat
   wrdata $name v(clk) v(vdp) v(xch.vop) v(xch.von) v(outp) v(outm) v(xch.vcmo)
 end

@@ -1,10 +1,8 @@
 """Sensitivity, nonlinearity, settling and stage-one levels from the transfer bench's runs."""
-import os
 import re
-import sys
 from pathlib import Path
 
-from measure import MeasureError, crossings, endpoint_fit, read_wrdata, settle_time, value_at
+from measure import MeasureError, crossings, endpoint_fit, read_wrdata, run_post, settle_time, value_at
 
 COLUMNS = ["clk", "vdp", "vop", "von", "outp", "outm", "vcmo"]
 FULL_SCALE_V = 2.0
@@ -80,7 +78,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR") or sys.argv[1])
-    except (MeasureError, IndexError) as error:
-        sys.exit(f"transfer_post: {error}")
+    run_post("transfer_post", main)

@@ -37,10 +37,10 @@ XCI2B CIM VOP cap_cmim w=14.09u l=14.09u
 * reset switches
 * The PMOS halves are kept small. Their junction leakage from the well flows into
 * CIP and CIM and shortens the pseudo-resistor time constant when hot.
-XMSN1 CIP RST VON VSS sg13_hv_nmos w=20u l=0.45u ng=4       $ low Ron keeps the reset loop's second pole high
-XMSP1 CIP RSTB VON VDD sg13_hv_pmos w=6u l=0.4u ng=2
-XMSN2 CIM RST VOP VSS sg13_hv_nmos w=20u l=0.45u ng=4
-XMSP2 CIM RSTB VOP VDD sg13_hv_pmos w=6u l=0.4u ng=2
+XMSN1 CIP RST VON VSS sg13_hv_nmos w=20u l=0.45u ng=5       $ low Ron keeps the reset loop's second pole high
+XMSP1 CIP RSTB VON VDD sg13_hv_pmos w=6u l=0.4u ng=3
+XMSN2 CIM RST VOP VSS sg13_hv_nmos w=20u l=0.45u ng=5
+XMSP2 CIM RSTB VOP VDD sg13_hv_pmos w=6u l=0.4u ng=3
 
 * pseudo-resistor bias
 XMPR0 NR BP VDD VDD sg13_hv_pmos w=0.5u l=1.5u ng=1        $ 1 uA

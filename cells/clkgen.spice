@@ -3,7 +3,7 @@
 
 * bias
 * long channels keep the 4:1 mirrors accurate with the ramp node swinging
-XMB0 IB IB VSS VSS sg13_hv_nmos w=8u l=4u ng=4
+XMB0 IB IB VSS VSS sg13_hv_nmos w=8u l=4u ng=5
 XMB1 bp IB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 XMB2 bp bp VDD VDD sg13_hv_pmos w=6u l=4u ng=1
 
@@ -97,56 +97,56 @@ XMN50 ex1 exr VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMP50 ex1 exr VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 XMN51 ex2 ex1 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMP51 ex2 ex1 VDD VDD sg13_hv_pmos w=5u l=0.4u ng=1
-XMN52 EX ex2 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
-XMP52 EX ex2 VDD VDD sg13_hv_pmos w=20u l=0.4u ng=4
+XMN52 EX ex2 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=3
+XMP52 EX ex2 VDD VDD sg13_hv_pmos w=20u l=0.4u ng=5
 XMN53 ext VDD exr VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMP53 ext VSS exr VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 XMN54 exb2 ext VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMP54 exb2 ext VDD VDD sg13_hv_pmos w=5u l=0.4u ng=1
-XMN55 EXB exb2 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
-XMP55 EXB exb2 VDD VDD sg13_hv_pmos w=20u l=0.4u ng=4
+XMN55 EXB exb2 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=3
+XMP55 EXB exb2 VDD VDD sg13_hv_pmos w=20u l=0.4u ng=5
 
 * SH, SHB
 XMN60 sh1 shr VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMP60 sh1 shr VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 XMN61 sh2 sh1 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMP61 sh2 sh1 VDD VDD sg13_hv_pmos w=5u l=0.4u ng=1
-XMN62 SH sh2 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
-XMP62 SH sh2 VDD VDD sg13_hv_pmos w=20u l=0.4u ng=4
+XMN62 SH sh2 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=3
+XMP62 SH sh2 VDD VDD sg13_hv_pmos w=20u l=0.4u ng=5
 XMN63 sht VDD shr VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMP63 sht VSS shr VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 XMN64 shb2 sht VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMP64 shb2 sht VDD VDD sg13_hv_pmos w=5u l=0.4u ng=1
-XMN65 SHB shb2 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
-XMP65 SHB shb2 VDD VDD sg13_hv_pmos w=20u l=0.4u ng=4
+XMN65 SHB shb2 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=3
+XMP65 SHB shb2 VDD VDD sg13_hv_pmos w=20u l=0.4u ng=5
 
 * RST, RSTB
 XMN70 rst1 rstr VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMP70 rst1 rstr VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 XMN71 rst2 rst1 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMP71 rst2 rst1 VDD VDD sg13_hv_pmos w=5u l=0.4u ng=1
-XMN72 RST rst2 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
-XMP72 RST rst2 VDD VDD sg13_hv_pmos w=20u l=0.4u ng=4
+XMN72 RST rst2 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=3
+XMP72 RST rst2 VDD VDD sg13_hv_pmos w=20u l=0.4u ng=5
 XMN73 rstt VDD rstr VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMP73 rstt VSS rstr VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 XMN74 rstb2 rstt VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMP74 rstb2 rstt VDD VDD sg13_hv_pmos w=5u l=0.4u ng=1
-XMN75 RSTB rstb2 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
-XMP75 RSTB rstb2 VDD VDD sg13_hv_pmos w=20u l=0.4u ng=4
+XMN75 RSTB rstb2 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=3
+XMP75 RSTB rstb2 VDD VDD sg13_hv_pmos w=20u l=0.4u ng=5
 
 * PARK, PARKB
 XMN80 park1 parkr VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMP80 park1 parkr VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 XMN81 park2 park1 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMP81 park2 park1 VDD VDD sg13_hv_pmos w=5u l=0.4u ng=1
-XMN82 PARK park2 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
-XMP82 PARK park2 VDD VDD sg13_hv_pmos w=20u l=0.4u ng=4
+XMN82 PARK park2 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=3
+XMP82 PARK park2 VDD VDD sg13_hv_pmos w=20u l=0.4u ng=5
 XMN83 parkt VDD parkr VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMP83 parkt VSS parkr VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 XMN84 parkb2 parkt VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMP84 parkb2 parkt VDD VDD sg13_hv_pmos w=5u l=0.4u ng=1
-XMN85 PARKB parkb2 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
-XMP85 PARKB parkb2 VDD VDD sg13_hv_pmos w=20u l=0.4u ng=4
+XMN85 PARKB parkb2 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=3
+XMP85 PARKB parkb2 VDD VDD sg13_hv_pmos w=20u l=0.4u ng=5
 
 * LCLK = not CLK, during calibration only
 * An idle latch keeps its kickback off the stage-one outputs, which would spoil their settling.
@@ -154,6 +154,6 @@ XMN90 lclk1 clkb lclkstack VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMN92 lclkstack call VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMP90 lclk1 clkb VDD VDD sg13_hv_pmos w=5u l=0.4u ng=1
 XMP92 lclk1 call VDD VDD sg13_hv_pmos w=5u l=0.4u ng=1
-XMN91 LCLK lclk1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
-XMP91 LCLK lclk1 VDD VDD sg13_hv_pmos w=20u l=0.4u ng=4
+XMN91 LCLK lclk1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=3
+XMP91 LCLK lclk1 VDD VDD sg13_hv_pmos w=20u l=0.4u ng=5
 .ends

@@ -12,13 +12,15 @@ XMP2 gp inb VDD VDD sg13_hv_pmos w=5u l=0.4u ng=1
 XMP3 gp PARKB VDD VDD sg13_hv_pmos w=5u l=0.4u ng=1
 XMN4 gn inb VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMN5 gn PARK VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMP4 gn inb nor1 VDD sg13_hv_pmos w=10u l=0.4u ng=2
-XMP5 nor1 PARK VDD VDD sg13_hv_pmos w=10u l=0.4u ng=2
+XMP4 gn inb nor1 VDD sg13_hv_pmos w=10u l=0.4u ng=3
+XMP5 nor1 PARK VDD VDD sg13_hv_pmos w=10u l=0.4u ng=3
 
 * output
+* Odd finger counts give equal source and drain junctions. With 6 and 2 fingers ngspice stopped
+* with "timestep too small" at VREFP while the settled output device sat near zero Vds.
 * about 300 ohm at VGS = 2.5 V (ss), for an 11 ns edge (10-90 %) into 14 pF
-XMP6 OUT gp VREFP VDD sg13_hv_pmos w=30u l=0.4u ng=6
-XMN6 OUT gn VREFN VSS sg13_hv_nmos w=10u l=0.45u ng=2
+XMP6 OUT gp VREFP VDD sg13_hv_pmos w=30u l=0.4u ng=5
+XMN6 OUT gn VREFN VSS sg13_hv_nmos w=10u l=0.45u ng=3
 
 * park switch
 * it only holds OUT at VCM between conversions, so a few kohm is plenty

@@ -9,9 +9,16 @@ BITS = 8
 SWITCH = {7: (8, 16), 6: (8, 16), 5: (4, 8), 4: (4, 8), 3: (1, 2), 2: (1, 2), 1: (1, 2), 0: (1, 2)}
 
 
+def fingers(width_um):
+    """An odd count of fingers near 2.5 um each: odd counts give equal source and drain junctions,
+    and even ones made ngspice stop on switches resting near zero Vds."""
+    count = max(1, round(width_um / 2.5))
+    return count if count % 2 else count + 1
+
+
 def transmission_gate(name, a, b, on, off, nmos_um, pmos_um):
-    return [f"XMN{name} {a} {on} {b} VSS sg13_hv_nmos w={nmos_um}u l=0.45u ng={max(1, nmos_um // 2)}",
-            f"XMP{name} {a} {off} {b} VDD sg13_hv_pmos w={pmos_um}u l=0.4u ng={max(1, pmos_um // 2)}"]
+    return [f"XMN{name} {a} {on} {b} VSS sg13_hv_nmos w={nmos_um}u l=0.45u ng={fingers(nmos_um)}",
+            f"XMP{name} {a} {off} {b} VDD sg13_hv_pmos w={pmos_um}u l=0.4u ng={fingers(pmos_um)}"]
 
 
 def units(prefix, top, bottom, count):

@@ -110,22 +110,20 @@ def test_read_wrdata_keeps_a_repeated_time_point(tmp_path):
     assert value_at(wave["time"], wave["a"], 1.5e-9) == pytest.approx(2.0)
 
 
-def test_read_wrdata_rejects_bad_input(tmp_path):
+def test_read_wrdata_rejects_a_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "absent.dat", ["a"])
-    garbled = tmp_path / "garbled.dat"
-    garbled.write_text("0 1\n1 x\n")
+
+
+@pytest.mark.parametrize("text, names", [
+    ("0 1\n1 x\n", ["a"]),
+    ("0 1 0\n1 2 1\n", ["a", "b"]),
+    ("0 1\n2e-9 2\n1e-9 3\n", ["a"]),
+    ("0 nan\n1 1\n", ["a"]),
+    ("", ["a"]),
+])
+def test_read_wrdata_rejects_bad_input(tmp_path, text, names):
+    path = tmp_path / "bad.dat"
+    path.write_text(text)
     with pytest.raises(MeasureError):
-        read_wrdata(garbled, ["a"])
-    short = tmp_path / "short.dat"
-    short.write_text("0 1 0\n1 2 1\n")
-    with pytest.raises(MeasureError):
-        read_wrdata(short, ["a", "b"])
-    backwards = tmp_path / "backwards.dat"
-    backwards.write_text("0 1\n2e-9 2\n1e-9 3\n")
-    with pytest.raises(MeasureError):
-        read_wrdata(backwards, ["a"])
-    empty = tmp_path / "empty.dat"
-    empty.write_text("")
-    with pytest.raises(MeasureError):
-        read_wrdata(empty, ["a"])
+        read_wrdata(path, names)
