@@ -37,7 +37,7 @@ channel: setup build
 
 # the transfer curve of the datasheet, from the last sign-off run
 plots:
-	$(PYTHON) doc/plot_transfer.py build/signoff/cv_readout/spec/transfer/tt doc/transfer_tt.png tt
+	$(PYTHON) doc/plot_transfer.py build/signoff/cv_readout/spec/transfer/ss_mimtyp doc/transfer_ss_mimtyp.png "ss_mimtyp (3.0 V, -40 C, MIM typical)"
 
 # block checks outside CI: the pseudo-resistor time constant at both temperature ends, the latch,
 # level shifters, clock generator and driver at the three corners

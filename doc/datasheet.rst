@@ -65,18 +65,66 @@ Ports
 Performance
 -----------
 
-PERFORMANCE_TABLE
+The figures come from the schematic, in the sign-off run of CI at commit d5992c0. The corners are
+tt (3.3 V, 27 C), ss (3.0 V, −40 C) and ff (3.6 V, 85 C) with the passives at their matching
+extremes, and ss_mimtyp and ff_mimtyp with the MIM capacitor typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - condition
+     - value
+   * - sensitivity
+     - ±0.3 pF, MIM typical (ss_mimtyp, ff_mimtyp)
+     - 3.328 to 3.333 V/pF
+   * - sensitivity with the MIM spread
+     - ss, ff
+     - 3.03 to 3.70 V/pF
+   * - nonlinearity
+     - ±0.3 pF, ss
+     - 0.002 %FS
+   * - settling of stage one to 0.1%
+     - ss, ff
+     - 0.58 to 0.61 µs
+   * - input-referred noise (estimate from .noise)
+     - ss, 85 C
+     - 136 zF/√Hz
+   * - readout error of a 0.2 pF step after calibration
+     - tt, ss_mimtyp, ff_mimtyp
+     - 0.98 to 1.50 %
+   * - residual offset after calibration
+     - −1, 0 and +1 pF imbalance, mismatch, tt
+     - −0.75 to 5.59 fF (14 of 15 runs)
+   * - calibration time after RSTN
+     - tt, ss, ff
+     - 49.9 µs
+   * - supply current from VDD
+     - tt
+     - 1.92 mA
+   * - phase margins (stage one, its CMFB, buffer)
+     - tt, ss, ff
+     - at least 72.8°, 66.3° and 65.4°
+   * - start-up of the stage-one common mode
+     - tt, ss, ff
+     - at most 5.8 µs
+   * - pseudo-resistor time constant (``make blocks``)
+     - ff and 85 C, ss and −40 C
+     - 6.1 ms and 11.3 ms
+
+The transfer bench did not complete at tt in that run, so its rows have no tt figure yet.
 
 Curves
 ------
 
-.. image:: transfer_tt.png
+.. image:: transfer_ss_mimtyp.png
 
-The held output against dC at tt, from the transfer bench of the sign-off run, written by
+The held output against dC at ss_mimtyp, from the transfer bench of the sign-off run, written by
 ``doc/plot_transfer.py`` (``make plots``). The lower panel is the deviation from the endpoint
 line.
 
 .. image:: channel_tt.png
 
 The channel bench at tt: calibration against a +0.6 pF one-arm imbalance, then a 0.2 pF step in
-dC at 61.5 µs. Written by ``doc/plot_channel.py`` from ``make channel``.
+dC at 61.5 µs. Written by ``doc/plot_channel.py`` from the channel run at tt of the same sign-off
+run; ``make channel`` writes it again.

@@ -24,7 +24,8 @@ Figures in that run come from the schematic.
        after release is a half step and the wave starts centred.
      - ``transfer`` at ±0.3 pF, every corner of the sensitivity, settling and nonlinearity rows.
        It prints ``stage1_high_v``, ``stage1_low_v`` and ``stage1_excursion_v``, which must stay
-       under 0.55 V.
+       under 0.55 V. In the sign-off run at d5992c0 it was 0.500 V at ff_mimtyp and 0.507 V at
+       ss_mimtyp, but 0.554 V at ff, where the MIM capacitor at bcs makes Cint 10% small.
    * - R2
      - 3.5 nV/√Hz with a 3 MHz closed-loop bandwidth folds to about 180 zF/√Hz at 85 C, and the
        buffers' flicker had no line in the budget.
@@ -41,7 +42,8 @@ Figures in that run come from the schematic.
      - The pseudo-resistor gates are biased from replicas that track process and temperature, and
        τ is held above 2.5 ms at ff and 85 C.
      - The settling row at ff (85 C), which counts droop up to the next edge, and
-       ``make pseudo-res``, which prints ``tau_ms`` at ff (85 C) and ss (−40 C).
+       ``make blocks``, which prints ``tau_ms`` at ff (85 C) and ss (−40 C): 6.1 ms and 11.3 ms on
+       the schematic.
    * - R4
      - channel at ff with the MIM capacitor at bcs: Cint is 0.54 pF and the reading is 11.1% high
        before any circuit error.

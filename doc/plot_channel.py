@@ -7,11 +7,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, "benches")
+from channel_post import COLUMNS  # noqa: E402
 from measure import read_wrdata  # noqa: E402
 
 
 def main(source, target):
-    wave = read_wrdata(source, ["held", "stage1", "cal_done"])
+    wave = read_wrdata(source, COLUMNS)
     time = [1e6 * instant for instant in wave["time"]]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7.5, 4.8), dpi=110)
     top.plot(time, wave["stage1"], linewidth=0.6, label="stage one VOP - VON")

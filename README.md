@@ -31,7 +31,32 @@ The design is described in [doc/design.rst](doc/design.rst) and its plan review 
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic, in the sign-off run of CI at commit d5992c0 on 2026-12-21
+(`signoff run signoff/cv_readout.toml`, 2744 s in all). Where a row was not measured at every
+corner, the corners that ran are given.
+
+| row | limit | result | corners | status |
+|---|---|---|---|---|
+| function_tt: readout error of a 0.2 pF step after calibration | ≤ 10 % | 1.21 % | tt | met |
+| function | ≤ 10 % | 0.98 to 1.50 % | tt, ss_mimtyp, ff_mimtyp | met |
+| calibration_time | ≤ 60 µs | 49.9 µs | tt, ss, ff | met |
+| supply_current | ≤ 3.0 mA | 1.92 mA | tt | met |
+| noise (estimate from .noise) | ≤ 150 zF/√Hz | 136.3 zF/√Hz | ss, 85 C | met |
+| noise_stretch | ≤ 80 zF/√Hz | 136.3 zF/√Hz | ss, 85 C | missed (stretch) |
+| stage1_phase_margin | ≥ 60° | 72.8° | tt, ss, ff | met |
+| stage1_cm_phase_margin | ≥ 60° | 66.3° | tt, ss, ff | met |
+| buffer_phase_margin | ≥ 60° | 65.4° | tt, ss, ff | met |
+| startup | ≤ 20 µs | 5.8 µs | tt, ss, ff | met |
+| sensitivity | 3.135 to 3.465 V/pF | 3.328 and 3.333 V/pF | ss_mimtyp, ff_mimtyp (tt did not run) | pending |
+| sensitivity_mim_spread | reported | 3.03 (ss) to 3.70 (ff) V/pF | ss, ff | reported |
+| settling | ≤ 1 µs | 0.58 and 0.61 µs | ss, ff (tt did not run) | pending |
+| nonlinearity | ≤ 0.2 %FS | 0.002 %FS | ss (tt did not run) | pending |
+| residual_offset | ±20 fF | −0.75 to 5.59 fF | 14 of 15 mismatch runs at tt | pending |
+| offset_before_trim | reported | −539 to 511 fF | 14 of 15 mismatch runs at tt | reported |
+| model_agreement, bandwidth, logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | not built yet | | pending |
+
+The transfer runs that did not complete stopped with "timestep too small" in ngspice; the
+cause and what was tried are in `doc/failures/timestep_too_small.rst`.
 
 ## Use
 
@@ -50,6 +75,15 @@ The project needs ngspice 45, Icarus Verilog, Python 3 with pip, the IHP SG13G2 
 row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints on
 every run.
+
+## Status
+
+This is the first cut of the whole channel, on the schematic. What is not met or not built yet
+is listed in `signoff/pending`, one row each with its reason: the Python model, the sar_cal
+bench and flow, the layout of the core, the planted faults, the runs at the corner crossings,
+and three transfer rows that are not measured at tt because ngspice stops two of that bench's
+runs (see `doc/failures/timestep_too_small.rst`). Each design failure met so far has a short
+note under `doc/failures/`.
 
 ## Files
 
