@@ -81,8 +81,9 @@ every run.
 This is the first cut of the whole channel, on the schematic. What is not met or not built yet
 is listed in `signoff/pending`, one row each with its reason: the Python model, the sar_cal
 bench and flow, the layout of the core, the planted faults, the runs at the corner crossings,
-and three transfer rows that are not measured at tt because ngspice stops two of that bench's
-runs (see `doc/failures/timestep_too_small.rst`). Each design failure met so far has a short
+three transfer rows that are not measured at tt, and the residual-offset row, because ngspice
+stops two transfer runs at tt and one of the 15 mismatch runs of the channel bench (see
+`doc/failures/timestep_too_small.rst`). Each design failure met so far has a short
 note under `doc/failures/`.
 
 ## Files
