@@ -46,13 +46,19 @@ def measure_run(path):
     return reading, settle, max(levels), min(levels), vcmo
 
 
-def main(folder):
+def measure_runs(folder):
+    """Each run's measure_run keyed by its dC in pF, from the file names transfer_<dC in fF>.dat."""
     runs = {}
     for path in sorted(Path(folder).glob("transfer_*.dat")):
         match = re.fullmatch(r"transfer_(-?\d+)\.dat", path.name)
         if not match:
             raise MeasureError(f"{path}: unexpected name")
         runs[int(match[1]) * 1e-3] = measure_run(path)
+    return runs
+
+
+def main(folder):
+    runs = measure_runs(folder)
     if len(runs) < 5 or 0.0 not in runs:
         raise MeasureError(f"{folder}: need five runs including dC = 0, found {sorted(runs)}")
 

@@ -1,7 +1,5 @@
 """Plots the held output against dC from the transfer bench's runs at one corner."""
-import re
 import sys
-from pathlib import Path
 
 import matplotlib
 
@@ -9,18 +7,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, "benches")
-from transfer_post import measure_run  # noqa: E402
+from measure import endpoint_fit  # noqa: E402
+from transfer_post import measure_runs  # noqa: E402
 
 
 def main(folder, target, label):
-    points = []
-    for path in sorted(Path(folder).glob("transfer_*.dat")):
-        delta = int(re.fullmatch(r"transfer_(-?\d+)\.dat", path.name)[1]) * 1e-3
-        points.append((delta, measure_run(path)[0]))
-    points.sort()
-    deltas = [delta for delta, _ in points]
-    readings = [reading for _, reading in points]
-    slope = (readings[-1] - readings[0]) / (deltas[-1] - deltas[0])
+    runs = measure_runs(folder)
+    deltas = sorted(runs)
+    readings = [runs[delta][0] for delta in deltas]
+    slope = endpoint_fit(deltas, readings)[0]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.0, 4.6), dpi=110,
                                          gridspec_kw={"height_ratios": [2, 1]})
     top.plot(deltas, readings, "o-")
