@@ -16,8 +16,8 @@ XMP4 gn inb nor1 VDD sg13_hv_pmos w=10u l=0.4u ng=3
 XMP5 nor1 PARK VDD VDD sg13_hv_pmos w=10u l=0.4u ng=3
 
 * output
-* Odd finger counts give equal source and drain junctions. With 6 and 2 fingers ngspice stopped
-* with "timestep too small" at VREFP while the settled output device sat near zero Vds.
+* Odd finger counts give equal source and drain junctions. One transfer run that stopped with
+* "timestep too small" at VREFP with 6 and 2 fingers ran through with 5 and 3.
 * about 300 ohm at VGS = 2.5 V (ss), for an 11 ns edge (10-90 %) into 14 pF
 XMP6 OUT gp VREFP VDD sg13_hv_pmos w=30u l=0.4u ng=5
 XMN6 OUT gn VREFN VSS sg13_hv_nmos w=10u l=0.45u ng=3

@@ -10,8 +10,7 @@ SWITCH = {7: (8, 16), 6: (8, 16), 5: (4, 8), 4: (4, 8), 3: (1, 2), 2: (1, 2), 1:
 
 
 def fingers(width_um):
-    """An odd count of fingers near 2.5 um each: odd counts give equal source and drain junctions,
-    and even ones made ngspice stop on switches resting near zero Vds."""
+    """An odd count of fingers near 2.5 um each, which gives equal source and drain junctions."""
     count = max(1, round(width_um / 2.5))
     return count if count % 2 else count + 1
 
