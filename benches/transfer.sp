@@ -39,12 +39,26 @@ Cclk_lv clk_lv 0 5f
 Ccmp_lv cmp_lv 0 5f
 
 * sensor bridge: 5 pF +- dC/2 branches, 5 pF parasitic per sense input
-Cpp vdp cip {5p + dc*0.5e-15}
-Cmp vdm cip {5p - dc*0.5e-15}
-Cmm vdm cim {5p + dc*0.5e-15}
-Cpm vdp cim {5p - dc*0.5e-15}
+* 0.3 pF of each input's branches hangs from a mover, a bottom plate at VDM + mix*(VDP - VDM), which
+* acts as mix*0.3 pF from VDP and (1 - mix)*0.3 pF from VDM. The mix leaves 0.5 only while the drivers
+* are parked (VDP = VDM, so no charge moves). Until then the five runs of a corner are the same circuit
+* and share one start-up, which is where ngspice had stopped two of them with "timestep too small".
+Cpp vdp cip 4.85p
+Cmp vdm cip 4.85p
+Cmm vdm cim 4.85p
+Cpm vdp cim 4.85p
+Vmixp mixp 0 pwl(0 0.5 4.5u 0.5 5.5u {0.5 + dc/600})
+Vmixm mixm 0 pwl(0 0.5 4.5u 0.5 5.5u {0.5 - dc/600})
+Bmovep movep 0 V = v(vdm) + v(mixp)*(v(vdp) - v(vdm))
+Bmovem movem 0 V = v(vdm) + v(mixm)*(v(vdp) - v(vdm))
+Cmovep movep cip 0.3p
+Cmovem movem cim 0.3p
 Cparp cip 0 5p
 Cparm cim 0 5p
+
+* the driver load that the movers take off
+Cdrvp vdp 0 0.3p
+Cdrvm vdm 0 0.3p
 
 Xch vdd 0 vddd vrefp vrefn vcm ibias clk vdp vdm cip cim outp outm
 + clk_lv cmp_lv calen code7 code6 code5 code4 code3 code2 code1 code0 cv_channel

@@ -115,7 +115,9 @@ Verification
 
 The benches under ``benches/`` are run by ``signoff run signoff/cv_readout.toml`` at the corners
 of the locked limits. ``transfer`` holds the code at 128 and reads the held output at dC of
-−0.3, −0.15, 0, +0.15 and +0.3 pF, each a run of its own after one reset-and-park period.
+−0.3, −0.15, 0, +0.15 and +0.3 pF, each a run of its own after one reset-and-park period. The dC
+is set inside that parked window, through bench capacitors whose bottom plates move from the mean
+of VDP and VDM towards one of them, so the five runs of a corner share one start-up.
 ``channel`` runs the whole circuit with sar_cal in Icarus through d_cosim, from reset release
 through calibration to a readout of a 0.2 pF step in dC. ``noise`` estimates the input-referred
 noise from .noise, ``stage1_loop`` and ``buffer_loop`` give the phase margins, and ``startup``
