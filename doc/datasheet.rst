@@ -65,7 +65,7 @@ Ports
 Performance
 -----------
 
-The figures come from the schematic, in the sign-off run of CI at commit d5992c0. The corners are
+The figures come from the schematic, in the sign-off run of CI at commit 5e80fa4. The corners are
 tt (3.3 V, 27 C), ss (3.0 V, −40 C) and ff (3.6 V, 85 C) with the passives at their matching
 extremes, and ss_mimtyp and ff_mimtyp with the MIM capacitor typical.
 
@@ -76,16 +76,16 @@ extremes, and ss_mimtyp and ff_mimtyp with the MIM capacitor typical.
      - condition
      - value
    * - sensitivity
-     - ±0.3 pF, MIM typical (ss_mimtyp, ff_mimtyp)
+     - ±0.3 pF, MIM typical (tt, ss_mimtyp, ff_mimtyp)
      - 3.328 to 3.333 V/pF
    * - sensitivity with the MIM spread
      - ss, ff
      - 3.03 to 3.70 V/pF
    * - nonlinearity
-     - ±0.3 pF, ss
-     - 0.002 %FS
+     - ±0.3 pF, tt and ss
+     - 0.018 %FS
    * - settling of stage one to 0.1%
-     - ss, ff
+     - tt, ss, ff
      - 0.58 to 0.61 µs
    * - input-referred noise (estimate from .noise)
      - ss, 85 C
@@ -112,7 +112,8 @@ extremes, and ss_mimtyp and ff_mimtyp with the MIM capacitor typical.
      - ff and 85 C, ss and −40 C
      - 6.1 ms and 11.3 ms
 
-The transfer bench did not complete at tt in that run, so its rows have no tt figure yet.
+One of the 15 mismatch runs of the channel bench stopped with "timestep too small" in ngspice, so
+the residual offset is given for the other 14.
 
 Curves
 ------

@@ -24,8 +24,8 @@ Figures in that run come from the schematic.
        after release is a half step and the wave starts centred.
      - ``transfer`` at ±0.3 pF, every corner of the sensitivity, settling and nonlinearity rows.
        It prints ``stage1_high_v``, ``stage1_low_v`` and ``stage1_excursion_v``, which must stay
-       under 0.55 V. In the sign-off run at d5992c0 it was 0.500 V at ff_mimtyp and 0.507 V at
-       ss_mimtyp, but 0.554 V at ff, where the MIM capacitor at bcs makes Cint 10% small.
+       under 0.55 V. In the sign-off run at 5e80fa4 it was 0.500 V at tt and ff_mimtyp and 0.507 V
+       at ss_mimtyp, but 0.554 V at ff, where the MIM capacitor at bcs makes Cint 10% small.
    * - R2
      - 3.5 nV/√Hz with a 3 MHz closed-loop bandwidth folds to about 180 zF/√Hz at 85 C, and the
        buffers' flicker had no line in the budget.

@@ -20,3 +20,24 @@ two transfer runs at ss_mimtyp still stopped at 6.2 µs and 11.2 µs. They ran t
 also keep ``rshunt=1e12`` (1 TΩ from every node to ground, about 1 pA at these levels), and the
 channel bench's clock stays offset by 0.7 ns from whole microseconds. The cause is not isolated,
 so a stop in a run not yet tried remains possible.
+
+Two later sign-off runs (d5992c0 and 15c8c69) stopped the same three runs at the same instants:
+transfer at tt with dC = −0.15 pF at 0.675 µs and dC = 0 at 0.328 µs, both in the start-up, and
+the channel's mismatch sample 5 at −1 pF at 16.0 µs. The dC = −0.15 pF run stops at 0.675 µs when
+it runs alone too, so nothing is left over from the deck's earlier runs. At that instant the
+clock generator's second delay is still settling from the supply ramp. After the first failed
+step ngspice cut the step eight times over and failed at every size down to 2.5e-21 s. At such
+steps the 1 nF at VREFP would need about 1e8 A to move by the tolerance, so the node that ngspice
+names is not where the trouble starts.
+
+On a 1 µs copy of that run, each of these ran through: stopping at 0.6745 µs and resuming with
+nothing changed, a 1 ns step limit, ``method=trap``, ``reltol=1e-3``, and no ``rshunt``. Every
+change of the step sequence moves the stop away, so a single case cannot show a fix, and we have
+not found a setting that lowers the rate of stops.
+
+Fix for the transfer bench: its dC now enters through bench capacitors whose bottom plates move
+while the drivers are parked, so the five runs of a corner are the same circuit up to 4.5 µs and
+take one start-up between them. ``signoff sim`` ran all five corners through with it (tt 3.330,
+ss_mimtyp 3.328 and ff_mimtyp 3.333 V/pF on the schematic). The channel deck is unchanged, and its
+mismatch sample 5 at −1 pF still stops at 16.0 µs. Any change to that netlist moves the stops in
+all 20 channel runs, including those of rows that are met.

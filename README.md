@@ -31,8 +31,8 @@ The design is described in [doc/design.rst](doc/design.rst) and its plan review 
 
 ## Results
 
-Every figure comes from the schematic, in the sign-off run of CI at commit d5992c0 on 2026-12-21
-(`signoff run signoff/cv_readout.toml`, 2744 s in all). Where a row was not measured at every
+Every figure comes from the schematic, in the sign-off run of CI at commit 5e80fa4 on 2026-12-22
+(`signoff run signoff/cv_readout.toml`, 2414 s in all). Where a row was not measured at every
 corner, the corners that ran are given.
 
 | row | limit | result | corners | status |
@@ -47,16 +47,17 @@ corner, the corners that ran are given.
 | stage1_cm_phase_margin | ≥ 60° | 66.3° | tt, ss, ff | met |
 | buffer_phase_margin | ≥ 60° | 65.4° | tt, ss, ff | met |
 | startup | ≤ 20 µs | 5.8 µs | tt, ss, ff | met |
-| sensitivity | 3.135 to 3.465 V/pF | 3.328 and 3.333 V/pF | ss_mimtyp, ff_mimtyp (tt did not run) | pending |
+| sensitivity | 3.135 to 3.465 V/pF | 3.328 to 3.333 V/pF | tt, ss_mimtyp, ff_mimtyp | met |
 | sensitivity_mim_spread | reported | 3.03 (ss) to 3.70 (ff) V/pF | ss, ff | reported |
-| settling | ≤ 1 µs | 0.58 and 0.61 µs | ss, ff (tt did not run) | pending |
-| nonlinearity | ≤ 0.2 %FS | 0.002 %FS | ss (tt did not run) | pending |
+| settling | ≤ 1 µs | 0.58 to 0.61 µs | tt, ss, ff | met |
+| nonlinearity | ≤ 0.2 %FS | 0.018 %FS | tt, ss | met |
 | residual_offset | ±20 fF | −0.75 to 5.59 fF | 14 of 15 mismatch runs at tt | pending |
 | offset_before_trim | reported | −539 to 511 fF | 14 of 15 mismatch runs at tt | reported |
 | model_agreement, bandwidth, logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | not built yet | | pending |
 
-The transfer runs that did not complete stopped with "timestep too small" in ngspice; the
-cause and what was tried are in `doc/failures/timestep_too_small.rst`.
+One of the 15 mismatch runs of the channel bench stopped with "timestep too small" in ngspice,
+so the residual-offset row has no figure for that run. What is known of the cause and what was
+tried are in `doc/failures/timestep_too_small.rst`.
 
 ## Use
 
@@ -81,9 +82,8 @@ every run.
 This is the first cut of the whole channel, on the schematic. What is not met or not built yet
 is listed in `signoff/pending`, one row each with its reason: the Python model, the sar_cal
 bench and flow, the layout of the core, the planted faults, the runs at the corner crossings,
-three transfer rows that are not measured at tt, and the residual-offset row, because ngspice
-stops two transfer runs at tt and one of the 15 mismatch runs of the channel bench (see
-`doc/failures/timestep_too_small.rst`). Each design failure met so far has a short
+and the residual-offset row, because ngspice stops one of the 15 mismatch runs of the channel
+bench (see `doc/failures/timestep_too_small.rst`). Each design failure met so far has a short
 note under `doc/failures/`.
 
 ## Files
