@@ -41,3 +41,9 @@ take one start-up between them. ``signoff sim`` ran all five corners through wit
 ss_mimtyp 3.328 and ff_mimtyp 3.333 V/pF on the schematic). The channel deck is unchanged, and its
 mismatch sample 5 at −1 pF still stops at 16.0 µs. Any change to that netlist moves the stops in
 all 20 channel runs, including those of rows that are met.
+
+The channel stop behaves the same way. Run alone, sample 5 stops at 16.0007 µs, the start of a
+CLK edge, after 90 ns of 10 ns steps in which no node moved by more than 1.3 mV, and before
+CLK_LV has left 0 V. Stopping that run at 15.999 µs and resuming it with nothing changed
+took it through to 16.2 µs, and so did resuming with ``method=trap``, ``reltol=1e-3`` or
+``gmin=1e-10``.
