@@ -38,6 +38,10 @@ simulations at once on the 8-core machine.
      - transfer runs of a corner share one start-up (5e80fa4)
      - 2422 s
      - SIGNOFF OPEN, exit 0
+   * - seventh
+     - documents only after 5e80fa4 (868debf)
+     - 2680 s
+     - SIGNOFF OPEN, exit 0, with the same figures as the sixth
 
 This is over the 30-minute aim. The 2 ns step limit that the transfer bench needed doubles its
 time points, and the channel runs cannot start before the five transfer runs free their cores.
