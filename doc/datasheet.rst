@@ -108,7 +108,7 @@ extremes, and ss_mimtyp and ff_mimtyp with the MIM capacitor typical.
    * - start-up of the stage-one common mode
      - tt, ss, ff
      - at most 5.8 µs
-   * - pseudo-resistor time constant (``make blocks``)
+   * - pseudo-resistor time constant (``make blocks`` at 53dc9bc)
      - ff and 85 C, ss and −40 C
      - 6.1 ms and 11.3 ms
 

@@ -43,7 +43,7 @@ Figures in that run come from the schematic.
        τ is held above 2.5 ms at ff and 85 C.
      - The settling row at ff (85 C), which counts droop up to the next edge, and
        ``make blocks``, which prints ``tau_ms`` at ff (85 C) and ss (−40 C): 6.1 ms and 11.3 ms on
-       the schematic.
+       the schematic, in its pseudo_res runs at 53dc9bc.
    * - R4
      - channel at ff with the MIM capacitor at bcs: Cint is 0.54 pF and the reading is 11.1% high
        before any circuit error.

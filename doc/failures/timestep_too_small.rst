@@ -37,8 +37,9 @@ not found a setting that lowers the rate of stops.
 
 Fix for the transfer bench: its dC now enters through bench capacitors whose bottom plates move
 while the drivers are parked, so the five runs of a corner are the same circuit up to 4.5 µs and
-take one start-up between them. ``signoff sim`` ran all five corners through with it (tt 3.330,
-ss_mimtyp 3.328 and ff_mimtyp 3.333 V/pF on the schematic). The channel deck is unchanged, and its
+take one start-up between them. With the deck committed at 5e80fa4, ``signoff sim`` ran all five
+corners through, and the sensitivity on the schematic was 3.330 V/pF at tt, 3.328 at ss_mimtyp and
+3.333 at ff_mimtyp. The channel deck is unchanged, and its
 mismatch sample 5 at −1 pF still stops at 16.0 µs. Any change to that netlist moves the stops in
 all 20 channel runs, including those of rows that are met.
 
