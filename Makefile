@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/cv_readout.toml
 CHANNEL_RUN := build/signoff/cv_readout.sim.channel/spec/channel/tt
 
-.PHONY: all setup build test signoff check channel plots blocks cells clean
+.PHONY: all setup build test signoff check channel plots blocks cells stoprate clean
 
 all: build
 
@@ -46,6 +46,10 @@ blocks: build
 	signoff sim $(CONFIG) pseudo_res --corner ss
 	for corner in tt ss ff; do signoff sim $(CONFIG) blocks_latch --corner $$corner; done
 	for corner in tt ss ff; do signoff sim $(CONFIG) blocks_logic --corner $$corner; done
+
+# "timestep too small" stops of the channel deck cut after the first decision, over 24 mismatch seeds
+stoprate: build
+	$(PYTHON) benches/stoprate.py --corners tt ss --seeds 101-124 --jobs 8
 
 clean:
 	rm -rf build
