@@ -1,9 +1,15 @@
 #!/usr/bin/env python3
-"""Writes cells/trim_bank.spice: the 8-bit trim bank with every unit capacitor as its own instance."""
+"""Writes cells/trim_bank.spice: the 8-bit trim bank, one cap_cmim per bit and per arm-M group."""
+import math
 from pathlib import Path
 
-UNIT = "cap_cmim w=2.53u l=2.53u"  # 10.0 fF with its perimeter term
+UNIT_FF = 10.0
 BITS = 8
+
+# kit cap_cmim: 1.5 fF/um^2 of area and 0.04 fF/um of perimeter, drawn on a 5 nm grid
+AREA_FF_UM2 = 1.5
+PERIMETER_FF_UM = 0.04
+GRID_UM = 0.005
 
 # bottom-plate switch sizes per bit: about 600 ohm on bit 7 keeps tau under 1 ns with 1.28 pF
 SWITCH = {7: (8, 16), 6: (8, 16), 5: (4, 8), 4: (4, 8), 3: (1, 2), 2: (1, 2), 1: (1, 2), 0: (1, 2)}
@@ -20,8 +26,25 @@ def transmission_gate(name, a, b, on, off, nmos_um, pmos_um):
             f"XMP{name} {a} {off} {b} VDD sg13_hv_pmos w={pmos_um}u l=0.4u ng={fingers(pmos_um)}"]
 
 
-def units(prefix, top, bottom, count):
-    return [f"XC{prefix}_{index} {top} {bottom} {UNIT}" for index in range(count)]
+def capacitance_ff(width_um, length_um):
+    return AREA_FF_UM2 * width_um * length_um + PERIMETER_FF_UM * 2 * (width_um + length_um)
+
+
+def plate(count):
+    """The near-square plate on the grid whose capacitance, perimeter included, is closest to count units."""
+    target = count * UNIT_FF
+    side = (-4 * PERIMETER_FF_UM + math.sqrt((4 * PERIMETER_FF_UM) ** 2 + 4 * AREA_FF_UM2 * target)) / (2 * AREA_FF_UM2)
+    start = round(side / GRID_UM)
+    steps = [start + offset for offset in range(-40, 41)]
+    return min(((width * GRID_UM, length * GRID_UM) for width in steps for length in steps if length >= width),
+               key=lambda size: (abs(capacitance_ff(*size) - target), size[1] - size[0]))
+
+
+def units(name, top, bottom, count):
+    """count units merged into one capacitor. The kit's mismatch term scales with the square root of the
+    area, so it draws the same spread as count unit instances."""
+    width, length = plate(count)
+    return [f"XC{name} {top} {bottom} cap_cmim w={width:.3f}u l={length:.3f}u"]
 
 
 def netlist():
