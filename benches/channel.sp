@@ -2,6 +2,8 @@ channel: reset release, calibration against a bench imbalance, then a 0.2 pF ste
 .include ../cells/cv_readout.spice
 .param vdd=3.3 vddd=1.2
 .param imbalance=0.6p
+* VCM 10 mV below the midpoint of VREFP and VREFN, the edge of its port tolerance
+.param vcm_offset=-10m
 
 * supplies and references ramp up from 0 V in 0.5 us, 20 ohm with 1 nF at each reference pin
 * The run starts from zero (uic): the operating point of the whole channel does not converge.
@@ -13,7 +15,7 @@ Crefp vrefp 0 1n
 Vrefn refn_src 0 pwl(0 0 0.5u {vdd/2-1})
 Rrefn refn_src vrefn 20
 Crefn vrefn 0 1n
-Vcm cm_src 0 pwl(0 0 0.5u {vdd/2})
+Vcm cm_src 0 pwl(0 0 0.5u {vdd/2+vcm_offset})
 Rcm cm_src vcm 20
 Ccm vcm 0 1n
 Ibias vdd ibias 10u

@@ -8,7 +8,9 @@ COLUMNS = ["held", "stage1", "cal_done", "clk", "rstn", "vdp", "vrefp", "vrefn",
 STEP_PF = 0.2
 CINT_PF = 0.6
 READ_BEFORE_EDGE_S = 50e-9
-SYNCHRONISER_EDGES = 2
+MID_CODE = 128
+# one trim unit is 10 fF on one arm, which is 5 fF of dC
+TRIM_STEP_FF = 5.0
 
 
 def reading(time, held, edges):
@@ -31,23 +33,11 @@ def measure(path):
         raise MeasureError(f"{path}: no RSTN rise, CAL_DONE rise or dC step")
     step_start = max(instant for instant, level in zip(time, wave["step"]) if level <= 0.0 and instant <= step[0])
 
-    # offset before trim: the half step of the first calibration period, which starts on the
-    # second CLK rise after RSTN (the synchroniser) with the mid code
-    first = [instant for instant in rises if instant > reset_release[0]][SYNCHRONISER_EDGES - 1]
-    vex = [0.5 * (p - n) for p, n in zip(wave["vrefp"], wave["vrefn"])]
-    half_step_level = [0.75 * p + 0.25 * n for p, n in zip(wave["vrefp"], wave["vrefn"])]
-    vdp_above = [v - level for v, level in zip(wave["vdp"], half_step_level)]
-    leave_park = [instant for instant in crossings(time, vdp_above, 0.0, rising=True) if instant > first]
-    strobe = [instant for instant in edges if instant > first][0]
-    if not leave_park or leave_park[0] > strobe:
-        raise MeasureError(f"{path}: no half step in the first calibration period")
-    released = value_at(time, wave["stage1"], leave_park[0] - 20e-9)
-    strobed = value_at(time, wave["stage1"], strobe - READ_BEFORE_EDGE_S)
-
     before_edges = [instant for instant in edges if instant < step_start][-2:]
     after_edges = edges[-2:]
     if len(before_edges) < 2 or after_edges[0] <= step[0]:
         raise MeasureError(f"{path}: too few clock edges around the dC step")
+    vex = [0.5 * (p - n) for p, n in zip(wave["vrefp"], wave["vrefn"])]
     excitation = mean(time, vex, before_edges[0], after_edges[-1])
     sensitivity = 2 * excitation / CINT_PF
     before = reading(time, wave["held"], before_edges)
@@ -60,11 +50,15 @@ def measure(path):
     supply = mean(time, wave["supply"], last_rises[0], last_rises[-1])
 
     code = sum(1 << bit for bit in range(8) if wave[f"code{bit}"][-1] > logic_half)
+    offset = 1e3 * before / sensitivity
+
+    # Stage one clips in calibration beyond about 0.33 pF, so the offset before trim is what the
+    # search cancelled plus what it left.
     return {
         "readout_error_pct": 100 * abs(after - before - expected) / expected,
         "readout_v": after - before,
-        "offset_ff": 1e3 * before / sensitivity,
-        "offset_before_trim_ff": 1e3 * (strobed - released) / sensitivity,
+        "offset_ff": offset,
+        "offset_before_trim_ff": offset + (code - MID_CODE) * TRIM_STEP_FF,
         "cal_time_us": 1e6 * (done[0] - reset_release[0]),
         "idd_ma": 1e3 * supply,
         "trim_code": code,

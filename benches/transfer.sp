@@ -22,8 +22,9 @@ Ibias vdd ibias 10u
 Vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n 2.498u 5u)
 Rclk clk_src clk 50
 
-* logic inputs: one reset-and-park period, then code 128 held. The first hold window after the
-* release starts from VCMO and kicks stage one, so the bench reads the two periods after it.
+* logic inputs: calibration periods until 6.1 us, then the parked reset and code 128 held. The first
+* hold window after the release starts from VCMO and kicks stage one, so the bench reads the two
+* periods after it.
 Vcal cal_src 0 pwl(0 0 0.5u {vddd} 6.1u {vddd} 6.102u 0)
 Rcal cal_src calen 1k
 Vc7 c7_src 0 pwl(0 0 0.5u {vddd})
@@ -41,14 +42,15 @@ Ccmp_lv cmp_lv 0 5f
 * sensor bridge: 5 pF +- dC/2 branches, 5 pF parasitic per sense input
 * 0.3 pF of each input's branches hangs from a mover, a bottom plate at VDM + mix*(VDP - VDM), which
 * acts as mix*0.3 pF from VDP and (1 - mix)*0.3 pF from VDM. The mix leaves 0.5 only while the drivers
-* are parked (VDP = VDM, so no charge moves). Until then the five runs of a corner are the same circuit
-* and share one start-up, which is where ngspice had stopped two of them with "timestep too small".
+* are parked before the first normal edge (VDP = VDM, so no charge moves). Until then the five runs of
+* a corner are the same circuit and share one start-up, which is where ngspice had stopped two of them
+* with "timestep too small".
 Cpp vdp cip 4.85p
 Cmp vdm cip 4.85p
 Cmm vdm cim 4.85p
 Cpm vdp cim 4.85p
-Vmixp mixp 0 pwl(0 0.5 4.5u 0.5 5.5u {0.5 + dc/600})
-Vmixm mixm 0 pwl(0 0.5 4.5u 0.5 5.5u {0.5 - dc/600})
+Vmixp mixp 0 pwl(0 0.5 6.15u 0.5 6.22u {0.5 + dc/600})
+Vmixm mixm 0 pwl(0 0.5 6.15u 0.5 6.22u {0.5 - dc/600})
 Bmovep movep 0 V = v(vdm) + v(mixp)*(v(vdp) - v(vdm))
 Bmovem movem 0 V = v(vdm) + v(mixm)*(v(vdp) - v(vdm))
 Cmovep movep cip 0.3p

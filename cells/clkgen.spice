@@ -78,11 +78,15 @@ XMP40 rstr call VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 XMP41 rstr d1b VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 XMP42 rstr d2b VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 
-* PARKB = not (CALL and not D2)
-XMN43 parkr call parkstack VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMN44 parkstack d2b VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+* PARKB = not (CALL and not CALEN and not D2)
+* Calibration periods step the drivers as normal operation does, so the search nulls the charge
+* that a reading sees. Only the reset before the first normal edge parks them at VCM.
+XMN43 parkr call parkstack1 VSS sg13_hv_nmos w=3u l=0.45u ng=1
+XMN44 parkstack1 calenb parkstack2 VSS sg13_hv_nmos w=3u l=0.45u ng=1
+XMN46 parkstack2 d2b VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
 XMP43 parkr call VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 XMP44 parkr d2b VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
+XMP46 parkr calenb VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 
 * EXB before buffering
 XMN45 exr d2 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
