@@ -70,10 +70,4 @@ XCL2 VOP VSS cap_cmim w=84u l=84u
 XCC1 VOP VCMFB cap_cmim w=35.5u l=35.5u                     $ 1.9 pF
 XCC2 VON VCMFB cap_cmim w=35.5u l=35.5u
 
-* wires
-Cwire_cip CIP VSS 50f
-Cwire_cim CIM VSS 50f
-Cwire_vop VOP VSS 50f
-Cwire_von VON VSS 50f
-
 .ends charge_amp
