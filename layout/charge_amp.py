@@ -166,14 +166,19 @@ def draw(layout):
             wiring.trunk("VSS", bottom_tab, landing)
     half = max(half, CL_ROOM + CAP_GAP + 1.5)
 
-    # trunks at both edges for every net on more than one track
+    # trunks for the other nets on more than one track, in free columns from the edges in
     nets = {net for net, _ in wiring.spans}
     shared = [net for net in sorted(nets) if net not in wiring.trunks and len(wiring.tracks(net)) > 1]
-    left = [net for net in shared if net in SIDE_NETS or net not in SWAP]
-    for k, net in enumerate(left):
-        x = half + 3.0 + 2.0 * k
+    taken = [abs(x) for trunks in wiring.trunks.values() for x in trunks]
+    x = half - 1.0
+    for net in shared:
+        if net in SWAP and net not in SIDE_NETS:
+            continue
+        while any(abs(x - other) < 2.0 for other in taken):
+            x -= 2.0
         wiring.trunk(net, -x)
         wiring.trunk(SWAP.get(net, net), x)
+        x -= 2.0
     wiring.finish()
 
     # port labels on their first track
