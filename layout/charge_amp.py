@@ -1,5 +1,5 @@
 # Folded-cascode charge amplifier, drawn as a mirror image about x = 0 with the CIP/VON half on the left
-from common import PITCH, Sheet, Wiring, cap, mos, tap
+from common import Sheet, Wiring, cap, mos, tap
 
 # Load capacitor side in um. The lead may take it up to CL_ROOM, which the floorplan keeps free.
 CL_SIDE = 84
@@ -8,6 +8,9 @@ CL_ROOM = 100
 PORTS = "VDD VSS IB CIP CIM VOP VON VCMFB RST RSTB VCMO".split()
 SWAP = {"CIP": "CIM", "VON": "VOP", "F1": "F2", "T1": "T2", "M1": "M2", "PGN": "PGP"}
 SWAP |= {right: left for left, right in SWAP.items()}
+
+# supply and tail currents of up to 1.2 mA need wider tracks and trunks
+WIDTHS = {"VDD": 2.0, "VSS": 2.0, "TAIL": 2.0}
 
 UNIT_GAP = 1.0
 GROUP_GAP = 8.0
@@ -53,7 +56,7 @@ XMPB0 = fet("BP", "BP", "VDD", 6.6, 1)
 XMPB1 = fet("CN", "BP", "VDD", 3.3, 1)
 XMPB2 = fet("CP", "CP", "VDD", 2, 2)
 XMPR0 = fet("NR", "BP", "VDD", 0.5, 1.5)
-XMPT = fet("TAIL", "BP", "VDD", 297, 1, 27)
+XMPT = fet("TAIL", "BP", "VDD", 297, 1, 27) | {"stubs": 9}
 XMRV = fet("PG", "PG", "VCMO", 20, 1, 2)
 
 # rows from the bottom up: (kind, [(well net, units)])
@@ -90,11 +93,13 @@ def row_nets(groups):
     return list(dict.fromkeys(below)), list(dict.fromkeys(above))
 
 
-def draw_row(sheet, wiring, kind, groups, y, half):
+def draw_row(sheet, wiring, kind, groups, floor, half):
     below, above = row_nets(groups)
     height = max(unit["w"] / unit["ng"] for _, units in groups for unit in units)
-    low = {net: y - 5.0 - k * PITCH for k, net in enumerate(below)}
-    high = {net: y + height + 2.0 + k * PITCH for k, net in enumerate(above)}
+    _, bottom = wiring.stack(below, 0, -1)
+    y = floor + 1.0 - bottom + 4.6
+    low, _ = wiring.stack(below, y - 4.6, -1)
+    high, top = wiring.stack(above, y + height + 1.6, 1)
     spans = [span(units) for _, units in groups]
     x = -(sum(spans) + GROUP_GAP * (len(groups) - 1)) / 2
     for (well, units), length in zip(groups, spans):
@@ -111,7 +116,7 @@ def draw_row(sheet, wiring, kind, groups, y, half):
         # devices and their stubs
         for unit in units:
             size, bars = mos(sheet, kind, x, y, unit["w"], unit["l"], unit["ng"], height)
-            count = max(1, int(size // 8))
+            count = unit.get("stubs", max(1, int(size // 8)))
             mirror = x + size / 2 > 0
             for i in range(count):
                 step = size / count
@@ -122,12 +127,12 @@ def draw_row(sheet, wiring, kind, groups, y, half):
             x += size + UNIT_GAP
         x += GROUP_GAP - UNIT_GAP
         half = max(half, abs(left) + 2.5, right + 2.5)
-    return y + height + 2.0 + (len(above) - 1) * PITCH + 0.4, half
+    return top, half
 
 
 def draw(layout):
     sheet = Sheet(layout, "charge_amp")
-    wiring = Wiring(sheet)
+    wiring = Wiring(sheet, WIDTHS)
 
     # integration and Miller capacitors at the bottom, tabs up
     tallest = max(side for *_, side in SMALL_CAPS)
@@ -148,8 +153,6 @@ def draw(layout):
     # transistor rows
     y = tallest + 6.0
     for kind, groups in ROWS:
-        below, _ = row_nets(groups)
-        y += 6.4 + (len(below) - 1) * PITCH
         y, half = draw_row(sheet, wiring, kind, groups, y, half)
 
     # load capacitors at the top, tabs down, each in two halves to keep under the MIM area limit
@@ -174,11 +177,11 @@ def draw(layout):
     for net in shared:
         if net in SWAP and net not in SIDE_NETS:
             continue
-        while any(abs(x - other) < 2.0 for other in taken):
-            x -= 2.0
+        while any(abs(x - other) < 3.0 for other in taken):
+            x -= 1.0
         wiring.trunk(net, -x)
         wiring.trunk(SWAP.get(net, net), x)
-        x -= 2.0
+        x -= 3.0
     wiring.finish()
 
     # port labels on their first track

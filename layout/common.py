@@ -8,9 +8,9 @@ LAYERS = {
 }
 LABEL = 25
 
-# Every metal strip is this wide, and tracks in a channel sit this far apart
+# Tracks and trunks are this wide unless a net is given its own width, and tracks sit this far apart
 WIRE = 0.8
-PITCH = 1.4
+SPACE = 0.6
 
 
 class Sheet:
@@ -107,8 +107,9 @@ class Wiring:
     """Horizontal Metal3 tracks in channels between rows and vertical Metal4 trunks that join
     the tracks of one net. A terminal reaches its track by a Metal2 stub."""
 
-    def __init__(self, sheet):
+    def __init__(self, sheet, widths=None):
         self.sheet = sheet
+        self.widths = widths or {}
         self.spans = {}    # (net, y): [x...]
         self.trunks = {}   # net: {x: [y...]}
 
@@ -125,18 +126,30 @@ class Wiring:
         if y is not None:
             self.trunks[net][x].append(y)
 
+    def width(self, net):
+        return self.widths.get(net, WIRE)
+
+    def stack(self, nets, edge, direction):
+        """Tracks for nets from edge outward, up for direction +1: ({net: y}, the far edge)."""
+        tracks = {}
+        for net in nets:
+            tracks[net] = edge + direction * self.width(net) / 2
+            edge += direction * (self.width(net) + SPACE)
+        return tracks, edge - direction * SPACE
+
     def finish(self):
         sheet = self.sheet
         for (net, track), xs in self.spans.items():
-            xs = xs + list(self.trunks.get(net, {}))
-            sheet.rect("Metal3", min(xs) - 0.5, track - WIRE / 2, max(xs) + 0.5, track + WIRE / 2)
+            xs, half = xs + list(self.trunks.get(net, {})), self.width(net) / 2
+            sheet.rect("Metal3", min(xs) - 0.5, track - half, max(xs) + 0.5, track + half)
         for net, trunks in self.trunks.items():
-            tracks = [track for (name, track) in self.spans if name == net]
+            tracks, half = self.tracks(net), self.width(net) / 2
+            cuts = 2 if half >= 1 else 1
             for x, ends in trunks.items():
                 ys = tracks + ends
-                sheet.rect("Metal4", x - WIRE / 2, min(ys) - WIRE / 2, x + WIRE / 2, max(ys) + WIRE / 2)
+                sheet.rect("Metal4", x - half, min(ys) - half, x + half, max(ys) + half)
                 for track in tracks:
-                    sheet.via(x, track, "Metal3", "Metal4")
+                    sheet.via(x, track, "Metal3", "Metal4", cuts, cuts)
 
     def tracks(self, net):
         return sorted(track for (name, track) in self.spans if name == net)
