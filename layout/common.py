@@ -31,7 +31,7 @@ class Sheet:
         return self.cache[key]
 
     def place(self, cell, x, y):
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
 
     def rect(self, layer, x1, y1, x2, y2):
         index = self.layout.layer(*LAYERS[layer])
