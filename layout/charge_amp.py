@@ -151,12 +151,15 @@ def draw(layout):
     half = -x
 
     # transistor rows
-    y = tallest + 6.0
+    y, floors = tallest + 6.0, []
     for kind, groups in ROWS:
+        floors.append(y)
         y, half = draw_row(sheet, wiring, kind, groups, y, half)
 
-    # load capacitors at the top, tabs down, each in two halves to keep under the MIM area limit
-    y += 6.0
+    # Load capacitors over the PMOS bias, top and cascode rows, clear of the input pair, with
+    # tabs down. Each is drawn in two halves to keep under the MIM area limit (MIM.g). Their VSS
+    # bottom plates on Metal5 shield the wiring below from the VON and VOP plates.
+    y = floors[5]
     piece = CL_SIDE / 2
     for sign in (1, -1):
         for k in range(2):
