@@ -9,4 +9,4 @@ the same way.
 Fix: each load capacitor is drawn as two halves of CL_SIDE by CL_SIDE/2 in
 ``layout/charge_amp.py``, which gives 3528 µm² a half at 84u and 5000 µm² at 100u. The
 schematic keeps one instance each, because LVS merges parallel capacitors and compares their
-total area. The extra perimeter adds about 13 fF to 10.6 pF.
+total area. The extra perimeter adds about 7 fF to 10.6 pF.
