@@ -9,7 +9,7 @@ PORTS = "VDD VSS IB CIP CIM VOP VON VCMFB RST RSTB VCMO".split()
 SWAP = {"CIP": "CIM", "VON": "VOP", "F1": "F2", "T1": "T2", "M1": "M2", "PGN": "PGP"}
 SWAP |= {right: left for left, right in SWAP.items()}
 
-# supply and tail currents of up to 1.2 mA need wider tracks and trunks
+# Supply and tail tracks carry up to 1.2 mA and are drawn 2 um wide.
 WIDTHS = {"VDD": 2.0, "VSS": 2.0, "TAIL": 2.0}
 
 UNIT_GAP = 1.0
@@ -56,7 +56,7 @@ XMPB0 = fet("BP", "BP", "VDD", 6.6, 1)
 XMPB1 = fet("CN", "BP", "VDD", 3.3, 1)
 XMPB2 = fet("CP", "CP", "VDD", 2, 2)
 XMPR0 = fet("NR", "BP", "VDD", 0.5, 1.5)
-XMPT = fet("TAIL", "BP", "VDD", 297, 1, 27) | {"stubs": 9}
+XMPT = fet("TAIL", "BP", "VDD", 297, 1, 27) | {"stubs": 9}   # 0.1 mA a stub
 XMRV = fet("PG", "PG", "VCMO", 20, 1, 2)
 
 # rows from the bottom up: (kind, [(well net, units)])
@@ -137,7 +137,7 @@ def draw(layout):
     # integration and Miller capacitors at the bottom, tabs up
     tallest = max(side for *_, side in SMALL_CAPS)
     x = -1.5
-    for name, top_net, bottom_net, side in SMALL_CAPS:
+    for _, top_net, bottom_net, side in SMALL_CAPS:
         x -= side
         for sign in (1, -1):
             left = x if sign > 0 else -x - side

@@ -2,13 +2,13 @@
 import pya
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "ThickGateOx": (44, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
-    "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
+    "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+    "TopMetal1": (126, 0),
 }
 LABEL = 25
 
-# Tracks and trunks are this wide unless a net is given its own width, and tracks sit this far apart
+# Width of tracks and trunks unless a net has its own, and the space between tracks
 WIRE = 0.8
 SPACE = 0.6
 
