@@ -17,8 +17,8 @@ XMP1 F1 CIP TAIL TAIL sg13_hv_pmos w=1000u l=0.5u ng=100   $ 5.8 mS at 0.45 mA, 
 XMP2 F2 CIM TAIL TAIL sg13_hv_pmos w=1000u l=0.5u ng=100
 
 * folding sinks, driven by the CMFB
-XMN1 F1 VCMFB VSS VSS sg13_hv_nmos w=198u l=2u ng=22       $ 0.55 mA, high overdrive keeps gm low for noise
-XMN2 F2 VCMFB VSS VSS sg13_hv_nmos w=198u l=2u ng=22
+XMN1 F1 VCMFB VSS VSS sg13_hv_nmos w=198u l=4u ng=22       $ 0.55 mA; long, so gm and flicker stay low for noise
+XMN2 F2 VCMFB VSS VSS sg13_hv_nmos w=198u l=4u ng=22
 
 * cascodes
 XMNC1 VON CN F1 VSS sg13_hv_nmos w=80u l=2u ng=8            $ 0.1 mA, long for gm*ro
@@ -61,13 +61,13 @@ XMA2 M2 PG CIM CIM sg13_hv_pmos w=0.5u l=40u ng=1
 XMB2 M2 PGP VOP VOP sg13_hv_pmos w=0.5u l=40u ng=1
 
 * output load
-XCL1 VON VSS cap_cmim w=84u l=84u                           $ 10.6 pF, sets the closed-loop bandwidth
-XCL2 VOP VSS cap_cmim w=84u l=84u
+XCL1 VON VSS cap_cmim w=90u l=90u                           $ 12.2 pF, sets the closed-loop bandwidth
+XCL2 VOP VSS cap_cmim w=90u l=90u
 
 * CMFB compensation
 * The sink gates form a high-impedance node, so the CM loop is Miller compensated
 * here. The caps cancel for differential signals and act as part of the load.
-XCC1 VOP VCMFB cap_cmim w=35.5u l=35.5u                     $ 1.9 pF
-XCC2 VON VCMFB cap_cmim w=35.5u l=35.5u
+XCC1 VOP VCMFB cap_cmim w=42u l=42u                         $ 2.6 pF, for the longer sinks' gate load
+XCC2 VON VCMFB cap_cmim w=42u l=42u
 
 .ends charge_amp
