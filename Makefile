@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/cv_readout.toml
 CHANNEL_RUN := build/signoff/cv_readout.sim.channel/spec/channel/tt
 
-.PHONY: all setup build test signoff check channel plots blocks cells stoprate clean
+.PHONY: all setup build test signoff check channel plots blocks cells stoprate crossings clean
 
 all: build
 
@@ -46,6 +46,15 @@ blocks: build
 	signoff sim $(CONFIG) pseudo_res --corner ss
 	for corner in tt ss ff; do signoff sim $(CONFIG) blocks_latch --corner $$corner; done
 	for corner in tt ss ff; do signoff sim $(CONFIG) blocks_logic --corner $$corner; done
+
+# each block's shortest bench at the crossings of the specification's ranges, eight at a time;
+# the figures go to build/crossings/*.log and, by hand, to doc/crossings.rst
+CROSSINGS := ss_hot ff_hot_lowv ss_bcs ff_wcs
+CROSSING_BENCHES := stage1_loop buffer_loop startup pseudo_res blocks_latch blocks_logic noise transfer
+crossings: build
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
+	  xargs -P 8 -n 2 sh -c 'signoff sim $(CONFIG) $$0 --corner $$1 --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; grep "^$$0 " build/crossings/$$0.$$1.log || echo "$$0 $$1: no figures"'
 
 # "timestep too small" stops of the channel deck cut after the first decision, over 24 mismatch seeds
 stoprate: build

@@ -4,18 +4,21 @@ channel: reset release, calibration against a bench imbalance, then a 0.2 pF ste
 .param imbalance=0.6p
 * VCM 10 mV below the midpoint of VREFP and VREFN, the edge of its port tolerance
 .param vcm_offset=-10m
+* supply ramp, and a delay of RSTN and of everything after it, for the runs from a slow power-up
+.param ramp=0.5u shift=0
+.csparam stop={68.6u+shift}
 
-* supplies and references ramp up from 0 V in 0.5 us, 20 ohm with 1 nF at each reference pin
+* supplies and references ramp up from 0 V, 20 ohm with 1 nF at each reference pin
 * The run starts from zero (uic): the operating point of the whole channel does not converge.
-VDD vdd 0 pwl(0 0 0.5u {vdd})
-VDDD vddd 0 pwl(0 0 0.5u {vddd})
-Vrefp refp_src 0 pwl(0 0 0.5u {vdd/2+1})
+VDD vdd 0 pwl(0 0 {ramp} {vdd})
+VDDD vddd 0 pwl(0 0 {ramp} {vddd})
+Vrefp refp_src 0 pwl(0 0 {ramp} {vdd/2+1})
 Rrefp refp_src vrefp 20
 Crefp vrefp 0 1n
-Vrefn refn_src 0 pwl(0 0 0.5u {vdd/2-1})
+Vrefn refn_src 0 pwl(0 0 {ramp} {vdd/2-1})
 Rrefn refn_src vrefn 20
 Crefn vrefn 0 1n
-Vcm cm_src 0 pwl(0 0 0.5u {vdd/2+vcm_offset})
+Vcm cm_src 0 pwl(0 0 {ramp} {vdd/2+vcm_offset})
 Rcm cm_src vcm 20
 Ccm vcm 0 1n
 Ibias vdd ibias 10u
@@ -24,7 +27,7 @@ Ibias vdd ibias 10u
 * The 0.7 ns offset from whole microseconds moved one "timestep too small" stop at a CLK edge.
 Vclk clk_src 0 pulse(0 {vdd} 1.0007u 2n 2n 2.498u 5u)
 Rclk clk_src clk 50
-Vrst rst_src 0 pwl(0 0 1.1007u 0 1.1027u {vddd})
+Vrst rst_src 0 pwl(0 0 {1.1007u+shift} 0 {1.1027u+shift} {vddd})
 Rrst rst_src rstn 1k
 Cdone cal_done 0 5f
 
@@ -36,9 +39,9 @@ Cpm vdp cim 4.9p
 Cparp cip 0 5p
 Cparm cim 0 5p
 
-* dC step of +0.2 pF at the VDP edge of 61.5 us: 0.1 pF on each arm moves from one excitation to the other, so each arm's
+* dC step of +0.2 pF at the VDP edge of 61.5 us (plus the shift): 0.1 pF on each arm moves from one excitation to the other, so each arm's
 * capacitance stays 10 pF; the move ends with equal end voltages, so it adds no net charge
-Vstep step 0 pwl(0 0 61u 0 62u 1)
+Vstep step 0 pwl(0 0 {61u+shift} 0 {62u+shift} 1)
 Bmovep movep 0 V = v(vdm) + v(step)*(v(vdp)-v(vdm))
 Bmovem movem 0 V = v(vdp) + v(step)*(v(vdm)-v(vdp))
 Cmovep movep cip 0.1p
@@ -59,7 +62,7 @@ Cloadm outm 0 10p
 
 .control
 set num_threads=1
-tran 5n 68.6u 0 10n uic
+tran 5n $&stop 0 10n uic
 let held = v(outp) - v(outm)
 let stage1 = v(xdut.xch.vop) - v(xdut.xch.von)
 let supply = -i(VDD)
