@@ -12,8 +12,4 @@ XMN3 INP CHB OUTN VSS sg13_hv_nmos w=6u l=0.45u ng=3
 XMP3 INP CH  OUTN VDD sg13_hv_pmos w=12u l=0.4u ng=5
 XMN4 INN CHB OUTP VSS sg13_hv_nmos w=6u l=0.45u ng=3
 XMP4 INN CH  OUTP VDD sg13_hv_pmos w=12u l=0.4u ng=5
-
-* crossing wires between the gates and the hold switches
-Cwire_p OUTP VSS 40f
-Cwire_n OUTN VSS 40f
 .ends chopper
