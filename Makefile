@@ -2,8 +2,10 @@
 PYTHON ?= python3
 CONFIG := signoff/cv_readout.toml
 CHANNEL_RUN := build/signoff/cv_readout.sim.channel/spec/channel/tt
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+CORE_CELLS := charge_amp cmfb chopper
 
-.PHONY: all setup build test signoff check channel plots blocks cells stoprate clean
+.PHONY: all setup build test signoff check channel plots blocks cells stoprate layout layout-png clean
 
 all: build
 
@@ -50,6 +52,13 @@ blocks: build
 # "timestep too small" stops of the channel deck cut after the first decision, over 24 mismatch seeds
 stoprate: build
 	$(PYTHON) benches/stoprate.py --corners tt ss --seeds 101-124 --jobs 8
+
+# core cells drawn from the kit's PCells into build/gds, and their pictures
+layout:
+	$(KLAYOUT) -r layout/core.py
+
+layout-png: layout
+	for cell in $(CORE_CELLS) core; do $(KLAYOUT) -r layout/render.py -rd cell=$$cell; done
 
 clean:
 	rm -rf build

@@ -109,7 +109,7 @@ def draw_row(sheet, wiring, kind, groups, floor, half):
         sheet.rect("ThickGateOx", left - 0.8, y - 2.0, right + 0.8, y + height + 0.7)
         if kind == "pmos":
             sheet.rect("NWell", left - 2.5, y - 4.2, right + 2.5, y + height + 1.0)
-        middle = tap(sheet, "n" if kind == "pmos" else "p", left - 2.0, right + 2.0, y - 3.8)
+        middle = tap(sheet, "n" if kind == "pmos" else "p", left - 2.0, y - 3.8, right + 2.0, y - 2.8)
         end = left - 1.5 if left < 0 else right + 1.5
         wiring.stub(well, end, middle, low[well])
 
