@@ -2,7 +2,7 @@
 from common import Sheet, Wiring, cap, mos, tap
 
 # Load capacitor side in um. The lead may take it up to CL_ROOM, which the floorplan keeps free.
-CL_SIDE = 84
+CL_SIDE = 90
 CL_ROOM = 100
 
 PORTS = "VDD VSS IB CIP CIM VOP VON VCMFB RST RSTB VCMO".split()
@@ -30,7 +30,7 @@ def pair(a, b, pattern):
 
 
 # devices, in units where a device is split
-XMN1 = fet("F1", "VCMFB", "VSS", 99, 2, 11)
+XMN1 = fet("F1", "VCMFB", "VSS", 99, 4, 11)
 XMNC1 = fet("VON", "CN", "F1", 40, 2, 4)
 XMSN1 = fet("CIP", "RST", "VON", 20, 0.45, 5)
 XMP1 = fet("F1", "CIP", "TAIL", 100, 0.5, 10)
@@ -73,7 +73,7 @@ ROWS = [
 ]
 
 # capacitors under the rows, from the centre out on the left: (name, top net, bottom net, side)
-SMALL_CAPS = [("XCI1B", "CIP", "VON", 14.09), ("XCI1A", "CIP", "VON", 14.09), ("XCC2", "VON", "VCMFB", 35.5)]
+SMALL_CAPS = [("XCI1B", "CIP", "VON", 14.09), ("XCI1A", "CIP", "VON", 14.09), ("XCC2", "VON", "VCMFB", 42)]
 SIDE_NETS = ["CIP", "VON", "F1", "T1", "PGN", "M1"]
 
 
