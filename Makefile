@@ -27,7 +27,8 @@ cells/trim_bank.spice: cells/trim_bank.py
 test: setup build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 check: test signoff
