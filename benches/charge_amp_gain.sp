@@ -33,5 +33,20 @@ ac dec 5 1 10
 let gain = db(mag(v(vop) - v(von)))
 let gain_db = gain[0]
 echo "gain_db = $&gain_db"
+
+* linear output range, where the slope is above half its peak
+dc VINP -0.5m 0.5m 2u
+let slope = deriv(v(vop) - v(von))
+let half = vecmax(slope)/2
+meas dc low_in when slope=$&half rise=1
+meas dc high_in when slope=$&half fall=last
+meas dc vop_low find v(vop) at=low_in
+meas dc von_low find v(von) at=low_in
+meas dc vop_high find v(vop) at=high_in
+meas dc von_high find v(von) at=high_in
+let out_high_v = max(vop_high, von_low)
+let out_low_v = min(vop_low, von_high)
+echo "out_high_v = $&out_high_v"
+echo "out_low_v = $&out_low_v"
 .endc
 .end

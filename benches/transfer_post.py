@@ -79,6 +79,7 @@ def main(folder):
     print(f"stage1_high_v = {high:.4g}")
     print(f"stage1_low_v = {low:.4g}")
     print(f"stage1_excursion_v = {max(high - vcmo, vcmo - low):.4g}")
+    print(f"stage1_centre_mv = {1e3 * (0.5 * (high + low) - vcmo):.4g}")
     print(f"offset_mv = {1e3 * offset:.4g}")
     print(f"offset_dc0_ff = {1e3 * offset / sensitivity:.4g}")
 

@@ -12,7 +12,7 @@ PERIOD = 5e-6
 VCMO = 1.32
 
 
-def synthetic_run(path, delta_pf, sensitivity, bow=0.0, tau=80e-9):
+def synthetic_run(path, delta_pf, sensitivity, bow=0.0, tau=80e-9, centre=0.0):
     """A clean transfer run: clock rising at 1 us, excitation edges 0.5 us later, ideal held outputs."""
     amplitude = sensitivity * delta_pf + bow * delta_pf ** 2
     rows = []
@@ -28,14 +28,14 @@ def synthetic_run(path, delta_pf, sensitivity, bow=0.0, tau=80e-9):
         sign = 1.0 if vdp > 1.65 else -1.0
         diff = sign * amplitude * (1 - 2 * math.exp(-since / tau))
         out = amplitude
-        rows.append((instant, clk, vdp, VCMO + diff / 2, VCMO - diff / 2, 1.5 + out / 2, 1.5 - out / 2, VCMO))
+        rows.append((instant, clk, vdp, VCMO + centre + diff / 2, VCMO + centre - diff / 2, 1.5 + out / 2, 1.5 - out / 2, VCMO))
     path.write_text("\n".join(" ".join(f"{row[0]:.12e} {value:.12e}" for value in row[1:]) for row in rows) + "\n")
 
 
-def make_runs(folder, sensitivity, bow=0.0, skip=None):
+def make_runs(folder, sensitivity, bow=0.0, skip=None, centre=0.0):
     for delta in (-300, -150, 0, 150, 300):
         if delta != skip:
-            synthetic_run(folder / f"transfer_{delta}.dat", delta * 1e-3, sensitivity, bow)
+            synthetic_run(folder / f"transfer_{delta}.dat", delta * 1e-3, sensitivity, bow, centre=centre)
 
 
 def figures(capsys):
@@ -55,6 +55,15 @@ def test_known_sensitivity_and_settling(tmp_path, capsys):
     assert found["stage1_high_v"] == pytest.approx(VCMO + 0.5, abs=0.01)
     assert found["stage1_low_v"] == pytest.approx(VCMO - 0.5, abs=0.01)
     assert found["stage1_excursion_v"] == pytest.approx(0.5, abs=0.01)
+    assert found["stage1_centre_mv"] == pytest.approx(0.0, abs=1.0)
+
+
+def test_wave_above_centre(tmp_path, capsys):
+    make_runs(tmp_path, 3.33, centre=0.03)
+    transfer_post.main(tmp_path)
+    found = figures(capsys)
+    assert found["stage1_centre_mv"] == pytest.approx(30.0, abs=1.0)
+    assert found["stage1_excursion_v"] == pytest.approx(0.53, abs=0.01)
 
 
 def test_negative_sensitivity_keeps_its_sign(tmp_path, capsys):
