@@ -23,9 +23,31 @@ Rcm cm_src vcm 20
 Ccm vcm 0 1n
 Ibias vdd ibias 10u
 
-* clock rises at 1.0007 + 5k us, RSTN 100 ns after the first edge, the slow case for the synchroniser.
-* The 0.7 ns offset from whole microseconds moved one "timestep too small" stop at a CLK edge.
-Vclk clk_src 0 pulse(0 {vdd} 1.0007u 2n 2n 2.498u 5u)
+* clock rises at 1.0007 + 5k us, RSTN 100 ns after the first edge, the slow case for the synchroniser
+* CLK is a PWL with its corners written out. A PULSE source finds its place in the period with
+* floor((t - td)/per), which came out one period short at the fourth rising edge (16.0007 us) and
+* stopped some runs there with "timestep too small".
+Vclk clk_src 0 pwl(0 0
++ 1.0007u 0 1.0027u {vdd} 3.5007u {vdd} 3.5027u 0
++ 6.0007u 0 6.0027u {vdd} 8.5007u {vdd} 8.5027u 0
++ 11.0007u 0 11.0027u {vdd} 13.5007u {vdd} 13.5027u 0
++ 16.0007u 0 16.0027u {vdd} 18.5007u {vdd} 18.5027u 0
++ 21.0007u 0 21.0027u {vdd} 23.5007u {vdd} 23.5027u 0
++ 26.0007u 0 26.0027u {vdd} 28.5007u {vdd} 28.5027u 0
++ 31.0007u 0 31.0027u {vdd} 33.5007u {vdd} 33.5027u 0
++ 36.0007u 0 36.0027u {vdd} 38.5007u {vdd} 38.5027u 0
++ 41.0007u 0 41.0027u {vdd} 43.5007u {vdd} 43.5027u 0
++ 46.0007u 0 46.0027u {vdd} 48.5007u {vdd} 48.5027u 0
++ 51.0007u 0 51.0027u {vdd} 53.5007u {vdd} 53.5027u 0
++ 56.0007u 0 56.0027u {vdd} 58.5007u {vdd} 58.5027u 0
++ 61.0007u 0 61.0027u {vdd} 63.5007u {vdd} 63.5027u 0
++ 66.0007u 0 66.0027u {vdd} 68.5007u {vdd} 68.5027u 0
++ 71.0007u 0 71.0027u {vdd} 73.5007u {vdd} 73.5027u 0
++ 76.0007u 0 76.0027u {vdd} 78.5007u {vdd} 78.5027u 0
++ 81.0007u 0 81.0027u {vdd} 83.5007u {vdd} 83.5027u 0
++ 86.0007u 0 86.0027u {vdd} 88.5007u {vdd} 88.5027u 0
++ 91.0007u 0 91.0027u {vdd} 93.5007u {vdd} 93.5027u 0
++ 96.0007u 0 96.0027u {vdd} 98.5007u {vdd} 98.5027u 0)
 Rclk clk_src clk 50
 Vrst rst_src 0 pwl(0 0 {1.1007u+shift} 0 {1.1027u+shift} {vddd})
 Rrst rst_src rstn 1k

@@ -18,8 +18,12 @@ Rcm cm_src vcm 20
 Ccm vcm 0 1n
 Ibias vdd ibias 10u
 
-* clock: first rise at 1 us, 2 ns edges through 50 ohm
-Vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n 2.498u 5u)
+* clock: first rise at 1 us, 2 ns edges through 50 ohm, a PWL for the reason given in the channel bench
+Vclk clk_src 0 pwl(0 0
++ 1.0000u 0 1.0020u {vdd} 3.5000u {vdd} 3.5020u 0
++ 6.0000u 0 6.0020u {vdd} 8.5000u {vdd} 8.5020u 0
++ 11.0000u 0 11.0020u {vdd} 13.5000u {vdd} 13.5020u 0
++ 16.0000u 0 16.0020u {vdd} 18.5000u {vdd} 18.5020u 0)
 Rclk clk_src clk 50
 
 * logic inputs: calibration periods until 6.1 us, then the parked reset and code 128 held. The first
