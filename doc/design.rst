@@ -19,8 +19,8 @@ followers drive OUTP and OUTM. A reading is the mean of the two held phases of o
 removes the ripple of ± the stage-one offset that the chopper leaves.
 
 The wave is centred on VCMO only if stage one leaves reset with no charge on its bridge. The
-drivers are therefore parked at VCM whenever stage one is in reset, and the first edge after a
-release is a half step. Subthreshold pseudo-resistors across Cint hold the DC point between
+drivers are therefore parked at VCM in the reset that precedes the first normal edge, and that
+edge is a half step. Subthreshold pseudo-resistors across Cint hold the DC point between
 resets. Their gates follow replicas, one at VCMO and one following each output, so the time
 constant stays in milliseconds at ff and 85 C.
 
@@ -28,54 +28,82 @@ Timing
 ------
 
 clkgen derives everything from CLK with two current-starved delays of 250 ns (D1 and D2). sar_cal
-registers its decisions on the rising edge of CLK.
+registers its decisions on the rising edge of CLK. A calibration period drives the bridge exactly
+as normal operation does, so the search nulls the same charge that a reading sees.
 
 .. list-table::
    :header-rows: 1
 
    * - time after CLK rise
      - calibration period
+     - first normal period
      - normal operation
    * - 0
-     - sar_cal registers a decision and applies the next trial code (stage one in reset, drivers
-       parked)
+     - sar_cal registers a decision and applies the next trial code, stage one in reset
+     - CALEN falls, the drivers park at VCM, stage one in reset
      - sample-and-hold tracks
    * - 0.25 µs (D1 rises)
      - reset released
+     - reset released
      - sample-and-hold holds
    * - 0.50 µs (D2 rises)
-     - drivers leave VCM, VDP rises by Vex
+     - VDP rises by 2·Vex
+     - VDP rises by Vex from VCM, the chopper swaps
      - VDP rises by 2·Vex, the chopper swaps
    * - 2.50 µs (CLK falls)
      - StrongARM decides on VOP and VON
      - sample-and-hold tracks
+     - sample-and-hold tracks
    * - 2.75 µs
      -
      - sample-and-hold holds
+     - sample-and-hold holds
    * - 3.00 µs (D2 falls)
-     - stage one in reset, drivers parked
+     - VDP falls by 2·Vex, stage one in reset
+     - VDP falls by 2·Vex, the chopper swaps
      - VDP falls by 2·Vex, the chopper swaps
 
 The clock signals are EX = D2, SH = CLK xor D1, LCLK = not CLK, RST = CALL and not (D1 or D2)
-and PARK = CALL and not D2. CALL is sar_cal's calibration enable, level-shifted and latched on
-the rising edge of D2, so a change of the enable at a CLK edge takes effect only from the next
-excitation edge. The drivers then leave VCM exactly when EX rises.
+and PARK = CALL and not CALEN and not D2. CALL is sar_cal's calibration enable, level-shifted
+and latched on the rising edge of D2, so a change of the enable at a CLK edge takes effect only
+from the next excitation edge. PARK is therefore high only between the CLK edge that ends the
+search and the first normal edge, and the drivers leave VCM exactly when EX rises.
 
 Calibration
 -----------
 
-The trim bank puts 255 units of 10 fF on CIP in binary groups. An active unit's bottom plate
-follows VDM and an idle one rests on VCM. Arm M carries 128 units driven from VDM and 127 units
-resting on VCM, so both sense inputs see 2.55 pF of bank. With a one-arm imbalance δ from VDP to
-CIP, the half step of a calibration period gives
+The trim bank puts 255 units of 10 fF on CIP in binary groups, one cap_cmim per bit sized to
+exactly 2^k units with its perimeter term. An active group's bottom plate follows VDM and an idle
+one rests on VCM. Arm M carries 128 units driven from VDM and 127 units resting on VCM, so both
+sense inputs see 2.55 pF of bank. With a one-arm imbalance δ from VDP to CIP, the full step of a
+calibration period gives
 
-    VOP − VON = Vex·(δ − (N − 128)·10 fF)/Cint
+    VOP − VON ≈ 2·Vex·(δ − (N − 128)·10 fF)/Cint
 
-for code N, so the bank balances δ from −1.28 pF to +1.27 pF at N = 128 + δ/10 fF. The StrongARM
-gives 1 when VOP is above VON, which means N is still too small, and sar_cal keeps the bit under
-trial. sar_cal holds the mid code 1000_0000 in reset, releases through a two-flop synchroniser on
-CLK, and resolves one bit per period. CAL_DONE rises on the edge that registers bit 0, at most
-ten periods (50 µs) after RSTN rises. For example, with δ = +0.6 pF the search ends at N = 188.
+for code N, so the bank balances δ from −1.28 pF to +1.27 pF near N = 128 + δ/10 fF. The
+StrongARM gives 1 when VOP is above VON, which means N is still too small, and sar_cal keeps the
+bit under trial. Stage one clips beyond about 0.33 pF of residual, which only the sign has to
+survive. sar_cal holds the mid code 1000_0000 in reset, releases through a two-flop synchroniser
+on CLK, and resolves one bit per period. CAL_DONE rises on the edge that registers bit 0, at
+most ten periods (50 µs) after RSTN rises.
+
+Because the calibration steps are the normal steps, the null no longer depends on VCM. VCM only
+sets the centre of the first normal edge and the rest level of idle units, and the channel bench
+runs with VCM 10 mV below the midpoint of VREFP and VREFN.
+
+The search lands about 6.5% beyond δ/10 fF. For example, δ = +0.6 pF ends at N = 192, where the
+ideal bank gives 188. The cause is the common-mode step of the sense inputs. The 1.28 pF of
+mid-code bank on each arm is driven from VDM, so every excitation edge moves both sense inputs by
+about 130 mV against the 2 V step (2 V × 1.28 pF over the 19.5 pF or so on each sense input). A one-arm imbalance also makes arm P larger than arm M by δ,
+and that common-mode step on the extra δ is a differential charge of δ·130 mV, which adds to the
+δ·2 V that the search cancels. The bank cancels the sum, so the residual offset after calibration
+is unaffected, but the code, and the offset before trim taken from it, read 6.5% high. The
+transfer bench at dC = 0 and code 128, where the arms are equal, shows no such offset. A 1.28 pF
+twin from VDP on each arm would cancel the common-mode step at the cost of about 6% more noise,
+and we have not added it.
+
+The offset before trim is taken from the search result, because stage one clips in calibration:
+it is the residual offset after calibration plus (N − 128) × 5 fF of dC.
 
 Blocks
 ------
@@ -104,7 +132,8 @@ Blocks
    * - strongarm
      - StrongARM latch with inverters into a NAND set-reset latch
    * - trim_bank
-     - 510 unit capacitors with bottom-plate transmission gates, written by ``cells/trim_bank.py``
+     - one cap_cmim per bit and per arm-M group with bottom-plate transmission gates, written by
+       ``cells/trim_bank.py``
    * - clkgen
      - two current-starved delays, a transmission-gate flip-flop for CALL and static gates
    * - level_up, level_down
@@ -115,11 +144,44 @@ Verification
 
 The benches under ``benches/`` are run by ``signoff run signoff/cv_readout.toml`` at the corners
 of the locked limits. ``transfer`` holds the code at 128 and reads the held output at dC of
-−0.3, −0.15, 0, +0.15 and +0.3 pF, each a run of its own after one reset-and-park period. The dC
-is set inside that parked window, through bench capacitors whose bottom plates move from the mean
+−0.3, −0.15, 0, +0.15 and +0.3 pF, each a run of its own after one calibration-like period and
+the parked reset before the first normal edge. The dC is set inside that parked window, through bench capacitors whose bottom plates move from the mean
 of VDP and VDM towards one of them, so the five runs of a corner share one start-up.
 ``channel`` runs the whole circuit with sar_cal in Icarus through d_cosim, from reset release
 through calibration to a readout of a 0.2 pF step in dC. ``noise`` estimates the input-referred
 noise from .noise, ``stage1_loop`` and ``buffer_loop`` give the phase margins, and ``startup``
 the settling of stage one after a supply ramp. The whole-channel benches start from zero and ramp
 the supplies, because the operating point of the whole channel does not converge.
+
+The channel bench drives CLK from a PWL source with every corner written out. A PULSE clock put
+one breakpoint a rounding error from the present time at its fourth rising edge, and ngspice
+stopped there (``doc/failures/timestep_too_small.rst``). ``make stoprate`` counts such stops
+over 24 mismatch seeds at tt and ss.
+
+Noise
+-----
+
+Stage one sets the noise. At 300 kHz the input pair and the folding sinks give nearly all of
+it, thermal and flicker in about equal parts, and half of the integrated noise at the hold
+capacitors lies between 100 kHz and 1.3 MHz. A larger load capacitor alone helps little, since
+it only trims the upper half. The sinks were therefore made 4 µm long at the same width, which
+halves their transconductance and their flicker, and the load grew from 10.6 to 12.2 pF. The
+longer sinks load the common-mode loop's Miller node, so its capacitors grew from 1.9 to 2.6 pF
+to keep the common-mode phase margin above 60° at ff. On the schematic this took the noise
+estimate at ss and 85 C from 136.3 to 121.7 zF/√Hz, at the cost of settling (0.61 to 0.72 µs,
+worst at ff) and of closed-loop bandwidth (1.2 MHz at ff), with the same supply current.
+Extraction adds about 0.3 pF to each sense input and each output.
+
+Layout
+------
+
+charge_amp, cmfb and chopper are drawn by ``layout/core.py`` from the kit's PCells (``make
+layout``). Each half of charge_amp mirrors the other about the vertical centre line. The input
+pair is 20 units of ten fingers in two rows, common-centroid and interdigitated, with a shorted
+dummy at each end of each row. The sinks and cascodes are interdigitated ABBA pairs, and the
+integration, load and Miller capacitors sit symmetrically about the centre line. Each load
+capacitor is two halves, because one MIM device may not exceed 5625 µm². cmfb's sense pairs are
+ABBA quads in wells of their own, tied to their tail nodes. The chopper's four transmission gates
+are mirrored, and its outputs cross once in the middle. ``signoff run signoff/core.toml`` signs
+off the three cells (DRC, LVS, capacitance extraction and one row on each block alone), and
+every bench of ``signoff/cv_readout.toml`` simulates their extraction.

@@ -1,50 +1,72 @@
 Timestep too small in the whole-channel benches
 ===============================================
 
-The first two sign-off runs stopped several whole-channel runs with "timestep too small":
-transfer at ss and ss_mimtyp (trouble at VREFP, at 0.66 µs to 6.2 µs) and channel at ss and in
-mismatch samples (trouble at CLK_LV on a CLK edge). Other runs of the same decks passed, and a
-failing run failed again at the same instant when repeated, so the stops were deterministic.
+Symptom
+-------
 
-Cause: the switches that rest at nearly zero Vds while they conduct had even finger counts, which
-give the kit's hv devices unequal source and drain junction areas. A failing transfer run passed
-whole once only the driver's output devices were changed from 6 and 2 fingers to 5 and 3, while
-a change of their widths by 0.02 µm moved the stop to 8.7 µs. ``itl4=100``, ``maxord=2``,
-``xmu=0.2``, looser ``abstol`` and ``method=trap`` did not help.
+ngspice stopped some whole-channel runs with "timestep too small". The stops were
+deterministic for a given netlist and seed, and every change of the step sequence moved them.
+Early runs stopped the transfer bench in its start-up and the channel bench at a CLK edge. The
+start-up stops went away once every switch had an odd finger count, the transfer bench got a
+2 ns step limit, and its five runs of a corner shared one start-up (the dC is set while the
+drivers are parked). The channel stops stayed, always at 16.0007 µs, with the last step of
+about 1e-20 s and a "trouble" node that changed from run to run (CLK_LV, the bench's B-sources
+Bmovep and Bmovem, or VDDD).
 
-Fix: every transmission gate and switch (driver outputs, park, reset, chopper, sample-and-hold,
-trim bank, level shifter pull-downs and the clock buffers) now has an odd finger count. With that
-change the four channel runs that had stopped (ss and three mismatch samples) ran through, but
-two transfer runs at ss_mimtyp still stopped at 6.2 µs and 11.2 µs. They ran through with a
-2 ns step limit, which the transfer deck now sets; it doubles the deck's time points. Both decks
-also keep ``rshunt=1e12`` (1 TΩ from every node to ground, about 1 pA at these levels), and the
-channel bench's clock stays offset by 0.7 ns from whole microseconds. The cause is not isolated,
-so a stop in a run not yet tried remains possible.
+Population
+----------
 
-Two later sign-off runs (d5992c0 and 15c8c69) stopped the same three runs at the same instants:
-transfer at tt with dC = −0.15 pF at 0.675 µs and dC = 0 at 0.328 µs, both in the start-up, and
-the channel's mismatch sample 5 at −1 pF at 16.0 µs. The dC = −0.15 pF run stops at 0.675 µs when
-it runs alone too, so nothing is left over from the deck's earlier runs. At that instant the
-clock generator's second delay is still settling from the supply ramp. After the first failed
-step ngspice cut the step eight times over and failed at every size down to 2.5e-21 s. At such
-steps the 1 nF at VREFP would need about 1e8 A to move by the tolerance, so the node that ngspice
-names is not where the trouble starts.
+Because one passing run shows nothing, we count stops over a population: the channel deck cut
+at 16.6 µs, a −1 pF imbalance, mismatch seeds 101 to 124 at tt and at ss. ``make stoprate``
+runs it eight at a time and prints stops per runs, with the seeds that stopped. The counts below
+were made with ``benches/stoprate.py`` on copies of the tree.
 
-On a 1 µs copy of that run, each of these ran through: stopping at 0.6745 µs and resuming with
-nothing changed, a 1 ns step limit, ``method=trap``, ``reltol=1e-3``, and no ``rshunt``. Every
-change of the step sequence moves the stop away, so a single case cannot show a fix, and we have
-not found a setting that lowers the rate of stops.
+.. list-table::
+   :header-rows: 1
 
-Fix for the transfer bench: its dC now enters through bench capacitors whose bottom plates move
-while the drivers are parked, so the five runs of a corner are the same circuit up to 4.5 µs and
-take one start-up between them. With the deck committed at 5e80fa4, ``signoff sim`` ran all five
-corners through, and the sensitivity on the schematic was 3.330 V/pF at tt, 3.328 at ss_mimtyp and
-3.333 at ff_mimtyp. The channel deck is unchanged, and its
-mismatch sample 5 at −1 pF still stops at 16.0 µs. Any change to that netlist moves the stops in
-all 20 channel runs, including those of rows that are met.
+   * - netlist
+     - tt
+     - ss
+   * - as at 50d68b1 (510 unit capacitors, CLK_LV and CMP_LV unloaded)
+     - 5 of 24 (103, 104, 105, 111, 112)
+     - 0 of 24
+   * - trim bank as one cap_cmim per bit, sar_cal's pin capacitance on CLK_LV and CMP_LV
+     - 5 of 24 (104, 105, 109, 119, 123)
+     - 1 of 24 (112)
+   * - the same with d_cosim irreversible=0
+     - 5 of 24 (102, 109, 111, 113, 122)
+     - not run
+   * - the same with d_cosim's output delay at 15 ns, longer than the 10 ns step limit
+     - 4 of 24 (104, 105, 109, 119)
+     - not run
+   * - the same with CLK from a PWL source
+     - 0 of 24
+     - 0 of 24
 
-The channel stop behaves the same way. Run alone, sample 5 stops at 16.0007 µs, the start of a
-CLK edge, after 90 ns of 10 ns steps in which no node moved by more than 1.3 mV, and before
-CLK_LV has left 0 V. Stopping that run at 15.999 µs and resuming it with nothing changed
-took it through to 16.2 µs, and so did resuming with ``method=trap``, ``reltol=1e-3`` or
-``gmin=1e-10``.
+Neither setting of d_cosim changed the rate. One single run settled the role of the logic: the
+nominal tt run of the present channel, which stopped at 16.0007 µs, stopped at the same instant
+again with a copy of sar_cal whose code never changes. The stop has nothing to do with the
+first decision, which happens to be registered on that edge.
+
+Cause
+-----
+
+16.0007 µs is the fourth rising edge of the bench clock, ``pulse(0 vdd 1.0007u 2n 2n 2.498u
+5u)``, and the last step of a stopped run is a few units in the last place of that time. The
+PULSE source in ngspice's sources places its breakpoints from ``floor((t − td)/per)``, and in
+floating point that quotient can come out just below a whole number, so the source can take
+itself to be at the end of the previous period and ask for a breakpoint a rounding error away.
+We did not trace it inside ngspice, so this is the likely mechanism, not a proven one. It fits
+what was seen: the stop is at one edge only, the last step is about 1e-20 s whatever the
+circuit, and it depends on the step history, which is why seeds, netlist changes and the 0.7 ns
+clock offset moved it.
+
+Fix
+---
+
+The channel and transfer benches drive CLK from a PWL source with every corner written out, so
+no breakpoint is derived from a division. With that change alone the population had no stop at
+tt or at ss, including the seeds that stopped before. The loads on CLK_LV and CMP_LV and the
+merged trim bank stay, because they model the real circuit and the bank is cheaper to simulate.
+``rshunt`` and the 2 ns step limit of the transfer bench also stay; they were added for the
+start-up stops and were not measured again.
