@@ -24,7 +24,7 @@ def main(source, target):
     bottom.set_ylabel("CAL_DONE (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
-    top.set_title("channel bench, tt, schematic: calibration against +0.6 pF, then a 0.2 pF step at 61.5 us", fontsize=9)
+    top.set_title("channel bench, tt, extracted core: calibration against +0.6 pF, then a 0.2 pF step at 61.5 us", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 

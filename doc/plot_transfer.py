@@ -20,7 +20,7 @@ def main(folder, target, label):
                                          gridspec_kw={"height_ratios": [2, 1]})
     top.plot(deltas, readings, "o-")
     top.set_ylabel("OUTP - OUTM (V)")
-    top.set_title(f"transfer bench, {label}, schematic\nendpoint slope {slope:.3f} V/pF", fontsize=9)
+    top.set_title(f"transfer bench, {label}, extracted core\nendpoint slope {slope:.3f} V/pF", fontsize=9)
     top.grid(alpha=0.3)
     line = [readings[0] + slope * (delta - deltas[0]) for delta in deltas]
     bottom.plot(deltas, [1e3 * (reading - fit) for reading, fit in zip(readings, line)], "o-")

@@ -41,7 +41,7 @@ were made with ``benches/stoprate.py`` on copies of the tree.
      - not run
    * - the same with CLK from a PWL source
      - 0 of 24
-     - 0 of 24
+     - 0 of 6 (stopped there to free the machine)
 
 Neither setting of d_cosim changed the rate. One single run settled the role of the logic: the
 nominal tt run of the present channel, which stopped at 16.0007 µs, stopped at the same instant
@@ -65,8 +65,8 @@ Fix
 ---
 
 The channel and transfer benches drive CLK from a PWL source with every corner written out, so
-no breakpoint is derived from a division. With that change alone the population had no stop at
-tt or at ss, including the seeds that stopped before. The loads on CLK_LV and CMP_LV and the
+no breakpoint is derived from a division. With that change alone the population had no stop in
+30 runs, among them the five tt seeds that had stopped with the same netlist and a PULSE clock. The loads on CLK_LV and CMP_LV and the
 merged trim bank stay, because they model the real circuit and the bank is cheaper to simulate.
 ``rshunt`` and the 2 ns step limit of the transfer bench also stay; they were added for the
 start-up stops and were not measured again.

@@ -26,38 +26,31 @@ The excitation drivers apply an antiphase ±1.0 V square wave about VDD/2 to the
 200 kHz. The charge amplifier integrates the bridge's charge on Cint = 0.6 pF, the chopper at its
 output swings the signal back to DC in step with the excitation, and the sample-and-hold takes it
 just before every excitation edge. A reading is the mean of the two held phases of one period.
-The design is described in [doc/design.rst](doc/design.rst) and its plan review in
-[doc/design_review.rst](doc/design_review.rst).
+Calibration periods drive the bridge exactly as normal operation does, so the search nulls the
+charge that a reading sees. charge_amp, cmfb and chopper are drawn from the kit's PCells, and
+every bench simulates their extracted layout. The design is described in
+[doc/design.rst](doc/design.rst), its plan review in [doc/design_review.rst](doc/design_review.rst)
+and its use in [doc/datasheet.rst](doc/datasheet.rst).
+
+## Ports
+
+| port | direction | level | use |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V | analog supply and ground |
+| VDDD | supply | 1.08 to 1.32 V | sar_cal and the low side of the level shifters |
+| VREFP, VREFN | input | VDD/2 ± 1.0 V | excitation levels from the bench reference |
+| VCM | input | midpoint of VREFP and VREFN, within ±10 mV | park level before the first normal edge, rest level of idle trim units |
+| IBIAS | input | 10 µA into the IP | bias |
+| CLK | input | 0 to VDD, 200 kHz | excitation clock |
+| RSTN | input | 0 to VDDD | calibration starts when it rises. It must stay low for at least 20 µs after VDD, VDDD, VREFP, VREFN, VCM and IBIAS are valid |
+| VDP, VDM | output | VREFN to VREFP | excitation outputs |
+| CIP, CIM | input | VCMO (0.4·VDD) | sense inputs |
+| OUTP, OUTM | output | VCMO ± 0.6 V | differential output into 10 pF |
+| CAL_DONE | output | 0 to VDDD | calibration finished |
 
 ## Results
 
-Every figure comes from the schematic, in the sign-off run of CI at commit 5e80fa4 on 2026-12-22
-(`signoff run signoff/cv_readout.toml`, 2414 s in all). Where a row was not measured at every
-corner, the corners that ran are given.
-
-| row | limit | result | corners | status |
-|---|---|---|---|---|
-| function_tt: readout error of a 0.2 pF step after calibration | ≤ 10 % | 1.21 % | tt | met |
-| function | ≤ 10 % | 0.98 to 1.50 % | tt, ss_mimtyp, ff_mimtyp | met |
-| calibration_time | ≤ 60 µs | 49.9 µs | tt, ss, ff | met |
-| supply_current | ≤ 3.0 mA | 1.92 mA | tt | met |
-| noise (estimate from .noise) | ≤ 150 zF/√Hz | 136.3 zF/√Hz | ss, 85 C | met |
-| noise_stretch | ≤ 80 zF/√Hz | 136.3 zF/√Hz | ss, 85 C | missed (stretch) |
-| stage1_phase_margin | ≥ 60° | 72.8° | tt, ss, ff | met |
-| stage1_cm_phase_margin | ≥ 60° | 66.3° | tt, ss, ff | met |
-| buffer_phase_margin | ≥ 60° | 65.4° | tt, ss, ff | met |
-| startup | ≤ 20 µs | 5.8 µs | tt, ss, ff | met |
-| sensitivity | 3.135 to 3.465 V/pF | 3.328 to 3.333 V/pF | tt, ss_mimtyp, ff_mimtyp | met |
-| sensitivity_mim_spread | reported | 3.03 (ss) to 3.70 (ff) V/pF | ss, ff | reported |
-| settling | ≤ 1 µs | 0.58 to 0.61 µs | tt, ss, ff | met |
-| nonlinearity | ≤ 0.2 %FS | 0.018 %FS | tt, ss | met |
-| residual_offset | ±20 fF | −0.75 to 5.59 fF | 14 of 15 mismatch runs at tt | pending |
-| offset_before_trim | reported | −539 to 511 fF | 14 of 15 mismatch runs at tt | reported |
-| model_agreement, bandwidth, logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | not built yet | | pending |
-
-One of the 15 mismatch runs of the channel bench stopped with "timestep too small" in ngspice,
-so the residual-offset row has no figure for that run. What is known of the cause and what was
-tried are in `doc/failures/timestep_too_small.rst`.
+@@RESULTS
 
 ## Use
 
@@ -71,28 +64,32 @@ The tests (the measurement code's unit tests, then the whole sign-off):
 
     make check
 
-The project needs ngspice 45, Icarus Verilog, Python 3 with pip, the IHP SG13G2 kit in
+The project needs ngspice 45, Icarus Verilog, KLayout, Python 3 with pip, the IHP SG13G2 kit in
 `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine, which judges every
-row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints on
-every run.
+row of the specification and the drawn core's DRC, LVS and extraction. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
+listed in `signoff/pending`, which CI prints on every run.
+
+Longer runs outside CI: `make stoprate` counts "timestep too small" stops of the channel deck
+over 24 mismatch seeds at tt and ss, `make crossings` runs each block's shortest bench at the
+crossings of the specification's ranges (`doc/crossings.rst`), `make blocks` runs the
+pseudo-resistor, latch and logic checks, and `make layout-png` draws the layout pictures.
 
 ## Status
 
-This is the first cut of the whole channel, on the schematic. What is not met or not built yet
-is listed in `signoff/pending`, one row each with its reason: the Python model, the sar_cal
-bench and flow, the layout of the core, the planted faults, the runs at the corner crossings,
-and the residual-offset row, because ngspice stops one of the 15 mismatch runs of the channel
-bench (see `doc/failures/timestep_too_small.rst`). Each design failure met so far has a short
-note under `doc/failures/`.
+The channel is built on the schematic with its core drawn and extracted. What is not met or not
+built yet is listed in `signoff/pending`, one row each with its reason: the Python model, the
+sar_cal bench, reset test and OpenROAD flow, and the planted faults that go with them. Each
+design failure met so far has a short note under `doc/failures/`.
 
 ## Files
 
 | path | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `cv_channel.spice` and `cv_readout.spice` join them |
+| `layout/` | the KLayout script that draws charge_amp, cmfb and chopper from the kit's PCells |
 | `rtl/` | `sar_cal.sv` and the wrapper that ngspice's d_cosim runs in Icarus |
-| `benches/` | ngspice decks of the sign-off and the Python measurements of the transfer bench |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code |
-| `doc/` | design notes, the plan review, design failures and plots |
+| `benches/` | ngspice decks of the sign-off, their Python measurements and the stop counter |
+| `signoff/` | the two sign-off configurations (`core.toml` for the drawn cells, `cv_readout.toml` for the channel), the locked limits and the pending list |
+| `tests/` | unit tests of the measurement code, and the planted faults under `tests/faults/` |
+| `doc/` | design notes, the plan review, the datasheet, design failures, plots and CI times |
