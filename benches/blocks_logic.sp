@@ -71,13 +71,16 @@ meas tran ex_fall when v(ex)=$&half fall=1 td=50.5u
 meas tran exb_rise when v(exb)=$&half rise=1 td=50.5u
 let skew = max(abs(ex_rise - exb_fall), abs(ex_fall - exb_rise))
 
-* reset and park in the calibration period from 36 us
+* reset in the calibration period from 36 us, where the drivers are not parked
 meas tran rst_on when v(rst)=$&half rise=1 td=36u
 meas tran rst_off when v(rst)=$&half fall=1 td=36u
-meas tran park_on when v(park)=$&half rise=1 td=36u
-meas tran park_off when v(park)=$&half fall=1 td=36u
+meas tran park_cal max v(park) from=36u to=41.7u
+
+* the one park, from the edge that ends the search (46 us) to the first normal edge
+meas tran park_on when v(park)=$&half rise=1 td=45.5u
+meas tran park_off when v(park)=$&half fall=1 td=45.5u
 * the parked driver output must not step towards VREFP when PARK and EX change together
-meas tran exc_cal_max max v(excp) from=36.3u to=41.7u
+meas tran exc_park_max max v(excp) from=46.2u to=46.45u
 meas tran rst_normal max v(rst) from=51.6u to=58u
 meas tran park_normal max v(park) from=51.6u to=58u
 
@@ -103,8 +106,8 @@ let d2_fall_ns = d2f*1e9
 let ex_skew_ns = skew*1e9
 let cal_rst_on_us = rst_on*1e6 - 36
 let cal_rst_off_us = rst_off*1e6 - 36
-let cal_park_on_us = park_on*1e6 - 36
-let cal_park_off_us = park_off*1e6 - 36
+let park_on_us = park_on*1e6 - 46
+let park_off_us = park_off*1e6 - 46
 let edge_ns = max(edge_fall, edge_rise)*1e9
 let clkgen_idd_ua = iclk*1e6
 let cal_time_us = (done_up - rstn_up)*1e6
@@ -115,9 +118,10 @@ echo "d2_fall_ns = $&d2_fall_ns"
 echo "ex_skew_ns = $&ex_skew_ns"
 echo "cal_rst_on_us = $&cal_rst_on_us"
 echo "cal_rst_off_us = $&cal_rst_off_us"
-echo "cal_park_on_us = $&cal_park_on_us"
-echo "cal_park_off_us = $&cal_park_off_us"
-echo "cal_exc_max_v = $&exc_cal_max"
+echo "cal_park_max_v = $&park_cal"
+echo "park_on_us = $&park_on_us"
+echo "park_off_us = $&park_off_us"
+echo "park_exc_max_v = $&exc_park_max"
 echo "normal_rst_max_v = $&rst_normal"
 echo "normal_park_max_v = $&park_normal"
 echo "edge_ns = $&edge_ns"

@@ -3,9 +3,10 @@ cv_readout datasheet
 
 cv_readout reads a capacitive MEMS bridge at 3.33 V/pF differential. It is hard IP for IHP
 SG13G2 on 3.3 V sg13_hv devices, with an 8-bit trim bank that cancels the bridge imbalance at
-reset release. Every figure below comes from the schematic (junction areas from the kit's device
-models and estimated wire loads), because no block is drawn yet. The run that made each figure is
-named in the table.
+reset release. charge_amp, cmfb and chopper are drawn, and every figure below simulates their
+extracted layout (capacitance only) with the other blocks as schematics, which carry junction
+areas from the kit's device models and estimated wire loads. The run that made each figure is
+named with it.
 
 Ports
 -----
@@ -31,8 +32,8 @@ Ports
      - excitation levels from the board reference
    * - VCM
      - input
-     - VDD/2
-     - park level and rest level of idle trim units
+     - midpoint of VREFP and VREFN within ±10 mV
+     - park level before the first normal edge and rest level of idle trim units
    * - IBIAS
      - input
      - 10 µA into the IP
@@ -44,7 +45,8 @@ Ports
    * - RSTN
      - input
      - 0 to VDDD
-     - calibration starts when it rises
+     - calibration starts when it rises. It must stay low for at least 20 µs after VDD, VDDD,
+       VREFP, VREFN, VCM and IBIAS are valid
    * - VDP, VDM
      - output
      - VREFN to VREFP

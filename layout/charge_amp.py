@@ -73,7 +73,7 @@ ROWS = [
 ]
 
 # capacitors under the rows, from the centre out on the left: (name, top net, bottom net, side)
-SMALL_CAPS = [("XCI1B", "CIP", "VON", 14.09), ("XCI1A", "CIP", "VON", 14.09), ("XCC2", "VON", "VCMFB", 42)]
+SMALL_CAPS = [("XCI1B", "CIP", "VON", 13.91), ("XCI1A", "CIP", "VON", 13.91), ("XCC2", "VON", "VCMFB", 42)]
 SIDE_NETS = ["CIP", "VON", "F1", "T1", "PGN", "M1"]
 
 
