@@ -1,8 +1,9 @@
 CI time
 =======
 
-``.ci/run`` installs the Python packages, builds sar_cal for d_cosim, runs the unit tests and then
-``signoff run signoff/cv_readout.toml`` whole. The sign-off takes nearly all of the time, and
+``.ci/run`` installs the Python packages, builds sar_cal for d_cosim, runs the unit tests, draws
+the core and then runs ``signoff run signoff/core.toml`` and ``signoff run signoff/cv_readout.toml``
+whole. The sign-off takes nearly all of the time, and
 within it the channel bench, which runs 20 times (tt, ss, ff, ss_mimtyp, ff_mimtyp and 15
 mismatch samples), each a transient of 68.6 µs of the whole circuit. signoff runs eight
 simulations at once on the 8-core machine.
@@ -43,8 +44,57 @@ simulations at once on the 8-core machine.
      - 2680 s
      - SIGNOFF OPEN, exit 0, with the same figures as the sixth
 
-This is over the 30-minute aim. The 2 ns step limit that the transfer bench needed doubles its
-time points, and the channel runs cannot start before the five transfer runs free their cores.
-Shorter channel runs (fewer periods between calibration and readout) are the next step. Such a
-change moves the "timestep too small" stops among all 20 channel runs, so it needs a whole sign-off
-run of its own (``doc/failures/timestep_too_small.rst``).
+   * - eighth
+     - extracted core, full-step calibration, PWL clock (221427f)
+     - 3062 s
+     - SIGNOFF PASS for core and OPEN for cv_readout, exit 0. Other simulations (one transfer
+       deck and the quick crossing benches) shared the machine for part of the run
+   * - ninth
+     - Cint halves resized for the extracted coupling (5698429)
+     - 3380 s
+     - SIGNOFF PASS for core and OPEN for cv_readout, exit 0. The four transfer decks of the
+       crossings shared the machine for the first 30 minutes
+
+In the eighth run the core configuration took under two minutes. The cv_readout benches took
+the rest, eight simulations at a time. The table gives the wall time of each bench's runs,
+read from the times of their deck and log files, so it includes the sharing of the cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - seconds, all runs
+     - longest run
+   * - channel
+     - 20
+     - 15963
+     - 901 s
+   * - transfer
+     - 5 (five dC values in each)
+     - 5526
+     - 1146 s
+   * - startup
+     - 3
+     - 151
+     - 53 s
+   * - stage1_loop
+     - 3
+     - 123
+     - 46 s
+   * - noise
+     - 1
+     - 42
+     - 42 s
+   * - buffer_loop
+     - 3
+     - 1
+     - 1 s
+
+The channel bench is three quarters of the work, and its 20 runs fill the eight cores three
+times over while the five transfer decks hold five cores for 19 minutes. CI is still over the
+30-minute aim. Each channel run must cover the synchroniser, eight decisions and two periods on
+either side of the dC step, so a shorter run gains little. The next steps are the cost of each
+time point (the step limit, reltol, the start-up before RSTN) and a transfer deck that runs its
+five dC values as separate runs, measured against the figures of the rows before any of them is
+kept.

@@ -67,55 +67,97 @@ Ports
 Performance
 -----------
 
-The figures come from the schematic, in the sign-off run of CI at commit 5e80fa4. The corners are
-tt (3.3 V, 27 C), ss (3.0 V, −40 C) and ff (3.6 V, 85 C) with the passives at their matching
-extremes, and ss_mimtyp and ff_mimtyp with the MIM capacitor typical.
+The figures come from the extracted core (charge_amp, cmfb, chopper) with the other blocks as
+schematics, in the sign-off run of CI at commit 5698429 (3380 s), unless a line names another run. The
+corners are tt (3.3 V, 27 C), ss (3.0 V, −40 C) and ff (3.6 V, 85 C) with the passives at their
+matching extremes, and ss_mimtyp and ff_mimtyp with the MIM capacitor typical.
 
 .. list-table::
    :header-rows: 1
 
    * - parameter
      - condition
-     - value
+     - min
+     - typ (tt)
+     - max
    * - sensitivity
-     - ±0.3 pF, MIM typical (tt, ss_mimtyp, ff_mimtyp)
-     - 3.328 to 3.333 V/pF
+     - ±0.3 pF, MIM typical (ss_mimtyp, tt, ff_mimtyp)
+     - 3.313 V/pF
+     - 3.314 V/pF
+     - 3.316 V/pF
    * - sensitivity with the MIM spread
      - ss, ff
-     - 3.03 to 3.70 V/pF
+     - 3.02 V/pF
+     - 
+     - 3.67 V/pF
    * - nonlinearity
      - ±0.3 pF, tt and ss
-     - 0.018 %FS
+     - 
+     - 0.005 %FS
+     - 0.007 %FS
    * - settling of stage one to 0.1%
      - tt, ss, ff
-     - 0.58 to 0.61 µs
+     - 0.647 µs
+     - 0.650 µs
+     - 0.664 µs
    * - input-referred noise (estimate from .noise)
      - ss, 85 C
-     - 136 zF/√Hz
+     - 
+     - 
+     - 107.9 zF/√Hz
    * - readout error of a 0.2 pF step after calibration
      - tt, ss_mimtyp, ff_mimtyp
-     - 0.98 to 1.50 %
+     - 1.65 %
+     - 1.86 %
+     - 2.06 %
    * - residual offset after calibration
-     - −1, 0 and +1 pF imbalance, mismatch, tt
-     - −0.75 to 5.59 fF (14 of 15 runs)
+     - −1, 0 and +1 pF imbalance, 5 mismatch samples each, tt
+     - −0.71 fF
+     - 
+     - 5.16 fF
+   * - offset before trim
+     - the same 15 runs
+     - −535.7 fF
+     - 
+     - 534.9 fF
    * - calibration time after RSTN
      - tt, ss, ff
+     - 
+     - 49.9 µs
      - 49.9 µs
    * - supply current from VDD
      - tt
+     - 
      - 1.92 mA
-   * - phase margins (stage one, its CMFB, buffer)
+     - 
+   * - stage-one phase margin, differential and common mode
      - tt, ss, ff
-     - at least 72.8°, 66.3° and 65.4°
+     - 72.2° and 61.6°
+     - 72.2° and 64.0°
+     - 
+   * - stage-one closed-loop bandwidth
+     - tt, ss, ff
+     - 1.26 MHz
+     - 1.35 MHz
+     - 1.43 MHz
+   * - output buffer phase margin (schematic)
+     - tt, ss, ff
+     - 65.4°
+     - 74.4°
+     - 
    * - start-up of the stage-one common mode
      - tt, ss, ff
-     - at most 5.8 µs
-   * - pseudo-resistor time constant (``make blocks`` at 53dc9bc)
-     - ff and 85 C, ss and −40 C
-     - 6.1 ms and 11.3 ms
+     - 
+     - 5.3 µs
+     - 6.3 µs
 
-One of the 15 mismatch runs of the channel bench stopped with "timestep too small" in ngspice, so
-the residual offset is given for the other 14.
+The offset before trim is what the search cancelled plus what it left, (N − 128) × 5 fF of dC
+plus the residual offset, and it reads about 7% beyond the bench imbalance because of the
+common-mode step of the sense inputs (design notes, section Calibration). At power-up RSTN must
+stay low for 20 µs after the supplies, references and IBIAS are valid. From a 10 µs supply ramp
+with RSTN released exactly then, the channel calibrated a −1 pF imbalance to code 30 with a
+residual offset of 1.0 fF at ss and to code 9 with 4.2 fF at ff (extracted core, ``signoff sim``
+runs at f1962ac, before Cint was resized, so the codes and offsets there are indicative).
 
 Curves
 ------
@@ -131,3 +173,7 @@ line.
 The channel bench at tt: calibration against a +0.6 pF one-arm imbalance, then a 0.2 pF step in
 dC at 61.5 µs. Written by ``doc/plot_channel.py`` from the channel run at tt of the same sign-off
 run; ``make channel`` writes it again.
+
+.. image:: core_layout.png
+
+The drawn core: charge_amp, cmfb and chopper, from ``make layout-png``.

@@ -169,8 +169,10 @@ halves their transconductance and their flicker, and the load grew from 10.6 to 
 longer sinks load the common-mode loop's Miller node, so its capacitors grew from 1.9 to 2.6 pF
 to keep the common-mode phase margin above 60° at ff. On the schematic this took the noise
 estimate at ss and 85 C from 136.3 to 121.7 zF/√Hz, at the cost of settling (0.61 to 0.72 µs,
-worst at ff) and of closed-loop bandwidth (1.2 MHz at ff), with the same supply current.
-Extraction adds about 0.3 pF to each sense input and each output.
+worst at ff) and of closed-loop bandwidth (1.2 MHz at ff), with the same supply current
+(``signoff sim`` runs at b8ef619). Extraction adds about 0.3 pF to each sense input and each
+output, which lowers the bandwidth further. In CI at 5698429, on the extracted core, the
+estimate was 107.9 zF/√Hz, settling 0.65 to 0.66 µs and the supply current 1.92 mA at tt.
 
 Layout
 ------

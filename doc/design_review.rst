@@ -87,35 +87,43 @@ Figures in that run come from the schematic.
      - Calibration periods step the drivers exactly as normal operation does. The drivers park
        at VCM only in the reset before the first normal edge (PARK = CALL and not CALEN and not
        D2), which stays a half step for R1.
-     - ``channel`` runs with VCM 10 mV below the midpoint. @@R10
+     - ``channel`` runs with VCM 10 mV below the midpoint. In CI at 5698429 the residual
+       offset of the 15 mismatch runs at −1, 0 and +1 pF was −0.71 to 5.16 fF, extracted core.
    * - R11
      - RSTN released at 1 µs after the supplies, just before a CLK edge: the top bits are decided
        while stage one may still be starting, and a dropped top bit leaves about 500 fF.
      - serious
      - RSTN must stay low for at least 20 µs after VDD, VDDD, VREFP, VREFN, VCM and IBIAS are
-       valid. The start-up of stage one is at most 6.3 µs at tt, ss and ff and @@R11CROSS at the
-       crossings, so the rule has a margin of three.
+       valid. The start-up of stage one is at most 6.3 µs at tt, ss and ff and at the crossings
+       (``doc/crossings.rst``), so the rule has a margin of three.
      - ``channel`` from a 10 µs supply ramp with RSTN released 20 µs after it, 0.7 ns before a
-       CLK edge, at −1 pF. @@R11
+       CLK edge, at −1 pF: code 30 and a residual offset of 1.0 fF at ss, code 9 and 4.2 fF at
+       ff (``signoff sim`` at f1962ac, extracted core). The channel bench of CI releases RSTN
+       0.6 µs after its supplies, earlier than the rule, which a bench may do.
    * - R12
      - With full-step calibration stage one clips beyond about 0.33 pF, so the first calibration
        period no longer measures the offset before trim.
      - serious
      - The offset before trim is the residual offset after calibration plus (N − 128) × 5 fF of dC.
-     - ``offset_before_trim`` at −1, 0 and +1 pF. @@R12
+     - ``offset_before_trim`` at −1, 0 and +1 pF: −535.7 to −534.8 fF, −1.0 to 0.0 fF and
+       533.6 to 534.9 fF in CI at 5698429, that is the applied ±500 fF of dC and the 7% of R15.
    * - R13
      - Some whole-channel runs stopped with "timestep too small" at 16.0007 µs, which left the
        residual offset without a figure and could fail any met row by chance.
      - serious
      - The bench clock is a PWL source. The PULSE source's breakpoint at its fourth rising edge
        was the likely cause (``doc/failures/timestep_too_small.rst``).
-     - ``make stoprate``: 0 stops in 30 runs against 5 in 24 at tt before. @@R13
+     - ``make stoprate``: 0 stops in 30 runs against 5 in 24 at tt before, and no
+       stop in the 20 channel runs of CI.
    * - R14
      - Noise met with 9% margin on the schematic, and extraction takes some of it.
      - minor
      - The folding sinks are 4 µm long, the load capacitors 12.2 pF and the Miller capacitors of
        the common-mode loop 2.6 pF.
-     - ``noise`` at ss and 85 C. @@R14
+     - ``noise`` at ss and 85 C: 136.3 zF/√Hz before on the schematic, 121.7 after on the
+       schematic (``signoff sim`` at b8ef619) and 107.9 on the extracted core in CI at 5698429,
+       where the extra output capacitance lowers the bandwidth. Settling is 0.65 to 0.66 µs and
+       the supply current 1.92 mA at tt in the same run.
    * - R15
      - The search lands 6.5% beyond δ/10 fF (code 192 for +0.6 pF, where the ideal bank gives
        188), which a reader could take for an offset.
@@ -123,7 +131,8 @@ Figures in that run come from the schematic.
      - None needed. The common-mode step of the sense inputs acts on the arm's extra δ, and the
        bank cancels it with the rest, so the residual offset is unaffected. The source is
        explained in the design notes.
-     - ``transfer`` at dC = 0 and code 128 shows no offset. @@R15
+     - ``transfer`` at dC = 0 and code 128 shows no offset: −0.24 fF in CI at 5698429. The codes of the
+       same run follow 128 + 1.065·δ/10 fF: 192 at +0.6 pF, 20 or 21 at −1 pF, 234 or 235 at +1 pF.
    * - R16
      - R1's own check, a stage-one excursion under 0.55 V, read 0.554 V at ff, where Cint is 10%
        small with the MIM capacitor at bcs.
@@ -131,4 +140,5 @@ Figures in that run come from the schematic.
      - The check is replaced by what it stands for: the wave stays centred and inside the range
        where stage one's open-loop gain is within 6 dB of its peak.
      - ``transfer`` prints ``stage1_centre_mv``, and ``charge_amp_gain`` prints ``out_high_v`` and
-       ``out_low_v``. @@R16
+       ``out_low_v``. In CI at 5698429 the wave's centre was within 2.9 to 9.7 mV of VCMO, and
+       at ff stage one swung 0.894 to 1.992 V inside a linear range of 0.858 to 2.027 V.

@@ -7,10 +7,11 @@ extraction of charge_amp has 15.3 fF from CIP to VON and 17.6 fF from CIM to VOP
 2 fF across the sides, from the input wiring that runs beside the output tracks and the tabs of
 the integration capacitors. That charge sits in parallel with Cint, so the feedback
 capacitance was about 615 fF instead of 600 fF. The same run read the 0.2 pF step 4.2% low at
-tt, and most of that is this coupling too.
+tt.
 
 Fix: each drawn half of Cint is 292.5 fF (13.91 µm square) instead of 300 fF, so the drawn
 capacitors plus the extracted coupling make 0.6 pF. The schematic alone now reads about 2.5%
-high, which is expected, because every bench simulates the extraction. The CIM side has 2 fF
+high, which is expected, because every bench simulates the extraction. In CI at 5698429 the
+sensitivity was 3.313 to 3.316 V/pF and the readout error of the 0.2 pF step 1.65 to 2.06%. The CIM side has 2 fF
 more coupling than the CIP side, a gain mismatch of 0.3% between the halves, which the
 differential reading does not see.

@@ -1,0 +1,162 @@
+Crossings of the specification's ranges
+=======================================
+
+The locked corners pair slow transistors with a cold low supply and fast transistors with a hot
+high supply, each with the passives at the matching extreme. These four crossings are defined in
+``signoff/cv_readout.toml`` for ``make crossings`` and judge no row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistors
+     - supply
+     - temperature
+     - resistors, MIM and HBT
+   * - ss_hot
+     - ss
+     - 3.0 V
+     - 85 C
+     - wcs
+   * - ff_hot_lowv
+     - ff
+     - 3.0 V
+     - 85 C
+     - bcs
+   * - ss_bcs
+     - ss
+     - 3.0 V
+     - −40 C
+     - bcs
+   * - ff_wcs
+     - ff
+     - 3.6 V
+     - 85 C
+     - wcs
+
+Each block's shortest bench ran once at each crossing, on the tree of commit 5698429 with the
+core extracted (``signoff sim signoff/cv_readout.toml BENCH --corner CORNER``). The noise bench
+keeps its own temperature of 85 C, as its row does, so at ss_bcs it ran at 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ss_hot
+     - ff_hot_lowv
+     - ss_bcs
+     - ff_wcs
+   * - stage-one phase margin (worse of amplifying and reset)
+     - ≥ 60°
+     - 69.5°
+     - 70.7°
+     - 71.5°
+     - 73.0°
+   * - stage-one common-mode phase margin
+     - ≥ 60°
+     - 67.0°
+     - 61.7°
+     - 60.2°
+     - 66.3°
+   * - stage-one closed-loop bandwidth
+     -
+     - 1.20 MHz
+     - 1.22 MHz
+     - 1.39 MHz
+     - 1.30 MHz
+   * - stage-one open-loop gain
+     -
+     - 80.9 dB
+     - 81.2 dB
+     - 83.1 dB
+     - 83.2 dB
+   * - buffer phase margin
+     - ≥ 60°
+     - 75.6°
+     - 65.3°
+     - 71.3°
+     - 76.3°
+   * - start-up of the stage-one common mode
+     - ≤ 20 µs
+     - 5.98 µs
+     - 5.27 µs
+     - 6.27 µs
+     - 4.55 µs
+   * - pseudo-resistor time constant
+     - ≥ 2.5 ms
+     - 10.2 ms
+     - 8.7 ms
+     - 9.9 ms
+     - 9.2 ms
+   * - noise estimate at 85 C
+     - ≤ 150 zF/√Hz
+     - 107.9 zF/√Hz
+     - 103.5 zF/√Hz
+     - 104.9 zF/√Hz
+     - 106.8 zF/√Hz
+   * - StrongARM decision after the clock
+     -
+     - 1.01 ns
+     - 0.80 ns
+     - 0.76 ns
+     - 0.63 ns
+   * - StrongARM sign errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - level_up and level_down delay
+     - ≤ 10 ns
+     - 5.4 and 0.8 ns
+     - 3.9 and 0.6 ns
+     - 4.6 and 0.9 ns
+     - 3.1 and 0.4 ns
+   * - sensitivity over ±0.3 pF (MIM at the corner's extreme)
+     - reported
+     - 3.013 V/pF
+     - 3.640 V/pF
+     - 3.665 V/pF
+     - 3.025 V/pF
+   * - nonlinearity over ±0.3 pF
+     - ≤ 0.2 %FS at tt and ss
+     - 0.033 %FS
+     - 0.182 %FS
+     - 0.004 %FS
+     - 0.011 %FS
+   * - settling of stage one to 0.1%
+     - ≤ 1 µs
+     - 0.740 µs
+     - 0.670 µs
+     - 0.630 µs
+     - 0.686 µs
+   * - stage-one levels at ±0.3 pF
+     -
+     - 0.759 to 1.664 V
+     - 0.663 to 1.754 V
+     - 0.664 to 1.764 V
+     - 0.989 to 1.895 V
+   * - centre of the stage-one wave from VCMO
+     -
+     - 12.1 mV
+     - 8.6 mV
+     - 14.4 mV
+     - 2.6 mV
+
+The transfer bench ran its five dC values at each crossing. The sensitivity follows the MIM
+capacitor, 10% small at bcs and 10% large at wcs, as the sensitivity_mim_spread row reports at ss
+and ff.
+
+Every block works at every crossing and no row is missed. Two figures are close to their limits.
+The common-mode phase margin at ss_bcs is 60.2° against 60°, because slow transistors with the
+MIM capacitor small leave the Miller compensation of the common-mode loop at its lowest. The
+nonlinearity at ff_hot_lowv is 0.18 %FS against the 0.2 %FS that the specification sets at tt
+and ss only. There the MIM capacitor at bcs makes Cint 10% small, so stage one swings 10% more,
+from 0.66 to 1.75 V on a 3.0 V supply, and reaches into the edges of its linear range. Neither
+is a row of its own yet.
+
+blocks_logic, the bench of clkgen, the drivers and sar_cal alone, did not run at any corner: its
+d_cosim gives no output after the bench's operating point, so every sar_cal figure is missing.
+It is listed in ``signoff/pending``. The same clock generator and logic run in every channel run
+at tt, ss and ff.

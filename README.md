@@ -50,7 +50,41 @@ and its use in [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-@@RESULTS
+Every figure comes from the sign-off run of CI at commit 5698429 on 2026-12-22 (`.ci/run` on a
+clean clone, 3380 s). "extracted" means that charge_amp, cmfb and chopper were simulated from
+their extracted layout and the other blocks from their schematics. Where a row was not measured
+at every corner, the corners that ran are given.
+
+| row | limit | result | corners | from | status |
+|---|---|---|---|---|---|
+| function_tt: readout error of a 0.2 pF step after calibration | ≤ 10 % | 1.86 % | tt | extracted | met |
+| function | ≤ 10 % | 1.65 to 2.06 % | tt, ss_mimtyp, ff_mimtyp | extracted | met |
+| calibration_time | ≤ 60 µs | 49.9 µs | tt, ss, ff | extracted | met |
+| residual_offset | ±20 fF | −0.71 to 5.16 fF | 15 mismatch runs at −1, 0, +1 pF, tt | extracted | met |
+| offset_before_trim | reported | −535.7 to 534.9 fF | the same 15 runs | extracted | reported |
+| supply_current | ≤ 3.0 mA | 1.92 mA | tt | extracted | met |
+| sensitivity | 3.135 to 3.465 V/pF | 3.313 to 3.316 V/pF | tt, ss_mimtyp, ff_mimtyp | extracted | met |
+| sensitivity_mim_spread | reported | 3.02 (ss) to 3.67 (ff) V/pF | ss, ff | extracted | reported |
+| settling | ≤ 1 µs | 0.65 to 0.66 µs | tt, ss, ff | extracted | met |
+| nonlinearity | ≤ 0.2 %FS | 0.005 to 0.007 %FS | tt, ss | extracted | met |
+| noise (estimate from .noise) | ≤ 150 zF/√Hz | 107.9 zF/√Hz | ss, 85 C | extracted | met |
+| noise_stretch | ≤ 80 zF/√Hz | 107.9 zF/√Hz | ss, 85 C | extracted | missed (stretch) |
+| stage1_phase_margin | ≥ 60° | 72.2 to 72.4° | tt, ss, ff | extracted | met |
+| stage1_cm_phase_margin | ≥ 60° | 61.6 to 65.1° | tt, ss, ff | extracted | met |
+| buffer_phase_margin | ≥ 60° | 65.4 to 86.6° | tt, ss, ff | schematic (buffer not drawn) | met |
+| startup | ≤ 20 µs | 4.5 to 6.3 µs | tt, ss, ff | extracted | met |
+| model_agreement, bandwidth, logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | not built yet | | | pending |
+
+The drawn core, signed off by `signoff run signoff/core.toml` in the same run (SIGNOFF PASS):
+
+| cell | area | extracted wiring | DRC | LVS | row on the block alone (tt, ss, ff) |
+|---|---|---|---|---|---|
+| charge_amp | 64704 µm² | 2801 fF | clean | match | open-loop gain 83.0 to 83.2 dB (≥ 80 dB) |
+| cmfb | 603 µm² | 34 fF | clean | match | supply current 62.7 to 65.0 µA (≤ 100 µA) |
+| chopper | 346 µm² | 42 fF | clean | match | on-resistance 404 to 654 Ω (≤ 1 kΩ) |
+
+The planted faults of this stage (the buffer's Miller capacitor a hundredth of its size, a typing
+slip in the input-pair pattern of the layout) were caught by buffer_phase_margin and by LVS.
 
 ## Use
 
