@@ -34,7 +34,7 @@ signoff: build layout
 check: test signoff
 
 # main job: the whole channel at the typical corner, with its plot
-channel: setup build
+channel: setup build layout
 	signoff sim $(CONFIG) channel --corner tt --samples 0
 	$(PYTHON) doc/plot_channel.py $(CHANNEL_RUN)/channel.dat doc/channel_tt.png
 
@@ -44,7 +44,7 @@ plots:
 
 # block checks outside CI: the pseudo-resistor time constant at both temperature ends, the latch,
 # level shifters, clock generator and driver at the three corners
-blocks: build
+blocks: build layout
 	signoff sim $(CONFIG) pseudo_res --corner ff
 	signoff sim $(CONFIG) pseudo_res --corner ss
 	for corner in tt ss ff; do signoff sim $(CONFIG) blocks_latch --corner $$corner; done
@@ -54,7 +54,7 @@ blocks: build
 # the figures go to build/crossings/*.log and, by hand, to doc/crossings.rst
 CROSSINGS := ss_hot ff_hot_lowv ss_bcs ff_wcs
 CROSSING_BENCHES := stage1_loop buffer_loop startup pseudo_res blocks_latch blocks_logic noise transfer
-crossings: build
+crossings: build layout
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
 	  xargs -P 8 -n 2 sh -c 'signoff sim $(CONFIG) $$0 --corner $$1 --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; grep "^$$0 " build/crossings/$$0.$$1.log || echo "$$0 $$1: no figures"'
