@@ -18,11 +18,40 @@ Vcm_src cm_src 0 {vdd/2}
 Rcm cm_src vcm 20
 Ccm vcm 0 1n
 
-* clocks, rising edges at 1 us + k * 5 us
-Vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n 2.498u 5u)
+* clocks, rising edges at 1 us + k * 5 us, as PWL sources for the reason given in the channel bench
+Vclk clk_src 0 pwl(0 0
++ 1.000u 0 1.002u {vdd} 3.500u {vdd} 3.502u 0
++ 6.000u 0 6.002u {vdd} 8.500u {vdd} 8.502u 0
++ 11.000u 0 11.002u {vdd} 13.500u {vdd} 13.502u 0
++ 16.000u 0 16.002u {vdd} 18.500u {vdd} 18.502u 0
++ 21.000u 0 21.002u {vdd} 23.500u {vdd} 23.502u 0
++ 26.000u 0 26.002u {vdd} 28.500u {vdd} 28.502u 0
++ 31.000u 0 31.002u {vdd} 33.500u {vdd} 33.502u 0
++ 36.000u 0 36.002u {vdd} 38.500u {vdd} 38.502u 0
++ 41.000u 0 41.002u {vdd} 43.500u {vdd} 43.502u 0
++ 46.000u 0 46.002u {vdd} 48.500u {vdd} 48.502u 0
++ 51.000u 0 51.002u {vdd} 53.500u {vdd} 53.502u 0
++ 56.000u 0 56.002u {vdd} 58.500u {vdd} 58.502u 0
++ 61.000u 0 61.002u {vdd} 63.500u {vdd} 63.502u 0)
 Rclk clk_src clk 50
-Vclkd clkd_src 0 pulse(0 {vddd} 1u 2n 2n 2.498u 5u)
-Vrstn rstn_src 0 pwl(0 0 0.3u 0 0.302u {vddd})
+Vclkd clkd_src 0 pwl(0 0
++ 1.000u 0 1.002u {vddd} 3.500u {vddd} 3.502u 0
++ 6.000u 0 6.002u {vddd} 8.500u {vddd} 8.502u 0
++ 11.000u 0 11.002u {vddd} 13.500u {vddd} 13.502u 0
++ 16.000u 0 16.002u {vddd} 18.500u {vddd} 18.502u 0
++ 21.000u 0 21.002u {vddd} 23.500u {vddd} 23.502u 0
++ 26.000u 0 26.002u {vddd} 28.500u {vddd} 28.502u 0
++ 31.000u 0 31.002u {vddd} 33.500u {vddd} 33.502u 0
++ 36.000u 0 36.002u {vddd} 38.500u {vddd} 38.502u 0
++ 41.000u 0 41.002u {vddd} 43.500u {vddd} 43.502u 0
++ 46.000u 0 46.002u {vddd} 48.500u {vddd} 48.502u 0
++ 51.000u 0 51.002u {vddd} 53.500u {vddd} 53.502u 0
++ 56.000u 0 56.002u {vddd} 58.500u {vddd} 58.502u 0
++ 61.000u 0 61.002u {vddd} 63.500u {vddd} 63.502u 0)
+* RSTN rises 100 ns after the first CLK edge, as in the channel bench. d_cosim hands sar_cal an input
+* only when it changes, so a release before any CLK edge reached sar_cal as its first edge, with no
+* falling rst_n before it, and the search never started.
+Vrstn rstn_src 0 pwl(0 0 1.1u 0 1.102u {vddd})
 
 * clkgen and its loads
 * EX and EXB each also see half of the chopper gates, PARK/PARKB the park switches in the drivers
@@ -45,7 +74,8 @@ Asar [clk_dig rstn_dig cmp_dig] [c7_dig c6_dig c5_dig c4_dig c3_dig c2_dig c1_di
 Acode [c7_dig c6_dig c5_dig c4_dig c3_dig c2_dig c1_dig c0_dig done_dig] [c7 c6 c5 c4 c3 c2 c1 c0 done] bridge_out
 Acalen [calen_dig] [calen] bridge_vdd
 Bcmp cmp 0 v = (128*v(c7) + 64*v(c6) + 32*v(c5) + 16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)) < 200.5*{vddd} ? {vddd} : 0
-.model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2})
+* thresholds apart, as in cv_readout
+.model bridge_in adc_bridge(in_low={0.35*vddd} in_high={0.65*vddd} rise_delay=0.1n fall_delay=0.1n)
 .model bridge_out dac_bridge(out_low=0 out_high={vddd} t_rise=0.5n t_fall=0.5n)
 .model bridge_vdd dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 .model sar_dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar_cal.vvp"]
@@ -56,58 +86,58 @@ Bcmp cmp 0 v = (128*v(c7) + 64*v(c6) + 32*v(c5) + 16*v(c4) + 8*v(c3) + 4*v(c2) +
 
 .control
 set num_threads=1
-tran 10n 58u
+tran 10n 63u
 let half = vdd_level/2
 let dhalf = vddd_level/2
 
-* delays, normal period from 51 us
-meas tran d1 trig v(clk) val=$&half rise=1 td=50.5u targ v(xclk.d1) val=$&half rise=1 td=50.5u
-meas tran d1f trig v(clk) val=$&half fall=1 td=50.5u targ v(xclk.d1) val=$&half fall=1 td=50.5u
-meas tran d2 trig v(xclk.d1) val=$&half rise=1 td=50.5u targ v(xclk.d2) val=$&half rise=1 td=50.5u
-meas tran d2f trig v(xclk.d1) val=$&half fall=1 td=50.5u targ v(xclk.d2) val=$&half fall=1 td=50.5u
-meas tran ex_rise when v(ex)=$&half rise=1 td=50.5u
-meas tran exb_fall when v(exb)=$&half fall=1 td=50.5u
-meas tran ex_fall when v(ex)=$&half fall=1 td=50.5u
-meas tran exb_rise when v(exb)=$&half rise=1 td=50.5u
+* delays, normal period from 56 us
+meas tran d1 trig v(clk) val=$&half rise=1 td=55.5u targ v(xclk.d1) val=$&half rise=1 td=55.5u
+meas tran d1f trig v(clk) val=$&half fall=1 td=55.5u targ v(xclk.d1) val=$&half fall=1 td=55.5u
+meas tran d2 trig v(xclk.d1) val=$&half rise=1 td=55.5u targ v(xclk.d2) val=$&half rise=1 td=55.5u
+meas tran d2f trig v(xclk.d1) val=$&half fall=1 td=55.5u targ v(xclk.d2) val=$&half fall=1 td=55.5u
+meas tran ex_rise when v(ex)=$&half rise=1 td=55.5u
+meas tran exb_fall when v(exb)=$&half fall=1 td=55.5u
+meas tran ex_fall when v(ex)=$&half fall=1 td=55.5u
+meas tran exb_rise when v(exb)=$&half rise=1 td=55.5u
 let skew = max(abs(ex_rise - exb_fall), abs(ex_fall - exb_rise))
 
-* reset in the calibration period from 36 us, where the drivers are not parked
-meas tran rst_on when v(rst)=$&half rise=1 td=36u
-meas tran rst_off when v(rst)=$&half fall=1 td=36u
-meas tran park_cal max v(park) from=36u to=41.7u
+* reset in the calibration period from 41 us, where the drivers are not parked
+meas tran rst_on when v(rst)=$&half rise=1 td=41u
+meas tran rst_off when v(rst)=$&half fall=1 td=41u
+meas tran park_cal max v(park) from=41u to=46.7u
 
-* the one park, from the edge that ends the search (46 us) to the first normal edge
-meas tran park_on when v(park)=$&half rise=1 td=45.5u
-meas tran park_off when v(park)=$&half fall=1 td=45.5u
+* the one park, from the edge that ends the search (51 us) to the first normal edge
+meas tran park_on when v(park)=$&half rise=1 td=50.5u
+meas tran park_off when v(park)=$&half fall=1 td=50.5u
 * the parked driver output must not step towards VREFP when PARK and EX change together
-meas tran exc_park_max max v(excp) from=46.2u to=46.45u
-meas tran rst_normal max v(rst) from=51.6u to=58u
-meas tran park_normal max v(park) from=51.6u to=58u
+meas tran exc_park_max max v(excp) from=51.2u to=51.45u
+meas tran rst_normal max v(rst) from=56.6u to=63u
+meas tran park_normal max v(park) from=56.6u to=63u
 
 * excitation edge, 10 to 90 % of the 2 V step
 let high = half + 0.8
 let low = half - 0.8
-meas tran edge_fall trig v(excp) val=$&high fall=1 td=50.5u targ v(excp) val=$&low fall=1 td=50.5u
-meas tran edge_rise trig v(excp) val=$&low rise=1 td=50.5u targ v(excp) val=$&high rise=1 td=50.5u
+meas tran edge_fall trig v(excp) val=$&high fall=1 td=55.5u targ v(excp) val=$&low fall=1 td=55.5u
+meas tran edge_rise trig v(excp) val=$&low rise=1 td=55.5u targ v(excp) val=$&high rise=1 td=55.5u
 
 * clkgen supply over a normal period
-meas tran iclk avg i(Vclkgen) from=52u to=57u
+meas tran iclk avg i(Vclkgen) from=57u to=62u
 
 * calibration
 meas tran rstn_up when v(rstn_src)=$&dhalf rise=1
 meas tran done_up when v(done)=$&dhalf rise=1
 let code = (128*v(c7) + 64*v(c6) + 32*v(c5) + 16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0))/vddd_level
-meas tran code_end find code at=57u
+meas tran code_end find code at=62u
 
 let d1_ns = d1*1e9
 let d1_fall_ns = d1f*1e9
 let d2_ns = d2*1e9
 let d2_fall_ns = d2f*1e9
 let ex_skew_ns = skew*1e9
-let cal_rst_on_us = rst_on*1e6 - 36
-let cal_rst_off_us = rst_off*1e6 - 36
-let park_on_us = park_on*1e6 - 46
-let park_off_us = park_off*1e6 - 46
+let cal_rst_on_us = rst_on*1e6 - 41
+let cal_rst_off_us = rst_off*1e6 - 41
+let park_on_us = park_on*1e6 - 51
+let park_off_us = park_off*1e6 - 51
 let edge_ns = max(edge_fall, edge_rise)*1e9
 let clkgen_idd_ua = iclk*1e6
 let cal_time_us = (done_up - rstn_up)*1e6

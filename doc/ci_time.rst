@@ -98,3 +98,47 @@ either side of the dC step, so a shorter run gains little. The next steps are th
 time point (the step limit, reltol, the start-up before RSTN) and a transfer deck that runs its
 five dC values as separate runs, measured against the figures of the rows before any of them is
 kept.
+
+Solver and tolerance trials
+---------------------------
+
+The channel deck at tt (imbalance 0.6 pF, seed 1, extracted core, working tree after ee137e5) was
+rerun by hand with one setting changed at a time, seven runs side by side on the 8-core machine.
+Every run that finished gave the same figures to within 0.002 % of readout error (1.86 %, code
+192, offset 0.64 fF, 1.92 mA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - time points
+     - seconds
+     - outcome
+   * - as in CI (gear, reltol 1e-4, SPARSE)
+     - 31748
+     - 594
+     - finished
+   * - step limit 20 ns
+     - 29422
+     - 556
+     - finished
+   * - trapezoidal integration
+     - 24542
+     - 433
+     - finished
+   * - KLU solver
+     - 31750
+     - 483
+     - finished
+   * - reltol 1e-3
+     - 3042
+     - 75
+     - stopped at 8.97 µs, "timestep too small" at VREFP
+   * - reltol 1e-3 with the KLU solver
+     - 17549
+     - 283
+     - finished
+
+KLU with reltol 1e-3 halves the run, but reltol 1e-3 alone stopped one run, so it is not kept
+until ``make stoprate`` shows no stop over the seed population at tt and ss with it and the
+transfer deck runs clean at ss. None of these settings is in CI yet.

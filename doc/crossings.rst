@@ -156,7 +156,95 @@ and ss only. There the MIM capacitor at bcs makes Cint 10% small, so stage one s
 from 0.66 to 1.75 V on a 3.0 V supply, and reaches into the edges of its linear range. Neither
 is a row of its own yet.
 
-blocks_logic, the bench of clkgen, the drivers and sar_cal alone, did not run at any corner: its
-d_cosim gives no output after the bench's operating point, so every sar_cal figure is missing.
-It is listed in ``signoff/pending``. The same clock generator and logic run in every channel run
-at tt, ss and ff.
+blocks_logic, the bench of clkgen, the drivers and sar_cal alone, first gave no calibration
+figure at any corner (the failure note on sar_cal never reset in the block bench). After its fix
+it ran at tt, ss, ff and the four crossings on the working tree after ee137e5 (schematic, since
+the bench holds none of the drawn cells). sar_cal's comparator answers 1 while the code is 200
+or less, so the search must end at 200.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - ss_hot
+     - ff_hot_lowv
+     - ss_bcs
+     - ff_wcs
+   * - CLK to D1 delay, rising / falling (ns)
+     - 251 / 245
+     - 260 / 237
+     - 242 / 248
+     - 248 / 250
+     - 204 / 207
+     - 216 / 196
+     - 291 / 299
+   * - EX to EXB skew (ns)
+     - 0.03
+     - 0.01
+     - 0.06
+     - 0.05
+     - 0.05
+     - 0.01
+     - 0.06
+   * - stage-one reset in a calibration period, from the falling edge (µs)
+     - 0.254
+     - 0.262
+     - 0.244
+     - 0.250
+     - 0.206
+     - 0.218
+     - 0.293
+   * - PARK in a calibration period (V)
+     - 0.005
+     - 0.003
+     - 0.006
+     - 0.005
+     - 0.005
+     - 0.003
+     - 0.006
+   * - the one park, from the last decision (µs)
+     - 0.50
+     - 0.52
+     - 0.48
+     - 0.50
+     - 0.41
+     - 0.43
+     - 0.58
+   * - parked driver's highest level in that park (V), VCM
+     - 1.65, 1.65
+     - 1.50, 1.50
+     - 1.80, 1.80
+     - 1.50, 1.50
+     - 1.50, 1.50
+     - 1.50, 1.50
+     - 1.80, 1.80
+   * - excitation edge, 10 to 90 % (ns)
+     - 9.8
+     - 11.2
+     - 8.7
+     - 13.4
+     - 9.9
+     - 11.2
+     - 8.7
+   * - clkgen supply (µA)
+     - 11.5
+     - 8.5
+     - 15.4
+     - 8.0
+     - 9.2
+     - 7.8
+     - 17.5
+   * - calibration time (µs), final code
+     - 49.9, 200
+     - 49.9, 200
+     - 49.9, 200
+     - 49.9, 200
+     - 49.9, 200
+     - 49.9, 200
+     - 49.9, 200
+
+The parked driver never steps towards VREFP, the drivers do not park in calibration or in
+normal operation, and the search ends at 200 with CAL_DONE 49.9 µs after RSTN at every corner.
