@@ -34,20 +34,8 @@ Vclk clk_src 0 pwl(0 0
 + 56.000u 0 56.002u {vdd} 58.500u {vdd} 58.502u 0
 + 61.000u 0 61.002u {vdd} 63.500u {vdd} 63.502u 0)
 Rclk clk_src clk 50
-Vclkd clkd_src 0 pwl(0 0
-+ 1.000u 0 1.002u {vddd} 3.500u {vddd} 3.502u 0
-+ 6.000u 0 6.002u {vddd} 8.500u {vddd} 8.502u 0
-+ 11.000u 0 11.002u {vddd} 13.500u {vddd} 13.502u 0
-+ 16.000u 0 16.002u {vddd} 18.500u {vddd} 18.502u 0
-+ 21.000u 0 21.002u {vddd} 23.500u {vddd} 23.502u 0
-+ 26.000u 0 26.002u {vddd} 28.500u {vddd} 28.502u 0
-+ 31.000u 0 31.002u {vddd} 33.500u {vddd} 33.502u 0
-+ 36.000u 0 36.002u {vddd} 38.500u {vddd} 38.502u 0
-+ 41.000u 0 41.002u {vddd} 43.500u {vddd} 43.502u 0
-+ 46.000u 0 46.002u {vddd} 48.500u {vddd} 48.502u 0
-+ 51.000u 0 51.002u {vddd} 53.500u {vddd} 53.502u 0
-+ 56.000u 0 56.002u {vddd} 58.500u {vddd} 58.502u 0
-+ 61.000u 0 61.002u {vddd} 63.500u {vddd} 63.502u 0)
+* the logic's clock is CLK scaled to VDDD, so its edges are CLK's own
+Bclkd clkd_src 0 V = v(clk_src)*{vddd/vdd}
 * RSTN rises 100 ns after the first CLK edge, as in the channel bench. d_cosim hands sar_cal an input
 * only when it changes, so a release before any CLK edge reached sar_cal as its first edge, with no
 * falling rst_n before it, and the search never started.

@@ -158,7 +158,7 @@ is a row of its own yet.
 
 blocks_logic, the bench of clkgen, the drivers and sar_cal alone, first gave no calibration
 figure at any corner (the failure note on sar_cal never reset in the block bench). After its fix
-it ran at tt, ss, ff and the four crossings on the working tree after ee137e5 (schematic, since
+it ran at tt, ss, ff and the four crossings on the tree of 576759d (schematic, since
 the bench holds none of the drawn cells). sar_cal's comparator answers 1 while the code is 200
 or less, so the search must end at 200.
 
