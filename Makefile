@@ -5,7 +5,7 @@ CHANNEL_RUN := build/signoff/cv_readout.sim.channel/spec/channel/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORE_CELLS := charge_amp cmfb chopper
 
-.PHONY: all setup build test signoff check channel plots blocks cells stoprate crossings layout layout-png clean
+.PHONY: all setup build test signoff check channel plots blocks cells sar sar-cases stoprate crossings layout layout-png clean
 
 all: build
 
@@ -23,6 +23,14 @@ cells: cells/trim_bank.spice
 
 cells/trim_bank.spice: cells/trim_bank.py
 	$(PYTHON) cells/trim_bank.py
+
+# sar_cal's testbench around the model and its reset test, in Icarus
+sar:
+	$(PYTHON) benches/sar.py
+
+# the testbench's cases come from the model; regenerate after editing either
+sar-cases:
+	$(PYTHON) tests/logic/make_cases.py
 
 test: setup build
 	$(PYTHON) -m pytest -q tests
