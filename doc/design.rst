@@ -105,6 +105,13 @@ and we have not added it.
 The offset before trim is taken from the search result, because stage one clips in calibration:
 it is the residual offset after calibration plus (N − 128) × 5 fF of dC.
 
+``make sar`` runs sar_cal in Icarus with its comparator answered from the model's calibration
+equation, sampled at the falling edge of CLK as the StrongARM does. The testbench checks the final
+code against the model for every code, both clamped ends and 200 random imbalances and latch
+offsets, with CAL_DONE on the tenth rising edge after RSTN is released at six phases of CLK and
+again after a second reset. A reset test starts with every input unknown and counts unknown outputs
+once RSTN has been asserted.
+
 Blocks
 ------
 
