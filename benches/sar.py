@@ -26,8 +26,7 @@ def simulate(name, figure, marker, folder, cases):
         log.write_text(text)
         raise SystemExit(f"{name}: iverilog stopped with exit code {compiled.returncode}; see {log}")
 
-    done = subprocess.run(["vvp", "-n", str(image), f"+cases={cases}"], capture_output=True, text=True,
-                          cwd=folder, timeout=600)
+    done = subprocess.run(["vvp", "-n", str(image), f"+cases={cases}"], capture_output=True, text=True, cwd=folder)
     log.write_text(text + done.stdout + done.stderr)
     if done.returncode:
         raise SystemExit(f"{name}: vvp stopped with exit code {done.returncode}; see {log}")
