@@ -5,7 +5,7 @@ CHANNEL_RUN := build/signoff/cv_readout.sim.channel/spec/channel/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORE_CELLS := charge_amp cmfb chopper
 
-.PHONY: all setup build test signoff check channel plots blocks cells stoprate crossings layout layout-png clean
+.PHONY: all setup build test signoff check channel plots blocks cells stoprate crossings layout layout-png flow clean
 
 all: build
 
@@ -69,6 +69,10 @@ layout:
 
 layout-png: layout
 	for cell in $(CORE_CELLS) core; do $(KLAYOUT) -r layout/render.py -rd cell=$$cell; done
+
+# sar_cal through the kit's OpenROAD flow, into build/flow
+flow:
+	flow/run_flow.sh
 
 clean:
 	rm -rf build
