@@ -15,7 +15,7 @@ export SETUP_SLACK_MARGIN = 0.1
 
 # floorplan
 # The stock grid needs a core of about 54 um across for its TopMetal1 straps, so the
-# utilisation stays at 40% (a 58 um core) although the cells would fit in less.
+# utilisation stays at 40% (a 59 um core) although the cells would fit in less.
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
 

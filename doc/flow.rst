@@ -1,0 +1,118 @@
+sar_cal through the OpenROAD flow
+=================================
+
+sar_cal is taken from RTL to GDS by the stock OpenROAD flow scripts of the IHP SG13G2 kit, with
+the 1.2 V standard cells (sg13g2_stdcell). ``make flow`` runs ``flow/run_flow.sh``, which reads
+``flow/config.mk`` and ``flow/constraint.sdc`` and leaves everything under ``build/flow``. It runs
+on two threads, since the machine is shared with long simulations.
+
+Constraints
+-----------
+
+The bench clock is 200 kHz, but we close timing at a 20 ns period. At 5 us every path would pass
+by microseconds and the port budgets would mean nothing, while 20 ns still leaves the logic a wide
+margin. The ports are budgeted against the clock as a real pin would be:
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - value
+   * - clock period (clk)
+     - 20 ns
+   * - clock uncertainty
+     - 0.2 ns setup, 0.05 ns hold
+   * - input and output delay
+     - 5 ns max (25% of the period), 0 ns min
+   * - derate
+     - 0.95 early, 1.05 late, on cells and nets
+   * - input driver
+     - sg13g2_buf_4, clk included
+   * - output load
+     - 10 fF
+   * - max fanout
+     - 8
+
+Port delays count from the mean clock arrival at the registers (``at_mean_arrival`` of the
+sign-off's SDC helpers). Before the tree is built that is plain ``-clock clk``, so the stock
+repair after clock tree synthesis is skipped. Instead ``flow/post_cts.tcl`` reads the SDC again
+with the tree marked as built, which adds a ``-reference_pin``, and repairs timing and legalises
+there.
+
+Flow settings
+-------------
+
+The flow repairs and reports two corners in one session, slow (1.08 V, 125 C) and fast (1.32 V,
+−40 C), with a hold margin and a setup margin of 0.1 ns each. The typical library is used for
+synthesis only. A few settings differ from the platform's defaults:
+
+- Routing tracks on Metal1 to Metal5 have a 0.48 um pitch in x and 0.42 um in y, on the cells'
+  grid, and global routing takes a layer adjustment of 0.3.
+- The clock tree uses clusters of 8 sinks at most, because the Liberty fanout limit of 8 holds on
+  the clock too, and 100 um between buffers.
+- Fill is sg13g2_fill_1 and sg13g2_fill_2 only, with no decap cells.
+- The core utilisation is 40%. The stock power grid needs about 54 um of core width for its
+  TopMetal1 straps, and at 55% floorplanning stopped with PDN-0185.
+- ``flow/final_corners.tcl`` adds the worst setup and hold slack of each corner to the metrics of
+  the finish stage, because the stock metrics give only the worst over both corners.
+
+After the flow, the kit's minimal KLayout DRC deck is run on the final GDS without its density
+rules. Those rules (Activ, GatPoly and metal density) hold for the whole chip, whose fill is placed
+at the top level, and on this small block alone they flag 15 markers. The flow's own ``make lvs``
+is not used.
+
+Figures
+-------
+
+The ``flow`` bench of ``signoff/cv_readout.toml`` runs ``flow/flow_figures.py``, which runs the
+flow afresh and then reads its reports. It prints three figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - read from
+   * - ``violations``
+     - markers in the DRC report of detailed routing, plus nets still breaking the antenna
+       rule after routing (detailed routing metrics), plus markers of the KLayout DRC deck
+   * - ``slack_slow_ns``
+     - worse of setup and hold slack at the slow corner, finish metrics
+   * - ``slack_fast_ns``
+     - worse of setup and hold slack at the fast corner, finish metrics
+
+A missing report or a field that is not a number stops the script with a non-zero exit, so a
+broken run never reads as clean.
+
+Results
+-------
+
+The run below is of commit 6362967, on a clean clone, through
+``signoff sim signoff/cv_readout.toml flow``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - die
+     - 94.6 um × 94.6 um (8941 um²)
+   * - core
+     - 3348 um², 15 rows
+   * - standard cells (without fill)
+     - 93, of which 20 registers, 5 clock buffers and 19 buffers added by repair (port
+       and hold buffers)
+   * - cell area and utilisation
+     - 1597 um², 48%
+   * - setup slack, slow and fast
+     - 13.815 ns, 14.388 ns
+   * - hold slack, slow and fast
+     - 0.358 ns, 0.115 ns
+   * - ``slack_slow_ns``, ``slack_fast_ns``
+     - 0.358 ns, 0.115 ns
+   * - routing DRC, antenna and KLayout DRC markers
+     - 0, 0, 0
+   * - run time (flow and DRC, two threads)
+     - 135 s
+
+Hold sets both figures. The repair after the tree inserted two hold buffers, and the fast corner
+keeps just the 0.1 ns margin that the repair aims at.
