@@ -1,0 +1,553 @@
+"""Model bench: block simulations that give the model its parameters at one corner, and a short
+channel transient that the model's sensitivity is held against."""
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import cv_model  # noqa: E402
+import transfer_post  # noqa: E402
+from measure import MeasureError, crossings, read_wrdata, value_at  # noqa: E402
+
+# charge_amp comes from $SIGNOFF_NETLIST; every other cell from its schematic
+SCHEMATIC_CELLS = ["bias", "cmfb", "exc_driver", "chopper", "sample_hold", "out_buffer", "strongarm",
+                   "trim_bank", "clkgen", "level_up", "level_down", "cv_channel"]
+PARAMETER_FILE = "model_parameters.json"
+CHANNEL_DELTAS_FF = (-300, 300)
+
+
+STAGE_ONE = """model_stage1: capacitances, gains and noise of charge_amp with cmfb in the channel's load
+.include @HEADER@
+.include @CELLS@
+.option gmin=1e-15
+* the sense inputs hang on the pseudo-resistors alone, so the operating point needs a start near VCMO
+.nodeset v(cip)={0.4*vdd} v(cim)={0.4*vdd} v(vop)={0.4*vdd} v(von)={0.4*vdd}
+
+VDD vdd 0 {vdd}
+Ibias vdd ibias 10u
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+Vcm cm 0 {vdd/2}
+
+* antiphase excitation about VCM
+Vexp exp cm dc 0 ac 0
+Vexm exm cm dc 0 ac 0 180
+
+* bridge at dC = 0.1 pF
+Cpp exp cip 5.05p
+Cmp exm cip 4.95p
+Cmm exm cim 5.05p
+Cpm exp cim 4.95p
+Cparp cip 0 5p
+Cparm cim 0 5p
+
+* stage one and its loads: amplifying, code 128, chopper straight, tracking
+Xbias vdd 0 ibias ib_amp ib_cmfb ib_bufp ib_bufm ib_clk vcmo bias
+Rclk_load ib_clk 0 50k
+Xtrim vdd 0 cip cim exm cm lo lo lo lo lo lo lo hi trim_bank
+Xamp vdd 0 ib_amp cip cim vop von vcmfb lo hi vcmo charge_amp
+Xcmfb vdd 0 ib_cmfb vop von vcmo vcmfb cmfb
+Xlatch vdd 0 vop von lo cmp cmpb strongarm
+Xchop vdd 0 vop von chp chn hi lo chopper
+Xsh vdd 0 chp chn hp hn hi lo sample_hold
+XbufP vdd 0 ib_bufp hp outp out_buffer
+XbufM vdd 0 ib_bufm hn outm out_buffer
+Cloadp outp 0 10p
+Cloadm outm 0 10p
+
+* test currents of the two-port (CIP-CIM, VON-VOP)
+Iinp 0 cip dc 0 ac 0
+Iinm cim 0 dc 0 ac 0
+Ioutn 0 von dc 0 ac 0
+Ioutp vop 0 dc 0 ac 0
+
+.control
+set num_threads=1
+op
+let offset_mv = 1e3*(v(vop) - v(von))
+echo "offset_out_mv = $&offset_mv"
+
+* two-port from two current injections, as in the stage-one loop bench
+alter Iinp acmag = 0.5
+alter Iinm acmag = 0.5
+ac dec 10 10 10meg
+set pin = $curplot
+let z11 = v(cip) - v(cim)
+let z21 = v(von) - v(vop)
+alter Iinp acmag = 0
+alter Iinm acmag = 0
+alter Ioutn acmag = 0.5
+alter Ioutp acmag = 0.5
+ac dec 10 10 10meg
+alter Ioutn acmag = 0
+alter Ioutp acmag = 0
+let z11 = {$pin}.z11
+let z21 = {$pin}.z21
+let z12 = v(cip) - v(cim)
+let z22 = v(von) - v(vop)
+let dz = z11*z22 - z12*z21
+let y11 = z22/dz
+let y12 = -z12/dz
+let y21 = -z21/dz
+let y22 = z11/dz
+let omega = 2*pi*real(frequency)
+let cfb = -imag(y12)/omega
+let cnode = imag(y11)/omega
+let aol = mag(y21/y22)
+meas ac cint find cfb at=20k
+meas ac ctotal find cnode at=20k
+meas ac a0 find aol at=10
+let cint_pf = 1e12*cint
+let csense_pf = 1e12*(ctotal - cint)
+echo "cint_pf = $&cint_pf"
+echo "csense_pf = $&csense_pf"
+echo "open_loop_gain = $&a0"
+
+* closed loop from the excitation, per pF of dC with Vex = 1 V
+alter Vexp acmag = 1
+alter Vexm acmag = 1
+ac dec 20 1k 100meg
+let gcl = mag(v(von) - v(vop))/0.1
+meas ac gmid find gcl at=20k
+let g3 = gmid/sqrt(2)
+meas ac fcl when gcl=g3 fall=last
+echo "stage1_v_per_pf = $&gmid"
+echo "closed_loop_hz = $&fcl"
+
+* output noise density of stage one
+noise v(von,vop) Vexp dec 20 1k 100meg
+setplot previous
+wrdata stage1_noise.dat onoise_spectrum
+.endc
+.end
+"""
+
+CAPACITORS = """model_caps: trim bank and hold capacitors at the corner
+.include @HEADER@
+.include @CELLS@
+
+VDD vdd 0 {vdd}
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+
+* arm P of the bank at codes 128 and 129, bottom plates on sensing sources
+Vcip cip 0 dc {0.4*vdd} ac 1
+Vcim cim 0 {0.4*vdd}
+Vvcm vcm 0 {vdd/2}
+Vvdm128 vdm128 0 {vdd/2-1}
+Vvdm129 vdm129 0 {vdd/2-1}
+Xtrim128 vdd 0 cip cim vdm128 vcm lo lo lo lo lo lo lo hi trim_bank
+Xtrim129 vdd 0 cip cim vdm129 vcm hi lo lo lo lo lo lo hi trim_bank
+
+* a hold node in hold, driven from outside
+Vheld held 0 dc {0.4*vdd} ac 1
+Vin in 0 {0.4*vdd}
+Xsh vdd 0 in in held held_n lo hi sample_hold
+Rheld_n held_n 0 1g
+
+.control
+set num_threads=1
+ac lin 1 20k 20k
+let omega = 2*pi*20e3
+let bank_pf = 1e12*mag(i(Vvdm128))/omega
+let trim_lsb_ff = 1e15*(mag(i(Vvdm129)) - mag(i(Vvdm128)))/omega
+let hold_pf = 1e12*mag(i(Vheld))/omega
+echo "bank_pf = $&bank_pf"
+echo "trim_lsb_ff = $&trim_lsb_ff"
+echo "hold_pf = $&hold_pf"
+.endc
+.end
+"""
+
+SAMPLE_HOLD = """model_sample_hold: chopper and sample-and-hold in the channel's timing, two held levels
+.include @HEADER@
+.include @CELLS@
+.param level=0.3
+
+VDD vdd 0 {vdd}
+Ibias vdd ibias 10u
+Xbias vdd 0 ibias ib_amp ib_cmfb ib_bufp ib_bufm ib_clk vcmo bias
+Rclk_load ib_clk 0 50k
+Ramp_load ib_amp 0 50k
+Rcmfb_load ib_cmfb 0 50k
+
+* stage one as a bench source: a square wave of +-level that flips at the excitation edges
+* (0.5 us after each tracking window opens) and steps to -level after 5 us
+Bsig sig 0 V = (time < 5u ? {level} : -{level}) * (time > 0.5u && time < 3u || time > 5.5u && time < 8u ? 1 : -1)
+Bop vop_src 0 V = v(vcmo) + 0.5*v(sig)
+Bon von_src 0 V = v(vcmo) - 0.5*v(sig)
+Rop vop_src vop 100
+Ron von_src von 100
+Cop vop 0 12.2p
+Con von 0 12.2p
+
+* chopper follows the excitation, tracking windows 0-0.25 us and 2.5-2.75 us of each period
+Vex ex 0 pwl(0 0 0.5u 0 0.502u {vdd} 3u {vdd} 3.002u 0 5.5u 0 5.502u {vdd} 8u {vdd} 8.002u 0)
+Bexb exb 0 V = {vdd} - v(ex)
+Vsh sh 0 pwl(0 {vdd} 0.25u {vdd} 0.252u 0 2.5u 0 2.502u {vdd} 2.75u {vdd} 2.752u 0
++ 5u 0 5.002u {vdd} 5.25u {vdd} 5.252u 0 7.5u 0 7.502u {vdd} 7.75u {vdd} 7.752u 0)
+Bshb shb 0 V = {vdd} - v(sh)
+
+Xchop vdd 0 vop von chp chn ex exb chopper
+Xsh vdd 0 chp chn hp hn sh shb sample_hold
+XbufP vdd 0 ib_bufp hp outp out_buffer
+XbufM vdd 0 ib_bufm hn outm out_buffer
+Cloadp outp 0 10p
+Cloadm outm 0 10p
+
+.control
+set num_threads=1
+tran 1n 10u 0 2n
+wrdata sample_hold.dat v(hp) v(hn) v(outp) v(outm)
+.endc
+.end
+"""
+
+BUFFER = """model_buffer: out_buffer follower into 10 pF, gain, bandwidth and noise
+.include @HEADER@
+.include @CELLS@
+
+VDD vdd 0 {vdd}
+Ib vdd ib 10u
+Vin in 0 dc {0.4*vdd} ac 1
+Xbuf vdd 0 ib in out out_buffer
+Cload out 0 10p
+
+.control
+set num_threads=1
+ac dec 20 100 100meg
+let gain = mag(v(out))
+meas ac g1k find gain at=1k
+let g3 = g1k/sqrt(2)
+meas ac f3 when gain=g3 fall=last
+echo "buffer_gain = $&g1k"
+echo "buffer_hz = $&f3"
+* 100 Hz to 10 kHz, ten points a decade: index 10 is 1 kHz
+noise v(out) Vin dec 10 100 10k
+setplot previous
+let density = 1e9*onoise_spectrum[10]
+echo "buffer_nv_rthz = $&density"
+.endc
+.end
+"""
+
+DRIVER = """model_driver: excitation drivers into the bridge, levels before each sample
+.include @HEADER@
+.include @CELLS@
+
+VDD vdd 0 {vdd}
+Vrefp refp_src 0 {vdd/2+1}
+Rrefp refp_src vrefp 20
+Crefp vrefp 0 1n
+Vrefn refn_src 0 {vdd/2-1}
+Rrefn refn_src vrefn 20
+Crefn vrefn 0 1n
+Vcm cm_src 0 {vdd/2}
+Rcm cm_src vcm 20
+Ccm vcm 0 1n
+Vpark park 0 0
+Vparkb parkb 0 {vdd}
+
+* EX: first rise at 0.5 us, 200 kHz
+Vex ex 0 pulse(0 {vdd} 0.5u 2n 2n 2.498u 5u)
+Bexb exb 0 V = {vdd} - v(ex)
+XdrvP vdd 0 vrefp vrefn vcm exb park parkb vdp exc_driver
+XdrvM vdd 0 vrefp vrefn vcm ex park parkb vdm exc_driver
+
+* bridge and trim bank as the drivers see them, sense inputs at VCMO
+Vsense sense 0 {0.4*vdd}
+Cbridgep vdp sense 10.3p
+Cbridgem vdm sense 10.3p
+Cbankm vdm sense 2.56p
+
+.control
+set num_threads=1
+tran 2n 10.5u 0 2n
+* levels 0.25 us before the edges at 5.5 us and 8 us, where the held samples are taken
+let vdp_high = v(vdp)[length(time)-1]
+meas tran vdp_lo find v(vdp) at=5.25u
+meas tran vdp_hi find v(vdp) at=7.75u
+meas tran vdm_hi find v(vdm) at=5.25u
+meas tran vdm_lo find v(vdm) at=7.75u
+let vex = 0.25*(vdp_hi - vdp_lo + vdm_hi - vdm_lo)
+echo "vex_v = $&vex"
+.endc
+.end
+"""
+
+LATCH = """model_latch: StrongARM threshold from a slow differential ramp, up and down
+.include @HEADER@
+.include @CELLS@
+
+VDD vdd 0 {vdd}
+* evaluates from 50 ns in each 100 ns period
+Vclk clk 0 pulse(0 {vdd} 49n 1n 1n 48n 100n)
+* +-4 mV over 40 decisions each way, about VCMO
+Vdiff diff 0 pwl(0 -4m 4u 4m 8u -4m)
+Binp inp 0 V = {0.4*vdd} + 0.5*v(diff)
+Binn inn 0 V = {0.4*vdd} - 0.5*v(diff)
+Xlatch vdd 0 inp inn clk q qb strongarm
+Cq q 0 10f
+Cqb qb 0 10f
+
+.control
+set num_threads=1
+tran 1n 8u 0 1n
+wrdata latch.dat v(clk) v(diff) v(q)
+.endc
+.end
+"""
+
+CHANNEL = """model_channel: held output of cv_channel at two dC values, trim code 128
+.include @HEADER@
+.include @CELLS@
+.param dc=0
+
+* the transfer bench's set-up: supplies ramp from 0 V, references through 20 ohm and 1 nF
+VDD vdd 0 pwl(0 0 0.5u {vdd})
+VDDD vddd 0 pwl(0 0 0.5u {vddd})
+Vrefp refp_src 0 pwl(0 0 0.5u {vdd/2+1})
+Rrefp refp_src vrefp 20
+Crefp vrefp 0 1n
+Vrefn refn_src 0 pwl(0 0 0.5u {vdd/2-1})
+Rrefn refn_src vrefn 20
+Crefn vrefn 0 1n
+Vcm cm_src 0 pwl(0 0 0.5u {vdd/2})
+Rcm cm_src vcm 20
+Ccm vcm 0 1n
+Ibias vdd ibias 10u
+
+Vclk clk_src 0 pwl(0 0
++ 1.0000u 0 1.0020u {vdd} 3.5000u {vdd} 3.5020u 0
++ 6.0000u 0 6.0020u {vdd} 8.5000u {vdd} 8.5020u 0
++ 11.0000u 0 11.0020u {vdd} 13.5000u {vdd} 13.5020u 0
++ 16.0000u 0 16.0020u {vdd} 18.5000u {vdd} 18.5020u 0)
+Rclk clk_src clk 50
+
+* one calibration-like period, the parked reset, then code 128 held
+Vcal cal_src 0 pwl(0 0 0.5u {vddd} 6.1u {vddd} 6.102u 0)
+Rcal cal_src calen 1k
+Vc7 c7_src 0 pwl(0 0 0.5u {vddd})
+Rc7 c7_src code7 1k
+Rc6 code6 0 1k
+Rc5 code5 0 1k
+Rc4 code4 0 1k
+Rc3 code3 0 1k
+Rc2 code2 0 1k
+Rc1 code1 0 1k
+Rc0 code0 0 1k
+Cclk_lv clk_lv 0 5f
+Ccmp_lv cmp_lv 0 5f
+
+* bridge with the dC set on movers while the drivers are parked, as in the transfer bench
+Cpp vdp cip 4.85p
+Cmp vdm cip 4.85p
+Cmm vdm cim 4.85p
+Cpm vdp cim 4.85p
+Vmixp mixp 0 pwl(0 0.5 6.15u 0.5 6.22u {0.5 + dc/600})
+Vmixm mixm 0 pwl(0 0.5 6.15u 0.5 6.22u {0.5 - dc/600})
+Bmovep movep 0 V = v(vdm) + v(mixp)*(v(vdp) - v(vdm))
+Bmovem movem 0 V = v(vdm) + v(mixm)*(v(vdp) - v(vdm))
+Cmovep movep cip 0.3p
+Cmovem movem cim 0.3p
+Cparp cip 0 5p
+Cparm cim 0 5p
+Cdrvp vdp 0 0.3p
+Cdrvm vdm 0 0.3p
+
+Xch vdd 0 vddd vrefp vrefn vcm ibias clk vdp vdm cip cim outp outm
++ clk_lv cmp_lv calen code7 code6 code5 code4 code3 code2 code1 code0 cv_channel
+Cloadp outp 0 10p
+Cloadm outm 0 10p
+
+* 1 Tohm from every node as in the transfer bench, and a 2 ns step limit: at 5 ns the tt run stopped in
+* the supply ramp with "timestep too small" at VREFN
+.option rshunt=1e12 klu
+.save v(clk) v(vdp) v(xch.vop) v(xch.von) v(outp) v(outm) v(xch.vcmo)
+
+.control
+set num_threads=1
+foreach d @DELTAS@
+  alterparam dc = $d
+  reset
+  tran 2n 19.1u 0 2n uic
+  set name = transfer_{$d}.dat
+  wrdata $name v(clk) v(vdp) v(xch.vop) v(xch.von) v(outp) v(outm) v(xch.vcmo)
+end
+.endc
+.end
+"""
+
+
+def write_cells(folder, netlist):
+    """One include file: the drawn charge_amp's extraction and every other cell's schematic."""
+    lines = [f".include {netlist}"]
+    lines += [f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in SCHEMATIC_CELLS]
+    path = folder / "model_cells.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_deck(folder, name, text, header, cells):
+    """Write one deck, run it in batch mode and return its log; a failed run raises."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text.replace("@HEADER@", str(header)).replace("@CELLS@", str(cells)))
+    log = folder / f"{name}.log"
+    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|failed", text, re.M | re.I):
+        raise MeasureError(f"{deck.name}: ngspice failed (exit {result.returncode}), see {log.name}")
+    return text
+
+
+def figures(log, names):
+    """The "name = number" lines of a log, for the names asked; a missing or garbled one raises."""
+    found = {}
+    for name in names:
+        match = re.search(rf"^\s*{name}\s*=\s*(\S+)", log, re.M)
+        if not match:
+            raise MeasureError(f"{name} missing from the log")
+        try:
+            value = float(match[1])
+        except ValueError:
+            raise MeasureError(f"{name} = {match[1]} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} = {match[1]} is not finite")
+        found[name] = value
+    return found
+
+
+def stage_one_noise(path, beta, closed_loop_hz):
+    """White density and flicker corner of stage one, referred to its input, fitted to the output
+    density between 20 and 200 kHz after the noise gain and the closed-loop pole are taken out."""
+    wave = read_wrdata(path, ["noise"])
+    points = [(f, s * s * beta * beta * (1 + (f / closed_loop_hz) ** 2))
+              for f, s in zip(wave["time"], wave["noise"]) if 20e3 <= f <= 200e3]
+    if len(points) < 4:
+        raise MeasureError(f"{path}: too few noise points between 20 and 200 kHz")
+    # least squares of en^2 = white + white*corner/f in x = 1/f
+    count = len(points)
+    mean_x = sum(1 / f for f, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    slope = (sum((1 / f - mean_x) * (y - mean_y) for f, y in points)
+             / sum((1 / f - mean_x) ** 2 for f, _ in points))
+    white = mean_y - slope * mean_x
+    if white <= 0:
+        raise MeasureError(f"{path}: no white floor in the stage-one noise")
+    return math.sqrt(white), max(slope / white, 0.0)
+
+
+def sample_hold_levels(path):
+    """Held differential levels at the hold nodes and at the buffer outputs, late in the holds that
+    follow the tracking windows at 2.5 us and 7.5 us, and the droop over the first of them."""
+    wave = read_wrdata(path, ["hp", "hn", "outp", "outm"])
+    time = wave["time"]
+
+    def held(node_p, node_n, when):
+        return value_at(time, wave[node_p], when) - value_at(time, wave[node_n], when)
+
+    high, low = held("hp", "hn", 4.95e-6), held("hp", "hn", 9.95e-6)
+    out_high, out_low = held("outp", "outm", 4.95e-6), held("outp", "outm", 9.95e-6)
+    droop = held("hp", "hn", 4.95e-6) - held("hp", "hn", 2.8e-6)
+    return high, low, out_high, out_low, droop
+
+
+def latch_offset(path):
+    """Differential input at which the latch's decisions change, mean of the up and down ramps."""
+    wave = read_wrdata(path, ["clk", "diff", "q"])
+    time = wave["time"]
+    level = 0.5 * max(wave["clk"])
+    decisions = []
+    for fall in crossings(time, wave["clk"], level, rising=False):
+        if fall - 5e-9 > time[0]:
+            decisions.append((fall, value_at(time, wave["diff"], fall - 40e-9),
+                              value_at(time, wave["q"], fall - 5e-9) > level))
+    up = [diff for (_, diff, q), (_, _, q_before) in zip(decisions[1:], decisions) if q and not q_before]
+    down = [diff for (_, diff, q), (_, _, q_before) in zip(decisions[1:], decisions) if q_before and not q]
+    if not up or not down:
+        raise MeasureError(f"{path}: the latch never changed its decision")
+    return 0.5 * (up[0] + down[0])
+
+
+def channel_sensitivity(folder):
+    """Sensitivity of the transistor-level channel from its two runs, in V/pF."""
+    readings = {}
+    for delta in CHANNEL_DELTAS_FF:
+        readings[delta] = transfer_post.measure_run(folder / f"transfer_{delta}.dat")[0]
+    low, high = CHANNEL_DELTAS_FF
+    return (readings[high] - readings[low]) / ((high - low) * 1e-3)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    cells = write_cells(folder, Path(os.environ["SIGNOFF_NETLIST"]))
+    temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+    log = run_deck(folder, "model_stage1", STAGE_ONE, header, cells)
+    stage = figures(log, ["offset_out_mv", "cint_pf", "csense_pf", "open_loop_gain", "stage1_v_per_pf",
+                          "closed_loop_hz"])
+    beta = cv_model.feedback_factor(stage["cint_pf"], stage["csense_pf"])
+    white, corner = stage_one_noise(folder / "stage1_noise.dat", beta, stage["closed_loop_hz"])
+
+    caps = figures(run_deck(folder, "model_caps", CAPACITORS, header, cells), ["bank_pf", "trim_lsb_ff", "hold_pf"])
+
+    run_deck(folder, "model_sample_hold", SAMPLE_HOLD, header, cells)
+    high, low, out_high, out_low, droop = sample_hold_levels(folder / "sample_hold.dat")
+
+    buffer = figures(run_deck(folder, "model_buffer", BUFFER, header, cells),
+                     ["buffer_gain", "buffer_hz", "buffer_nv_rthz"])
+    driver = figures(run_deck(folder, "model_driver", DRIVER, header, cells), ["vex_v"])
+    run_deck(folder, "model_latch", LATCH, header, cells)
+    offset = latch_offset(folder / "latch.dat")
+
+    parameters = {
+        "vex_v": driver["vex_v"],
+        "cint_pf": stage["cint_pf"],
+        "csense_pf": stage["csense_pf"],
+        "open_loop_gain": stage["open_loop_gain"],
+        "closed_loop_hz": stage["closed_loop_hz"],
+        "stage1_offset_mv": stage["offset_out_mv"],
+        "white_nv_rthz": 1e9 * white,
+        "flicker_corner_hz": corner,
+        "sample_hold_gain": (high - low) / 0.6,
+        "hold_pf": caps["hold_pf"],
+        "droop_mv": 1e3 * droop,
+        "buffer_gain": buffer["buffer_gain"],
+        "buffer_hz": buffer["buffer_hz"],
+        "buffer_nv_rthz": buffer["buffer_nv_rthz"],
+        "latch_offset_mv": 1e3 * offset,
+        "trim_lsb_ff": caps["trim_lsb_ff"],
+        "bank_pf": caps["bank_pf"],
+        "temp_c": temp_c,
+    }
+    path = folder / PARAMETER_FILE
+    path.write_text(json.dumps(parameters, indent=1) + "\n")
+
+    deltas = " ".join(str(delta) for delta in CHANNEL_DELTAS_FF)
+    run_deck(folder, "model_channel", CHANNEL.replace("@DELTAS@", deltas), header, cells)
+    transistors = channel_sensitivity(folder)
+
+    summary = cv_model.evaluate(cv_model.load_parameters(path))
+    print(f"sensitivity_error_pct = {100 * abs(summary['sensitivity_v_per_pf'] - transistors) / transistors:.4g}")
+    print(f"transistor_sensitivity_v_per_pf = {transistors:.5g}")
+    for name, value in summary.items():
+        print(f"{name} = {value:.5g}")
+    print(f"stage1_small_signal_v_per_pf = {stage['stage1_v_per_pf']:.5g}")
+    print(f"buffer_out_gain = {(out_high - out_low) / (high - low):.5g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, cv_model.ParameterError, OSError, KeyError, ValueError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,237 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import cv_model  # noqa: E402
+import model_bench  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def typical(**changes):
+    parameters = dict(
+        vex_v=1.0, cint_pf=0.6, csense_pf=19.4, open_loop_gain=1e4, closed_loop_hz=1.3e6,
+        stage1_offset_mv=0.5, white_nv_rthz=2.3, flicker_corner_hz=2e5, sample_hold_gain=1.004,
+        hold_pf=4.0, droop_mv=0.03, buffer_gain=0.999, buffer_hz=7e6, buffer_nv_rthz=46.0,
+        latch_offset_mv=0.0, trim_lsb_ff=10.0, bank_pf=1.28, temp_c=27.0,
+    )
+    parameters.update(changes)
+    return parameters
+
+
+# gain
+
+def test_ideal_sensitivity():
+    assert cv_model.ideal_sensitivity(1.0, 0.6) == pytest.approx(3.3333, rel=1e-4)
+    assert cv_model.ideal_sensitivity(0.5, 0.6) == pytest.approx(1.6667, rel=1e-4)
+
+
+def test_feedback_factor():
+    assert cv_model.feedback_factor(0.6, 19.4) == pytest.approx(0.03)
+
+
+def test_loop_gain_factor():
+    assert cv_model.loop_gain_factor(1e4, 0.03) == pytest.approx(1 / (1 + 1 / 300))
+    assert cv_model.loop_gain_factor(100, 0.03) == pytest.approx(0.75)
+
+
+def test_sensitivity_multiplies_every_stage():
+    expected = 2 / 0.6 * (1 / (1 + 1 / 300)) * 1.004 * 0.999
+    assert cv_model.sensitivity(typical()) == pytest.approx(expected, rel=1e-9)
+    assert cv_model.sensitivity(typical(cint_pf=0.66, csense_pf=19.34)) == pytest.approx(
+        2 / 0.66 * (1 / (1 + 1 / 330)) * 1.004 * 0.999, rel=1e-9)
+
+
+def test_gain_error_sign():
+    assert cv_model.gain_error_pct(typical(open_loop_gain=100, sample_hold_gain=1, buffer_gain=1)) == pytest.approx(-25)
+    assert cv_model.gain_error_pct(typical(open_loop_gain=1e12, sample_hold_gain=1.01, buffer_gain=1)) == pytest.approx(1, rel=1e-6)
+
+
+# calibration and residual offset
+
+def test_latch_offset_referred_through_excitation():
+    assert cv_model.latch_offset_ff(2.0, 0.6, 1.0) == pytest.approx(0.6)
+    assert cv_model.latch_offset_ff(2.0, 0.6, 2.0) == pytest.approx(0.3)
+
+
+def test_common_mode_gain():
+    assert cv_model.common_mode_gain(1.28, 0.6, 19.4) == pytest.approx(0.064)
+
+
+def test_search_lands_on_best_code():
+    for imbalance in range(-1300, 1300, 7):
+        for offset, cm_gain, unit in ((0, 0, 10), (3, 0.065, 10), (-4, 0.065, 9.5)):
+            assert cv_model.search(imbalance, offset, cm_gain, unit) == cv_model.best_code(imbalance, offset, cm_gain, unit)
+
+
+def test_residual_offset_quantisation():
+    # 600 fF: code 187 leaves 10 fF on one arm, 5 fF of dC
+    assert cv_model.residual_offset_ff(600) == pytest.approx(5)
+    assert cv_model.residual_offset_ff(605) == pytest.approx(2.5)
+    assert cv_model.residual_offset_ff(600, offset_ff=3) == pytest.approx(5)
+    # the common-mode step moves the code but not the residual's range
+    assert 0 < cv_model.residual_offset_ff(600, cm_gain=0.065) <= 5
+
+
+def test_worst_residual_offset_follows_latch_offset_sign():
+    assert cv_model.worst_residual_offset_ff(typical()) == pytest.approx(5)
+    # 13.33 mV is 4 fF on one arm: residuals from 4 to 14 fF, 7 fF of dC at worst
+    assert cv_model.worst_residual_offset_ff(typical(latch_offset_mv=40 / 3)) == pytest.approx(7)
+    assert cv_model.worst_residual_offset_ff(typical(latch_offset_mv=-40 / 3)) == pytest.approx(3)
+
+
+# ripple
+
+def test_ripple():
+    parameters = typical(stage1_offset_mv=-1.0, sample_hold_gain=1.0, droop_mv=-0.1, buffer_gain=1.0)
+    assert cv_model.ripple_mv(parameters) == pytest.approx(1.1)
+    assert cv_model.ripple_mv(typical(stage1_offset_mv=2.0, sample_hold_gain=1.0, droop_mv=0, buffer_gain=0.5)) == pytest.approx(1.0)
+
+
+# noise
+
+def test_stage_one_output_density():
+    assert cv_model.stage_one_output_density(1e3, 2e-9, 0, 30, 1e9) == pytest.approx(60e-9, rel=1e-6)
+    assert cv_model.stage_one_output_density(1e5, 2e-9, 1e5, 30, 1e12) == pytest.approx(math.sqrt(2) * 60e-9, rel=1e-6)
+    assert cv_model.stage_one_output_density(1e6, 2e-9, 0, 30, 1e6) == pytest.approx(60e-9 / math.sqrt(2), rel=1e-6)
+
+
+def folded_white(white, gain, chop, pole):
+    # sum over odd k of 1/(1 + (k*a)^2) is pi/(4a)*tanh(pi/(2a))
+    ratio = chop / pole
+    return math.sqrt(2 * white ** 2 * gain ** 2 * math.pi / (4 * ratio) * math.tanh(math.pi / (2 * ratio)))
+
+
+def test_folded_density_white():
+    assert cv_model.folded_density(2e-9, 0, 30, 1.3e6) == pytest.approx(folded_white(2e-9, 30, 200e3, 1.3e6), rel=2e-3)
+
+
+def test_folded_density_flicker_adds():
+    assert cv_model.folded_density(2e-9, 2e5, 30, 1.3e6) > 1.05 * cv_model.folded_density(2e-9, 0, 30, 1.3e6)
+
+
+def test_hold_ktc_density():
+    expected = math.sqrt(2 * 2 * 1.380649e-23 * 300.15 / 4e-12 / 400e3)
+    assert cv_model.hold_ktc_density(4.0, 27) == pytest.approx(expected, rel=1e-9)
+    assert cv_model.hold_ktc_density(4.0, 27) == pytest.approx(1.0176e-7, rel=1e-3)
+
+
+def test_noise_of_stage_one_alone():
+    parameters = typical(flicker_corner_hz=0, hold_pf=1e12, buffer_nv_rthz=0, sample_hold_gain=1, buffer_gain=1)
+    gain = 20 / 0.6
+    expected = 1e9 * folded_white(2.3e-9, gain, 200e3, 1.3e6) / cv_model.sensitivity(parameters)
+    assert cv_model.noise_zf_rthz(parameters) == pytest.approx(expected, rel=2e-3)
+
+
+def test_noise_of_buffers_alone():
+    parameters = typical(white_nv_rthz=0, hold_pf=1e12, buffer_nv_rthz=100)
+    expected = 1e9 * math.sqrt(2) * 100e-9 / cv_model.sensitivity(parameters)
+    assert cv_model.noise_zf_rthz(parameters) == pytest.approx(expected, rel=1e-6)
+
+
+# bandwidth
+
+def test_reading_response():
+    parameters = typical(closed_loop_hz=1e30, buffer_hz=1e30)
+    assert cv_model.reading_response(0, parameters) == pytest.approx(1)
+    assert cv_model.reading_response(200e3, parameters) == pytest.approx(0, abs=1e-12)
+    assert cv_model.reading_response(100e3, parameters) == pytest.approx(2 / math.pi, rel=1e-9)
+
+
+def test_bandwidth_of_the_held_average():
+    # sinc(x)*cos(pi*x) = sinc(2x), 3 dB down at 2*pi*x = 1.39156
+    parameters = typical(closed_loop_hz=1e30, buffer_hz=1e30)
+    assert cv_model.bandwidth_hz(parameters) == pytest.approx(1.39156 / (2 * math.pi) * 400e3, rel=1e-4)
+    assert cv_model.bandwidth_hz(typical(buffer_hz=100e3)) < 70e3
+
+
+# parameter file
+
+def test_load_parameters(tmp_path):
+    path = tmp_path / "model_parameters.json"
+    path.write_text(json.dumps(typical()))
+    assert cv_model.load_parameters(path) == typical()
+
+
+@pytest.mark.parametrize("change", [
+    {"cint_pf": None}, {"cint_pf": "0.6"}, {"vex_v": "one"}, {"open_loop_gain": True}, {"hold_pf": float("nan")},
+])
+def test_load_parameters_refuses_garbled_fields(tmp_path, change):
+    path = tmp_path / "model_parameters.json"
+    path.write_text(json.dumps(typical(**change)))
+    with pytest.raises(cv_model.ParameterError):
+        cv_model.load_parameters(path)
+
+
+def test_load_parameters_refuses_missing_field(tmp_path):
+    parameters = typical()
+    del parameters["trim_lsb_ff"]
+    path = tmp_path / "model_parameters.json"
+    path.write_text(json.dumps(parameters))
+    with pytest.raises(cv_model.ParameterError, match="trim_lsb_ff"):
+        cv_model.load_parameters(path)
+
+
+def test_load_parameters_refuses_missing_or_broken_file(tmp_path):
+    with pytest.raises(cv_model.ParameterError):
+        cv_model.load_parameters(tmp_path / "absent.json")
+    path = tmp_path / "broken.json"
+    path.write_text('{"vex_v": 1.0,')
+    with pytest.raises(cv_model.ParameterError):
+        cv_model.load_parameters(path)
+    path.write_text("[1, 2]")
+    with pytest.raises(cv_model.ParameterError):
+        cv_model.load_parameters(path)
+
+
+# simulator output
+
+def test_figures_from_a_log():
+    log = "cint                =  6.05e-13\ncint_pf = 0.605296\nopen_loop_gain = 1.4E+04\n"
+    assert model_bench.figures(log, ["cint_pf", "open_loop_gain"]) == {"cint_pf": 0.605296, "open_loop_gain": 1.4e4}
+
+
+@pytest.mark.parametrize("log", ["cint_pf = \n", "cint_pf = abc\n", "cint_pf = nan\n", "other = 1\n"])
+def test_figures_refuse_a_missing_or_garbled_value(log):
+    with pytest.raises(MeasureError):
+        model_bench.figures(log, ["cint_pf"])
+
+
+def test_stage_one_noise_fit(tmp_path):
+    beta, pole, white, corner = 0.03, 1.3e6, 2.3e-9, 2e5
+    rows = []
+    for index in range(101):
+        frequency = 1e3 * 10 ** (index / 20)
+        density = white / beta * math.sqrt((1 + corner / frequency) / (1 + (frequency / pole) ** 2))
+        rows.append(f" {frequency:.10e}  {density:.10e} ")
+    path = tmp_path / "stage1_noise.dat"
+    path.write_text("\n".join(rows) + "\n")
+    fitted_white, fitted_corner = model_bench.stage_one_noise(path, beta, pole)
+    assert fitted_white == pytest.approx(white, rel=1e-6)
+    assert fitted_corner == pytest.approx(corner, rel=1e-6)
+
+
+def test_stage_one_noise_refuses_a_garbled_file(tmp_path):
+    path = tmp_path / "stage1_noise.dat"
+    path.write_text(" 1.0e+03  x \n")
+    with pytest.raises(MeasureError):
+        model_bench.stage_one_noise(path, 0.03, 1.3e6)
+    with pytest.raises(MeasureError):
+        model_bench.stage_one_noise(tmp_path / "absent.dat", 0.03, 1.3e6)
+
+
+def test_latch_offset_needs_a_change_of_decision(tmp_path):
+    rows = []
+    for index in range(800):
+        instant = index * 10e-9
+        clk = 3.3 if (instant % 100e-9) >= 50e-9 else 0.0
+        rows.append(f"{instant:.6e} {clk:.6e} {instant:.6e} {-4e-3 + instant * 1e3:.6e} {instant:.6e} 0.0")
+    path = tmp_path / "latch.dat"
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(MeasureError):
+        model_bench.latch_offset(path)
