@@ -403,7 +403,9 @@ def run_deck(folder, name, text, header, cells):
     result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace") if log.is_file() else ""
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|failed", text, re.M | re.I):
+    # ngspice reports a failed gmin or source stepping as a warning and goes on to a transient
+    # operating point, which is a valid run
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|timestep too small", text, re.M | re.I):
         raise MeasureError(f"{deck.name}: ngspice failed (exit {result.returncode}), see {log.name}")
     return text
 
