@@ -174,6 +174,150 @@ worst at ff) and of closed-loop bandwidth (1.2 MHz at ff), with the same supply 
 output, which lowers the bandwidth further. In CI at 5698429, on the extracted core, the
 estimate was 107.9 zF/√Hz, settling 0.65 to 0.66 µs and the supply current 1.92 mA at tt.
 
+Model
+-----
+
+``model/cv_model.py`` computes the channel's figures from a few block parameters, and the model
+bench (``benches/model_bench.py``, the ``model`` command of ``signoff/cv_readout.toml``) measures
+those parameters at the corner it runs at. The bench then runs the channel at trim code 128 and
+dC = ±0.3 pF, as the transfer bench does but for two values only, and compares the two
+sensitivities. We use the model to see which block sets a figure, and the comparison catches a
+block change that the model no longer describes.
+
+The held sensitivity is
+
+    S = 2·Vex/Cint · 1/(1 + 1/(A·β)) · Gsh · Gbuf,   β = Cint/(Cint + Csense)
+
+where Csense is everything else on a sense input: 10 pF of bridge branches, 5 pF of parasitic
+capacitance, the 2.55 pF trim bank, the input pair and the wiring. Gsh is the gain of the
+chopper and the sample-and-hold, which is slightly above 1 because the channel charge of the
+switches depends on the signal. Gbuf is the gain of the buffers. Cint is measured from the
+drawn layout at the corner, so S follows the MIM capacitor's spread. The gain error is S against
+2·Vex/Cint at the same corner.
+
+The other figures are formed as follows.
+
+* Residual offset. The search lands on the largest code whose residual the latch still calls
+  positive, and a reading sees the same one-arm residual, worth half as much dC. The residual
+  therefore lies between the latch offset referred to the input, Vos·Cint/(2·Vex), and that plus
+  half an LSB of dC. The common-mode step of the sense inputs, k = 1.28 pF of bank over
+  Cint + Csense (about 6.4 %), moves the code but not the residual. The figure is the worst
+  residual over one-arm imbalances of ±1 pF.
+* Ripple. The chopper turns stage one's output offset into ± that offset at 200 kHz, and the
+  hold capacitors droop between samples. Both are gone once the two held phases are averaged.
+* Noise. Stage one's input noise en² = ew²·(1 + fk/f) appears at its output with the noise gain
+  1/β under the closed-loop pole fcl. Chopping, sampling at 400 kHz and holding bring its density
+  at every odd multiple of 200 kHz to the baseband, S0 = 2·Σ Sout((2k+1)·200 kHz). The kT/C of
+  the two hold capacitors adds 2·(2kT/Ch)/400 kHz, and the two buffers add their own density at
+  1 kHz. The sum over the sensitivity gives the input-referred estimate.
+* Bandwidth. A reading is a zero-order hold of samples at fs = 400 kHz averaged over the two
+  held phases of one period, |sinc(f/fs)·cos(π·f/fs)| = |sinc(2f/fs)|, which is 3 dB down at
+  88.6 kHz. Stage one and the buffers add a pole each.
+
+The sensitivity and the noise referral follow Utz et al., "An ultra-low noise capacitance to
+voltage converter for sensor applications in 0.35 µm CMOS" (sections 2 and 3), and the
+chopping and folding follow Enz and Temes, "Circuit techniques for reducing the effects of
+op-amp imperfections" (section on chopper stabilization). Each function of the model names its
+source.
+
+Each parameter comes from a short deck that the bench writes next to its results, with charge_amp
+from its extraction and the other cells from their schematics. The values are those of tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - deck and method
+     - tt
+   * - Cint, Csense
+     - ``model_stage1``: two-port of charge_amp with cmfb in the channel's load, from −Im(y12)/ω and Im(y11)/ω at 20 kHz
+     - 0.605 pF, 19.43 pF
+   * - A
+     - ``model_stage1``: \|y21/y22\| at 10 Hz
+     - 14150
+   * - fcl
+     - ``model_stage1``: −3 dB point of the response to the excitation
+     - 1.33 MHz
+   * - ew, fk
+     - ``model_stage1``: .noise of the stage-one output, fitted between 20 and 200 kHz
+     - 2.27 nV/√Hz, 206 kHz
+   * - stage-one output offset
+     - ``model_stage1``: operating point
+     - 0.57 mV
+   * - Vex
+     - ``model_driver``: driver levels 0.25 µs before the edges, into the bridge load
+     - 1.000 V
+   * - Gsh, droop
+     - ``model_sample_hold``: chopper and sample-and-hold in the channel's timing at ±0.3 V
+     - 1.0042, 0.03 mV
+   * - Ch, bank, LSB
+     - ``model_caps``: .ac of the hold node and of the trim bank at codes 128 and 129
+     - 4.04 pF, 1.280 pF, 10.00 fF
+   * - Gbuf, buffer pole, buffer noise
+     - ``model_buffer``: .ac and .noise of one follower into 10 pF
+     - 0.99999, 7.2 MHz, 46.3 nV/√Hz
+   * - Vos
+     - ``model_latch``: StrongARM threshold from a ramp up and down
+     - 0.0 mV (no mismatch)
+
+The figures below were printed by the model bench (``signoff sim signoff/cv_readout.toml model
+--corner CORNER``), at commit c0dd5f1 for tt and ss and at 2b0501d for ff, whose change only lets
+a run through that ngspice finished after a failed gmin stepping. All but the transistor
+sensitivity come from the model. The noise is at the corner's own temperature, so it is not the noise row's ss and 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss (MIM wcs)
+     - ff (MIM bcs)
+   * - transistor sensitivity
+     - 3.3143 V/pF
+     - 3.0227 V/pF
+     - 3.6685 V/pF
+   * - model sensitivity
+     - 3.3104 V/pF
+     - 3.0159 V/pF
+     - 3.6665 V/pF
+   * - model against transistors (model_agreement, ≤ 3 %)
+     - 0.12 %
+     - 0.22 %
+     - 0.06 %
+   * - gain error against 2·Vex/Cint
+     - +0.19 %
+     - +0.01 %
+     - +0.34 %
+   * - residual offset, worst
+     - 5.0 fF
+     - 5.5 fF
+     - 4.5 fF
+   * - ripple before averaging
+     - ±0.60 mV
+     - ±0.27 mV
+     - ±7.5 mV
+   * - noise estimate at 1 kHz
+     - 92.0 zF/√Hz
+     - 81.8 zF/√Hz
+     - 99.8 zF/√Hz
+   * - bandwidth (≥ 25 kHz, stretch)
+     - 88.3 kHz
+     - 88.3 kHz
+     - 88.3 kHz
+
+The LSB follows the MIM capacitor (10.96 fF at ss, 9.04 fF at ff), and the worst residual offset
+follows the LSB. The model's gain correction is small at every corner. Stage one's finite loop
+gain (A·β of about 430) takes 0.2 % off and the switches' channel charge puts 0.2 to 0.6 % back,
+so the MIM capacitor's spread alone sets the sensitivity's corners. At ff and 85 C stage one's
+operating point has 7.4 mV of differential output offset against 0.6 mV at tt, which gives the
+larger ripple. The residual offset and ripple leave out mismatch, because the bench runs without
+it.
+
+The planted fault ``exc_driver_pullup_vcm`` ties the driver's pull-up source to VCM instead of
+VREFP. The drivers then swing from VREFN to VCM, the model bench measures Vex = 0.5 V, and the
+model's sensitivity at tt falls to 1.655 V/pF (1.657 V/pF from the transistors), outside the
+model_sensitivity row of 3.135 to 3.465 V/pF.
+
 Layout
 ------
 

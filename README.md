@@ -112,8 +112,8 @@ pseudo-resistor, latch and logic checks, and `make layout-png` draws the layout 
 ## Status
 
 The channel is built on the schematic with its core drawn and extracted. What is not met or not
-built yet is listed in `signoff/pending`, one row each with its reason: the Python model, the
-sar_cal bench, reset test and OpenROAD flow, and the planted faults that go with them. Each
+built yet is listed in `signoff/pending`, one row each with its reason: the sar_cal bench,
+reset test and OpenROAD flow, and the planted faults that go with them. Each
 design failure met so far has a short note under `doc/failures/`.
 
 ## Files
@@ -122,6 +122,7 @@ design failure met so far has a short note under `doc/failures/`.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `cv_channel.spice` and `cv_readout.spice` join them |
 | `layout/` | the KLayout script that draws charge_amp, cmfb and chopper from the kit's PCells |
+| `model/` | the Python model of the channel, whose parameters the `model` bench measures |
 | `rtl/` | `sar_cal.sv` and the wrapper that ngspice's d_cosim runs in Icarus |
 | `benches/` | ngspice decks of the sign-off, their Python measurements and the stop counter |
 | `signoff/` | the two sign-off configurations (`core.toml` for the drawn cells, `cv_readout.toml` for the channel), the locked limits and the pending list |
