@@ -60,7 +60,8 @@ crossings: build layout
 	  xargs -P 8 -n 2 sh -c 'signoff sim $(CONFIG) $$0 --corner $$1 --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; grep "^$$0 " build/crossings/$$0.$$1.log || echo "$$0 $$1: no figures"'
 
 # "timestep too small" stops of the channel deck cut after the first decision, over 24 mismatch seeds
-stoprate: build
+stoprate: build layout
+	signoff extract $(CONFIG) $(CORE_CELLS)
 	$(PYTHON) benches/stoprate.py --corners tt ss --seeds 101-124 --jobs 8
 
 # core cells drawn from the kit's PCells into build/gds, and their pictures

@@ -78,6 +78,11 @@ Cloadm outm 0 10p
 * 1 Tohm from every node to ground, about 1 pA at these levels: without it ngspice stopped with
 * "timestep too small" in some runs, at a VREFP switching instant or a CLK edge
 .option rshunt=1e12
+
+* trapezoidal integration and the KLU solver take a third off this run with the same figures. They
+* are set here and not for the project, because KLU fails the operating point of the AC benches and
+* trapezoidal integration stopped the transfer bench at stage one's reset edges.
+.option method=trap klu
 .save v(clk) v(rstn) v(vdp) v(vrefp) v(vrefn) v(step) v(outp) v(outm) v(xdut.xch.vop) v(xdut.xch.von)
 + v(cal_done) i(VDD) v(xdut.code7) v(xdut.code6) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2)
 + v(xdut.code1) v(xdut.code0)

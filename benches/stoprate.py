@@ -34,8 +34,15 @@ def header(entry, seed):
     lines.append(f".include {models}/sg13g2_bondpad.lib")
     lines.append(f".option seed={seed} {config['spice']['options']}")
     lines.append(f".temp {entry['temp']}")
-    lines += [f".include {ROOT}/cells/{cell}.spice" for cell in config["library"]["cells"]]
+    lines += [f".include {path}" for path in netlists(config)]
     return lines
+
+
+def netlists(config):
+    """Each leaf cell's netlist; a drawn cell is simulated from its extraction, as in the sign-off."""
+    drawn = {entry["name"] for entry in config.get("cell", []) if entry.get("layout")}
+    return [ROOT / "build" / "extracted" / f"{cell}.spice" if cell in drawn else ROOT / "cells" / f"{cell}.spice"
+            for cell in config["library"]["cells"]]
 
 
 def expand(text, folder):
@@ -105,6 +112,9 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "stoprate")
     args = parser.parse_args()
     params = dict(item.split("=", 1) for item in args.param)
+    missing = [str(path) for path in netlists(tomllib.loads(CONFIG.read_text())) if not path.is_file()]
+    if missing:
+        raise SystemExit("stoprate: no netlist " + " ".join(missing) + " (`signoff extract` writes the drawn cells')")
 
     points = [(name, seed) for name in args.corners for seed in args.seeds]
     with ThreadPoolExecutor(args.jobs) as pool:

@@ -139,6 +139,54 @@ Every run that finished gave the same figures to within 0.002 % of readout error
      - 283
      - finished
 
-KLU with reltol 1e-3 halves the run, but reltol 1e-3 alone stopped one run, so it is not kept
-until ``make stoprate`` shows no stop over the seed population at tt and ss with it and the
-transfer deck runs clean at ss. None of these settings is in CI yet.
+KLU with reltol 1e-3 halves the run, but ``make stoprate`` then stopped 14 of the first 21 runs at
+tt (VREFP at 0.68 µs or 8.96 µs), so reltol stays at 1e-4.
+
+A second round ran the channel and transfer benches with ``signoff sim`` at tt and ss, eight at a
+time, on the extracted core of 6b533e9. The times are each run's own, with the other seven
+sharing the machine as in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench and setting
+     - tt
+     - ss
+     - figures against the project setting
+   * - channel, gear and SPARSE (project setting)
+     - 545 s
+     - 584 s
+     - 1.86 % and 10.48 % readout error, offset 0.64 and 3.21 fF, codes 192 and 186
+   * - channel, trapezoidal and KLU
+     - 377 s
+     - 394 s
+     - the same to 0.002 % of readout error
+   * - channel, trapezoidal with xmu 0.45 and KLU
+     - 385 s
+     - 388 s
+     - the same to 0.01 % of readout error
+   * - transfer, gear and SPARSE, 2 ns step limit (project setting)
+     - 838 s
+     - 868 s
+     - 3.3142 and 3.0226 V/pF, INL 0.0046 and 0.0074 %FS, settling 0.650 and 0.647 µs
+   * - transfer, gear and KLU, 2 ns
+     - 710 s
+     - 718 s
+     - the same to 0.001 µs of settling and 0.0002 %FS of INL
+   * - transfer, trapezoidal and KLU, 2 ns
+     - stopped
+     - 639 s
+     - at tt the runs at −300 and −150 fF stopped at 13.97 µs and 11.24 µs (VREFP), at stage
+       one's reset edges; xmu 0.45 stopped at the same instants
+   * - transfer, gear and KLU, 5 ns
+     - 572 s
+     - 594 s
+     - the same to 0.001 µs of settling and 0.0005 %FS of INL
+
+KLU also fails the operating point of the AC benches (stage1_loop found no common-mode crossover
+at tt, ss and ff, with singular-matrix warnings at the PSP noise nodes of the CMFB pairs), so the
+project's [spice] setting keeps gear and SPARSE. The channel deck sets trapezoidal integration with
+KLU, and the transfer deck KLU with a 5 ns step limit, each in its own deck. ``make stoprate``
+judged the channel setting over the population of the timestep note, 24 mismatch seeds at −1 pF
+at tt and at ss: no stop in the 48 runs cut after the first decision, and none in the same 48
+run to the end of the deck.

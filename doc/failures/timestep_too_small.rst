@@ -70,3 +70,16 @@ no breakpoint is derived from a division. With that change alone the population 
 merged trim bank stay, because they model the real circuit and the bank is cheaper to simulate.
 ``rshunt`` and the 2 ns step limit of the transfer bench also stay; they were added for the
 start-up stops and were not measured again.
+
+Solver settings
+---------------
+
+The same population later judged the solver settings tried for the CI time, on the extracted
+core (``make stoprate`` simulates the drawn cells from ``signoff extract``, as the sign-off does).
+Gear integration with reltol 1e-3 and the KLU solver stopped 14 of the first 21 tt runs, at
+0.68 µs or 8.96 µs with VREFP as the trouble node, so that run was stopped and the setting
+dropped. Trapezoidal integration with reltol 1e-4 and KLU gave no stop in 24 runs at tt and none
+in 24 at ss, and none again when the same 48 runs went on to the end of the channel deck at
+68.6 µs (``benches/stoprate.py --cut 68.6u``, 65 minutes with six runs at a time). The channel
+deck carries that setting. The transfer deck does not, because trapezoidal integration stopped
+two of its five runs at tt at stage one's reset edges (the CI time notes give the trials).
