@@ -54,6 +54,12 @@ simulations at once on the 8-core machine.
      - 3380 s
      - SIGNOFF PASS for core and OPEN for cv_readout, exit 0. The four transfer decks of the
        crossings shared the machine for the first 30 minutes
+   * - tenth
+     - channel deck with trapezoidal integration and KLU, transfer deck with KLU and a 5 ns step
+       limit (92b5328)
+     - 1886 s
+     - SIGNOFF PASS for core and OPEN for cv_readout, exit 0. Two other ngspice runs shared the
+       machine for the first 19 minutes
 
 In the eighth run the core configuration took under two minutes. The cv_readout benches took
 the rest, eight simulations at a time. The table gives the wall time of each bench's runs,
@@ -90,6 +96,14 @@ read from the times of their deck and log files, so it includes the sharing of t
      - 3
      - 1
      - 1 s
+
+In the tenth run the set-up, the tests, the layout and the core configuration took 39 s. The
+channel runs took 467 to 563 s while the machine was shared and 383 to 410 s after, and the
+transfer runs 708 to 759 s, all shared. The small benches ran last (stage1_loop 27 to 32 s,
+startup 38 to 40 s, noise 32 s, buffer_loop under 2 s). The last channel run started at 1501 s
+and ended the run at 1884 s. On a machine of its own, with the channel at about 395 s and the
+transfer at about 585 s a run (the trials below), the same work is about 11100 s of simulation,
+or about 1400 s on eight cores plus one run's tail.
 
 The channel bench is three quarters of the work, and its 20 runs fill the eight cores three
 times over while the five transfer decks hold five cores for 19 minutes. CI is still over the
