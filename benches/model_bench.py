@@ -1,11 +1,12 @@
 """Model bench: block simulations that give the model its parameters at one corner, and a short
-channel transient that the model's sensitivity is held against."""
+channel transient that the model's sensitivity is held against (left out with --blocks)."""
 import json
 import math
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -489,6 +490,9 @@ def channel_sensitivity(folder):
 
 
 def main():
+    blocks_only = sys.argv[1:] == ["--blocks"]
+    if sys.argv[1:] not in ([], ["--blocks"]):
+        raise MeasureError(f"unknown arguments {' '.join(sys.argv[1:])}; the only one is --blocks")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     cells = write_cells(folder, Path(os.environ["SIGNOFF_NETLIST"]))
@@ -533,14 +537,17 @@ def main():
     }
     path = folder / PARAMETER_FILE
     path.write_text(json.dumps(parameters, indent=1) + "\n")
-
-    deltas = " ".join(str(delta) for delta in CHANNEL_DELTAS_FF)
-    run_deck(folder, "model_channel", CHANNEL.replace("@DELTAS@", deltas), header, cells)
-    transistors = channel_sensitivity(folder)
-
     summary = cv_model.evaluate(cv_model.load_parameters(path))
-    print(f"sensitivity_error_pct = {100 * abs(summary['sensitivity_v_per_pf'] - transistors) / transistors:.4g}")
-    print(f"transistor_sensitivity_v_per_pf = {transistors:.5g}")
+
+    # the two channel runs go side by side, one thread each, because they are most of the bench's time
+    if not blocks_only:
+        with ThreadPoolExecutor(len(CHANNEL_DELTAS_FF)) as pool:
+            list(pool.map(lambda delta: run_deck(folder, f"model_channel_{delta}", CHANNEL.replace("@DELTAS@", str(delta)),
+                                                 header, cells), CHANNEL_DELTAS_FF))
+        transistors = channel_sensitivity(folder)
+        print(f"sensitivity_error_pct = {100 * abs(summary['sensitivity_v_per_pf'] - transistors) / transistors:.4g}")
+        print(f"transistor_sensitivity_v_per_pf = {transistors:.5g}")
+
     for name, value in summary.items():
         print(f"{name} = {value:.5g}")
     print(f"stage1_small_signal_v_per_pf = {stage['stage1_v_per_pf']:.5g}")

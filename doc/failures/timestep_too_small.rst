@@ -83,3 +83,7 @@ in 24 at ss, and none again when the same 48 runs went on to the end of the chan
 68.6 µs (``benches/stoprate.py --cut 68.6u``, 65 minutes with six runs at a time). The channel
 deck carries that setting. The transfer deck does not, because trapezoidal integration stopped
 two of its five runs at tt at stage one's reset edges (the CI time notes give the trials).
+
+The model bench runs its own copy of the transfer set-up at ±0.3 pF. With KLU and a 5 ns step
+limit its tt run stopped in the supply ramp ("timestep too small" at VREFN), so that copy keeps
+the 2 ns limit. The transfer deck itself ran at 5 ns at all five corners of CI at 92b5328.

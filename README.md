@@ -98,8 +98,9 @@ The tests (the measurement code's unit tests, then the whole sign-off):
 
     make check
 
-The project needs ngspice 45, Icarus Verilog, KLayout, Python 3 with pip, the IHP SG13G2 kit in
-`$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine, which judges every
+The project needs ngspice 45, Icarus Verilog, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME`
+(for sar_cal's place and route), Python 3 with pip, the IHP SG13G2 kit in `$PDK_ROOT`, and
+`signoff`, the sign-off command installed on this machine, which judges every
 row of the specification and the drawn core's DRC, LVS and extraction. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
 listed in `signoff/pending`, which CI prints on every run.
@@ -108,13 +109,14 @@ Longer runs outside CI: `make stoprate` counts "timestep too small" stops of the
 over 24 mismatch seeds at tt and ss, `make crossings` runs each block's shortest bench at the
 crossings of the specification's ranges (`doc/crossings.rst`), `make blocks` runs the
 pseudo-resistor, latch and logic checks, and `make layout-png` draws the layout pictures.
+`make sar` and `make flow` run sar_cal's Icarus benches and its OpenROAD flow alone.
 
 ## Status
 
-The channel is built on the schematic with its core drawn and extracted. What is not met or not
-built yet is listed in `signoff/pending`, one row each with its reason: the sar_cal bench,
-reset test and OpenROAD flow, and the planted faults that go with them. Each
-design failure met so far has a short note under `doc/failures/`.
+Every part of the specification is built: the channel with its core drawn and extracted, the
+Python model and its bench, sar_cal's testbench, reset test and OpenROAD flow, and the four
+planted faults. What is not met yet is listed in `signoff/pending`, one row each with its reason.
+Each design failure met so far has a short note under `doc/failures/`.
 
 ## Files
 
@@ -124,7 +126,8 @@ design failure met so far has a short note under `doc/failures/`.
 | `layout/` | the KLayout script that draws charge_amp, cmfb and chopper from the kit's PCells |
 | `model/` | the Python model of the channel, whose parameters the `model` bench measures |
 | `rtl/` | `sar_cal.sv` and the wrapper that ngspice's d_cosim runs in Icarus |
+| `flow/` | the OpenROAD flow script, configuration and constraints of sar_cal, and its figures script |
 | `benches/` | ngspice decks of the sign-off, their Python measurements and the stop counter |
 | `signoff/` | the two sign-off configurations (`core.toml` for the drawn cells, `cv_readout.toml` for the channel), the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code, and the planted faults under `tests/faults/` |
+| `tests/` | unit tests of the measurement code and the model, sar_cal's Icarus benches under `tests/logic/`, their generated cases under `tests/cases/`, and the planted faults under `tests/faults/` |
 | `doc/` | design notes, the plan review, the datasheet, design failures, plots and CI times |
