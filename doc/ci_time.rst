@@ -60,10 +60,23 @@ simulations at once on the 8-core machine.
      - 1886 s
      - SIGNOFF PASS for core and OPEN for cv_readout, exit 0. Two other ngspice runs shared the
        machine for the first 19 minutes
+   * - eleventh
+     - the model, sar_cal's benches and flow, and the planted faults that go with them (a361073)
+     - 2122 s
+     - SIGNOFF PASS for both configurations, exit 0, on a machine of its own. The model bench ran
+       its two channel transients one after the other (311 to 336 s a corner) after every deck,
+       and the driver fault ran the whole model bench again, so the faults took 297 s
+   * - twelfth
+     - model bench with its two channel transients side by side, and the driver fault's row on
+       the model_blocks bench (4cf89c5)
+     - 1730 s
+     - SIGNOFF PASS for both configurations, exit 0, on a machine of its own. The faults took 43 s
 
-In the eighth run the core configuration took under two minutes. The cv_readout benches took
-the rest, eight simulations at a time. The table gives the wall time of each bench's runs,
-read from the times of their deck and log files, so it includes the sharing of the cores.
+In the twelfth run (4cf89c5) the set-up, the tests, the layout and the core configuration took
+about 35 s, the cv_readout benches 1660 s and its faults 43 s. The table gives the wall time of
+each bench's runs, read from the times of their files, with eight simulations at a time. signoff
+starts the decks first, in the order of the configuration, and the commands (model,
+model_blocks, flow, sar) once the decks have all started.
 
 .. list-table::
    :header-rows: 1
@@ -74,27 +87,39 @@ read from the times of their deck and log files, so it includes the sharing of t
      - longest run
    * - channel
      - 20
-     - 15963
-     - 901 s
+     - 8386
+     - 472 s
    * - transfer
      - 5 (five dC values in each)
-     - 5526
-     - 1146 s
+     - 2787
+     - 569 s
+   * - model
+     - 3
+     - 716
+     - 264 s
+   * - flow
+     - 1
+     - 162
+     - 162 s
    * - startup
      - 3
-     - 151
-     - 53 s
+     - 124
+     - 47 s
    * - stage1_loop
      - 3
-     - 123
-     - 46 s
+     - 91
+     - 33 s
+   * - model_blocks
+     - 1
+     - 45
+     - 45 s
    * - noise
      - 1
-     - 42
-     - 42 s
-   * - buffer_loop
-     - 3
-     - 1
+     - 22
+     - 22 s
+   * - sar, buffer_loop
+     - 1 and 3
+     - under 2
      - 1 s
 
 In the tenth run the set-up, the tests, the layout and the core configuration took 39 s. The
@@ -105,13 +130,10 @@ and ended the run at 1884 s. On a machine of its own, with the channel at about 
 transfer at about 585 s a run (the trials below), the same work is about 11100 s of simulation,
 or about 1400 s on eight cores plus one run's tail.
 
-The channel bench is three quarters of the work, and its 20 runs fill the eight cores three
-times over while the five transfer decks hold five cores for 19 minutes. CI is still over the
-30-minute aim. Each channel run must cover the synchroniser, eight decisions and two periods on
-either side of the dC step, so a shorter run gains little. The next steps are the cost of each
-time point (the step limit, reltol, the start-up before RSTN) and a transfer deck that runs its
-five dC values as separate runs, measured against the figures of the rows before any of them is
-kept.
+The channel bench is still about two thirds of the work. CI is now under the 30-minute aim with
+about 70 s to spare, so a bench that adds more than about 500 s of simulation on eight cores
+will need time taken elsewhere first. The solver trials below are where the last third came
+from.
 
 Solver and tolerance trials
 ---------------------------

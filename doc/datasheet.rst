@@ -68,7 +68,7 @@ Performance
 -----------
 
 The figures come from the extracted core (charge_amp, cmfb, chopper) with the other blocks as
-schematics, in the sign-off run of CI at commit 5698429 (3380 s), unless a line names another run. The
+schematics, in the sign-off run of CI at commit 4cf89c5 (1730 s), unless a line names another run. The
 corners are tt (3.3 V, 27 C), ss (3.0 V, −40 C) and ff (3.6 V, 85 C) with the passives at their
 matching extremes, and ss_mimtyp and ff_mimtyp with the MIM capacitor typical.
 
@@ -94,12 +94,12 @@ matching extremes, and ss_mimtyp and ff_mimtyp with the MIM capacitor typical.
      - ±0.3 pF, tt and ss
      - 
      - 0.005 %FS
-     - 0.007 %FS
+     - 0.008 %FS
    * - settling of stage one to 0.1%
      - tt, ss, ff
-     - 0.647 µs
-     - 0.650 µs
-     - 0.664 µs
+     - 0.646 µs
+     - 0.651 µs
+     - 0.660 µs
    * - input-referred noise (estimate from .noise)
      - ss, 85 C
      - 
@@ -159,6 +159,65 @@ with RSTN released exactly then, the channel calibrated a −1 pF imbalance to c
 residual offset of 1.0 fF at ss and to code 9 with 4.2 fF at ff (extracted core, ``signoff sim``
 runs at f1962ac, before Cint was resized, so the codes and offsets there are indicative).
 
+Model
+-----
+
+The Python model (design notes, section Model) takes its parameters from block simulations at
+each corner and is held against a short transistor-level run of the channel at ±0.3 pF, with
+charge_amp extracted and the other blocks as schematics. All figures below except the transistor
+sensitivity come from the model, in the same CI run. The noise is an estimate at each corner's
+own temperature, and the residual offset and ripple leave out mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss (MIM wcs)
+     - ff (MIM bcs)
+   * - sensitivity, transistors
+     - 3.3143 V/pF
+     - 3.0227 V/pF
+     - 3.6685 V/pF
+   * - sensitivity, model
+     - 3.3104 V/pF
+     - 3.0159 V/pF
+     - 3.6665 V/pF
+   * - model against transistors (≤ 3 %)
+     - 0.12 %
+     - 0.22 %
+     - 0.06 %
+   * - gain error against 2·Vex/Cint
+     - +0.19 %
+     - +0.01 %
+     - +0.34 %
+   * - residual offset after calibration, worst over ±1 pF
+     - 5.0 fF
+     - 5.5 fF
+     - 4.5 fF
+   * - 200 kHz ripple before the two phases are averaged
+     - ±0.60 mV
+     - ±0.27 mV
+     - ±7.5 mV
+   * - input-referred noise at 1 kHz (estimate)
+     - 92.0 zF/√Hz
+     - 81.8 zF/√Hz
+     - 99.8 zF/√Hz
+   * - signal bandwidth (−3 dB of a reading)
+     - 88.3 kHz
+     - 88.3 kHz
+     - 88.3 kHz
+
+Calibration logic
+-----------------
+
+sar_cal passes its Icarus testbench (471 cases against the model's calibration equation, every
+code reached, RSTN released at six phases of CLK and asserted again after calibration) with no
+failure, and its reset test with no unknown output. Through the kit's OpenROAD flow at a 20 ns
+clock, far tighter than the 5 µs that it needs, it routes with no violation in 94.6 µm × 94.6 µm
+and keeps 0.358 ns of slack at the slow corner and 0.115 ns at the fast one, both hold, with a
+5 % derate (CI at 4cf89c5).
+
 Curves
 ------
 
@@ -173,6 +232,12 @@ line.
 The channel bench at tt: calibration against a +0.6 pF one-arm imbalance, then a 0.2 pF step in
 dC at 61.5 µs. Written by ``doc/plot_channel.py`` from the channel run at tt of the same sign-off
 run; ``make channel`` writes it again.
+
+.. image:: model_tt.png
+
+The model at tt from the parameters of the model bench in the same sign-off run, written by
+``doc/plot_model.py`` (``make plots``): the response of a reading to dC against frequency, and
+stage one's output noise density before chopping, with the 200 kHz chopping frequency marked.
 
 .. image:: core_layout.png
 

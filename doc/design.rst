@@ -228,7 +228,8 @@ op-amp imperfections" (section on chopper stabilization). Each function of the m
 source.
 
 Each parameter comes from a short deck that the bench writes next to its results, with charge_amp
-from its extraction and the other cells from their schematics. The values are those of tt.
+from its extraction and the other cells from their schematics. The values are those of tt in a
+``signoff sim`` run at c0dd5f1.
 
 .. list-table::
    :header-rows: 1
@@ -267,9 +268,9 @@ from its extraction and the other cells from their schematics. The values are th
      - ``model_latch``: StrongARM threshold from a ramp up and down
      - 0.0 mV (no mismatch)
 
-The figures below were printed by the model bench (``signoff sim signoff/cv_readout.toml model
---corner CORNER``), at commit c0dd5f1 for tt and ss and at 2b0501d for ff, whose change only lets
-a run through that ngspice finished after a failed gmin stepping. All but the transistor
+The figures below were printed by the model bench in the CI run at 4cf89c5, and the same figures
+came from ``signoff sim signoff/cv_readout.toml model --corner CORNER`` at c0dd5f1 (tt, ss) and
+2b0501d (ff). All but the transistor
 sensitivity come from the model. The noise is at the corner's own temperature, so it is not the noise row's ss and 85 C.
 
 .. list-table::
@@ -323,7 +324,10 @@ it.
 The planted fault ``exc_driver_pullup_vcm`` ties the driver's pull-up source to VCM instead of
 VREFP. The drivers then swing from VREFN to VCM, the model bench measures Vex = 0.5 V, and the
 model's sensitivity at tt falls to 1.655 V/pF (1.657 V/pF from the transistors), outside the
-model_sensitivity row of 3.135 to 3.465 V/pF.
+model_sensitivity row of 3.135 to 3.465 V/pF. That row reads the ``model_blocks`` bench, the
+same script with ``--blocks``, which stops before the channel transient and takes about 40 s
+instead of 3 minutes. model_agreement cannot catch this fault, because model and transistors
+move together.
 
 Layout
 ------

@@ -87,7 +87,8 @@ Results
 -------
 
 The run below is of commit 6362967, on a clean clone, through
-``signoff sim signoff/cv_readout.toml flow``.
+``signoff sim signoff/cv_readout.toml flow``. The flow bench of the CI run at 4cf89c5 gave the
+same slacks and violations in 162 s.
 
 .. list-table::
    :header-rows: 1

@@ -50,8 +50,8 @@ and its use in [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Every figure comes from the sign-off run of CI at commit 5698429 on 2026-12-22 (`.ci/run` on a
-clean clone, 3380 s). "extracted" means that charge_amp, cmfb and chopper were simulated from
+Every figure comes from the sign-off run of CI at commit 4cf89c5 on 2026-12-22 (`.ci/run` on a
+clean clone, 1730 s, SIGNOFF PASS for both configurations). "extracted" means that charge_amp, cmfb and chopper were simulated from
 their extracted layout and the other blocks from their schematics. Where a row was not measured
 at every corner, the corners that ran are given.
 
@@ -66,14 +66,20 @@ at every corner, the corners that ran are given.
 | sensitivity | 3.135 to 3.465 V/pF | 3.313 to 3.316 V/pF | tt, ss_mimtyp, ff_mimtyp | extracted | met |
 | sensitivity_mim_spread | reported | 3.02 (ss) to 3.67 (ff) V/pF | ss, ff | extracted | reported |
 | settling | ≤ 1 µs | 0.65 to 0.66 µs | tt, ss, ff | extracted | met |
-| nonlinearity | ≤ 0.2 %FS | 0.005 to 0.007 %FS | tt, ss | extracted | met |
+| nonlinearity | ≤ 0.2 %FS | 0.005 to 0.008 %FS | tt, ss | extracted | met |
 | noise (estimate from .noise) | ≤ 150 zF/√Hz | 107.9 zF/√Hz | ss, 85 C | extracted | met |
 | noise_stretch | ≤ 80 zF/√Hz | 107.9 zF/√Hz | ss, 85 C | extracted | missed (stretch) |
 | stage1_phase_margin | ≥ 60° | 72.2 to 72.4° | tt, ss, ff | extracted | met |
 | stage1_cm_phase_margin | ≥ 60° | 61.6 to 65.1° | tt, ss, ff | extracted | met |
 | buffer_phase_margin | ≥ 60° | 65.4 to 86.6° | tt, ss, ff | schematic (buffer not drawn) | met |
 | startup | ≤ 20 µs | 4.5 to 6.3 µs | tt, ss, ff | extracted | met |
-| model_agreement, bandwidth, logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | not built yet | | | pending |
+| model_agreement: model sensitivity against the transistors | ≤ 3 % | 0.06 to 0.22 % | tt, ss, ff | model, and transistors with charge_amp extracted | met |
+| bandwidth | ≥ 25 kHz | 88.3 kHz | tt | model | met (stretch) |
+| model_sensitivity (the project's own row) | 3.135 to 3.465 V/pF | 3.310 V/pF | tt | model | met |
+| logic_bench: failures of the sar_cal testbench | 0 | 0 | 471 cases | Icarus | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | | Icarus | met |
+| flow_violations | 0 | 0 | slow and fast | OpenROAD flow | met |
+| slack_slow, slack_fast (5 % derate) | ≥ 0 ns | 0.358 ns, 0.115 ns (hold) | slow, fast | OpenROAD flow | met |
 
 The drawn core, signed off by `signoff run signoff/core.toml` in the same run (SIGNOFF PASS):
 
@@ -83,8 +89,10 @@ The drawn core, signed off by `signoff run signoff/core.toml` in the same run (S
 | cmfb | 603 µm² | 34 fF | clean | match | supply current 62.7 to 65.0 µA (≤ 100 µA) |
 | chopper | 346 µm² | 42 fF | clean | match | on-resistance 404 to 654 Ω (≤ 1 kΩ) |
 
-The planted faults of this stage (the buffer's Miller capacitor a hundredth of its size, a typing
-slip in the input-pair pattern of the layout) were caught by buffer_phase_margin and by LVS.
+The four planted faults were caught in the same run: the buffer's Miller capacitor a hundredth of
+its size by buffer_phase_margin, a typing slip in the input-pair pattern of the layout by LVS, the
+drivers' pull-up source on VCM by model_sensitivity, and sar_cal's comparator sense inverted by
+logic_bench.
 
 ## Use
 
@@ -115,7 +123,8 @@ pseudo-resistor, latch and logic checks, and `make layout-png` draws the layout 
 
 Every part of the specification is built: the channel with its core drawn and extracted, the
 Python model and its bench, sar_cal's testbench, reset test and OpenROAD flow, and the four
-planted faults. What is not met yet is listed in `signoff/pending`, one row each with its reason.
+planted faults. Both sign-off configurations end in SIGNOFF PASS, and `signoff/pending`, where
+a row not met yet would stand with its reason, is empty.
 Each design failure met so far has a short note under `doc/failures/`.
 
 ## Files
