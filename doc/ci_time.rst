@@ -71,6 +71,10 @@ simulations at once on the 8-core machine.
        the model_blocks bench (4cf89c5)
      - 1730 s
      - SIGNOFF PASS for both configurations, exit 0, on a machine of its own. The faults took 43 s
+   * - thirteenth
+     - documents and an empty pending list after 4cf89c5 (c8567ef)
+     - 1666 s
+     - SIGNOFF PASS for both configurations, exit 0, on a machine of its own
 
 In the twelfth run (4cf89c5) the set-up, the tests, the layout and the core configuration took
 about 35 s, the cv_readout benches 1660 s and its faults 43 s. The table gives the wall time of

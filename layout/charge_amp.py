@@ -1,7 +1,7 @@
 # Folded-cascode charge amplifier, drawn as a mirror image about x = 0 with the CIP/VON half on the left
 from common import Sheet, Wiring, cap, mos, tap
 
-# Load capacitor side in um. The lead may take it up to CL_ROOM, which the floorplan keeps free.
+# Load capacitor side in um. It may grow up to CL_ROOM, which the floorplan keeps free.
 CL_SIDE = 90
 CL_ROOM = 100
 
