@@ -10,49 +10,67 @@ import flow_figures  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
 
 
+def drc_report(markers):
+    """KLayout's report database of the final GDS with some Metal1 spacing markers."""
+    item = ("  <item>\n   <category>'M1.b'</category>\n   <cell>sar_cal</cell>\n"
+            "   <values>\n    <value>edge-pair: (10.2,4.1;10.2,4.6)/(10.32,4.6;10.32,4.1)</value>\n   </values>\n"
+            "  </item>\n")
+    return ('<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n <top-cell>sar_cal</top-cell>\n'
+            f" <items>\n{item * markers} </items>\n</report-database>\n")
+
+
+def case(name, tmp_path, markers=0):
+    """A copy of a flow case with its DRC report written in, or left out with markers=None."""
+    work = tmp_path / name
+    shutil.copytree(CASES / name, work)
+    if markers is not None:
+        (work / "reports" / flow_figures.RUN / "6_drc.lyrdb").write_text(drc_report(markers))
+    return work
+
+
 def printed(capsys):
     out = capsys.readouterr().out
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
 
 
-def test_clean_run_takes_worst_of_setup_and_hold(capsys):
+def test_clean_run_takes_worst_of_setup_and_hold(capsys, tmp_path):
     # setup is the worse at slow and hold at fast
-    assert flow_figures.main(["--no-run", "--work", str(CASES / "clean")]) == 0
+    assert flow_figures.main(["--no-run", "--work", str(case("clean", tmp_path))]) == 0
     assert printed(capsys) == {"violations": 0, "slack_slow_ns": 0.42, "slack_fast_ns": 0.114932}
 
 
-def test_violations_add_up_and_negative_slacks_stay_negative():
-    found = flow_figures.figures(CASES / "failing")
+def test_violations_add_up_and_negative_slacks_stay_negative(tmp_path):
+    found = flow_figures.figures(case("failing", tmp_path, markers=1))
     # two routing markers, one antenna net, one DRC marker
     assert found["violations"] == 4
     assert found["slack_slow_ns"] == pytest.approx(-0.25)
     assert found["slack_fast_ns"] == pytest.approx(-0.02)
 
 
-def test_missing_drc_report_fails(capsys):
-    assert flow_figures.main(["--no-run", "--work", str(CASES / "missing")]) == 1
+def test_missing_drc_report_fails(capsys, tmp_path):
+    assert flow_figures.main(["--no-run", "--work", str(case("missing", tmp_path, markers=None))]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "6_drc.lyrdb" in captured.err
 
 
-def test_garbled_slack_fails(capsys):
-    assert flow_figures.main(["--no-run", "--work", str(CASES / "garbled")]) == 1
+def test_garbled_slack_fails(capsys, tmp_path):
+    assert flow_figures.main(["--no-run", "--work", str(case("garbled", tmp_path))]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "hold__ws__corner:fast" in captured.err
 
 
 def test_missing_field_fails(tmp_path):
-    shutil.copytree(CASES / "clean", tmp_path / "run")
-    report = tmp_path / "run" / "logs" / flow_figures.RUN / "6_report.json"
+    work = case("clean", tmp_path)
+    report = work / "logs" / flow_figures.RUN / "6_report.json"
     report.write_text(report.read_text().replace('"finish__timing__setup__ws__corner:slow": 0.42,\n', ""))
     with pytest.raises(flow_figures.FlowError, match="setup__ws__corner:slow"):
-        flow_figures.figures(tmp_path / "run")
+        flow_figures.figures(work)
 
 
 def test_garbled_drc_report_fails(tmp_path):
-    shutil.copytree(CASES / "clean", tmp_path / "run")
-    (tmp_path / "run" / "reports" / flow_figures.RUN / "6_drc.lyrdb").write_text("<report-database>\n <items>\n")
+    work = case("clean", tmp_path)
+    (work / "reports" / flow_figures.RUN / "6_drc.lyrdb").write_text("<report-database>\n <items>\n")
     with pytest.raises(flow_figures.FlowError):
-        flow_figures.figures(tmp_path / "run")
+        flow_figures.figures(work)
