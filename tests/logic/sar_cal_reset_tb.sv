@@ -13,14 +13,7 @@ module sar_cal_reset_tb;
     logic       cal_en;
     logic       cal_done;
 
-    sar_cal dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .cmp      (cmp),
-        .code     (code),
-        .cal_en   (cal_en),
-        .cal_done (cal_done)
-    );
+    sar_cal dut (.*);
 
     // check points
     int    unknowns = 0;

@@ -27,14 +27,7 @@ module sar_cal_tb;
     logic       cal_en;
     logic       cal_done;
 
-    sar_cal dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .cmp      (cmp),
-        .code     (code),
-        .cal_en   (cal_en),
-        .cal_done (cal_done)
-    );
+    sar_cal dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
 
