@@ -114,7 +114,7 @@ def main():
     params = dict(item.split("=", 1) for item in args.param)
     missing = [str(path) for path in netlists(tomllib.loads(CONFIG.read_text())) if not path.is_file()]
     if missing:
-        raise SystemExit("stoprate: no netlist " + " ".join(missing) + " (`signoff extract` writes the drawn cells')")
+        raise SystemExit("stoprate: no netlist " + " ".join(missing) + " (`signoff extract` writes the drawn cells)")
 
     points = [(name, seed) for name in args.corners for seed in args.seeds]
     with ThreadPoolExecutor(args.jobs) as pool:
