@@ -5,7 +5,7 @@ CHANNEL_RUN := build/signoff/cv_readout.sim.channel/spec/channel/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORE_CELLS := charge_amp cmfb chopper
 
-.PHONY: all setup build test signoff check channel plots blocks cells sar sar-cases stoprate crossings layout layout-png flow clean
+.PHONY: all setup build test signoff check channel plots blocks cells sar sar-cases stoprate crossings layout reduced layout-png flow clean
 
 all: build
 
@@ -35,14 +35,14 @@ sar-cases:
 test: setup build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build layout
+signoff: build reduced
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 check: test signoff
 
 # main job: the whole channel at the typical corner, with its plot
-channel: setup build layout
+channel: setup build reduced
 	signoff sim $(CONFIG) channel --corner tt --samples 0
 	$(PYTHON) doc/plot_channel.py $(CHANNEL_RUN)/channel.dat doc/channel_tt.png
 
@@ -53,7 +53,7 @@ plots:
 
 # block checks outside CI: the pseudo-resistor time constant at both temperature ends, the latch,
 # level shifters, clock generator and driver at the three corners
-blocks: build layout
+blocks: build reduced
 	signoff sim $(CONFIG) pseudo_res --corner ff
 	signoff sim $(CONFIG) pseudo_res --corner ss
 	for corner in tt ss ff; do signoff sim $(CONFIG) blocks_latch --corner $$corner; done
@@ -63,19 +63,24 @@ blocks: build layout
 # the figures go to build/crossings/*.log and, by hand, to doc/crossings.rst
 CROSSINGS := ss_hot ff_hot_lowv ss_bcs ff_wcs
 CROSSING_BENCHES := stage1_loop buffer_loop startup pseudo_res blocks_latch blocks_logic noise transfer
-crossings: build layout
+crossings: build reduced
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
 	  xargs -P 8 -n 2 sh -c 'signoff sim $(CONFIG) $$0 --corner $$1 --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; grep "^$$0 " build/crossings/$$0.$$1.log || echo "$$0 $$1: no figures"'
 
 # "timestep too small" stops of the channel deck cut after the first decision, over 24 mismatch seeds
-stoprate: build layout
-	signoff extract $(CONFIG) $(CORE_CELLS)
+stoprate: build reduced
 	$(PYTHON) benches/stoprate.py --corners tt ss --seeds 101-124 --jobs 8
 
 # core cells drawn from the kit's PCells into build/gds, and their pictures
 layout:
 	$(KLAYOUT) -r layout/core.py
+
+# signoff's extraction of the core with each device's fingers merged, which cv_readout's benches simulate
+reduced: layout
+	signoff extract signoff/core.toml $(CORE_CELLS)
+	for cell in $(CORE_CELLS); do \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; done
 
 layout-png: layout
 	for cell in $(CORE_CELLS) core; do $(KLAYOUT) -r layout/render.py -rd cell=$$cell; done

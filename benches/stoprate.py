@@ -39,10 +39,14 @@ def header(entry, seed):
 
 
 def netlists(config):
-    """Each leaf cell's netlist; a drawn cell is simulated from its extraction, as in the sign-off."""
-    drawn = {entry["name"] for entry in config.get("cell", []) if entry.get("layout")}
-    return [ROOT / "build" / "extracted" / f"{cell}.spice" if cell in drawn else ROOT / "cells" / f"{cell}.spice"
-            for cell in config["library"]["cells"]]
+    """Each leaf cell's netlist; a drawn cell is simulated from the extraction that the sign-off names."""
+    drawn = {entry["name"]: entry for entry in config.get("cell", []) if entry.get("layout")}
+
+    def netlist(cell):
+        if cell not in drawn:
+            return ROOT / "cells" / f"{cell}.spice"
+        return ROOT / drawn[cell].get("extracted", f"build/extracted/{cell}.spice")
+    return [netlist(cell) for cell in config["library"]["cells"]]
 
 
 def expand(text, folder):
@@ -114,7 +118,7 @@ def main():
     params = dict(item.split("=", 1) for item in args.param)
     missing = [str(path) for path in netlists(tomllib.loads(CONFIG.read_text())) if not path.is_file()]
     if missing:
-        raise SystemExit("stoprate: no netlist " + " ".join(missing) + " (`signoff extract` writes the drawn cells)")
+        raise SystemExit("stoprate: no netlist " + " ".join(missing) + " (`make reduced` writes the drawn cells)")
 
     points = [(name, seed) for name in args.corners for seed in args.seeds]
     with ThreadPoolExecutor(args.jobs) as pool:

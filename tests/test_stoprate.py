@@ -17,7 +17,7 @@ def test_deck_runs_the_logic_at_the_corner():
     text = stoprate.deck(stoprate.corner("ss"), 103, "16.6u", {"imbalance": "-1p"})
     assert "$ROOT" not in text and str(stoprate.ROOT / "build" / "sar_cal.vvp") in text
     assert "mos_ss_mismatch" in text and ".option seed=103 " in text
-    assert f".include {stoprate.ROOT / 'build' / 'extracted' / 'charge_amp.spice'}" in text
+    assert f".include {stoprate.ROOT / 'build' / 'reduced' / 'charge_amp.spice'}" in text
     assert f".include {stoprate.ROOT / 'cells' / 'bias.spice'}" in text
     assert "tran 5n 16.6u" in text and "wrdata" not in text
     assert text.rstrip().endswith(".param vdd=3.0\n.param vddd=1.08\n.param imbalance=-1p\n.end")

@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+"""Reduced extraction: the fingers of one device on the same nets merged into one MOS instance.
+
+The merged instance is one finger with the kit's multiplier m, not one device of the summed width
+and finger count. The kit's model card sets each instance's bulk and well resistances from its
+width per finger (0.002*ng/w), so a single instance of N fingers kept one finger's resistance and
+gave the input pair N times the back-gate noise of its fingers."""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(t|g|meg|k|m|u|n|p|f)?$", re.I)
+MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+JUNCTIONS = ("ad", "as", "pd", "ps")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def number(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise NetlistError(f"{text!r} is not a number")
+    return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
+
+
+def spice(value, unit):
+    """A value in the unit given by its SPICE suffix, e.g. 1.9e-12 with 'p' gives 1.9p."""
+    return f"{value / SCALE[unit]:.8g}{unit}"
+
+
+def logical_lines(text):
+    """Netlist lines with their '+' continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+def parse_mos(line):
+    words = line.split()
+    if len(words) < 6 or words[5] not in MOS_MODELS:
+        return None
+    name, drain, gate, source, bulk, model = words[:6]
+    try:
+        params = dict(word.split("=", 1) for word in words[6:])
+    except ValueError:
+        raise NetlistError(f"unparsed parameter in: {line}") from None
+    missing = [key for key in JUNCTIONS + ("w", "l") if key not in params]
+    if missing:
+        raise NetlistError(f"{name} lacks {' '.join(missing)}")
+    if "m" in params and number(params["m"]) != 1:
+        raise NetlistError(f"{name} has m={params['m']}")
+    return {"name": name, "drain": drain, "gate": gate, "source": source, "bulk": bulk, "model": model,
+            "params": params}
+
+
+def merge(devices):
+    """One instance for each group of fingers with the same model, gate, bulk, width, length and
+    the same pair of diffusion nets, as one finger times the kit's multiplier m. Each finger's
+    junction areas and perimeters stay with the net they sit on, and the group's mean goes to
+    every copy."""
+    groups = {}
+    for device in devices:
+        params = device["params"]
+        key = (device["model"], device["gate"], device["bulk"], number(params["w"]), number(params["l"]),
+               number(params.get("ng", "1")), frozenset((device["drain"], device["source"])))
+        groups.setdefault(key, []).append(device)
+
+    merged = []
+    for fingers in groups.values():
+        first = fingers[0]
+        drain = first["drain"]
+        total = dict.fromkeys(JUNCTIONS, 0.0)
+        for finger in fingers:
+            params = finger["params"]
+            swapped = finger["drain"] != drain
+            total["ad"] += number(params["as" if swapped else "ad"])
+            total["as"] += number(params["ad" if swapped else "as"])
+            total["pd"] += number(params["ps" if swapped else "pd"])
+            total["ps"] += number(params["pd" if swapped else "ps"])
+        mean = {key: value / len(fingers) for key, value in total.items()}
+        merged.append({**first, "copies": len(fingers), "mean": mean})
+    return merged
+
+
+def reduce(text, source_name="the extraction"):
+    """The reduced netlist of one extracted cell, as text."""
+    lines = logical_lines(text)
+    header = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(header) != 1 or len(ends) != 1 or ends[0] < header[0]:
+        raise NetlistError("expected one .subckt and one .ends")
+    body = lines[header[0] + 1:ends[0]]
+
+    devices, others, dummies = [], [], 0
+    for line in body:
+        if not line.strip() or line.startswith("*"):
+            continue
+        if line[0] in "Xx":
+            device = parse_mos(line)
+            if device is None:
+                others.append(line)
+            elif len({device["drain"], device["gate"], device["source"], device["bulk"]}) == 1:
+                dummies += 1
+            else:
+                devices.append(device)
+        elif line[0] in "Cc":
+            others.append(line)
+        else:
+            raise NetlistError(f"unexpected line: {line}")
+    if not devices:
+        raise NetlistError("no MOS devices")
+
+    merged = merge(devices)
+    out = [f"* {lines[header[0]].split()[1]}, generated by layout/merge_fingers.py from {source_name}:",
+           f"* {len(devices)} MOS fingers merged into {len(merged)} devices, {dummies} shorted dummies dropped,",
+           "* every capacitor kept",
+           lines[header[0]]]
+    for index, device in enumerate(merged):
+        mean = device["mean"]
+        params = {**device["params"], "m": str(device["copies"]), "ad": spice(mean["ad"], "p"),
+                  "as": spice(mean["as"], "p"), "pd": spice(mean["pd"], "u"), "ps": spice(mean["ps"], "u")}
+        out.append(f"XM{index} {device['drain']} {device['gate']} {device['source']} {device['bulk']} "
+                   f"{device['model']} " + " ".join(f"{key}={value}" for key, value in params.items()))
+    out += others
+    out.append(lines[ends[0]])
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("source", type=Path, help="signoff's extracted netlist of one cell")
+    parser.add_argument("target", type=Path)
+    arguments = parser.parse_args(argv)
+    try:
+        text = reduce(arguments.source.read_text(), arguments.source.name)
+    except (OSError, NetlistError) as error:
+        print(f"merge_fingers: {arguments.source}: {error}", file=sys.stderr)
+        return 1
+    arguments.target.parent.mkdir(parents=True, exist_ok=True)
+    arguments.target.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
