@@ -1,52 +1,71 @@
-* startup: stage-one output common mode after a supply ramp
-
+startup: stage one's output common mode and VCMO settling after the supplies become valid
+.include ../cells/cv_channel.spice
 .param vdd=3.3 vddd=1.2
-.option method=gear reltol=1e-4 gmin=1e-15
 
-* 10 us supply ramp, references and RSTB follow it
-VDD vdd 0 pwl(0 0 10u {vdd})
-IBIAS vdd ibias 10u
-VVCM vcm_src 0 pwl(0 0 10u {0.4*vdd})
-RVCM vcm_src vcm 20
-CVCM vcm 0 1n
-VRST rst_src 0 0
-RRST rst_src rst 50
-VRSTB rstb_src 0 pwl(0 0 10u {vdd})
-RRSTB rstb_src rstb 50
+* Supplies, references and IBIAS ramp up together in 1 us and are valid from then on, the instant
+* from which the port table's RSTN rule counts. The clock starts 0.5 us later, so clkgen and the
+* bias block start from a cold channel. The run starts from zero (uic), as the whole channel's
+* operating point does not converge.
+VDD vdd 0 pwl(0 0 1u {vdd})
+VDDD vddd 0 pwl(0 0 1u {vddd})
+Vrefp refp_src 0 pwl(0 0 1u {vdd/2+1})
+Rrefp refp_src vrefp 20
+Crefp vrefp 0 1n
+Vrefn refn_src 0 pwl(0 0 1u {vdd/2-1})
+Rrefn refn_src vrefn 20
+Crefn vrefn 0 1n
+Vcm cm_src 0 pwl(0 0 1u {vdd/2})
+Rcm cm_src vcm 20
+Ccm vcm 0 1n
+Ibias vdd ibias pwl(0 0 1u 10u)
 
-XBIAS vdd 0 ibias ib_amp ib_cmfb ib_bufp ib_bufm ib_clk vcmo bias
-XDBP ib_bufp ib_bufp 0 0 sg13_hv_nmos w=2u l=1u ng=1
-XDBM ib_bufm ib_bufm 0 0 sg13_hv_nmos w=2u l=1u ng=1
-XDCK ib_clk ib_clk 0 0 sg13_hv_nmos w=2u l=1u ng=1
-XAMP vdd 0 ib_amp cip cim vop von vcmfb rst rstb vcmo charge_amp
-XCMFB vdd 0 ib_cmfb vop von vcmo vcmfb cmfb
+* clock from 1.5 us, a PWL for the reason given in the channel bench
+Vclk clk_src 0 pwl(0 0
++ 1.5000u 0 1.5020u {vdd} 4.0000u {vdd} 4.0020u 0
++ 6.5000u 0 6.5020u {vdd} 9.0000u {vdd} 9.0020u 0
++ 11.5000u 0 11.5020u {vdd} 14.0000u {vdd} 14.0020u 0
++ 16.5000u 0 16.5020u {vdd} 19.0000u {vdd} 19.0020u 0
++ 21.5000u 0 21.5020u {vdd} 24.0000u {vdd} 24.0020u 0
++ 26.5000u 0 26.5020u {vdd} 29.0000u {vdd} 29.0020u 0
++ 31.5000u 0 31.5020u {vdd} 34.0000u {vdd} 34.0020u 0)
+Rclk clk_src clk 50
 
-* bridge held at VCM
-CBP1 cip vcm 5p
-CBP2 cip vcm 5p
-CPP cip 0 5p
-CTP cip vcm 2.55p
-CBM1 cim vcm 5p
-CBM2 cim vcm 5p
-CPM cim 0 5p
-CTM cim vcm 2.55p
+* sar_cal held in reset: CALEN high and the mid code, with its pin loads
+Vcal cal_src 0 pwl(0 0 1u {vddd})
+Rcal cal_src calen 1k
+Vc7 c7_src 0 pwl(0 0 1u {vddd})
+Rc7 c7_src code7 1k
+Rc6 code6 0 1k
+Rc5 code5 0 1k
+Rc4 code4 0 1k
+Rc3 code3 0 1k
+Rc2 code2 0 1k
+Rc1 code1 0 1k
+Rc0 code0 0 1k
+Cclk_lv clk_lv 0 55f
+Ccmp_lv cmp_lv 0 27f
 
-CHP vop 0 4p
-CHM von 0 4p
-CLP vop 0 20f
-CLM von 0 20f
+* sensor bridge at dC = 0 with its parasitics
+Cpp vdp cip 5p
+Cmp vdm cip 5p
+Cmm vdm cim 5p
+Cpm vdp cim 5p
+Cparp cip 0 5p
+Cparm cim 0 5p
+
+Xch vdd 0 vddd vrefp vrefn vcm ibias clk vdp vdm cip cim outp outm
++ clk_lv cmp_lv calen code7 code6 code5 code4 code3 code2 code1 code0 cv_channel
+
+* off-chip load
+Cloadp outp 0 10p
+Cloadm outm 0 10p
+
+.option klu
+.save v(clk) v(xch.vop) v(xch.von) v(xch.vcmo)
 
 .control
 set num_threads=1
-save v(vop) v(von) v(vcmo)
-tran 5n 40u
-let verr = abs((v(vop) + v(von))/2 - v(vcmo))
-meas tran efin find verr at=39.9u
-meas tran tset when verr=0.02 fall=last
-let startup = tset*1e6
-if efin > 0.02
-  let startup = 999
-end
-echo "startup_us = $&startup"
+tran 5n 36u 0 10n uic
+wrdata startup.dat v(clk) v(xch.vop) v(xch.von) v(xch.vcmo)
 .endc
 .end
