@@ -4,11 +4,9 @@
 .option method=gear reltol=1e-4 gmin=1e-15
 
 * stage one with its bias, bridge and load
-.subckt stage1_env vdd vcm rst rstb cip cim vop von sensep sensem exp exm
+.subckt stage1_env vdd vcm rst rstb sh shb cip cim vop von sensep sensem exp exm
 IBIAS vdd ibias 10u
 XBIAS vdd 0 ibias ib_amp ib_cmfb ib_bufp ib_bufm ib_clk vcmo bias
-XDBP ib_bufp ib_bufp 0 0 sg13_hv_nmos w=2u l=1u ng=1
-XDBM ib_bufm ib_bufm 0 0 sg13_hv_nmos w=2u l=1u ng=1
 XDCK ib_clk ib_clk 0 0 sg13_hv_nmos w=2u l=1u ng=1
 
 XAMP vdd 0 ib_amp cip cim vop von vcmfb rst rstb vcmo charge_amp
@@ -23,11 +21,23 @@ CBM2 cim vcm 5p
 CPM cim 0 5p
 CTM cim vcm 2.55p
 
-* hold cap and latch input
-CHP vop 0 4p
-CHM von 0 4p
+* The hold path as in the channel: the chopper (straight) and the sample-and-hold into the
+* buffers, either tracking (hold capacitors on the outputs through about 1 kohm) or holding
+* (outputs loaded by the chopper alone).
+XCHOP vdd 0 vop von chp chn vdd 0 chopper
+XSH vdd 0 chp chn hp hn sh shb sample_hold
+XBUFP vdd 0 ib_bufp hp outp out_buffer
+XBUFM vdd 0 ib_bufm hn outm out_buffer
+CLOADP outp 0 10p
+CLOADM outm 0 10p
+
+* latch input
 CLP vop 0 20f
 CLM von 0 20f
+
+* the charge held in hold, as 1 Gohm to VCMO: a DC level for the operating point, and nothing above 40 Hz
+RHOLDP hp vcmo 1g
+RHOLDM hn vcmo 1g
 .ends
 
 VDD vdd 0 {vdd}
@@ -38,9 +48,17 @@ VRST rst_src 0 0
 RRST rst_src rst 50
 VRSTB rstb_src 0 {vdd}
 RRSTB rstb_src rstb 50
+VSH sh_src 0 {vdd}
+RSH sh_src sh 50
+VSHB shb_src 0 0
+RSHB shb_src shb 50
+
+* the sense inputs hang on the pseudo-resistors alone, so the operating point needs a start near VCMO
+.nodeset v(cip)={0.4*vdd} v(cim)={0.4*vdd} v(vop)={0.4*vdd} v(von)={0.4*vdd}
++ v(cip2)={0.4*vdd} v(cim2)={0.4*vdd} v(vop2)={0.4*vdd} v(von2)={0.4*vdd}
 
 * differential loop and bandwidth
-XDM vdd vcm rst rstb cip cim vop von vop von exp exm stage1_env
+XDM vdd vcm rst rstb sh shb cip cim vop von vop von exp exm stage1_env
 VEP exp vcm dc 0 ac 0
 VEM vcm exm dc 0 ac 0
 IINP 0 cip dc 0 ac 0
@@ -49,7 +67,7 @@ IOUTN 0 von dc 0 ac 0
 IOUTP vop 0 dc 0 ac 0
 
 * CM loop, broken at the CMFB sense gates
-XCM vdd vcm rst rstb cip2 cim2 vop2 von2 sensep sensem vcm vcm stage1_env
+XCM vdd vcm rst rstb sh shb cip2 cim2 vop2 von2 sensep sensem vcm vcm stage1_env
 LBP vop2 sensep 1e12
 LBM von2 sensem 1e12
 CBP sensep inj 1
@@ -62,11 +80,27 @@ save v(cip) v(cim) v(vop) v(von) v(vop2) v(von2) v(sensep) v(vdd)
 op
 set vddv = "$&v(vdd)"
 
-* 0 amplifying, 1 reset
-foreach mode 0 1
-  if $mode = 1
+* 0 amplifying and tracking, 1 amplifying and holding, 2 reset and tracking, 3 reset and holding
+foreach state 0 1 2 3
+  if $state = 0
+    alter VRST dc = 0
+    alter VRSTB dc = $vddv
+    alter VSH dc = $vddv
+    alter VSHB dc = 0
+  end
+  if $state = 1
+    alter VSH dc = 0
+    alter VSHB dc = $vddv
+  end
+  if $state = 2
     alter VRST dc = $vddv
     alter VRSTB dc = 0
+    alter VSH dc = $vddv
+    alter VSHB dc = 0
+  end
+  if $state = 3
+    alter VSH dc = 0
+    alter VSHB dc = $vddv
   end
 
   * The Cint loop has no wire that a bench can cut, so we take the two-port
@@ -99,11 +133,12 @@ foreach mode 0 1
   let tph = cph(tloop)*180/pi
   meas ac fc when tmag=1 fall=1
   meas ac phc find tph at=fc
-  let pm = 180 + phc
+  * the unwrapped phase can come out a turn away, so it is brought into -180 to 180 degrees
+  let pm = 180 + phc - 360*floor((phc + 180)/360)
   let fcm = fc/1e6
-  set pm_$mode = "$&pm"
-  set fc_$mode = "$&fcm"
-  if $mode = 0
+  set pm_$state = "$&pm"
+  set fc_$state = "$&fcm"
+  if $state = 0
     let a0 = mag(y21/y22)
     meas ac adc find a0 at=10
     let gain = 20*log10(adc)
@@ -119,15 +154,17 @@ foreach mode 0 1
   let tcph = cph(tcm)*180/pi
   meas ac fcc when tcmag=1 fall=1
   meas ac phcc find tcph at=fcc
-  let cmpm = 180 + phcc
+  let cmpm = 180 + phcc - 360*floor((phcc + 180)/360)
   let fccm = fcc/1e6
-  set cmpm_$mode = "$&cmpm"
-  set fcc_$mode = "$&fccm"
+  set cmpm_$state = "$&cmpm"
+  set fcc_$state = "$&fccm"
 end
 
-* closed-loop bandwidth, amplifying, excitation through one branch per side
+* closed-loop bandwidth, amplifying and tracking, excitation through one branch per side
 alter VRST dc = 0
 alter VRSTB dc = $vddv
+alter VSH dc = $vddv
+alter VSHB dc = 0
 alter VEP acmag = 0.5
 alter VEM acmag = 0.5
 ac dec 50 1k 100meg
@@ -137,19 +174,27 @@ let g3 = gmid/sqrt(2)
 meas ac fbw when gcl=g3 fall=last
 let bw = fbw/1e6
 
-let pm = min($pm_0, $pm_1)
-let cm_pm = min($cmpm_0, $cmpm_1)
+let pm = min(min($pm_0, $pm_1), min($pm_2, $pm_3))
+let cm_pm = min(min($cmpm_0, $cmpm_1), min($cmpm_2, $cmpm_3))
 echo "pm_deg = $&pm"
 echo "cm_pm_deg = $&cm_pm"
 echo "bw_mhz = $&bw"
 echo "gain_db = $gain"
-echo "pm_amp_deg = $pm_0"
-echo "pm_reset_deg = $pm_1"
-echo "ugf_amp_mhz = $fc_0"
-echo "ugf_reset_mhz = $fc_1"
-echo "cm_pm_amp_deg = $cmpm_0"
-echo "cm_pm_reset_deg = $cmpm_1"
-echo "cm_ugf_amp_mhz = $fcc_0"
-echo "cm_ugf_reset_mhz = $fcc_1"
+echo "pm_amp_track_deg = $pm_0"
+echo "ugf_amp_track_mhz = $fc_0"
+echo "cm_pm_amp_track_deg = $cmpm_0"
+echo "cm_ugf_amp_track_mhz = $fcc_0"
+echo "pm_amp_hold_deg = $pm_1"
+echo "ugf_amp_hold_mhz = $fc_1"
+echo "cm_pm_amp_hold_deg = $cmpm_1"
+echo "cm_ugf_amp_hold_mhz = $fcc_1"
+echo "pm_reset_track_deg = $pm_2"
+echo "ugf_reset_track_mhz = $fc_2"
+echo "cm_pm_reset_track_deg = $cmpm_2"
+echo "cm_ugf_reset_track_mhz = $fcc_2"
+echo "pm_reset_hold_deg = $pm_3"
+echo "ugf_reset_hold_mhz = $fc_3"
+echo "cm_pm_reset_hold_deg = $cmpm_3"
+echo "cm_ugf_reset_hold_mhz = $fcc_3"
 .endc
 .end
