@@ -75,10 +75,6 @@ Xdut vdd 0 vddd vrefp vrefn vcm ibias clk rstn vdp vdm cip cim outp outm cal_don
 Cloadp outp 0 10p
 Cloadm outm 0 10p
 
-* 1 Tohm from every node to ground, about 1 pA at these levels: without it ngspice stopped with
-* "timestep too small" in some runs, at a VREFP switching instant or a CLK edge
-.option rshunt=1e12
-
 * trapezoidal integration and the KLU solver take a third off this run with the same figures. They
 * are set here and not for the project, because KLU fails the operating point of the AC benches and
 * trapezoidal integration stopped the transfer bench at stage one's reset edges.

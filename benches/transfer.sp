@@ -73,10 +73,6 @@ Xch vdd 0 vddd vrefp vrefn vcm ibias clk vdp vdm cip cim outp outm
 Cloadp outp 0 10p
 Cloadm outm 0 10p
 
-* 1 Tohm from every node to ground, about 1 pA at these levels: without it ngspice stopped some runs
-* at ss with "timestep too small" at VREFP
-.option rshunt=1e12
-
 * the KLU solver and a 5 ns step limit take a third off this run with the same figures. Trapezoidal
 * integration is not used here because it stopped two runs at tt at stage one's reset edges.
 .option klu
