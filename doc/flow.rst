@@ -74,7 +74,8 @@ flow afresh and then reads its reports. It prints three figures:
      - read from
    * - ``violations``
      - markers in the DRC report of detailed routing, plus nets still breaking the antenna
-       rule after routing (detailed routing metrics), plus markers of the KLayout DRC deck
+       rule after routing (detailed routing metrics), plus markers of the kit's minimal KLayout
+       DRC deck
    * - ``slack_slow_ns``
      - worse of setup and hold slack at the slow corner, finish metrics
    * - ``slack_fast_ns``
@@ -82,6 +83,14 @@ flow afresh and then reads its reports. It prints three figures:
 
 A missing report or a field that is not a number stops the script with a non-zero exit, so a
 broken run never reads as clean.
+
+A clean route leaves its DRC report empty, and so would a run that broke before writing it. The
+script therefore parses every line of the report as part of a marker (a ``violation type`` line,
+then ``srcs`` and ``comment`` lines, closed by a ``bbox`` line) and compares the number of markers
+with the router's own count, ``detailedroute__route__drc_errors`` in the detailed routing
+metrics. An empty report passes only when that count is zero. A line that is not part of a
+marker, a marker without its ``bbox`` line, a count that is missing or not a whole number, or a
+report and count that disagree all stop the script.
 
 Results
 -------

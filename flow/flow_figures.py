@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import re
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -31,13 +32,50 @@ def metric(metrics, key, path):
     return value
 
 
-def route_violations(path):
-    """Markers in the DRC report of detailed routing, one 'violation type' line each."""
+NUMBER = r"-?\d+(?:\.\d+)?"
+POINT = rf"\(\s*{NUMBER},\s*{NUMBER}\s*\)"
+MARKER_START = re.compile(r"violation type: \S.*")
+MARKER_DETAIL = re.compile(r"\s+(srcs:.*|comment:.*)")
+MARKER_END = re.compile(rf"\s+bbox = {POINT} - {POINT} on Layer \S+")
+
+
+def count(metrics, key, path):
+    value = metric(metrics, key, path)
+    if value < 0 or value != int(value):
+        raise FlowError(f"{path}: {key} is {value!r}, not a count")
+    return int(value)
+
+
+def route_violations(path, expected):
+    """Markers in the DRC report of detailed routing, which must match the router's own count."""
     try:
-        text = path.read_text()
+        lines = path.read_text().splitlines()
     except OSError as error:
         raise FlowError(f"{path}: {error}") from error
-    return sum(1 for line in text.splitlines() if line.startswith("violation type:"))
+
+    # A clean route leaves the report empty, so an empty report only reads as clean when the
+    # router's metric is zero too. Every line must belong to a marker, so that a reformatted
+    # report fails instead of counting as empty.
+    markers = 0
+    open_marker = False
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        if MARKER_START.fullmatch(line) and not open_marker:
+            open_marker = True
+        elif MARKER_DETAIL.fullmatch(line) and open_marker:
+            pass
+        elif MARKER_END.fullmatch(line) and open_marker:
+            open_marker = False
+            markers += 1
+        else:
+            raise FlowError(f"{path}:{number}: unparsed line {line!r}")
+    if open_marker:
+        raise FlowError(f"{path}: the last marker has no bbox line")
+
+    if markers != expected:
+        raise FlowError(f"{path}: the report and detailedroute__route__drc_errors disagree ({markers} against {expected} markers)")
+    return markers
 
 
 def drc_items(path):
@@ -58,9 +96,11 @@ def figures(work):
 
     # Violations are the routing markers, the nets that still break the antenna rule after
     # the router's repair, and the markers of the kit's DRC deck on the GDS.
-    route_metrics = read_json(logs / "5_2_route.json")
-    antenna = metric(route_metrics, "detailedroute__antenna__violating__nets", logs / "5_2_route.json")
-    found = {"violations": route_violations(reports / "5_route_drc.rpt") + int(antenna) + drc_items(reports / "6_drc.lyrdb")}
+    route_path = logs / "5_2_route.json"
+    route_metrics = read_json(route_path)
+    routing = route_violations(reports / "5_route_drc.rpt", count(route_metrics, "detailedroute__route__drc_errors", route_path))
+    antenna = count(route_metrics, "detailedroute__antenna__violating__nets", route_path)
+    found = {"violations": routing + antenna + drc_items(reports / "6_drc.lyrdb")}
 
     finish = read_json(logs / "6_report.json")
     for corner, name in CORNERS.items():

@@ -1,3 +1,4 @@
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -26,6 +27,11 @@ def case(name, tmp_path, markers=0):
     if markers is not None:
         (work / "reports" / flow_figures.RUN / "6_drc.lyrdb").write_text(drc_report(markers))
     return work
+
+
+def set_route_errors(work, errors):
+    path = work / "logs" / flow_figures.RUN / "5_2_route.json"
+    path.write_text(re.sub(r'"detailedroute__route__drc_errors": [^,]+', f'"detailedroute__route__drc_errors": {errors}', path.read_text()))
 
 
 def printed(capsys):
@@ -73,4 +79,67 @@ def test_garbled_drc_report_fails(tmp_path):
     work = case("clean", tmp_path)
     (work / "reports" / flow_figures.RUN / "6_drc.lyrdb").write_text("<report-database>\n <items>\n")
     with pytest.raises(flow_figures.FlowError):
+        flow_figures.figures(work)
+
+
+# routing report against the router's count
+def test_empty_route_report_with_errors_fails(capsys, tmp_path):
+    assert flow_figures.main(["--no-run", "--work", str(case("route_empty", tmp_path))]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "disagree (0 against 2 markers)" in captured.err
+
+
+@pytest.mark.parametrize("errors", [0, 2])
+def test_reformatted_route_report_fails(tmp_path, errors):
+    work = case("route_garbled", tmp_path)
+    set_route_errors(work, errors)
+    with pytest.raises(flow_figures.FlowError, match=r"5_route_drc.rpt:1: unparsed line"):
+        flow_figures.figures(work)
+
+
+@pytest.mark.parametrize("errors", [3, 1])
+def test_route_report_and_metric_disagree(tmp_path, errors):
+    work = case("route_disagrees", tmp_path)
+    set_route_errors(work, errors)
+    with pytest.raises(flow_figures.FlowError, match=rf"disagree \(2 against {errors} markers\)"):
+        flow_figures.figures(work)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("violation type: Short", "Violation type: Short"),
+    ("violation type: Short", "  violation type: Short"),
+    ("\tbbox = (41.0400, 18.4800) - (41.2000, 18.6400) on Layer Metal2\n", ""),
+    ("(41.0400, 18.4800) - (41.2000, 18.6400)", "(41.0400, 18.4800)"),
+    ("\tsrcs: net:VDD net:clk", "\tsources: net:VDD net:clk"),
+])
+def test_broken_route_marker_fails(tmp_path, old, new):
+    work = case("failing", tmp_path)
+    report = work / "reports" / flow_figures.RUN / "5_route_drc.rpt"
+    assert old in report.read_text()
+    report.write_text(report.read_text().replace(old, new))
+    with pytest.raises(flow_figures.FlowError, match="unparsed line|no bbox line"):
+        flow_figures.figures(work)
+
+
+def test_missing_route_report_fails(tmp_path):
+    work = case("clean", tmp_path)
+    (work / "reports" / flow_figures.RUN / "5_route_drc.rpt").unlink()
+    with pytest.raises(flow_figures.FlowError, match="5_route_drc.rpt"):
+        flow_figures.figures(work)
+
+
+@pytest.mark.parametrize("errors", ['"0"', "1.5", "-1", "null"])
+def test_route_count_not_a_count_fails(tmp_path, errors):
+    work = case("clean", tmp_path)
+    set_route_errors(work, errors)
+    with pytest.raises(flow_figures.FlowError, match="detailedroute__route__drc_errors is"):
+        flow_figures.figures(work)
+
+
+def test_missing_route_count_fails(tmp_path):
+    work = case("clean", tmp_path)
+    path = work / "logs" / flow_figures.RUN / "5_2_route.json"
+    path.write_text(path.read_text().replace('\t"detailedroute__route__drc_errors": 0,\n', ""))
+    with pytest.raises(flow_figures.FlowError, match="detailedroute__route__drc_errors is None"):
         flow_figures.figures(work)
