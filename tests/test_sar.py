@@ -15,7 +15,13 @@ make_cases = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(make_cases)
 
 CASES = ROOT / "tests" / "cases" / "sar_cases.txt"
-icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+
+
+@pytest.fixture
+def icarus():
+    missing = [tool for tool in ("iverilog", "vvp") if shutil.which(tool) is None]
+    if missing:
+        pytest.fail(f"Icarus Verilog is not installed ({' and '.join(missing)} not found)")
 
 
 def case_lines():
@@ -74,14 +80,14 @@ def run_benches(tmp_path, cases):
                            "--out", str(tmp_path / "out")], capture_output=True, text=True)
 
 
-@icarus
+@pytest.mark.usefixtures("icarus")
 def test_benches_pass(tmp_path):
     done = run_benches(tmp_path, CASES)
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines()[-2:] == ["failures = 0", "reset_unknowns = 0"]
 
 
-@icarus
+@pytest.mark.usefixtures("icarus")
 def test_missing_cases_file_fails(tmp_path):
     assert run_benches(tmp_path, tmp_path / "absent.txt").returncode != 0
 
@@ -104,7 +110,7 @@ def garble(lines, how):
     return lines
 
 
-@icarus
+@pytest.mark.usefixtures("icarus")
 @pytest.mark.parametrize("how", ["short answers", "bad answer", "missing code", "truncated", "empty"])
 def test_garbled_cases_file_fails(tmp_path, how):
     cases = tmp_path / "cases.txt"
