@@ -5,7 +5,7 @@ CHANNEL_RUN := build/signoff/cv_readout.sim.channel/spec/channel/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORE_CELLS := charge_amp cmfb chopper
 
-.PHONY: all setup build test signoff check channel plots blocks cells sar sar-cases stoprate crossings layout layout-png flow clean
+.PHONY: all setup build test signoff check channel plots blocks cells sar sar-cases stoprate crossings layout layout-png flow flow-drc clean
 
 all: build
 
@@ -83,6 +83,15 @@ layout-png: layout
 # sar_cal through the kit's OpenROAD flow, into build/flow
 flow:
 	flow/run_flow.sh
+
+# the kit's whole KLayout DRC on the flow's GDS, maximal deck included, on one thread
+# The kit's script ends with an error on any marker, and the density minimums always flag on a
+# block without fill, so this fails on sar_cal and is kept out of CI.
+flow-drc:
+	rm -rf build/flow/drc_kit
+	$(PYTHON) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+	  --path=build/flow/results/ihp-sg13g2/sar_cal/base/6_final.gds --topcell=sar_cal \
+	  --run_dir=build/flow/drc_kit --mp=1 --density_thr=1 --antenna
 
 clean:
 	rm -rf build

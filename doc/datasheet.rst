@@ -218,6 +218,12 @@ clock, far tighter than the 5 µs that it needs, it routes with no violation in 
 and keeps 0.358 ns of slack at the slow corner and 0.115 ns at the fast one, both hold, with a
 5 % derate (CI at 4cf89c5).
 
+Its DRC in the flow is the kit's minimal KLayout deck with the density rules off, because density
+is met by the chip's fill, and sar_cal has no LVS. The kit's whole DRC with its maximal deck, run
+once outside CI on the GDS of commit fdbbf7c, flags only the nine global density minimums (Activ,
+GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2, one marker each) and nothing else (flow notes,
+section Full DRC).
+
 Curves
 ------
 

@@ -56,10 +56,18 @@ synthesis only. A few settings differ from the platform's defaults:
 - ``flow/final_corners.tcl`` adds the worst setup and hold slack of each corner to the metrics of
   the finish stage, because the stock metrics give only the worst over both corners.
 
-After the flow, the kit's minimal KLayout DRC deck is run on the final GDS without its density
-rules. Those rules (Activ, GatPoly and metal density) hold for the whole chip, whose fill is placed
-at the top level, and on this small block alone they flag 15 markers. The flow's own ``make lvs``
-is not used.
+DRC and LVS
+-----------
+
+The flow's DRC is the kit's minimal KLayout deck, run on the final GDS with its density rules off.
+Those rules (Activ, GatPoly and metal density) hold for the whole chip, whose fill is placed at the
+top level, and on this small block alone they flag 15 markers. The minimal deck without density
+is sar_cal's only DRC in the sign-off, and its markers count in ``violations`` below.
+
+sar_cal has no LVS. The flow's ``make lvs`` compares nothing as installed, because the platform
+names no LVS deck. The target writes "LVS not supported on this platform" where the report would
+be and exits with 0. Given the platform's own deck (``lvs/sg13g2.lvs``) by hand, it stops at once
+with no layout loaded, because the deck reads other variable names than the flow passes.
 
 Figures
 -------
@@ -119,10 +127,71 @@ same slacks and violations in 162 s.
      - 0.358 ns, 0.115 ns
    * - ``slack_slow_ns``, ``slack_fast_ns``
      - 0.358 ns, 0.115 ns
-   * - routing DRC, antenna and KLayout DRC markers
+   * - routing DRC, antenna and KLayout DRC markers (minimal deck without density)
      - 0, 0, 0
    * - run time (flow and DRC, two threads)
      - 135 s
 
 Hold sets both figures. The repair after the tree inserted two hold buffers, and the fast corner
 keeps just the 0.1 ns margin that the repair aims at.
+
+Full DRC
+--------
+
+Outside CI we ran the kit's whole KLayout DRC once on the final GDS, with the command of
+``make flow-drc``. It runs the kit's ``run_drc.py`` with every rule set the script has: the main
+rules, the antenna rules, the density rules and the maximal deck (``sg13g2_maximal.drc``). It was
+run as one process on one thread (``--mp=1 --density_thr=1 --antenna``) in deep mode, with
+KLayout 0.30.8, and took 32 s. The GDS came from ``make flow`` at commit fdbbf7c, whose flow
+inputs are those of e271687, and gave the same violations and slacks as the run above.
+
+Only the global density minimums flag, with one marker each on the whole cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - layer
+     - minimum
+     - sar_cal
+   * - AFil.g
+     - Activ
+     - 35 %
+     - 11.48 %
+   * - GFil.g
+     - GatPoly
+     - 15 %
+     - 7.26 %
+   * - M1.j
+     - Metal1
+     - 35 %
+     - 12.01 %
+   * - M2.j
+     - Metal2
+     - 35 %
+     - 2.90 %
+   * - M3.j
+     - Metal3
+     - 35 %
+     - 2.64 %
+   * - M4.j
+     - Metal4
+     - 35 %
+     - 0.62 %
+   * - M5.j
+     - Metal5
+     - 35 %
+     - 1.28 %
+   * - TM1.c
+     - TopMetal1
+     - 25 %
+     - 22.91 %
+   * - TM2.c
+     - TopMetal2
+     - 25 %
+     - 23.55 %
+
+The main rules, the antenna rules and the 292 checks of the maximal deck gave no marker. The nine
+density markers are expected on a block without fill, and the chip's fill must bring every layer
+above its minimum. The kit's script ends with an error on any marker, so ``make flow-drc`` fails
+on this block.

@@ -81,6 +81,13 @@ at every corner, the corners that ran are given.
 | flow_violations | 0 | 0 | slow and fast | OpenROAD flow | met |
 | slack_slow, slack_fast (5 % derate) | ≥ 0 ns | 0.358 ns, 0.115 ns (hold) | slow, fast | OpenROAD flow | met |
 
+flow_violations counts the router's markers, the nets that break the antenna rule and the markers
+of the kit's minimal KLayout DRC deck, run on sar_cal's GDS with its density rules off, because
+density is met by the chip's fill. sar_cal has no LVS, since the flow's `make lvs` compares
+nothing as installed. The kit's whole DRC with its maximal deck, run once outside CI on the GDS of
+commit fdbbf7c (`make flow-drc`), flags only the nine global density minimums of Activ, GatPoly
+and the seven metals, with one marker each ([doc/flow.rst](doc/flow.rst)).
+
 The drawn core, signed off by `signoff run signoff/core.toml` in the same run (SIGNOFF PASS):
 
 | cell | area | extracted wiring | DRC | LVS | row on the block alone (tt, ss, ff) |
@@ -117,7 +124,8 @@ Longer runs outside CI: `make stoprate` counts "timestep too small" stops of the
 over 24 mismatch seeds at tt and ss, `make crossings` runs each block's shortest bench at the
 crossings of the specification's ranges (`doc/crossings.rst`), `make blocks` runs the
 pseudo-resistor, latch and logic checks, and `make layout-png` draws the layout pictures.
-`make sar` and `make flow` run sar_cal's Icarus benches and its OpenROAD flow alone.
+`make sar` and `make flow` run sar_cal's Icarus benches and its OpenROAD flow alone, and
+`make flow-drc` runs the kit's whole KLayout DRC on the flow's GDS.
 
 ## Status
 
