@@ -57,12 +57,14 @@ def expand(text, folder):
     return re.sub(r"(?m)^\.include\s+(\S+)\s*$", include, text).replace("$ROOT", str(ROOT))
 
 
-def deck(entry, seed, cut, params):
+def deck(entry, seed, cut, params, control=()):
     title, body = DECK.read_text().split("\n", 1)
     body = expand(body, DECK.parent)
     body, count = re.subn(r"(?m)^(tran \S+) \S+", rf"\g<1> {cut}", body)
     if count != 1:
         raise SystemExit(f"stoprate: no single tran line in {DECK}")
+    # trial settings go in just before the transient
+    body = re.sub(r"(?m)^(tran )", lambda match: "".join(line + "\n" for line in control) + match[1], body)
     body = re.sub(r"(?m)^(let |wrdata ).*\n", "", body)
     body = re.sub(r"(?m)^\.end\s*\Z", "", body)
 
@@ -112,6 +114,7 @@ def main():
     parser.add_argument("--seeds", type=seeds, default=seeds("101-124"))
     parser.add_argument("--cut", default="16.6u", help="end of each transient")
     parser.add_argument("--param", action="append", default=["imbalance=-1p"], help="NAME=VALUE for the deck")
+    parser.add_argument("--control", action="append", default=[], help="a control line to try, e.g. 'set xtrtol=3'")
     parser.add_argument("--jobs", type=int, default=8)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "stoprate")
     args = parser.parse_args()
@@ -123,7 +126,7 @@ def main():
     points = [(name, seed) for name in args.corners for seed in args.seeds]
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda point: run(args.out / point[0] / f"seed{point[1]}",
-                                                  deck(corner(point[0]), point[1], args.cut, params)), points))
+                                                  deck(corner(point[0]), point[1], args.cut, params, args.control)), points))
 
     failed = False
     for name in args.corners:

@@ -342,3 +342,33 @@ ABBA quads in wells of their own, tied to their tail nodes. The chopper's four t
 are mirrored, and its outputs cross once in the middle. ``signoff run signoff/core.toml`` signs
 off the three cells (DRC, LVS, capacitance extraction and one row on each block alone), and
 every bench of ``signoff/cv_readout.toml`` simulates their extraction.
+
+Reduced extraction
+~~~~~~~~~~~~~~~~~~
+
+signoff's extraction gives one MOS instance per drawn finger, dummies included: 380 in
+charge_amp against 34 in its schematic. That doubled the time of a whole-channel time point, so
+the benches of ``signoff/cv_readout.toml`` simulate a reduced netlist, which ``make reduced``
+writes into ``build/reduced`` with ``layout/merge_fingers.py`` from ``signoff extract``. Fingers
+with the same model, width, length, gate, bulk and pair of diffusion nets (drain and source in
+either order) become one finger with the kit's multiplier ``m``. Each finger's junction areas and
+perimeters stay with the net they sit on, and every copy carries the group's mean. Dummies whose
+four terminals sit on one net are dropped, and every capacitor is kept. charge_amp comes down to
+34 devices, cmfb to 11 and chopper to 8. signoff checks the netlist against the schematic in
+every run, and ``signoff/core.toml`` still signs the cells off on its own extraction.
+
+We first wrote each group as one device of the summed width and finger count, as the
+schematic does. The kit's model card sets an instance's bulk and well resistances from its width
+per finger (``0.002·ng/w``), so such a device has the bulk resistance of one finger where its
+fingers have a hundredth of it in parallel. Its input pair then showed several times the
+back-gate noise of the fingers, and the noise estimate at tt and 85 C rose from 105.68 to
+120.39 zF/√Hz. One finger times ``m`` gives each copy its own resistances. In a test deck a
+PMOS of 100 fingers of 10 µm by 0.5 µm, as 100 instances and as one instance with ``m=100``,
+gave the same drain current and the same noise density to four digits from 1 kHz to 250 kHz at
+85 C.
+
+The merged device draws the kit's mismatch once. Its threshold term scales with the total W·L,
+as for the fingers together, but the width and length offsets are absolute and are drawn once
+where the fingers averaged them. The input pair's 0.5 µm length makes that term dominate, so
+the reduced netlist's offset spread is larger, which is conservative. The comparison of the two
+netlists is in :doc:`ci_time`.

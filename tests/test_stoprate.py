@@ -26,3 +26,9 @@ def test_deck_runs_the_logic_at_the_corner():
 def test_seed_ranges():
     assert stoprate.seeds("101-103") == [101, 102, 103]
     assert stoprate.seeds("7") == [7]
+
+
+def test_trial_control_line_goes_before_the_transient():
+    text = stoprate.deck(stoprate.corner("tt"), 101, "16.6u", {}, ["set xtrtol=3"])
+    assert "set xtrtol=3\ntran 5n 16.6u" in text
+    assert "set xtrtol" not in stoprate.deck(stoprate.corner("tt"), 101, "16.6u", {})
