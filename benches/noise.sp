@@ -54,31 +54,22 @@ Cloadq outq 0 10p
 
 .control
 set num_threads=1
-* the buffers at 1 kHz, two uncorrelated sides
-noise v(outq) Vquiet lin 1 1k 1k
-let buffer = sqrt(2)*onoise_spectrum
-set buffer_density = "$&buffer"
+* power densities
+set sqrnoise
 
-* gain at 20 kHz: the held output per pF of dC with Vex = 1 V
+* the buffers at 1 kHz
+noise v(outq) Vquiet lin 1 1k 1k
+wrdata noise_buffer.dat onoise_spectrum
+
+* gain at 20 kHz: the held output for 0.1 pF of dC with Vex = 1 V
 ac lin 1 20k 20k
 let gain = mag(v(outp) - v(outm))
-set sensitivity = "$&gain"
+wrdata noise_gain.dat gain
 
-* stage-one noise at the hold capacitors; below half the chopping frequency the chopper moves it
-* out of the baseband, so the integral starts at 100 kHz
-noise v(hp,hn) Vrefp dec 20 100k 10g
-* the current plot is now the integrated noise
-let stage1_rms = onoise_total
-
-let sensitivity_v_per_pf = $sensitivity/0.1
-let stage1_density = stage1_rms/sqrt(200e3)
-let total = sqrt(stage1_density^2 + $buffer_density^2)
-let noise_zf_rthz = 1e9*total/sensitivity_v_per_pf
-let stage1_rms_uv = 1e6*stage1_rms
-let buffer_nv_rthz = 1e9*$buffer_density
-echo "sensitivity_ac_v_per_pf = $&sensitivity_v_per_pf"
-echo "stage1_rms_uv = $&stage1_rms_uv"
-echo "buffer_nv_rthz = $&buffer_nv_rthz"
-echo "noise_zf_rthz = $&noise_zf_rthz"
+* stage one, chopper and switches at the hold capacitors, folded to 1 kHz by noise_post.py
+noise v(hp,hn) Vrefp dec 20 1k 10g
+* a sweep leaves its integrated plot current, and the spectrum is the one before
+setplot previous
+wrdata noise_hold.dat onoise_spectrum
 .endc
 .end
