@@ -5,7 +5,7 @@ CHANNEL_RUN := build/signoff/cv_readout.sim.channel/spec/channel/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORE_CELLS := charge_amp cmfb chopper
 
-.PHONY: all setup build test signoff check channel plots blocks cells sar sar-cases stoprate crossings layout layout-png flow clean
+.PHONY: all setup build test signoff check channel plots blocks noise-split cells sar sar-cases stoprate crossings layout layout-png flow clean
 
 all: build
 
@@ -58,6 +58,12 @@ blocks: build layout
 	signoff sim $(CONFIG) pseudo_res --corner ss
 	for corner in tt ss ff; do signoff sim $(CONFIG) blocks_latch --corner $$corner; done
 	for corner in tt ss ff; do signoff sim $(CONFIG) blocks_logic --corner $$corner; done
+
+# the noise row's estimate split by device group, at the row's corner
+NOISE_SPLIT := build/noise-split
+noise-split: build layout
+	signoff sim $(CONFIG) noise --corner ss --at temp=85 --out $(NOISE_SPLIT)
+	$(PYTHON) benches/noise_split.py $(NOISE_SPLIT)/spec/noise/ss_temp_85.0
 
 # each block's shortest bench at the crossings of the specification's ranges, eight at a time;
 # the figures go to build/crossings/*.log and, by hand, to doc/crossings.rst

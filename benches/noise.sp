@@ -54,12 +54,13 @@ Cloadq outq 0 10p
 
 .control
 set num_threads=1
-* power densities
+* power densities, so that every device's contribution keeps its sign
 set sqrnoise
 
-* the buffers at 1 kHz
-noise v(outq) Vquiet lin 1 1k 1k
+* the buffers at 1 kHz, with each device's share in a raw file for noise_split.py
+noise v(outq) Vquiet lin 1 1k 1k 1
 wrdata noise_buffer.dat onoise_spectrum
+write noise_buffer_devices.raw
 
 * gain at 20 kHz: the held output for 0.1 pF of dC with Vex = 1 V
 ac lin 1 20k 20k
@@ -67,9 +68,10 @@ let gain = mag(v(outp) - v(outm))
 wrdata noise_gain.dat gain
 
 * stage one, chopper and switches at the hold capacitors, folded to 1 kHz by noise_post.py
-noise v(hp,hn) Vrefp dec 20 1k 10g
+noise v(hp,hn) Vrefp dec 20 1k 10g 1
 * a sweep leaves its integrated plot current, and the spectrum is the one before
 setplot previous
 wrdata noise_hold.dat onoise_spectrum
+write noise_hold_devices.raw
 .endc
 .end
