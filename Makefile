@@ -52,12 +52,14 @@ plots:
 	$(PYTHON) doc/plot_model.py build/signoff/cv_readout/spec/model/tt/model_parameters.json doc/model_tt.png "tt"
 
 # block checks outside CI: the pseudo-resistor time constant at both temperature ends, the latch,
-# level shifters, clock generator and driver at the three corners
+# level shifters, clock generator and driver at the three corners, and the noise of single devices
 blocks: build layout
 	signoff sim $(CONFIG) pseudo_res --corner ff
 	signoff sim $(CONFIG) pseudo_res --corner ss
 	for corner in tt ss ff; do signoff sim $(CONFIG) blocks_latch --corner $$corner; done
 	for corner in tt ss ff; do signoff sim $(CONFIG) blocks_logic --corner $$corner; done
+	for corner in tt ss ff; do signoff sim $(CONFIG) noise_sources --corner $$corner; done
+	signoff sim $(CONFIG) noise_sources --corner ss --at temp=85
 
 # the noise row's estimate split by device group, at the row's corner
 NOISE_SPLIT := build/noise-split

@@ -1,0 +1,116 @@
+noise_sources: noise of a resistor, a pseudo-resistor and the switches against 4kT*Re(Y) and 2qI
+.param vdd=3.3 vddd=1.2
+.option gmin=1e-15
+
+VDD vdd 0 {vdd}
+Vlo lo 0 0
+Btemp kelvin 0 V=temper+273.15
+
+* Each device runs from a source with the AC drive to a sense source at a DC level. H turns the
+* sense current into a voltage, so .noise gives the short-circuit current noise.
+
+* rhigh unit of the VCMO divider at its 10 uA
+Vr_top r_top 0 dc {0.4*vdd+0.66} ac 1
+Vr_sense r_ref r_bot 0
+Vr_ref r_ref 0 {0.4*vdd}
+XR r_top r_bot 0 rhigh w=1u l=46.6u
+Hr r_out 0 Vr_sense 1
+
+* pseudo-resistor half with its replica, gate held by 1 uF so the replica's own noise stays out
+Ipr_bias pr_gate 0 5n
+XPR_rep pr_gate pr_gate pr_src pr_src sg13_hv_pmos w=20u l=1u ng=1
+Cpr_gate pr_gate 0 1u
+Vpr_src pr_src 0 dc {0.4*vdd} ac 1
+
+* at zero drain-source voltage
+Vpz_sense pz_ref pz_drain 0
+Vpz_ref pz_ref 0 {0.4*vdd}
+XPZ pz_drain pr_gate pr_src pr_src sg13_hv_pmos w=0.5u l=40u ng=1
+Hpz pz_out 0 Vpz_sense 1
+
+* limiting, 0.3 V below its source
+Vps_sense ps_ref ps_drain 0
+Vps_ref ps_ref 0 {0.4*vdd-0.3}
+XPS ps_drain pr_gate pr_src pr_src sg13_hv_pmos w=0.5u l=40u ng=1
+Hps ps_out 0 Vps_sense 1
+
+* switch halves of the chopper and sample-and-hold, fully on, at VCMO - 0.6 V, VCMO and VCMO + 0.6 V
+Vsw_hi sw_hi 0 {vdd}
+Vn1_drive n1_in 0 dc {0.4*vdd-0.6} ac 1
+Vn1_sense n1_ref n1_out 0
+Vn1_ref n1_ref 0 {0.4*vdd-0.6}
+XN1 n1_in sw_hi n1_out 0 sg13_hv_nmos w=6u l=0.45u ng=3
+Hn1 n1_noise 0 Vn1_sense 1
+Vn2_drive n2_in 0 dc {0.4*vdd} ac 1
+Vn2_sense n2_ref n2_out 0
+Vn2_ref n2_ref 0 {0.4*vdd}
+XN2 n2_in sw_hi n2_out 0 sg13_hv_nmos w=6u l=0.45u ng=3
+Hn2 n2_noise 0 Vn2_sense 1
+Vn3_drive n3_in 0 dc {0.4*vdd+0.6} ac 1
+Vn3_sense n3_ref n3_out 0
+Vn3_ref n3_ref 0 {0.4*vdd+0.6}
+XN3 n3_in sw_hi n3_out 0 sg13_hv_nmos w=6u l=0.45u ng=3
+Hn3 n3_noise 0 Vn3_sense 1
+Vp1_drive p1_in 0 dc {0.4*vdd} ac 1
+Vp1_sense p1_ref p1_out 0
+Vp1_ref p1_ref 0 {0.4*vdd}
+XP1 p1_in lo p1_out vdd sg13_hv_pmos w=12u l=0.4u ng=5
+Hp1 p1_noise 0 Vp1_sense 1
+Vp2_drive p2_in 0 dc {0.4*vdd+0.6} ac 1
+Vp2_sense p2_ref p2_out 0
+Vp2_ref p2_ref 0 {0.4*vdd+0.6}
+XP2 p2_in lo p2_out vdd sg13_hv_pmos w=12u l=0.4u ng=5
+Hp2 p2_noise 0 Vp2_sense 1
+
+.control
+set num_threads=1
+set sqrnoise
+op
+let four_kt = 4*1.380649e-23*v(kelvin)
+let limit_current = abs(i(vps_sense))
+set four_kt = "$&four_kt"
+set limit_current = "$&limit_current"
+let limit_pa = 1e12*limit_current
+echo "pseudo_limit_pa = $&limit_pa"
+
+* the resistor: thermal at 1 MHz, and the excess that its flicker adds at 1 kHz
+ac lin 1 1meg 1meg
+let g = abs(real(i(vr_sense)))
+set g = "$&g"
+let r_kohm = 1e-3/g
+echo "rhigh_kohm = $&r_kohm"
+noise v(r_out) Vr_top lin 1 1meg 1meg
+let ratio = onoise_spectrum/($four_kt*$g)
+echo "rhigh_thermal_ratio = $&ratio"
+noise v(r_out) Vr_top lin 1 1k 1k
+let ratio = onoise_spectrum/($four_kt*$g)
+echo "rhigh_1khz_ratio = $&ratio"
+
+* the pseudo-resistor at 100 Hz: 4kT*G at zero bias, 2qI when it limits
+ac lin 1 100 100
+let g = abs(real(i(vpz_sense)))
+set g = "$&g"
+let r_gohm = 1e-9/g
+echo "pseudo_gohm = $&r_gohm"
+noise v(pz_out) Vpr_src lin 1 100 100
+let ratio = onoise_spectrum/($four_kt*$g)
+echo "pseudo_zero_bias_ratio = $&ratio"
+noise v(ps_out) Vpr_src lin 1 100 100
+let ratio = onoise_spectrum/(2*1.602177e-19*$limit_current)
+echo "pseudo_shot_ratio = $&ratio"
+
+* the switches at 1 MHz
+ac lin 1 1meg 1meg
+set switch_plot = $curplot
+foreach half n1 n2 n3 p1 p2
+  setplot $switch_plot
+  let g = abs(real(i(v{$half}_sense)))
+  set g = "$&g"
+  let ohm = 1/g
+  echo "switch_{$half}_ohm = $&ohm"
+  noise v({$half}_noise) V{$half}_drive lin 1 1meg 1meg
+  let ratio = onoise_spectrum/($four_kt*$g)
+  echo "switch_{$half}_ratio = $&ratio"
+end
+.endc
+.end
