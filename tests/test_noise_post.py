@@ -2,6 +2,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -42,6 +43,29 @@ def test_track_window_weights_a_white_spectrum_by_the_held_share():
     frequency = sweep(stop=1e9)
     folded = noise_post.folded_power(frequency, [1e-16] * len(frequency))
     assert folded == pytest.approx(0.81 * 5000 * 1e-16, rel=3e-3)
+
+
+def held_waveform_density(level, pole_hz, track_s, period_s=2.5e-6, step_s=1e-9, lags=40):
+    """Low-frequency density of the held node worked out in time: each period tracks the chopped
+    single-pole noise for track_s, then holds the last value, and the sign alternates per period."""
+    variance = level * math.pi * pole_hz / 2
+    steps = round(period_s / step_s)
+    track = max(round(track_s / step_s), 1)
+    weights = np.full(track, 1.0 / steps)
+    weights[-1] += (steps - track) / steps
+    offsets = np.arange(track) * step_s
+    total = 0.0
+    for lag in range(-lags, lags + 1):
+        delay = lag * period_s + offsets[None, :] - offsets[:, None]
+        total += (-1) ** lag * (weights @ (variance * np.exp(-2 * math.pi * pole_hz * np.abs(delay))) @ weights)
+    return 2 * period_s * total
+
+
+@pytest.mark.parametrize("pole_hz", [1e6, 5e6])
+def test_fold_agrees_with_the_held_waveform_in_time(pole_hz):
+    frequency = sweep()
+    folded = noise_post.folded_power(frequency, lorentzian(frequency, 1e-14, pole_hz))
+    assert folded == pytest.approx(held_waveform_density(1e-14, pole_hz, noise_post.TRACK_S), rel=3e-3)
 
 
 def test_window_gain_at_zero_and_at_the_window_null():
