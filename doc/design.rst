@@ -180,6 +180,253 @@ worst at ff) and of closed-loop bandwidth (1.2 MHz at ff), with the same supply 
 (``signoff sim`` runs at b8ef619). Extraction adds about 0.3 pF to each sense input and each
 output, which lowers the bandwidth further. In CI at 5698429, on the extracted core, the
 estimate was 107.9 zF/√Hz, settling 0.65 to 0.66 µs and the supply current 1.92 mA at tt.
+All of these estimates folded stage one's noise as if it were white, which the next part
+replaces.
+
+Folding to the baseband
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise row is an estimate from .noise. The noise bench holds the chopper straight and the
+sample-and-hold tracking, takes the differential density S(f) at the hold capacitors from 1 kHz
+to 10 GHz, and ``benches/noise_post.py`` folds it to 1 kHz the way the channel's clocks do.
+
+The sample-and-hold tracks for 250 ns after each CLK edge (SH = CLK xor D1) and holds for the
+other 2.25 µs of the 2.5 µs sample period. The chopper swaps at the excitation edge, 250 ns
+after a window closes, so it is constant during every window and its sign alternates from one
+sample to the next. The hold capacitors therefore see the sequence (−1)^n·x(t_n) of stage
+one's output noise x, and not a continuously chopped waveform. The weights (2/πk)² of a square-wave chopper belong to a
+continuous readout. After the sampler, stage one's density at every odd multiple of 200 kHz
+reaches the baseband with the same weight.
+
+The held node follows stage one during the window, so its mean over a sample period is
+(1 − r)·x(t_n) plus r times the mean of x over the window, with r = 250 ns / 2.5 µs. A
+component at f passes this mean with the power gain
+
+    G(f) = abs(1 − r + r·sinc(f·τ)·exp(−jπ·f·τ))²,   τ = 250 ns,
+
+which is 1 at low frequencies and falls to 0.81 where the window averages the component out.
+The held node's density at 1 kHz is then
+
+    S_held = Σ over odd k of G·S(k·200 kHz − 1 kHz) + G·S(k·200 kHz + 1 kHz),
+
+with G taken at each image. The sum runs up to 10 GHz and takes S as linear in log f between
+the sweep's 20 points per decade. The buffers follow the hold and are neither chopped nor
+sampled, so their own density at 1 kHz adds in power (from the bench's quiet buffer, counted
+twice for the two sides). The estimate is the total
+over the sensitivity from the bench's .ac at 20 kHz. ``tests/test_noise_post.py`` holds the sum
+against the same chopping, tracking and holding worked out in time for a single-pole spectrum,
+and the two agree to 0.1 %.
+
+Stage one's own noise below 100 kHz never reaches the baseband. At ss and 85 C it is
+1.47 µV/√Hz at the hold nodes at 1 kHz, mostly flicker. The chopper moves it to 199 and
+201 kHz, where the mean of a reading's two held phases has its null. The switches carry no DC
+current, so what they add after the chopper is white, and it folds the same whether we count it
+as chopped or only sampled.
+
+Two approximations remain. The spectrum is taken with the hold capacitors on stage one's
+output, as they are during the 250 ns before each sample. For the rest of the period stage one
+drives its 12.2 pF load alone and its wideband noise is somewhat larger, but its closed-loop
+time constant of under 200 ns lets the sampled variance settle close to the tracking value
+within the window. The fold also uses the nominal window of D1, and 50 ns more or less of it
+moves the estimate at ss and 85 C by about 1.5 zF/√Hz. The model (section Model) folds stage
+one the same way, but without G, and it counts the whole 2kT/Ch of each hold capacitor.
+
+The table compares the new fold with the earlier one on the same runs (``signoff sim
+signoff/cv_readout.toml noise`` at 7cff055, at the row's 85 C, with charge_amp, cmfb and
+chopper extracted unless marked). The earlier estimate integrated S from 100 kHz to 10 GHz and divided
+by 200 kHz, and the bench still prints it as ``noise_white_zf_rthz``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - stage one at the hold nodes, folded
+     - estimate (``noise_zf_rthz``)
+     - earlier white fold
+   * - ss, 85 C
+     - 310.0 nV/√Hz
+     - 106.5 zF/√Hz
+     - 107.9 zF/√Hz
+   * - tt, 85 C
+     - 333.6 nV/√Hz
+     - 104.0 zF/√Hz
+     - 105.7 zF/√Hz
+   * - ss, 85 C, schematic
+     - 359.2 nV/√Hz
+     - 118.7 zF/√Hz
+     - 120.1 zF/√Hz
+
+Summing the images at the odd harmonics instead of the integral raises stage one's folded
+density at ss and 85 C from 314.3 to 326.3 nV/√Hz. The images lie 400 kHz apart, and the
+integral from 100 kHz gave the first of them only 300 kHz of band. Starting it lower would not
+have helped, because it would have counted stage one's flicker below 100 kHz, which the chopper
+moves away. The window's gain G takes the density back to 310.0 nV/√Hz, so the estimate moves
+down by 1.3 %.
+
+Contributions
+~~~~~~~~~~~~~
+
+``make noise-split`` runs the noise bench at ss and 85 C and ``benches/noise_split.py`` folds
+each device's own spectrum with the same weights. It sorts stage one's devices by their gate
+and channel nets, not their names, so the extraction and the schematic split alike. The table
+comes from that run at 7cff055 with charge_amp, cmfb and chopper extracted. Each group's
+"alone" figure is its density over the sensitivity as if nothing else were there, and the
+shares of power add up to the estimate of 106.5 zF/√Hz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - at the hold nodes
+     - alone
+     - share of power
+     - flicker in the group
+   * - input pair
+     - 238.2 nV/√Hz
+     - 79.4 zF/√Hz
+     - 55.6 %
+     - 15 %
+   * - folding sinks
+     - 147.8 nV/√Hz
+     - 49.3 zF/√Hz
+     - 21.4 %
+     - 16 %
+   * - PMOS current sources above the cascodes
+     - 80.8 nV/√Hz
+     - 27.0 zF/√Hz
+     - 6.4 %
+     - 27 %
+   * - buffers, their own noise at 1 kHz
+     - 76.9 nV/√Hz
+     - 25.6 zF/√Hz
+     - 5.8 %
+     - 91 %
+   * - sample-and-hold switches
+     - 57.0 nV/√Hz
+     - 19.0 zF/√Hz
+     - 3.2 %
+     - 0
+   * - chopper switches
+     - 56.7 nV/√Hz
+     - 18.9 zF/√Hz
+     - 3.2 %
+     - 0
+   * - buffers, back through their input capacitance
+     - 56.6 nV/√Hz
+     - 18.9 zF/√Hz
+     - 3.1 %
+     - 0
+   * - drivers, trim bank and latch
+     - 31.3 nV/√Hz
+     - 10.4 zF/√Hz
+     - 0.96 %
+     - 0
+   * - bias cell and VCMO divider
+     - 12.2 nV/√Hz
+     - 4.1 zF/√Hz
+     - 0.15 %
+     - 0
+   * - cascodes
+     - 9.1 nV/√Hz
+     - 3.0 zF/√Hz
+     - 0.08 %
+     - 23 %
+   * - pseudo-resistors
+     - 7.3 nV/√Hz
+     - 2.5 zF/√Hz
+     - 0.05 %
+     - 0
+   * - pseudo-resistor replicas and their bias
+     - 4.4 nV/√Hz
+     - 1.5 zF/√Hz
+     - 0.02 %
+     - 0
+   * - series resistance of the MIM capacitors
+     - 4.3 nV/√Hz
+     - 1.4 zF/√Hz
+     - 0.02 %
+     - 0
+   * - reset switches, stage-one bias, CMFB, tail source, bench sources
+     - 2.1 nV/√Hz
+     - 0.7 zF/√Hz
+     - under 0.01 %
+     -
+
+Stage one's input pair, sinks and PMOS current sources give 83 % of the power, and after
+folding it is mostly thermal noise, because the images reach far above the flicker corner. A
+further cut of flicker in stage one would buy little. The buffers' own noise is flicker and
+counts fully, since nothing chops it. The hold capacitors' kT/C is the noise of the chopper
+and sample-and-hold switches, 80.4 nV/√Hz together. That is less than the 111 nV/√Hz of
+2·(2kT/Ch)/400 kHz for Ch = 4 pF, because stage one's 12.2 pF load sits in series with each
+hold capacitor for the switches' noise and the window's gain takes its share off. The buffers'
+input pairs also feed some of their own noise back onto the hold nodes, which the bench sees
+while tracking.
+
+Noise of single devices
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``noise_sources`` bench (``make blocks``) checks the kit's noise of the devices that an
+estimate could silently lose. It takes each device's short-circuit current noise from .noise
+and divides it by 4kT·Re(Y), with Y from .ac, or by 2qI for a pseudo-resistor that limits. The
+rhigh unit of the VCMO divider has 0.66 V across it, as in the divider. The pseudo-resistor
+half has its gate on a replica at 5 nA, held by 1 µF. The switch halves are those of the
+chopper and the sample-and-hold, fully on. The runs were made at 7cff055:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, 27 C
+     - ss, −40 C
+     - ss, 85 C
+     - ff, 85 C
+   * - rhigh unit
+     - 69.0 kΩ
+     - 100.4 kΩ
+     - 75.4 kΩ
+     - 45.3 kΩ
+   * - rhigh noise over 4kT/R at 1 MHz
+     - 1.033
+     - 1.030
+     - 1.026
+     - 1.041
+   * - rhigh noise over 4kT/R at 1 kHz (its flicker)
+     - 18.5
+     - 16.9
+     - 14.5
+     - 22.8
+   * - pseudo-resistor half at zero bias
+     - 9.0 GΩ
+     - 6.6 GΩ
+     - 9.9 GΩ
+     - 11.2 GΩ
+   * - its noise over 4kT·G at 100 Hz
+     - 1.000
+     - 1.000
+     - 0.999
+     - 0.998
+   * - its limit 0.3 V below its source
+     - 2.83 pA
+     - 3.01 pA
+     - 3.08 pA
+     - 2.72 pA
+   * - its noise over 2qI at 100 Hz
+     - 1.040
+     - 1.040
+     - 1.040
+     - 1.040
+   * - switch halves, noise over 4kT·G at 1 MHz
+     - 1.005 to 1.014
+     - 1.000 to 1.011
+     - 1.002 to 1.016
+     - 1.005 to 1.015
+
+Every ratio is near 1, and the resistor's excess at 1 MHz is the tail of its flicker. No
+switch half gives negative noise, and in the noise bench's own run at ss and 85 C no device of
+the channel has a negative density at any frequency. The rhigh divider and the pseudo-resistors
+make noise of the expected size in the channel too, but little of it reaches the estimate. The
+divider's noise is common to both sense inputs, and the pseudo-resistors' current noise is
+integrated on Cint, so it falls as 1/f² towards the images at 200 kHz and above.
 
 Model
 -----

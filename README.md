@@ -116,7 +116,8 @@ listed in `signoff/pending`, which CI prints on every run.
 Longer runs outside CI: `make stoprate` counts "timestep too small" stops of the channel deck
 over 24 mismatch seeds at tt and ss, `make crossings` runs each block's shortest bench at the
 crossings of the specification's ranges (`doc/crossings.rst`), `make blocks` runs the
-pseudo-resistor, latch and logic checks, and `make layout-png` draws the layout pictures.
+pseudo-resistor, latch, logic and device-noise checks, `make noise-split` splits the noise
+estimate by device group, and `make layout-png` draws the layout pictures.
 `make sar` and `make flow` run sar_cal's Icarus benches and its OpenROAD flow alone.
 
 ## Status
