@@ -126,7 +126,7 @@ def read_netlist(*paths):
 
 
 def stage_one_group(nets, model):
-    """Group of one device of charge_amp from its gate and channel nets."""
+    """Group of one device of charge_amp from its gate and channel nets; a net it does not know fails."""
     if model == "cap_cmim":
         return "capacitors' series resistance"
     drain, gate, source = nets[0], nets[1], nets[2]
@@ -141,15 +141,15 @@ def stage_one_group(nets, model):
         return "reset switches"
     if gate in ("pg", "pgp", "pgn", "nr"):
         return "pseudo-resistors" if channel & {"m1", "m2"} else "pseudo-resistor bias"
-    if gate in channel:
-        return "stage-one bias"
-    if gate in ("cn", "cp"):
+    if gate in ("cn", "cp") and channel & {"vop", "von"}:
         return "cascodes"
     if gate == "bp" and "tail" in channel:
         return "tail source"
     if gate == "bp" and channel & {"t1", "t2"}:
         return "PMOS current sources"
-    return "stage-one bias"
+    if gate in ("ib", "bp", "cn", "cp") and channel <= {"ib", "bp", "cn", "cp", "nr", "vdd", "vss"}:
+        return "stage-one bias"
+    raise MeasureError(f"a charge_amp device on {drain} {gate} {source} fits no group")
 
 
 def group_of(vector, netlist):
@@ -174,7 +174,9 @@ def group_of(vector, netlist):
     # the quiet buffer that gives the buffers' own noise sits apart from the hold nodes
     if top == "xbufq":
         return "bench sources"
-    return CELL_GROUPS.get(cell, "other")
+    if cell not in CELL_GROUPS:
+        raise MeasureError(f"{vector}: no group for cell {cell}")
+    return CELL_GROUPS[cell]
 
 
 def split(folder):

@@ -16,6 +16,7 @@ Rrefp refp vrefp 20
 Xamp vdd 0 ib cip cim vop von vcmfb lo hi vcmo charge_amp
 Xsh vdd 0 chp chn hp hn hi lo sample_hold
 XbufQ vdd 0 ib_quiet quiet outq out_buffer
+Xodd vdd 0 a b odd_cell
 .end
 """
 
@@ -124,11 +125,16 @@ def test_groups_from_gate_and_channel_nets(tmp_path):
     assert noise_split.group_of("onoise_n.xbufq.xmn3.nsg13_hv_nmos", netlist) == "bench sources"
 
 
+def test_device_on_an_unknown_net_fails():
+    with pytest.raises(MeasureError):
+        noise_split.stage_one_group(["von", "bias_renamed", "f1", "vss"], "sg13_hv_nmos")
+
+
 def test_device_outside_the_netlist_fails(tmp_path):
     (tmp_path / "run.sp").write_text(BENCH)
     (tmp_path / "cells.spice").write_text(CELLS)
     netlist = noise_split.read_netlist(tmp_path / "run.sp", tmp_path / "cells.spice")
-    for vector in ("onoise_n.xamp.x99.nsg13_hv_pmos", "onoise_n.xgone.x1.nsg13_hv_pmos"):
+    for vector in ("onoise_n.xamp.x99.nsg13_hv_pmos", "onoise_n.xgone.x1.nsg13_hv_pmos", "onoise_n.xodd.x1.nsg13_hv_pmos"):
         with pytest.raises(MeasureError):
             noise_split.group_of(vector, netlist)
 
