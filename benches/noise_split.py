@@ -1,7 +1,4 @@
-"""Split of the noise bench's estimate by device group, from one run folder of the bench.
-
-    python3 benches/noise_split.py build/noise-split/spec/noise/ss_temp_85.0
-"""
+"""Split of the noise bench's estimate by device group, from one of the bench's run folders."""
 import math
 import struct
 import sys

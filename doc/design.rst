@@ -225,9 +225,10 @@ as chopped or only sampled.
 
 Two approximations remain. The spectrum is taken with the hold capacitors on stage one's
 output, as they are during the 250 ns before each sample. For the rest of the period stage one
-drives its 12.2 pF load alone and its wideband noise is somewhat larger, but its closed-loop
-time constant of under 200 ns lets the sampled variance settle close to the tracking value
-within the window. The fold also uses the nominal window of D1, and 50 ns more or less of it
+drives its 12.2 pF load alone and its wideband noise is somewhat larger. With the hold
+capacitors on, its closed-loop bandwidth at ss and 85 C is 1.20 MHz (``stage1_loop`` at
+6961cc9, extracted), a time constant of 133 ns, so all but about 2 % of the difference in
+variance has settled when the window closes. The fold also uses the nominal window of D1, and 50 ns more or less of it
 moves the estimate at ss and 85 C by about 1.5 zF/√Hz. The model (section Model) folds stage
 one the same way, but without G, and it counts the whole 2kT/Ch of each hold capacitor.
 
