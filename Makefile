@@ -5,7 +5,7 @@ CHANNEL_RUN := build/signoff/cv_readout.sim.channel/spec/channel/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORE_CELLS := charge_amp cmfb chopper
 
-.PHONY: all setup build test signoff check channel plots blocks cells sar sar-cases stoprate crossings layout reduced layout-png flow flow-drc clean
+.PHONY: all setup build test signoff check channel plots blocks noise-split cells sar sar-cases stoprate crossings layout reduced layout-png flow flow-drc clean
 
 all: build
 
@@ -52,12 +52,20 @@ plots:
 	$(PYTHON) doc/plot_model.py build/signoff/cv_readout/spec/model/tt/model_parameters.json doc/model_tt.png "tt"
 
 # block checks outside CI: the pseudo-resistor time constant at both temperature ends, the latch,
-# level shifters, clock generator and driver at the three corners
+# level shifters, clock generator and driver at the three corners, and the noise of single devices
 blocks: build reduced
 	signoff sim $(CONFIG) pseudo_res --corner ff
 	signoff sim $(CONFIG) pseudo_res --corner ss
 	for corner in tt ss ff; do signoff sim $(CONFIG) blocks_latch --corner $$corner; done
 	for corner in tt ss ff; do signoff sim $(CONFIG) blocks_logic --corner $$corner; done
+	for corner in tt ss ff; do signoff sim $(CONFIG) noise_sources --corner $$corner; done
+	signoff sim $(CONFIG) noise_sources --corner ss --at temp=85
+
+# the noise row's estimate split by device group, at the row's corner
+NOISE_SPLIT := build/noise-split
+noise-split: build reduced
+	signoff sim $(CONFIG) noise --corner ss --at temp=85 --out $(NOISE_SPLIT)
+	$(PYTHON) benches/noise_split.py $(NOISE_SPLIT)/spec/noise/ss_temp_85.0
 
 # each block's shortest bench at the crossings of the specification's ranges, eight at a time;
 # the figures go to build/crossings/*.log and, by hand, to doc/crossings.rst
