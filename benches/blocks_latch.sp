@@ -118,5 +118,7 @@ if ldn_r > 0 & ldn_f > 0
   let level_down_ns = level_down_ns*1e9
   echo "level_down_ns = $&level_down_ns"
 end
+* CPU time for the CI time notes
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

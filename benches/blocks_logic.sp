@@ -146,5 +146,7 @@ echo "edge_ns = $&edge_ns"
 echo "clkgen_idd_ua = $&clkgen_idd_ua"
 echo "cal_time_us = $&cal_time_us"
 echo "final_code = $&code_end"
+* CPU time for the CI time notes
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -37,5 +37,7 @@ if ugf > 0
   echo "ugf_mhz = $&ugf_mhz"
 end
 echo "dc_gain_db = $&gain_lf"
+* CPU time for the CI time notes
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -90,5 +90,7 @@ let held = v(outp) - v(outm)
 let stage1 = v(xdut.xch.vop) - v(xdut.xch.von)
 let supply = -i(VDD)
 wrdata channel.dat held stage1 v(cal_done) v(clk) v(rstn) v(vdp) v(vrefp) v(vrefn) v(step) supply v(xdut.code7) v(xdut.code6) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
+* CPU time for the CI time notes
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -48,5 +48,7 @@ let out_high_v = max(vop_high, von_low)
 let out_low_v = min(vop_low, von_high)
 echo "out_high_v = $&out_high_v"
 echo "out_low_v = $&out_low_v"
+* CPU time for the CI time notes
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -34,5 +34,7 @@ if vecmax(r4) > worst
   let worst = vecmax(r4)
 end
 echo "ron_ohm = $&worst"
+* CPU time for the CI time notes
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

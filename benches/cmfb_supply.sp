@@ -18,5 +18,7 @@ echo "idd_ua = $&idd_ua"
 dc VSENSE -10m 10m 10m
 let gm_us = 1e6*(i(VFB)[2] - i(VFB)[0])/20m
 echo "gm_us = $&gm_us"
+* CPU time for the CI time notes
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

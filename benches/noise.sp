@@ -73,5 +73,7 @@ noise v(hp,hn) Vrefp dec 20 1k 10g 1
 setplot previous
 wrdata noise_hold.dat onoise_spectrum
 write noise_hold_devices.raw
+* CPU time for the CI time notes
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

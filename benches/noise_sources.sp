@@ -112,5 +112,7 @@ foreach half n1 n2 n3 p1 p2
   let ratio = onoise_spectrum/($four_kt*$g)
   echo "switch_{$half}_ratio = $&ratio"
 end
+* CPU time for the CI time notes
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

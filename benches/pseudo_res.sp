@@ -47,5 +47,7 @@ let g3 = gmid/sqrt(2)
 meas ac f3 when gcl=g3 rise=1
 let tau = 1e3/(2*pi*f3)
 echo "tau_ms = $&tau"
+* CPU time for the CI time notes
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -41,6 +42,7 @@ def main():
     parser.add_argument("--cases", type=Path, default=CASES)
     parser.add_argument("--out", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "sar")))
     args = parser.parse_args()
+    args.out = args.out.resolve()
     args.out.mkdir(parents=True, exist_ok=True)
 
     figures = []
@@ -52,6 +54,8 @@ def main():
             print(f"{name}: {len(failing) - SHOWN} more such lines in its log")
         figures.append(f"{figure} = {value}")
     print("\n".join(figures))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"sar cpu time {usage.ru_utime + usage.ru_stime:.2f} s")
 
 
 if __name__ == "__main__":

@@ -196,5 +196,7 @@ echo "pm_reset_hold_deg = $pm_3"
 echo "ugf_reset_hold_mhz = $fc_3"
 echo "cm_pm_reset_hold_deg = $cmpm_3"
 echo "cm_ugf_reset_hold_mhz = $fcc_3"
+* CPU time for the CI time notes
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

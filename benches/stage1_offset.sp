@@ -30,5 +30,7 @@ set num_threads=1
 op
 let offset_mv = 1e3*(v(cip) - v(cim))
 echo "offset_mv = $&offset_mv"
+* CPU time for the CI time notes
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

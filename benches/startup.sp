@@ -67,5 +67,7 @@ Cloadm outm 0 10p
 set num_threads=1
 tran 5n 36u 0 10n uic
 wrdata startup.dat v(clk) v(xch.vop) v(xch.von) v(xch.vcmo)
+* CPU time for the CI time notes
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

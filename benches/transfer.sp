@@ -87,5 +87,7 @@ foreach d -300 -150 0 150 300
   set name = transfer_{$d}.dat
   wrdata $name v(clk) v(vdp) v(xch.vop) v(xch.von) v(outp) v(outm) v(xch.vcmo)
 end
+* CPU time for the CI time notes
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

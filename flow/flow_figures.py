@@ -132,6 +132,9 @@ def main(argv=None):
     print(f"violations = {found['violations']}")
     for name in CORNERS.values():
         print(f"{name} = {found[name]:.6g}")
+    if not arguments.no_run:
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"flow cpu time {usage.ru_utime + usage.ru_stime:.2f} s")
     return 0
 
 

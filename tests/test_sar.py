@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import shutil
 import subprocess
 import sys
@@ -84,7 +85,9 @@ def run_benches(tmp_path, cases):
 def test_benches_pass(tmp_path):
     done = run_benches(tmp_path, CASES)
     assert done.returncode == 0, done.stderr
-    assert done.stdout.splitlines()[-2:] == ["failures = 0", "reset_unknowns = 0"]
+    lines = done.stdout.splitlines()
+    assert lines[-3:-1] == ["failures = 0", "reset_unknowns = 0"]
+    assert re.fullmatch(r"sar cpu time \d+\.\d\d s", lines[-1])
 
 
 @pytest.mark.usefixtures("icarus")
