@@ -77,7 +77,8 @@ Figures in that run come from the schematic.
    * - R9
      - 33 channel runs would take 10 to 21 minutes of CI.
      - minor
-     - The offset before trim comes from the first calibration period of the residual-offset runs.
+     - The offset before trim and the residual offset share their runs. R12 gives how the offset
+       before trim is taken from them.
      - The CI time recorded in :doc:`ci_time`.
    * - R10
      - Calibration stepped the drivers from VCM while normal operation steps between VREFP and
@@ -113,8 +114,9 @@ Figures in that run come from the schematic.
      - serious
      - The bench clock is a PWL source. The PULSE source's breakpoint at its fourth rising edge
        was the likely cause (``doc/failures/timestep_too_small.rst``).
-     - ``make stoprate``: 0 stops in 30 runs against 5 in 24 at tt before, and no
-       stop in the 20 channel runs of CI.
+     - ``make stoprate`` on copies of the tree at 50d68b1 with the PWL clock: 0 stops in 30 runs,
+       against 5 in 24 at tt with the PULSE clock. At 1683a58, on the reduced extraction and with
+       no rshunt, 0 stops in 24 runs at tt and 0 in 24 at ss.
    * - R14
      - Noise met with 9% margin on the schematic, and extraction takes some of it.
      - minor

@@ -68,8 +68,10 @@ The channel and transfer benches drive CLK from a PWL source with every corner w
 no breakpoint is derived from a division. With that change alone the population had no stop in
 30 runs, among them the five tt seeds that had stopped with the same netlist and a PULSE clock. The loads on CLK_LV and CMP_LV and the
 merged trim bank stay, because they model the real circuit and the bank is cheaper to simulate.
-``rshunt`` and the 2 ns step limit of the transfer bench also stay; they were added for the
-start-up stops and were not measured again.
+The transfer bench's step limit went from 2 ns to 5 ns later (below). ``rshunt``, 1 TΩ from every
+node, had been added to both benches for the start-up stops. It drew about 1.3 pA from each sense
+input, the size of the pseudo-resistors' own current, so it was taken out of every bench. Without
+it the population had no stop (below).
 
 Solver settings
 ---------------
@@ -84,6 +86,14 @@ in 24 at ss, and none again when the same 48 runs went on to the end of the chan
 deck carries that setting. The transfer deck does not, because trapezoidal integration stopped
 two of its five runs at tt at stage one's reset edges (the CI time notes give the trials).
 
-The model bench runs its own copy of the transfer set-up at ±0.3 pF. With KLU and a 5 ns step
-limit its tt run stopped in the supply ramp ("timestep too small" at VREFN), so that copy keeps
-the 2 ns limit. The transfer deck itself ran at 5 ns at all five corners of CI at 92b5328.
+The model bench once ran its own copy of the transfer set-up, which stopped at tt in the supply
+ramp with KLU and a 5 ns step limit ("timestep too small" at VREFN) and kept 2 ns. It now builds
+its channel run from the transfer deck itself. The transfer deck ran at 5 ns at all five corners
+of CI at 92b5328.
+
+Reduced extraction, no shunt
+----------------------------
+
+The benches now simulate the reduced extraction of the core (design notes, section Layout) and
+no bench carries ``rshunt``. ``make stoprate`` at 1683a58 over the same population, trapezoidal
+integration and KLU as in the channel deck: no stop in 24 runs at tt and none in 24 at ss.
