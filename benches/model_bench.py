@@ -17,10 +17,12 @@ import cv_model  # noqa: E402
 import transfer_post  # noqa: E402
 from measure import MeasureError, crossings, read_wrdata, value_at  # noqa: E402
 
-# charge_amp comes from $SIGNOFF_NETLIST; every other cell from its schematic
-SCHEMATIC_CELLS = ["bias", "cmfb", "exc_driver", "chopper", "sample_hold", "out_buffer", "strongarm",
-                   "trim_bank", "clkgen", "level_up", "level_down", "cv_channel"]
+# the drawn cells come from $SIGNOFF_NETLIST, every other cell from its schematic
+DRAWN_CELLS = ("charge_amp", "cmfb", "chopper")
+SCHEMATIC_CELLS = ["bias", "exc_driver", "sample_hold", "out_buffer", "strongarm", "trim_bank", "clkgen",
+                   "level_up", "level_down", "cv_channel"]
 PARAMETER_FILE = "model_parameters.json"
+TRANSFER_DECK = ROOT / "benches" / "transfer.sp"
 CHANNEL_DELTAS_FF = (-300, 300)
 
 
@@ -306,94 +308,55 @@ wrdata latch.dat v(clk) v(diff) v(q)
 .end
 """
 
-CHANNEL = """model_channel: held output of cv_channel at two dC values, trim code 128
-.include @HEADER@
-.include @CELLS@
-.param dc=0
-
-* the transfer bench's set-up: supplies ramp from 0 V, references through 20 ohm and 1 nF
-VDD vdd 0 pwl(0 0 0.5u {vdd})
-VDDD vddd 0 pwl(0 0 0.5u {vddd})
-Vrefp refp_src 0 pwl(0 0 0.5u {vdd/2+1})
-Rrefp refp_src vrefp 20
-Crefp vrefp 0 1n
-Vrefn refn_src 0 pwl(0 0 0.5u {vdd/2-1})
-Rrefn refn_src vrefn 20
-Crefn vrefn 0 1n
-Vcm cm_src 0 pwl(0 0 0.5u {vdd/2})
-Rcm cm_src vcm 20
-Ccm vcm 0 1n
-Ibias vdd ibias 10u
-
-Vclk clk_src 0 pwl(0 0
-+ 1.0000u 0 1.0020u {vdd} 3.5000u {vdd} 3.5020u 0
-+ 6.0000u 0 6.0020u {vdd} 8.5000u {vdd} 8.5020u 0
-+ 11.0000u 0 11.0020u {vdd} 13.5000u {vdd} 13.5020u 0
-+ 16.0000u 0 16.0020u {vdd} 18.5000u {vdd} 18.5020u 0)
-Rclk clk_src clk 50
-
-* one calibration-like period, the parked reset, then code 128 held
-Vcal cal_src 0 pwl(0 0 0.5u {vddd} 6.1u {vddd} 6.102u 0)
-Rcal cal_src calen 1k
-Vc7 c7_src 0 pwl(0 0 0.5u {vddd})
-Rc7 c7_src code7 1k
-Rc6 code6 0 1k
-Rc5 code5 0 1k
-Rc4 code4 0 1k
-Rc3 code3 0 1k
-Rc2 code2 0 1k
-Rc1 code1 0 1k
-Rc0 code0 0 1k
-Cclk_lv clk_lv 0 5f
-Ccmp_lv cmp_lv 0 5f
-
-* bridge with the dC set on movers while the drivers are parked, as in the transfer bench
-Cpp vdp cip 4.85p
-Cmp vdm cip 4.85p
-Cmm vdm cim 4.85p
-Cpm vdp cim 4.85p
-Vmixp mixp 0 pwl(0 0.5 6.15u 0.5 6.22u {0.5 + dc/600})
-Vmixm mixm 0 pwl(0 0.5 6.15u 0.5 6.22u {0.5 - dc/600})
-Bmovep movep 0 V = v(vdm) + v(mixp)*(v(vdp) - v(vdm))
-Bmovem movem 0 V = v(vdm) + v(mixm)*(v(vdp) - v(vdm))
-Cmovep movep cip 0.3p
-Cmovem movem cim 0.3p
-Cparp cip 0 5p
-Cparm cim 0 5p
-Cdrvp vdp 0 0.3p
-Cdrvm vdm 0 0.3p
-
-Xch vdd 0 vddd vrefp vrefn vcm ibias clk vdp vdm cip cim outp outm
-+ clk_lv cmp_lv calen code7 code6 code5 code4 code3 code2 code1 code0 cv_channel
-Cloadp outp 0 10p
-Cloadm outm 0 10p
-
-* 1 Tohm from every node as in the transfer bench, and a 2 ns step limit: at 5 ns the tt run stopped in
-* the supply ramp with "timestep too small" at VREFN
-.option rshunt=1e12 klu
-.save v(clk) v(vdp) v(xch.vop) v(xch.von) v(outp) v(outm) v(xch.vcmo)
-
-.control
-set num_threads=1
-foreach d @DELTAS@
-  alterparam dc = $d
-  reset
-  tran 2n 19.1u 0 2n uic
-  set name = transfer_{$d}.dat
-  wrdata $name v(clk) v(vdp) v(xch.vop) v(xch.von) v(outp) v(outm) v(xch.vcmo)
-end
-.endc
-.end
-"""
+def defined_cells(netlist):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    try:
+        text = Path(netlist).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"{netlist}: {error}") from None
+    return {name.lower() for name in re.findall(r"^[ \t]*\.subckt[ \t]+(\S+)", text, re.M | re.I)}
 
 
 def write_cells(folder, netlist):
-    """One include file: the drawn charge_amp's extraction and every other cell's schematic."""
+    """One include file: the drawn cells from the sign-off's netlist, and the schematic of every cell it
+    does not define."""
+    defined = defined_cells(netlist)
+    missing = [cell for cell in DRAWN_CELLS if cell not in defined]
+    if missing:
+        raise MeasureError(f"{netlist} defines no {', '.join(missing)}; the bench's cell list must name "
+                           f"{', '.join(DRAWN_CELLS)}")
     lines = [f".include {netlist}"]
-    lines += [f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in SCHEMATIC_CELLS]
+    lines += [f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in SCHEMATIC_CELLS if cell not in defined]
     path = folder / "model_cells.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def channel_deck(transfer, delta_ff):
+    """The transfer deck for one dC in fF, with its cell include taken out and the corner's header and the
+    model's cells included ahead of its control section, so that the corner's parameters win over the
+    deck's own defaults. A deck whose lines are not the ones expected raises."""
+    lines = transfer.splitlines()
+
+    def find(pattern, what):
+        found = [index for index, line in enumerate(lines) if re.fullmatch(pattern, line.strip(), re.I)]
+        if len(found) != 1:
+            raise MeasureError(f"transfer deck: {len(found)} lines of {what}, expected one")
+        return found[0]
+
+    include = find(r"\.include\s+\S*cv_channel\.spice", "the cv_channel include")
+    loop = find(r"foreach\s+d(\s+[-+]?\d+)+", "the foreach loop over dC")
+    find(r"alterparam\s+dc\s*=\s*\$d", "alterparam dc")
+    find(r"set\s+name\s*=\s*transfer_\{\$d\}\.dat", "the wrdata file name")
+    control = find(r"\.control", ".control")
+
+    values = [int(word) for word in lines[loop].split()[2:]]
+    if delta_ff not in values:
+        raise MeasureError(f"transfer deck: dC = {delta_ff} fF is not among its runs {values}")
+    lines[loop] = f"foreach d {delta_ff}"
+    lines[control:control] = ["* corner and cells", ".include @HEADER@", ".include @CELLS@", ""]
+    del lines[include]
+    return "\n".join(lines) + "\n"
 
 
 def run_deck(folder, name, text, header, cells):
@@ -411,6 +374,24 @@ def run_deck(folder, name, text, header, cells):
     return text
 
 
+def setting(name):
+    """One of the values that signoff sets for a run; a missing or empty one raises."""
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise MeasureError(f"{name} is not set; the bench runs under signoff")
+    return value
+
+
+def number(text, name):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{name} = {text} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} = {text} is not finite")
+    return value
+
+
 def figures(log, names):
     """The "name = number" lines of a log, for the names asked; a missing or garbled one raises."""
     found = {}
@@ -418,13 +399,7 @@ def figures(log, names):
         match = re.search(rf"^\s*{name}\s*=\s*(\S+)", log, re.M)
         if not match:
             raise MeasureError(f"{name} missing from the log")
-        try:
-            value = float(match[1])
-        except ValueError:
-            raise MeasureError(f"{name} = {match[1]} is not a number") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} = {match[1]} is not finite")
-        found[name] = value
+        found[name] = number(match[1], name)
     return found
 
 
@@ -493,10 +468,10 @@ def main():
     blocks_only = sys.argv[1:] == ["--blocks"]
     if sys.argv[1:] not in ([], ["--blocks"]):
         raise MeasureError(f"unknown arguments {' '.join(sys.argv[1:])}; the only one is --blocks")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    cells = write_cells(folder, Path(os.environ["SIGNOFF_NETLIST"]))
-    temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    folder = Path(setting("SIGNOFF_DIR"))
+    header = Path(setting("SIGNOFF_HEADER"))
+    temp_c = number(setting("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
+    cells = write_cells(folder, Path(setting("SIGNOFF_NETLIST")))
 
     log = run_deck(folder, "model_stage1", STAGE_ONE, header, cells)
     stage = figures(log, ["offset_out_mv", "cint_pf", "csense_pf", "open_loop_gain", "stage1_v_per_pf",
@@ -541,9 +516,11 @@ def main():
 
     # the two channel runs go side by side, one thread each, because they are most of the bench's time
     if not blocks_only:
+        transfer = TRANSFER_DECK.read_text()
+        decks = {delta: channel_deck(transfer, delta) for delta in CHANNEL_DELTAS_FF}
         with ThreadPoolExecutor(len(CHANNEL_DELTAS_FF)) as pool:
-            list(pool.map(lambda delta: run_deck(folder, f"model_channel_{delta}", CHANNEL.replace("@DELTAS@", str(delta)),
-                                                 header, cells), CHANNEL_DELTAS_FF))
+            list(pool.map(lambda delta: run_deck(folder, f"model_channel_{delta}", decks[delta], header, cells),
+                          CHANNEL_DELTAS_FF))
         transistors = channel_sensitivity(folder)
         print(f"sensitivity_error_pct = {100 * abs(summary['sensitivity_v_per_pf'] - transistors) / transistors:.4g}")
         print(f"transistor_sensitivity_v_per_pf = {transistors:.5g}")

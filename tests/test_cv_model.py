@@ -1,5 +1,7 @@
 import json
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -235,3 +237,109 @@ def test_latch_offset_needs_a_change_of_decision(tmp_path):
     path.write_text("\n".join(rows) + "\n")
     with pytest.raises(MeasureError):
         model_bench.latch_offset(path)
+
+
+# cells and the channel deck
+
+def test_write_cells_takes_the_drawn_cells_from_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt charge_amp a b\n.ends\n.SUBCKT cmfb a b\n.ends\n  .subckt chopper a\n.ends\n")
+    text = model_bench.write_cells(tmp_path, netlist).read_text()
+    assert text.splitlines()[0] == f".include {netlist}"
+    for cell in ("charge_amp", "cmfb", "chopper"):
+        assert f"cells/{cell}.spice" not in text
+    for cell in ("bias", "strongarm", "sample_hold", "cv_channel"):
+        assert f"cells/{cell}.spice" in text
+
+
+def test_write_cells_refuses_a_netlist_without_a_drawn_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt charge_amp a b\n.ends\n* .subckt cmfb a b\n.subckt chopper a\n.ends\n")
+    with pytest.raises(MeasureError, match="cmfb"):
+        model_bench.write_cells(tmp_path, netlist)
+    with pytest.raises(MeasureError):
+        model_bench.write_cells(tmp_path, tmp_path / "absent.spice")
+
+
+def test_channel_deck_from_the_transfer_deck():
+    transfer = model_bench.TRANSFER_DECK.read_text()
+    deck = model_bench.channel_deck(transfer, 300)
+    lines = deck.splitlines()
+    assert not any("cv_channel.spice" in line for line in lines)
+    assert [line.strip() for line in lines if line.strip().startswith("foreach")] == ["foreach d 300"]
+    # the corner's parameters must come after the deck's own defaults
+    header = lines.index(".include @HEADER@")
+    assert lines.index(".include @CELLS@") == header + 1
+    assert header < lines.index(".control")
+    assert all(index < header for index, line in enumerate(lines) if line.startswith(".param"))
+    # every other line as in the deck
+    kept = [line for line in transfer.splitlines() if "cv_channel.spice" not in line and "foreach" not in line]
+    assert [line for line in lines if line not in (".include @HEADER@", ".include @CELLS@", "* corner and cells", "")
+            and "foreach" not in line] == [line for line in kept if line]
+
+
+@pytest.mark.parametrize("change", [
+    (".include ../cells/cv_channel.spice\n", ""),
+    ("foreach d -300 -150 0 150 300", "foreach dc -300 -150 0 150 300"),
+    ("foreach d -300 -150 0 150 300", "foreach d -150 0 150"),
+    ("alterparam dc = $d", "alterparam dcap = $d"),
+    ("set name = transfer_{$d}.dat", "set name = run_{$d}.dat"),
+    (".control\n", ""),
+])
+def test_channel_deck_refuses_a_changed_transfer_deck(change):
+    transfer = model_bench.TRANSFER_DECK.read_text()
+    assert change[0] in transfer
+    with pytest.raises(MeasureError):
+        model_bench.channel_deck(transfer.replace(change[0], change[1]), 300)
+
+
+def test_channel_deck_refuses_a_second_include():
+    transfer = model_bench.TRANSFER_DECK.read_text()
+    with pytest.raises(MeasureError):
+        model_bench.channel_deck(transfer.replace(".include ../cells/cv_channel.spice",
+                                                  ".include ../cells/cv_channel.spice\n.include cv_channel.spice"), 300)
+
+
+# settings from signoff
+
+def test_setting_refuses_a_missing_or_empty_value(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    assert model_bench.number(model_bench.setting("SIGNOFF_TEMP"), "SIGNOFF_TEMP") == 85.0
+    monkeypatch.setenv("SIGNOFF_TEMP", " ")
+    with pytest.raises(MeasureError, match="SIGNOFF_TEMP"):
+        model_bench.setting("SIGNOFF_TEMP")
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(MeasureError, match="SIGNOFF_TEMP"):
+        model_bench.setting("SIGNOFF_TEMP")
+
+
+@pytest.mark.parametrize("text", ["hot", "nan", "inf", ""])
+def test_number_refuses_garbled_text(text):
+    with pytest.raises(MeasureError):
+        model_bench.number(text, "SIGNOFF_TEMP")
+
+
+def run_bench(folder, settings, *arguments):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment.update(settings)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "model_bench.py"), *arguments], cwd=folder,
+                          env=environment, capture_output=True, text=True, timeout=60)
+
+
+def test_bench_without_its_folder_fails(tmp_path):
+    result = run_bench(tmp_path, {}, "--blocks")
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_bench_without_a_temperature_fails_before_simulating(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a\n.ends\n" for cell in ("charge_amp", "cmfb", "chopper")))
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    settings = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
+    for arguments in ((), ("--blocks",)):
+        result = run_bench(tmp_path, settings, *arguments)
+        assert result.returncode != 0
+        assert "SIGNOFF_TEMP" in result.stderr
+        assert not list(tmp_path.glob("*.sp"))
