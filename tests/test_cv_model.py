@@ -227,6 +227,45 @@ def test_stage_one_noise_refuses_a_garbled_file(tmp_path):
         model_bench.stage_one_noise(tmp_path / "absent.dat", 0.03, 1.3e6)
 
 
+def write_latch(path, threshold, hysteresis=0.0, low=-4e-3, high=4e-3, ramp=4e-6, step=2e-9):
+    """A latch deck's wrdata: clock of 100 ns rising at 50 ns, the input ramped up and down, and a decision at
+    each clock rise that needs the threshold plus half the hysteresis to set and less half of it to clear."""
+    rows, decision = [], 0
+    for index in range(round(2 * ramp / step) + 1):
+        instant = index * step
+        phase = instant % 100e-9
+        clock = 3.3 if 50e-9 <= phase < 98e-9 else 0.0
+        diff = low + (high - low) * (instant / ramp if instant <= ramp else 2 - instant / ramp)
+        if abs(phase - 50e-9) < step / 2:
+            decision = int(diff > threshold + (hysteresis / 2 if decision == 0 else -hysteresis / 2))
+        rows.append(f"{instant:.9e} {clock} {instant:.9e} {diff:.9e} {instant:.9e} {3.3 * decision}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("threshold", [1.3e-3, -2.1e-3])
+def test_latch_offset_known_answer(tmp_path, threshold):
+    path = tmp_path / "latch.dat"
+    write_latch(path, threshold, hysteresis=0.4e-3)
+    assert model_bench.latch_offset(path) == pytest.approx(threshold, abs=0.12e-3)
+
+
+def test_latch_offset_refuses_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(MeasureError):
+        model_bench.latch_offset(tmp_path / "absent.dat")
+    path = tmp_path / "latch.dat"
+    write_latch(path, 1e-3)
+    path.write_text(path.read_text().replace(" 3.3 ", " x ", 1))
+    with pytest.raises(MeasureError):
+        model_bench.latch_offset(path)
+
+
+def test_latch_offset_outside_the_ramp_fails(tmp_path):
+    path = tmp_path / "latch.dat"
+    write_latch(path, 5e-3)
+    with pytest.raises(MeasureError):
+        model_bench.latch_offset(path)
+
+
 def test_latch_offset_needs_a_change_of_decision(tmp_path):
     rows = []
     for index in range(800):
@@ -343,3 +382,47 @@ def test_bench_without_a_temperature_fails_before_simulating(tmp_path):
         assert result.returncode != 0
         assert "SIGNOFF_TEMP" in result.stderr
         assert not list(tmp_path.glob("*.sp"))
+
+
+# transistor sensitivity
+
+def write_transfer(path, reading, ripple=0.05, vcmo=1.32):
+    """A transfer run's wrdata: CLK rising at 1 us + 5 us steps, VDP 0.5 us behind CLK, stage one's square
+    wave on VDP, and held outputs whose two phases differ by twice the ripple about the reading."""
+    rows = []
+    for index in range(1911):
+        instant = index * 10e-9
+        clock = instant >= 1e-6 and (instant - 1e-6) % 5e-6 < 2.5e-6
+        drive = instant >= 1.5e-6 and (instant - 1.5e-6) % 5e-6 < 2.5e-6
+        held = reading + (ripple if clock else -ripple)
+        stage = 0.3 if drive else -0.3
+        values = (3.3 * clock, 2.65 if drive else 0.65, vcmo + stage, vcmo - stage, vcmo + held / 2, vcmo - held / 2, vcmo)
+        rows.append(" ".join(f"{instant:.9e} {value:.9e}" for value in values))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_channel_sensitivity_known_answer(tmp_path):
+    write_transfer(tmp_path / "transfer_-300.dat", -0.99)
+    write_transfer(tmp_path / "transfer_300.dat", 1.00)
+    assert model_bench.channel_sensitivity(tmp_path) == pytest.approx(1.99 / 0.6, rel=1e-6)
+
+
+def test_channel_sensitivity_sign_follows_the_runs(tmp_path):
+    write_transfer(tmp_path / "transfer_-300.dat", 1.00)
+    write_transfer(tmp_path / "transfer_300.dat", -0.99)
+    assert model_bench.channel_sensitivity(tmp_path) == pytest.approx(-1.99 / 0.6, rel=1e-6)
+
+
+def test_channel_sensitivity_refuses_a_missing_or_garbled_run(tmp_path):
+    write_transfer(tmp_path / "transfer_-300.dat", -0.99)
+    with pytest.raises(MeasureError):
+        model_bench.channel_sensitivity(tmp_path)
+    path = tmp_path / "transfer_300.dat"
+    write_transfer(path, 1.00)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:500]) + "\n")
+    with pytest.raises(MeasureError):
+        model_bench.channel_sensitivity(tmp_path)
+    path.write_text("\n".join(lines[:1000] + [lines[1000].replace("e", "x", 3)] + lines[1001:]) + "\n")
+    with pytest.raises(MeasureError):
+        model_bench.channel_sensitivity(tmp_path)
