@@ -1,5 +1,6 @@
 """Model bench: block simulations that give the model its parameters at one corner, and a short
-channel transient that the model's sensitivity is held against (left out with --blocks)."""
+channel transient that the model's sensitivity is held against (left out with --blocks). With
+--offsets it runs only the decks of the offsets that calibration leaves, once per mismatch sample."""
 import json
 import math
 import os
@@ -169,7 +170,7 @@ echo "hold_pf = $&hold_pf"
 .end
 """
 
-SAMPLE_HOLD = """model_sample_hold: chopper and sample-and-hold in the channel's timing, two held levels
+SAMPLE_HOLD = """model_sample_hold: chopper and sample-and-hold in the channel's timing, four held levels
 .include @HEADER@
 .include @CELLS@
 .param level=0.3
@@ -292,8 +293,8 @@ LATCH = """model_latch: StrongARM threshold from a slow differential ramp, up an
 VDD vdd 0 {vdd}
 * evaluates from 50 ns in each 100 ns period
 Vclk clk 0 pulse(0 {vdd} 49n 1n 1n 48n 100n)
-* +-4 mV over 40 decisions each way, about VCMO
-Vdiff diff 0 pwl(0 -4m 4u 4m 8u -4m)
+* centre +-span over one ramp time each way, about VCMO
+Vdiff diff 0 pwl(0 @LOW@ @RAMP@ @HIGH@ @END@ @LOW@)
 Binp inp 0 V = {0.4*vdd} + 0.5*v(diff)
 Binn inn 0 V = {0.4*vdd} - 0.5*v(diff)
 Xlatch vdd 0 inp inn clk q qb strongarm
@@ -302,8 +303,57 @@ Cqb qb 0 10f
 
 .control
 set num_threads=1
-tran 1n 8u 0 1n
-wrdata latch.dat v(clk) v(diff) v(q)
+tran 1n @END@ 0 1n
+wrdata @DATA@ v(clk) v(diff) v(q)
+.endc
+.end
+"""
+
+RELEASE = """model_release: stage one's output when the latch decides, 2.25 us after a calibration reset
+.include @HEADER@
+.include @CELLS@
+.nodeset v(cip)={0.4*vdd} v(cim)={0.4*vdd} v(vop)={0.4*vdd} v(von)={0.4*vdd}
+
+VDD vdd 0 {vdd}
+Ibias vdd ibias 10u
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+Vcm cm 0 {vdd/2}
+
+* bridge, parasitics and mid-code bank as plain capacitors with the drivers still: calibration nulls
+* what the excitation moves, so only stage one's own level is wanted here
+Cbridgep cm cip 10p
+Cbridgem cm cim 10p
+Cbankp cm cip 2.56p
+Cbankm cm cim 2.56p
+Cparp cip 0 5p
+Cparm cim 0 5p
+
+* calibration timing: reset released and the hold taken at 0.25 us, the chopper swaps at 0.5 us, the
+* latch decides at 2.5 us
+Vrst rst 0 pwl(0 {vdd} 0.25u {vdd} 0.252u 0)
+Brstb rstb 0 V = {vdd} - v(rst)
+Vsh sh 0 pwl(0 {vdd} 0.25u {vdd} 0.252u 0)
+Bshb shb 0 V = {vdd} - v(sh)
+Vex ex 0 pwl(0 0 0.5u 0 0.502u {vdd})
+Bexb exb 0 V = {vdd} - v(ex)
+
+Xbias vdd 0 ibias ib_amp ib_cmfb ib_bufp ib_bufm ib_clk vcmo bias
+Rclk_load ib_clk 0 50k
+Xamp vdd 0 ib_amp cip cim vop von vcmfb rst rstb vcmo charge_amp
+Xcmfb vdd 0 ib_cmfb vop von vcmo vcmfb cmfb
+Xlatch vdd 0 vop von lo cmp cmpb strongarm
+Xchop vdd 0 vop von chp chn ex exb chopper
+Xsh vdd 0 chp chn hp hn sh shb sample_hold
+XbufP vdd 0 ib_bufp hp outp out_buffer
+XbufM vdd 0 ib_bufm hn outm out_buffer
+Cloadp outp 0 10p
+Cloadm outm 0 10p
+
+.control
+set num_threads=1
+tran 1n 2.5u 0 5n
+wrdata release.dat v(vop) v(von)
 .endc
 .end
 """
@@ -424,18 +474,34 @@ def stage_one_noise(path, beta, closed_loop_hz):
 
 
 def sample_hold_levels(path):
-    """Held differential levels at the hold nodes and at the buffer outputs, late in the holds that
-    follow the tracking windows at 2.5 us and 7.5 us, and the droop over the first of them."""
+    """Held differential levels of the sample-and-hold deck, at the hold nodes and at the buffer outputs.
+
+    Each hold is read 50 ns before the next tracking window. The holds after 2.5 us (+level) and 7.5 us
+    (-level) give the gains, the droop is taken over the first of them, and the offsets come from the
+    means of all four holds, whose chopper states and signs cancel the signal as a reading does.
+    """
     wave = read_wrdata(path, ["hp", "hn", "outp", "outm"])
     time = wave["time"]
 
     def held(node_p, node_n, when):
         return value_at(time, wave[node_p], when) - value_at(time, wave[node_n], when)
 
-    high, low = held("hp", "hn", 4.95e-6), held("hp", "hn", 9.95e-6)
-    out_high, out_low = held("outp", "outm", 4.95e-6), held("outp", "outm", 9.95e-6)
-    droop = held("hp", "hn", 4.95e-6) - held("hp", "hn", 2.8e-6)
-    return high, low, out_high, out_low, droop
+    reads = (2.45e-6, 4.95e-6, 7.45e-6, 9.95e-6)
+    hold = [held("hp", "hn", when) for when in reads]
+    out = [held("outp", "outm", when) for when in reads]
+    if hold[1] - hold[3] <= 0:
+        raise MeasureError(f"{path}: the held levels do not follow the input's sign")
+    levels = {"high": hold[1], "low": hold[3], "droop": hold[1] - held("hp", "hn", 2.8e-6),
+              "hold_offset": sum(hold) / 4}
+    levels["buffer_gain"] = (out[1] - out[3]) / (hold[1] - hold[3])
+    levels["buffer_offset"] = sum(out) / 4 - levels["buffer_gain"] * levels["hold_offset"]
+    return levels
+
+
+def release_level(path, when=2.45e-6):
+    """Stage one's differential output VOP - VON just before the latch decides."""
+    wave = read_wrdata(path, ["vop", "von"])
+    return value_at(wave["time"], wave["vop"], when) - value_at(wave["time"], wave["von"], when)
 
 
 def latch_offset(path):
@@ -455,6 +521,19 @@ def latch_offset(path):
     return 0.5 * (up[0] + down[0])
 
 
+def latch_threshold(folder, header, cells):
+    """The latch's threshold in V: a coarse ramp of +-24 mV finds it, and a fine one of +-3 mV around
+    that result, 0.2 mV a decision, measures it."""
+    centre = 0.0
+    for name, span, ramp in (("model_latch_coarse", 24e-3, 2e-6), ("model_latch", 3e-3, 3e-6)):
+        deck = (LATCH.replace("@LOW@", f"{centre - span:.6e}").replace("@HIGH@", f"{centre + span:.6e}")
+                .replace("@RAMP@", f"{ramp:.6e}").replace("@END@", f"{2 * ramp:.6e}")
+                .replace("@DATA@", f"{name}.dat"))
+        run_deck(folder, name, deck, header, cells)
+        centre = latch_offset(folder / f"{name}.dat")
+    return centre
+
+
 def channel_sensitivity(folder):
     """Sensitivity of the transistor-level channel from its two runs, in V/pF."""
     readings = {}
@@ -464,14 +543,43 @@ def channel_sensitivity(folder):
     return (readings[high] - readings[low]) / ((high - low) * 1e-3)
 
 
+def block_offsets(folder, header, cells):
+    """Offsets that calibration leaves, in mV: the latch's threshold and stage one's level after a
+    calibration reset, which the search sees, and the hold capacitors' and buffers' after the chopper,
+    which the reading keeps. The sample-and-hold deck's levels come back too, for its gain."""
+    latch = latch_threshold(folder, header, cells)
+    run_deck(folder, "model_release", RELEASE, header, cells)
+    release = release_level(folder / "release.dat")
+    run_deck(folder, "model_sample_hold", SAMPLE_HOLD, header, cells)
+    levels = sample_hold_levels(folder / "sample_hold.dat")
+    offsets = {
+        "latch_offset_mv": 1e3 * latch,
+        "stage1_release_mv": 1e3 * release,
+        "hold_offset_mv": 1e3 * levels["hold_offset"],
+        "buffer_offset_mv": 1e3 * levels["buffer_offset"],
+    }
+    return offsets, levels
+
+
 def main():
-    blocks_only = sys.argv[1:] == ["--blocks"]
-    if sys.argv[1:] not in ([], ["--blocks"]):
-        raise MeasureError(f"unknown arguments {' '.join(sys.argv[1:])}; the only one is --blocks")
+    modes = {(): "model", ("--blocks",): "blocks", ("--offsets",): "offsets"}
+    mode = modes.get(tuple(sys.argv[1:]))
+    if mode is None:
+        raise MeasureError(f"unknown arguments {' '.join(sys.argv[1:])}; the bench takes --blocks or --offsets")
     folder = Path(setting("SIGNOFF_DIR"))
     header = Path(setting("SIGNOFF_HEADER"))
-    temp_c = number(setting("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
+    temp_c = number(setting("SIGNOFF_TEMP"), "SIGNOFF_TEMP") if mode != "offsets" else None
     cells = write_cells(folder, Path(setting("SIGNOFF_NETLIST")))
+
+    offsets, levels = block_offsets(folder, header, cells)
+    if mode == "offsets":
+        for name, value in offsets.items():
+            print(f"{name} = {value:.5g}")
+        search = cv_model.search_offset_mv(offsets["latch_offset_mv"], offsets["stage1_release_mv"])
+        read = levels["buffer_gain"] * offsets["hold_offset_mv"] + offsets["buffer_offset_mv"]
+        print(f"search_offset_mv = {search:.5g}")
+        print(f"read_offset_mv = {read:.5g}")
+        return
 
     log = run_deck(folder, "model_stage1", STAGE_ONE, header, cells)
     stage = figures(log, ["offset_out_mv", "cint_pf", "csense_pf", "open_loop_gain", "stage1_v_per_pf",
@@ -480,15 +588,9 @@ def main():
     white, corner = stage_one_noise(folder / "stage1_noise.dat", beta, stage["closed_loop_hz"])
 
     caps = figures(run_deck(folder, "model_caps", CAPACITORS, header, cells), ["bank_pf", "trim_lsb_ff", "hold_pf"])
-
-    run_deck(folder, "model_sample_hold", SAMPLE_HOLD, header, cells)
-    high, low, out_high, out_low, droop = sample_hold_levels(folder / "sample_hold.dat")
-
     buffer = figures(run_deck(folder, "model_buffer", BUFFER, header, cells),
                      ["buffer_gain", "buffer_hz", "buffer_nv_rthz"])
     driver = figures(run_deck(folder, "model_driver", DRIVER, header, cells), ["vex_v"])
-    run_deck(folder, "model_latch", LATCH, header, cells)
-    offset = latch_offset(folder / "latch.dat")
 
     parameters = {
         "vex_v": driver["vex_v"],
@@ -499,13 +601,13 @@ def main():
         "stage1_offset_mv": stage["offset_out_mv"],
         "white_nv_rthz": 1e9 * white,
         "flicker_corner_hz": corner,
-        "sample_hold_gain": (high - low) / 0.6,
+        "sample_hold_gain": (levels["high"] - levels["low"]) / 0.6,
         "hold_pf": caps["hold_pf"],
-        "droop_mv": 1e3 * droop,
+        "droop_mv": 1e3 * levels["droop"],
         "buffer_gain": buffer["buffer_gain"],
         "buffer_hz": buffer["buffer_hz"],
         "buffer_nv_rthz": buffer["buffer_nv_rthz"],
-        "latch_offset_mv": 1e3 * offset,
+        **offsets,
         "trim_lsb_ff": caps["trim_lsb_ff"],
         "bank_pf": caps["bank_pf"],
         "temp_c": temp_c,
@@ -515,7 +617,7 @@ def main():
     summary = cv_model.evaluate(cv_model.load_parameters(path))
 
     # the two channel runs go side by side, one thread each, because they are most of the bench's time
-    if not blocks_only:
+    if mode == "model":
         transfer = TRANSFER_DECK.read_text()
         decks = {delta: channel_deck(transfer, delta) for delta in CHANNEL_DELTAS_FF}
         with ThreadPoolExecutor(len(CHANNEL_DELTAS_FF)) as pool:
@@ -528,7 +630,7 @@ def main():
     for name, value in summary.items():
         print(f"{name} = {value:.5g}")
     print(f"stage1_small_signal_v_per_pf = {stage['stage1_v_per_pf']:.5g}")
-    print(f"buffer_out_gain = {(out_high - out_low) / (high - low):.5g}")
+    print(f"buffer_out_gain = {levels['buffer_gain']:.5g}")
 
 
 if __name__ == "__main__":

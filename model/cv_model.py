@@ -16,7 +16,8 @@ BOLTZMANN = 1.380649e-23
 PARAMETERS = (
     "vex_v", "cint_pf", "csense_pf", "open_loop_gain", "closed_loop_hz", "stage1_offset_mv",
     "white_nv_rthz", "flicker_corner_hz", "sample_hold_gain", "hold_pf", "droop_mv", "buffer_gain",
-    "buffer_hz", "buffer_nv_rthz", "latch_offset_mv", "trim_lsb_ff", "bank_pf", "temp_c",
+    "buffer_hz", "buffer_nv_rthz", "latch_offset_mv", "stage1_release_mv", "hold_offset_mv",
+    "buffer_offset_mv", "trim_lsb_ff", "bank_pf", "temp_c",
 )
 
 
@@ -84,9 +85,31 @@ def gain_error_pct(parameters):
 
 # calibration
 
-def latch_offset_ff(offset_mv, cint_pf, vex_v):
-    """The latch's input offset as one-arm charge: VOP - VON = 2*Vex*delta/Cint, solved for delta."""
+def search_offset_mv(latch_offset_mv, stage1_release_mv):
+    """Offset of the search's comparison at stage one's output.
+
+    The latch calls a trial code too small once VOP - VON passes its threshold, and after the calibration
+    reset is released stage one already stands at its release level (its own offset and the reset
+    switches' charge), so the search nulls the charge that makes up the difference. The reading chops
+    stage one's level away, which the search does not (Enz and Temes, Circuit techniques for reducing
+    the effects of op-amp imperfections, section Chopper Stabilization).
+    """
+    return latch_offset_mv - stage1_release_mv
+
+
+def search_offset_ff(offset_mv, cint_pf, vex_v):
+    """An offset at stage one's output as one-arm charge: VOP - VON = 2*Vex*delta/Cint, solved for delta."""
     return offset_mv * 1e-3 * cint_pf * 1e3 / (2.0 * vex_v)
+
+
+def read_offset_ff(hold_offset_mv, buffer_offset_mv, buffer_gain, sensitivity_v_per_pf):
+    """Offset that the reading keeps, in fF of dC.
+
+    The sample-and-hold and the buffers come after the chopper, so their offsets stand in both held
+    phases and survive the average (Enz and Temes, section Chopper Stabilization, on the stages after
+    the demodulator). Calibration does not see them, because the latch reads stage one.
+    """
+    return (hold_offset_mv * buffer_gain + buffer_offset_mv) / sensitivity_v_per_pf
 
 
 def common_mode_gain(bank_pf, cint_pf, csense_pf):
@@ -136,14 +159,42 @@ def residual_offset_ff(imbalance_ff, offset_ff=0.0, cm_gain=0.0, unit_ff=UNIT_FF
     return 0.5 * calibration_residual_ff(imbalance_ff, code, cm_gain, unit_ff)
 
 
-def worst_residual_offset_ff(parameters, span_ff=1000.0, step_ff=1.0):
-    """Largest residual offset over one-arm imbalances within +-span, with the measured LSB, latch
-    offset (referred through the reference levels as Vex) and common-mode step."""
-    offset = latch_offset_ff(parameters["latch_offset_mv"], parameters["cint_pf"], parameters["vex_v"])
+def residual_offsets_ff(parameters, span_ff=1000.0, step_ff=1.0):
+    """Residual offsets of a reading over one-arm imbalances within +-span, with the measured LSB,
+    common-mode step, search offset (referred through the reference levels as Vex) and read offset."""
+    search = search_offset_mv(parameters["latch_offset_mv"], parameters["stage1_release_mv"])
+    offset = search_offset_ff(search, parameters["cint_pf"], parameters["vex_v"])
+    read = read_offset_ff(parameters["hold_offset_mv"], parameters["buffer_offset_mv"],
+                          parameters["buffer_gain"], sensitivity(parameters))
     cm_gain = common_mode_gain(parameters["bank_pf"], parameters["cint_pf"], parameters["csense_pf"])
     imbalances = np.arange(-span_ff, span_ff + step_ff / 2, step_ff)
-    return max(abs(residual_offset_ff(imbalance, offset, cm_gain, parameters["trim_lsb_ff"]))
-               for imbalance in imbalances)
+    return np.array([residual_offset_ff(imbalance, offset, cm_gain, parameters["trim_lsb_ff"]) + read
+                     for imbalance in imbalances])
+
+
+def worst_residual_offset_ff(parameters, span_ff=1000.0, step_ff=1.0):
+    """Largest residual offset over one-arm imbalances within +-span."""
+    return float(np.max(np.abs(residual_offsets_ff(parameters, span_ff, step_ff))))
+
+
+def mismatch_offset_sigma_ff(parameters, search_sigma_mv, hold_sigma_mv, buffer_sigma_mv):
+    """Sigma of a reading's residual offset from mismatch, in fF of dC.
+
+    Half the search offset's one-arm charge and the read offsets of the hold capacitors and the buffers.
+    Each comes from its own devices' independent draws (Pelgrom, Duinmaijer and Welbers, Matching
+    properties of MOS transistors), so the three add in quadrature.
+    """
+    search = 0.5 * search_offset_ff(search_sigma_mv, parameters["cint_pf"], parameters["vex_v"])
+    gain = sensitivity(parameters)
+    hold = read_offset_ff(hold_sigma_mv, 0.0, parameters["buffer_gain"], gain)
+    buffers = read_offset_ff(0.0, buffer_sigma_mv, parameters["buffer_gain"], gain)
+    return math.sqrt(search ** 2 + hold ** 2 + buffers ** 2)
+
+
+def residual_offset_bounds_ff(parameters, sigma_ff, spread=3.0, span_ff=1000.0, step_ff=1.0):
+    """Lowest and highest residual offset over the imbalances, each widened by spread sigma of mismatch."""
+    offsets = residual_offsets_ff(parameters, span_ff, step_ff)
+    return float(np.min(offsets)) - spread * sigma_ff, float(np.max(offsets)) + spread * sigma_ff
 
 
 # ripple
@@ -232,10 +283,13 @@ def bandwidth_hz(parameters, sample_hz=SAMPLE_HZ):
 
 def evaluate(parameters):
     """The model's figures, in the units that the bench prints."""
+    offsets = residual_offsets_ff(parameters)
     return {
         "sensitivity_v_per_pf": sensitivity(parameters),
         "gain_error_pct": gain_error_pct(parameters),
-        "residual_offset_ff": worst_residual_offset_ff(parameters),
+        "residual_offset_ff": float(np.max(np.abs(offsets))),
+        "residual_offset_min_ff": float(np.min(offsets)),
+        "residual_offset_max_ff": float(np.max(offsets)),
         "ripple_mv": ripple_mv(parameters),
         "noise_zf_rthz": noise_zf_rthz(parameters),
         "bandwidth_khz": 1e-3 * bandwidth_hz(parameters),

@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -20,7 +21,8 @@ def typical(**changes):
         vex_v=1.0, cint_pf=0.6, csense_pf=19.4, open_loop_gain=1e4, closed_loop_hz=1.3e6,
         stage1_offset_mv=0.5, white_nv_rthz=2.3, flicker_corner_hz=2e5, sample_hold_gain=1.004,
         hold_pf=4.0, droop_mv=0.03, buffer_gain=0.999, buffer_hz=7e6, buffer_nv_rthz=46.0,
-        latch_offset_mv=0.0, trim_lsb_ff=10.0, bank_pf=1.28, temp_c=27.0,
+        latch_offset_mv=0.0, stage1_release_mv=0.0, hold_offset_mv=0.0, buffer_offset_mv=0.0, trim_lsb_ff=10.0,
+        bank_pf=1.28, temp_c=27.0,
     )
     parameters.update(changes)
     return parameters
@@ -56,9 +58,21 @@ def test_gain_error_sign():
 
 # calibration and residual offset
 
-def test_latch_offset_referred_through_excitation():
-    assert cv_model.latch_offset_ff(2.0, 0.6, 1.0) == pytest.approx(0.6)
-    assert cv_model.latch_offset_ff(2.0, 0.6, 2.0) == pytest.approx(0.3)
+def test_search_offset_referred_through_excitation():
+    assert cv_model.search_offset_ff(2.0, 0.6, 1.0) == pytest.approx(0.6)
+    assert cv_model.search_offset_ff(2.0, 0.6, 2.0) == pytest.approx(0.3)
+    assert cv_model.search_offset_ff(-2.0, 0.6, 1.0) == pytest.approx(-0.6)
+
+
+def test_search_offset_is_latch_less_release():
+    assert cv_model.search_offset_mv(2.0, 0.5) == pytest.approx(1.5)
+    assert cv_model.search_offset_mv(0.5, 2.0) == pytest.approx(-1.5)
+
+
+def test_read_offset():
+    assert cv_model.read_offset_ff(1.0, 0.5, 1.0, 2.5) == pytest.approx(0.6)
+    assert cv_model.read_offset_ff(1.0, 0.0, 0.5, 2.0) == pytest.approx(0.25)
+    assert cv_model.read_offset_ff(0.0, -1.0, 0.5, 2.0) == pytest.approx(-0.5)
 
 
 def test_common_mode_gain():
@@ -85,6 +99,42 @@ def test_worst_residual_offset_follows_latch_offset_sign():
     # 13.33 mV is 4 fF on one arm: residuals from 4 to 14 fF, 7 fF of dC at worst
     assert cv_model.worst_residual_offset_ff(typical(latch_offset_mv=40 / 3)) == pytest.approx(7)
     assert cv_model.worst_residual_offset_ff(typical(latch_offset_mv=-40 / 3)) == pytest.approx(3)
+
+
+def test_worst_residual_offset_takes_the_release_level_off_the_latch():
+    assert cv_model.worst_residual_offset_ff(typical(stage1_release_mv=-40 / 3)) == pytest.approx(7)
+    assert cv_model.worst_residual_offset_ff(typical(stage1_release_mv=40 / 3)) == pytest.approx(3)
+    assert cv_model.worst_residual_offset_ff(typical(latch_offset_mv=40 / 3, stage1_release_mv=40 / 3)) == pytest.approx(5)
+
+
+def test_residual_offsets_add_the_read_offset():
+    gain = cv_model.sensitivity(typical())
+    offsets = cv_model.residual_offsets_ff(typical(buffer_offset_mv=2 * gain))
+    assert offsets.max() == pytest.approx(7)
+    assert offsets.min() == pytest.approx(2, abs=0.51)
+    assert offsets.min() > 2
+    assert cv_model.worst_residual_offset_ff(typical(buffer_offset_mv=2 * gain)) == pytest.approx(7)
+    # -2 fF: from just above -2 to 3 fF, 3 fF at worst
+    assert cv_model.worst_residual_offset_ff(typical(buffer_offset_mv=-2 * gain)) == pytest.approx(3)
+    assert cv_model.worst_residual_offset_ff(typical(hold_offset_mv=-2 * gain / 0.999, buffer_gain=0.999)) == pytest.approx(3)
+
+
+def test_mismatch_offset_sigma():
+    parameters = typical()
+    gain = cv_model.sensitivity(parameters)
+    # 2 mV at stage one's output is 0.6 fF on one arm, 0.3 fF of dC
+    assert cv_model.mismatch_offset_sigma_ff(parameters, 2.0, 0.0, 0.0) == pytest.approx(0.3)
+    assert cv_model.mismatch_offset_sigma_ff(parameters, 0.0, 0.0, 0.4 * gain) == pytest.approx(0.4)
+    assert cv_model.mismatch_offset_sigma_ff(parameters, 2.0, 0.0, 0.4 * gain) == pytest.approx(0.5)
+    assert cv_model.mismatch_offset_sigma_ff(parameters, 2.0, 0.4 * gain / 0.999, 0.0) == pytest.approx(0.5)
+
+
+def test_residual_offset_bounds():
+    low, high = cv_model.residual_offset_bounds_ff(typical(), 0.5)
+    assert high == pytest.approx(6.5)
+    assert low == pytest.approx(-1.5, abs=0.51)
+    assert low > -1.5
+    assert cv_model.residual_offset_bounds_ff(typical(), 0.5, spread=1.0)[1] == pytest.approx(5.5)
 
 
 # ripple
@@ -266,6 +316,25 @@ def test_latch_offset_outside_the_ramp_fails(tmp_path):
         model_bench.latch_offset(path)
 
 
+@pytest.mark.parametrize("threshold", [-4.3e-3, 11.7e-3])
+def test_latch_threshold_centres_the_fine_ramp_on_the_coarse_one(tmp_path, monkeypatch, threshold):
+    ramps = []
+
+    def simulate(folder, name, text, header, cells):
+        words = re.search(r"^Vdiff diff 0 pwl\(0 (\S+) (\S+) (\S+) (\S+) \S+\)$", text, re.M).groups()
+        low, ramp, high, _ = (float(word) for word in words)
+        data = re.search(r"^wrdata (\S+) ", text, re.M)[1]
+        ramps.append((low, high))
+        write_latch(folder / data, threshold, hysteresis=0.2e-3, low=low, high=high, ramp=ramp)
+        return ""
+
+    monkeypatch.setattr(model_bench, "run_deck", simulate)
+    assert model_bench.latch_threshold(tmp_path, "header", "cells") == pytest.approx(threshold, abs=0.12e-3)
+    assert ramps[0] == pytest.approx((-24e-3, 24e-3))
+    assert ramps[1][0] < threshold < ramps[1][1]
+    assert ramps[1][1] - ramps[1][0] == pytest.approx(6e-3)
+
+
 def test_latch_offset_needs_a_change_of_decision(tmp_path):
     rows = []
     for index in range(800):
@@ -382,6 +451,82 @@ def test_bench_without_a_temperature_fails_before_simulating(tmp_path):
         assert result.returncode != 0
         assert "SIGNOFF_TEMP" in result.stderr
         assert not list(tmp_path.glob("*.sp"))
+
+
+# sample-and-hold and release levels
+
+def write_sample_hold(path, offset, level=0.3, droop_v_per_s=20.0, gain=0.999, buffer_offset=-0.7e-3):
+    """A sample-and-hold deck's wrdata: holds from 0.25, 2.75, 5.25 and 7.75 us at +level, +level, -level and
+    -level plus the offset, each drooping from its start, and outputs at gain times the hold plus the buffer
+    offset."""
+    starts = (0.25e-6, 2.75e-6, 5.25e-6, 7.75e-6)
+    signs = (1, 1, -1, -1)
+    rows = []
+    for index in range(1001):
+        instant = index * 10e-9
+        hold = max([number for number, start in enumerate(starts) if start <= instant], default=0)
+        held = signs[hold] * level + offset + droop_v_per_s * max(instant - starts[hold], 0.0)
+        out = gain * held + buffer_offset
+        values = (1.32 + held / 2, 1.32 - held / 2, 1.32 + out / 2, 1.32 - out / 2)
+        rows.append(" ".join(f"{instant:.9e} {value:.12e}" for value in values))
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("offset", [2e-3, -2e-3])
+def test_sample_hold_levels_known_answer(tmp_path, offset):
+    path = tmp_path / "sample_hold.dat"
+    write_sample_hold(path, offset)
+    levels = model_bench.sample_hold_levels(path)
+    late = 20.0 * 2.2e-6
+    assert levels["high"] == pytest.approx(0.3 + offset + late, abs=1e-9)
+    assert levels["low"] == pytest.approx(-0.3 + offset + late, abs=1e-9)
+    assert levels["droop"] == pytest.approx(20.0 * 2.15e-6, abs=1e-9)
+    assert levels["hold_offset"] == pytest.approx(offset + late, abs=1e-9)
+    assert levels["buffer_gain"] == pytest.approx(0.999, rel=1e-7)
+    assert levels["buffer_offset"] == pytest.approx(-0.7e-3, abs=1e-9)
+
+
+def test_sample_hold_levels_refuse_a_missing_garbled_or_inverted_file(tmp_path):
+    with pytest.raises(MeasureError):
+        model_bench.sample_hold_levels(tmp_path / "absent.dat")
+    path = tmp_path / "sample_hold.dat"
+    write_sample_hold(path, 0.0, level=-0.3)
+    with pytest.raises(MeasureError):
+        model_bench.sample_hold_levels(path)
+    write_sample_hold(path, 0.0)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:700]) + "\n")
+    with pytest.raises(MeasureError):
+        model_bench.sample_hold_levels(path)
+    path.write_text("\n".join(lines[:10] + [lines[10] + " 1.0"] + lines[11:]) + "\n")
+    with pytest.raises(MeasureError):
+        model_bench.sample_hold_levels(path)
+
+
+def write_release(path, level, end=2.5e-6):
+    rows = []
+    for index in range(round(end / 10e-9) + 1):
+        instant = index * 10e-9
+        # a kick at the release, then the level
+        step = level if instant > 0.3e-6 else (5e-3 if instant > 0.25e-6 else 0.0)
+        rows.append(f"{instant:.9e} {1.32 + step / 2:.12e} {instant:.9e} {1.32 - step / 2:.12e}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("level", [0.35e-3, -0.8e-3])
+def test_release_level_known_answer(tmp_path, level):
+    path = tmp_path / "release.dat"
+    write_release(path, level)
+    assert model_bench.release_level(path) == pytest.approx(level, abs=1e-12)
+
+
+def test_release_level_refuses_a_short_or_missing_file(tmp_path):
+    path = tmp_path / "release.dat"
+    write_release(path, 0.35e-3, end=2.0e-6)
+    with pytest.raises(MeasureError):
+        model_bench.release_level(path)
+    with pytest.raises(MeasureError):
+        model_bench.release_level(tmp_path / "absent.dat")
 
 
 # transistor sensitivity

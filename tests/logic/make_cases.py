@@ -33,7 +33,7 @@ def scattered(seed=SEED, count=RANDOM_CASES):
     found = []
     for _ in range(count):
         imbalance = draw.uniform(-1400.0, 1400.0)
-        offset = cv_model.latch_offset_ff(draw.uniform(-30.0, 30.0), cint_pf=0.6, vex_v=1.0)
+        offset = cv_model.search_offset_ff(draw.uniform(-30.0, 30.0), cint_pf=0.6, vex_v=1.0)
         cm_gain = draw.uniform(0.0, 0.08)
         found.append((imbalance, offset, cm_gain))
     return found
