@@ -49,7 +49,7 @@ channel: setup build layout
 # the transfer curve of the datasheet, from the last sign-off run
 plots:
 	$(PYTHON) doc/plot_transfer.py build/signoff/cv_readout/spec/transfer/ss_mimtyp doc/transfer_ss_mimtyp.png "ss_mimtyp (3.0 V, -40 C, MIM typical)"
-	$(PYTHON) doc/plot_model.py build/signoff/cv_readout/spec/model/tt/model_parameters.json doc/model_tt.png "tt"
+	$(PYTHON) doc/plot_model.py build/signoff/cv_readout/spec/model/tt/model_parameters.json doc/model_tt.png "tt" build/signoff/cv_readout/spec/values.csv
 
 # block checks outside CI: the pseudo-resistor time constant at both temperature ends, the latch,
 # level shifters, clock generator and driver at the three corners

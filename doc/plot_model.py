@@ -1,4 +1,6 @@
-"""Plots the model's reading response and noise estimate from the model bench's parameters at one corner."""
+"""Plots the model's reading response and noise estimate from the model bench's parameters at one corner,
+and prints the model's residual offset over mismatch when the offset rows' values are given."""
+import csv
 import sys
 
 import matplotlib
@@ -10,24 +12,51 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, "model")
 import cv_model  # noqa: E402
 
+OFFSET_ROWS = ("model_search_offset", "model_hold_offset", "model_buffer_offset")
 
-def main(parameter_file, target, label):
+
+def offset_sigmas(values_file):
+    """The sigma of each offset row, in mV, from a sign-off run's values.csv; a missing row raises."""
+    sigmas = {}
+    with open(values_file, newline="") as table:
+        for row in csv.DictReader(table):
+            if row.get("row") in OFFSET_ROWS:
+                if "sigma" not in row.get("where", "") or row.get("unit") != "mV":
+                    raise cv_model.ParameterError(f"{values_file}: {row['row']} is not a sigma in mV")
+                try:
+                    sigmas[row["row"]] = float(row["value"])
+                except ValueError:
+                    raise cv_model.ParameterError(f"{values_file}: {row['row']} = {row['value']!r}") from None
+    missing = [name for name in OFFSET_ROWS if name not in sigmas]
+    if missing:
+        raise cv_model.ParameterError(f"{values_file}: no {', '.join(missing)}")
+    return [sigmas[name] for name in OFFSET_ROWS]
+
+
+def main(parameter_file, target, label, values_file=None):
     parameters = cv_model.load_parameters(parameter_file)
     figures = cv_model.evaluate(parameters)
     beta = cv_model.feedback_factor(parameters["cint_pf"], parameters["csense_pf"])
 
-    figure, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.4), dpi=110)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.4), dpi=100)
 
-    # reading response
-    frequency = np.logspace(2, np.log10(cv_model.SAMPLE_HZ / 2), 400)
+    # reading response, with the readings' rate and its half
+    frequency = np.linspace(1e3, 2 * cv_model.READING_HZ, 801)
     response = cv_model.reading_response(frequency, parameters)
-    left.semilogx(frequency / 1e3, 20 * np.log10(response))
+    left.plot(frequency / 1e3, 20 * np.log10(np.maximum(response, 1e-3)))
     left.axhline(-3, color="grey", lw=0.8, ls="--")
-    left.set_xlabel("frequency of dC (kHz)")
+    for mark in (cv_model.READING_HZ / 2, cv_model.READING_HZ):
+        left.axvline(mark / 1e3, color="grey", lw=0.8, ls=":")
+    image = cv_model.READING_HZ - 25e3
+    left.plot([25, image / 1e3], 20 * np.log10(cv_model.reading_response(np.array([25e3, image]), parameters)),
+              "o", ms=4, color="C1")
+    left.set_xlabel("frequency of dC (kHz); readings at 200 kHz")
     left.set_ylabel("reading response (dB)")
-    left.set_title(f"model, {label}: -3 dB at {figures['bandwidth_khz']:.1f} kHz", fontsize=9)
-    left.set_ylim(-20, 1)
-    left.grid(alpha=0.3, which="both")
+    left.set_title(f"model, {label}: -3 dB at {figures['bandwidth_khz']:.1f} kHz, "
+                   f"25 kHz image {figures['image_rejection_25khz_db']:.1f} dB down", fontsize=9)
+    left.set_xlim(0, 2 * cv_model.READING_HZ / 1e3)
+    left.set_ylim(-40, 2)
+    left.grid(alpha=0.3)
 
     # stage-one output noise before folding
     frequency = np.logspace(2, 8, 400)
@@ -44,6 +73,20 @@ def main(parameter_file, target, label):
     figure.tight_layout()
     figure.savefig(target)
 
+    print(f"bandwidth {figures['bandwidth_khz']:.1f} kHz, image rejection {figures['image_rejection_25khz_db']:.1f} dB "
+          f"at 25 kHz and {figures['image_rejection_edge_db']:.2f} dB at the bandwidth")
+    print(f"residual offset without mismatch {figures['residual_offset_min_ff']:.2f} to "
+          f"{figures['residual_offset_max_ff']:.2f} fF")
+    if values_file:
+        sigma = cv_model.mismatch_offset_sigma_ff(parameters, *offset_sigmas(values_file))
+        low, high = cv_model.residual_offset_bounds_ff(parameters, sigma)
+        print(f"residual offset over mismatch: sigma {sigma:.3f} fF, 3 sigma bounds {low:.2f} to {high:.2f} fF")
+
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2], sys.argv[3])
+    if len(sys.argv) not in (4, 5):
+        sys.exit("usage: plot_model.py PARAMETERS.json TARGET.png LABEL [OFFSET_VALUES.csv]")
+    try:
+        main(*sys.argv[1:])
+    except (cv_model.ParameterError, OSError) as error:
+        sys.exit(f"plot_model: {error}")

@@ -10,6 +10,7 @@ MID_CODE = 128
 CODES = 256
 CHOP_HZ = 200e3
 SAMPLE_HZ = 2 * CHOP_HZ
+READING_HZ = CHOP_HZ
 BOLTZMANN = 1.380649e-23
 
 # every field that the model bench writes
@@ -281,9 +282,25 @@ def bandwidth_hz(parameters, sample_hz=SAMPLE_HZ):
     return 0.5 * (low + high)
 
 
+def image_rejection_db(frequency_hz, parameters, reading_hz=READING_HZ):
+    """How far below a dC component at f its image at reading_hz - f appears in the readings, in dB.
+
+    A reading is taken once per excitation period, so the readings sample the response at reading_hz, and
+    every component at k*reading_hz +- f folds onto f (Oppenheim and Schafer, Discrete-Time Signal
+    Processing, chapter Sampling of Continuous-Time Signals). The nearest image, reading_hz - f, is the
+    one that reading_response passes most.
+    """
+    if not 0 < frequency_hz < reading_hz / 2:
+        raise ParameterError(f"{frequency_hz} Hz is not between 0 and half the reading rate")
+    image = reading_hz - frequency_hz
+    return float(20.0 * np.log10(reading_response(frequency_hz, parameters)
+                                 / reading_response(image, parameters)))
+
+
 def evaluate(parameters):
     """The model's figures, in the units that the bench prints."""
     offsets = residual_offsets_ff(parameters)
+    bandwidth = bandwidth_hz(parameters)
     return {
         "sensitivity_v_per_pf": sensitivity(parameters),
         "gain_error_pct": gain_error_pct(parameters),
@@ -292,5 +309,7 @@ def evaluate(parameters):
         "residual_offset_max_ff": float(np.max(offsets)),
         "ripple_mv": ripple_mv(parameters),
         "noise_zf_rthz": noise_zf_rthz(parameters),
-        "bandwidth_khz": 1e-3 * bandwidth_hz(parameters),
+        "bandwidth_khz": 1e-3 * bandwidth,
+        "image_rejection_25khz_db": image_rejection_db(25e3, parameters),
+        "image_rejection_edge_db": image_rejection_db(bandwidth, parameters),
     }

@@ -202,6 +202,24 @@ def test_bandwidth_of_the_held_average():
     assert cv_model.bandwidth_hz(typical(buffer_hz=100e3)) < 70e3
 
 
+def test_image_rejection_of_the_held_average():
+    # one reading per period: 25 kHz against its image at 175 kHz through sinc(f/200 kHz)
+    parameters = typical(closed_loop_hz=1e30, buffer_hz=1e30)
+    expected = 20 * math.log10(math.sin(math.pi / 8) / (math.pi / 8) / (math.sin(7 * math.pi / 8) / (7 * math.pi / 8)))
+    assert expected == pytest.approx(16.902, abs=1e-3)
+    assert cv_model.image_rejection_db(25e3, parameters) == pytest.approx(expected, rel=1e-9)
+    assert cv_model.image_rejection_db(99.9e3, parameters) == pytest.approx(0, abs=0.02)
+    assert cv_model.image_rejection_db(50e3, parameters) < cv_model.image_rejection_db(25e3, parameters)
+    # a pole passes the image less
+    assert cv_model.image_rejection_db(25e3, typical(buffer_hz=200e3)) > expected + 1
+
+
+@pytest.mark.parametrize("frequency", [0.0, 100e3, 150e3, -25e3])
+def test_image_rejection_needs_a_frequency_below_half_the_reading_rate(frequency):
+    with pytest.raises(cv_model.ParameterError):
+        cv_model.image_rejection_db(frequency, typical())
+
+
 # parameter file
 
 def test_load_parameters(tmp_path):
@@ -571,3 +589,40 @@ def test_channel_sensitivity_refuses_a_missing_or_garbled_run(tmp_path):
     path.write_text("\n".join(lines[:1000] + [lines[1000].replace("e", "x", 3)] + lines[1001:]) + "\n")
     with pytest.raises(MeasureError):
         model_bench.channel_sensitivity(tmp_path)
+
+
+# the model's offset over mismatch from a sign-off run's values
+
+def load_plot_model():
+    sys.path.insert(0, str(ROOT / "doc"))
+    import plot_model
+    return plot_model
+
+
+VALUES = """row,where,value,unit,netlist
+model_search_offset,"tt, sigma of 10 samples",2.9,mV,configured
+model_hold_offset,"tt, sigma of 10 samples",0.016,mV,configured
+sensitivity,tt,3.31,V/pF,configured
+model_buffer_offset,"tt, sigma of 10 samples",0.92,mV,configured
+"""
+
+
+def test_offset_sigmas_from_values(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    assert load_plot_model().offset_sigmas(path) == [2.9, 0.016, 0.92]
+
+
+@pytest.mark.parametrize("change", [
+    ("model_hold_offset,", "model_hold,"),
+    ("0.92,mV", "x,mV"),
+    ("0.92,mV", "0.92,V"),
+    ('"tt, sigma of 10 samples",2.9', '"tt",2.9'),
+])
+def test_offset_sigmas_refuse_a_missing_or_garbled_row(tmp_path, change):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES.replace(*change))
+    with pytest.raises(cv_model.ParameterError):
+        load_plot_model().offset_sigmas(path)
+    with pytest.raises(OSError):
+        load_plot_model().offset_sigmas(tmp_path / "absent.csv")
