@@ -163,10 +163,11 @@ Model
 -----
 
 The Python model (design notes, section Model) takes its parameters from block simulations at
-each corner and is held against a short transistor-level run of the channel at ±0.3 pF, with
-charge_amp extracted and the other blocks as schematics. All figures below except the transistor
-sensitivity come from the model, in the same CI run. The noise is an estimate at each corner's
-own temperature, and the residual offset and ripple leave out mismatch.
+each corner and is held against a short transistor-level run of the channel at ±0.3 pF, both
+with charge_amp, cmfb and chopper extracted and the other blocks as schematics. The figures
+below come from ``signoff sim signoff/cv_readout.toml model --corner CORNER`` at 7f7fe54, and
+all but the transistor sensitivity from the model. The noise is an estimate at each corner's own
+temperature, and the ripple and the residual offset in this table leave out mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -176,29 +177,29 @@ own temperature, and the residual offset and ripple leave out mismatch.
      - ss (MIM wcs)
      - ff (MIM bcs)
    * - sensitivity, transistors
-     - 3.3143 V/pF
-     - 3.0227 V/pF
+     - 3.3142 V/pF
+     - 3.0226 V/pF
      - 3.6685 V/pF
    * - sensitivity, model
      - 3.3104 V/pF
      - 3.0159 V/pF
      - 3.6665 V/pF
    * - model against transistors (≤ 3 %)
-     - 0.12 %
+     - 0.11 %
      - 0.22 %
-     - 0.06 %
+     - 0.05 %
    * - gain error against 2·Vex/Cint
      - +0.19 %
      - +0.01 %
      - +0.34 %
-   * - residual offset after calibration, worst over ±1 pF
-     - 5.0 fF
-     - 5.5 fF
-     - 4.5 fF
+   * - residual offset after calibration over ±1 pF, no mismatch
+     - 0.00 to 5.00 fF
+     - 0.00 to 5.47 fF
+     - 0.01 to 4.52 fF
    * - 200 kHz ripple before the two phases are averaged
      - ±0.60 mV
-     - ±0.27 mV
-     - ±7.5 mV
+     - ±0.51 mV
+     - ±8.3 mV
    * - input-referred noise at 1 kHz (estimate)
      - 92.0 zF/√Hz
      - 81.8 zF/√Hz
@@ -207,6 +208,27 @@ own temperature, and the residual offset and ripple leave out mismatch.
      - 88.3 kHz
      - 88.3 kHz
      - 88.3 kHz
+   * - image rejection at 25 kHz
+     - 17.0 dB
+     - 17.0 dB
+     - 17.0 dB
+   * - image rejection at 88.3 kHz
+     - 2.05 dB
+     - 2.05 dB
+     - 2.05 dB
+
+A reading is the mean of the two held phases of one CLK period, so readings come at 200 kHz and
+their Nyquist frequency is 100 kHz. The bandwidth is that of the two-phase average alone and is
+the same at every corner. A component of dC at 200 kHz − f appears in the readings at f, and
+the image rejection is how far the model's reading response at 200 kHz − f lies below its
+response at f. It falls to 0 dB at 100 kHz.
+
+With mismatch, the model adds the sigma of the offsets that calibration leaves: the latch's
+threshold less stage one's level after the calibration reset (2.92 mV), the sample-and-hold's
+(0.016 mV) and the buffers' (0.92 mV), from 10 mismatch samples of the ``model_offsets`` bench
+at tt (``signoff sim``, 58337b7, extracted). Referred to dC they give 0.52 fF, mostly from the
+latch, and the model's residual offset at ±3 sigma lies between −1.56 and 6.57 fF at tt. The
+transistors gave −0.71 to 5.16 fF in their 15 runs (residual_offset row above, CI at 4cf89c5).
 
 Calibration logic
 -----------------
@@ -235,9 +257,11 @@ run; ``make channel`` writes it again.
 
 .. image:: model_tt.png
 
-The model at tt from the parameters of the model bench in the same sign-off run, written by
-``doc/plot_model.py`` (``make plots``): the response of a reading to dC against frequency, and
-stage one's output noise density before chopping, with the 200 kHz chopping frequency marked.
+The model at tt from the parameters of the model bench (``signoff sim`` at 7f7fe54, extracted),
+written by ``doc/plot_model.py`` (``make plots``). On the left, the response of a reading to dC
+up to 400 kHz, with the Nyquist frequency of the readings (100 kHz) and their rate (200 kHz)
+marked and dots at 25 kHz and at its image, 175 kHz. On the right, stage one's output noise
+density before chopping, with the 200 kHz chopping frequency marked.
 
 .. image:: core_layout.png
 

@@ -186,10 +186,17 @@ Model
 
 ``model/cv_model.py`` computes the channel's figures from a few block parameters, and the model
 bench (``benches/model_bench.py``, the ``model`` command of ``signoff/cv_readout.toml``) measures
-those parameters at the corner it runs at. The bench then runs the channel at trim code 128 and
-dC = ±0.3 pF, as the transfer bench does but for two values only, and compares the two
-sensitivities. We use the model to see which block sets a figure, and the comparison catches a
-block change that the model no longer describes.
+those parameters at the corner it runs at. The bench then runs the transfer deck itself at
+dC = ±0.3 pF and compares the two sensitivities. It reads ``benches/transfer.sp`` when it runs,
+keeps one dC value in each of two runs, and puts the corner's header and the model's cells in
+place of the deck's cell include, so the channel run always has the transfer bench's options and
+step limit. If the include, the loop over dC, its ``alterparam`` or file name, or ``.control``
+is not found exactly once, the bench stops with an error. We use the model to see which block
+sets a figure, and the comparison catches a block change that the model no longer describes.
+
+Every deck of the model takes charge_amp, cmfb and chopper from the netlist that signoff hands
+the bench, which is their extraction because the benches name the three cells, and the other
+cells from their schematics. The bench refuses a netlist that does not define all three.
 
 The held sensitivity is
 
@@ -205,11 +212,17 @@ drawn layout at the corner, so S follows the MIM capacitor's spread. The gain er
 The other figures are formed as follows.
 
 * Residual offset. The search lands on the largest code whose residual the latch still calls
-  positive, and a reading sees the same one-arm residual, worth half as much dC. The residual
-  therefore lies between the latch offset referred to the input, Vos·Cint/(2·Vex), and that plus
-  half an LSB of dC. The common-mode step of the sense inputs, k = 1.28 pF of bank over
-  Cint + Csense (about 6.4 %), moves the code but not the residual. The figure is the worst
-  residual over one-arm imbalances of ±1 pF.
+  positive, and a reading sees the same one-arm residual, worth half as much dC. With no offsets
+  the residual lies between zero and half an LSB of dC (5 fF). The latch compares stage one's
+  output with its threshold Vlatch, but once the calibration reset is released stage one already
+  stands at a level of its own, Vrel (its input offset and the reset switches' charge), which
+  the reading later chops away. The search therefore leaves (Vlatch − Vrel)·Cint/(2·Vex) of
+  one-arm charge beyond its quantisation, and half of that appears in the reading. The sample-and-hold and the
+  buffers come after the chopper, so their offsets (Vsh and Vbuf) stand in both held phases and
+  add (Gbuf·Vsh + Vbuf)/S to every reading. Calibration cannot remove them, because the latch
+  reads stage one. The common-mode step of the sense inputs, k = 1.28 pF of bank over
+  Cint + Csense (about 6.4 %), moves the code but not the residual. The model gives the lowest
+  and highest residual over one-arm imbalances of ±1 pF, and the worst of the two.
 * Ripple. The chopper turns stage one's output offset into ± that offset at 200 kHz, and the
   hold capacitors droop between samples. Both are gone once the two held phases are averaged.
 * Noise. Stage one's input noise en² = ew²·(1 + fk/f) appears at its output with the noise gain
@@ -219,7 +232,14 @@ The other figures are formed as follows.
   1 kHz. The sum over the sensitivity gives the input-referred estimate.
 * Bandwidth. A reading is a zero-order hold of samples at fs = 400 kHz averaged over the two
   held phases of one period, |sinc(f/fs)·cos(π·f/fs)| = |sinc(2f/fs)|, which is 3 dB down at
-  88.6 kHz. Stage one and the buffers add a pole each.
+  88.6 kHz. Stage one and the buffers add a pole each, far above, so the bandwidth is the
+  average's and hardly moves between corners.
+* Images. One reading comes per excitation period, so readings come at 200 kHz and their
+  Nyquist frequency is 100 kHz. A component of dC at 200 kHz − f folds onto f, and the model's
+  image rejection is the reading's response at f over its response at 200 kHz − f, the nearest
+  and largest image. The average rejects the image of 25 kHz by 17 dB but that of the 88 kHz
+  band edge by only 2 dB, and none at 100 kHz. Where the sensor moves above a few tens of kHz,
+  those images land in the band of the readings.
 
 The sensitivity and the noise referral follow Utz et al., "An ultra-low noise capacitance to
 voltage converter for sensor applications in 0.35 µm CMOS" (sections 2 and 3), and the
@@ -227,9 +247,9 @@ chopping and folding follow Enz and Temes, "Circuit techniques for reducing the 
 op-amp imperfections" (section on chopper stabilization). Each function of the model names its
 source.
 
-Each parameter comes from a short deck that the bench writes next to its results, with charge_amp
-from its extraction and the other cells from their schematics. The values are those of tt in a
-``signoff sim`` run at c0dd5f1.
+Each parameter comes from a short deck that the bench writes next to its results. The values
+are those of tt in ``signoff sim signoff/cv_readout.toml model --corner tt`` at 7f7fe54, with
+charge_amp, cmfb and chopper extracted.
 
 .. list-table::
    :header-rows: 1
@@ -258,20 +278,29 @@ from its extraction and the other cells from their schematics. The values are th
    * - Gsh, droop
      - ``model_sample_hold``: chopper and sample-and-hold in the channel's timing at ±0.3 V
      - 1.0042, 0.03 mV
+   * - Vsh, Vbuf
+     - ``model_sample_hold``: mean of the four held phases (both chopper states, both signs) at the
+       hold nodes, and at the outputs less Gbuf times the former
+     - −0.001 mV, 0.000 mV
    * - Ch, bank, LSB
      - ``model_caps``: .ac of the hold node and of the trim bank at codes 128 and 129
      - 4.04 pF, 1.280 pF, 10.00 fF
    * - Gbuf, buffer pole, buffer noise
      - ``model_buffer``: .ac and .noise of one follower into 10 pF
      - 0.99999, 7.2 MHz, 46.3 nV/√Hz
-   * - Vos
-     - ``model_latch``: StrongARM threshold from a ramp up and down
-     - 0.0 mV (no mismatch)
+   * - Vlatch
+     - ``model_latch_coarse``, ``model_latch``: StrongARM threshold from a ramp of ±24 mV, then
+       one of ±3 mV (0.2 mV a decision) about its result, each up and down
+     - 0.0 mV
+   * - Vrel
+     - ``model_release``: VOP − VON 2.2 µs after a calibration reset is released, just before the
+       latch decides, with the bridge and the bank as fixed capacitors
+     - −0.02 mV
 
-The figures below were printed by the model bench in the CI run at 4cf89c5, and the same figures
-came from ``signoff sim signoff/cv_readout.toml model --corner CORNER`` at c0dd5f1 (tt, ss) and
-2b0501d (ff). All but the transistor
-sensitivity come from the model. The noise is at the corner's own temperature, so it is not the noise row's ss and 85 C.
+The figures below were printed by ``signoff sim signoff/cv_readout.toml model --corner CORNER``
+at 7f7fe54, with charge_amp, cmfb and chopper extracted. All but the transistor sensitivity come
+from the model. The noise is at the corner's own temperature, so it is not the noise row's ss and
+85 C.
 
 .. list-table::
    :header-rows: 1
@@ -281,29 +310,29 @@ sensitivity come from the model. The noise is at the corner's own temperature, s
      - ss (MIM wcs)
      - ff (MIM bcs)
    * - transistor sensitivity
-     - 3.3143 V/pF
-     - 3.0227 V/pF
+     - 3.3142 V/pF
+     - 3.0226 V/pF
      - 3.6685 V/pF
    * - model sensitivity
      - 3.3104 V/pF
      - 3.0159 V/pF
      - 3.6665 V/pF
    * - model against transistors (model_agreement, ≤ 3 %)
-     - 0.12 %
+     - 0.11 %
      - 0.22 %
-     - 0.06 %
+     - 0.05 %
    * - gain error against 2·Vex/Cint
      - +0.19 %
      - +0.01 %
      - +0.34 %
-   * - residual offset, worst
-     - 5.0 fF
-     - 5.5 fF
-     - 4.5 fF
+   * - residual offset without mismatch, lowest to highest over ±1 pF
+     - 0.00 to 5.00 fF
+     - 0.00 to 5.47 fF
+     - 0.01 to 4.52 fF
    * - ripple before averaging
      - ±0.60 mV
-     - ±0.27 mV
-     - ±7.5 mV
+     - ±0.51 mV
+     - ±8.3 mV
    * - noise estimate at 1 kHz
      - 92.0 zF/√Hz
      - 81.8 zF/√Hz
@@ -312,22 +341,65 @@ sensitivity come from the model. The noise is at the corner's own temperature, s
      - 88.3 kHz
      - 88.3 kHz
      - 88.3 kHz
+   * - image rejection at 25 kHz and at the band edge
+     - 17.0 dB, 2.05 dB
+     - 17.0 dB, 2.05 dB
+     - 17.0 dB, 2.05 dB
 
-The LSB follows the MIM capacitor (10.96 fF at ss, 9.04 fF at ff), and the worst residual offset
-follows the LSB. The model's gain correction is small at every corner. Stage one's finite loop
-gain (A·β of about 430) takes 0.2 % off and the switches' channel charge puts 0.2 to 0.6 % back,
-so the MIM capacitor's spread alone sets the sensitivity's corners. At ff and 85 C stage one's
-operating point has 7.4 mV of differential output offset against 0.6 mV at tt, which gives the
-larger ripple. The residual offset and ripple leave out mismatch, because the bench runs without
-it.
+The LSB follows the MIM capacitor (10.96 fF at ss, 9.04 fF at ff), and the highest residual
+offset follows the LSB. The model's gain correction is small at every corner. Stage one's finite
+loop gain (A·β of about 430) takes 0.2 % off and the switches' channel charge puts 0.2 to 0.6 %
+back, so the MIM capacitor's spread alone sets the sensitivity's corners. At ff and 85 C stage
+one's operating point has 8.2 mV of differential output offset against 0.6 mV at tt, which gives
+the larger ripple. With cmfb and chopper as schematics that offset was 0.25 mV at ss instead of
+0.50 mV (``model_blocks`` at ss, e271687), and the model's sensitivity did not move.
+The image rejection is the same at every corner, because the poles of stage one and the buffers
+lie above 1 MHz.
+
+Calibration leaves four offsets, which the bench measures with the other parameters. Without
+mismatch they are below 0.1 mV and move the window of the residual by about 0.01 fF, so the
+quantisation of the search sets the figures above. The ``model_offsets`` bench
+(``model_bench.py --offsets``) runs the latch, release and sample-and-hold decks alone, and
+three project rows give the sigma of its offsets over mismatch at tt. The model refers each
+sigma to dC and adds them in quadrature, since different devices draw them. Half of the search
+offset's one-arm charge counts, and the read offsets count in full.
+
+.. list-table::
+   :header-rows: 1
+
+   * - offset
+     - sigma over 10 samples
+     - in dC
+   * - Vlatch − Vrel, as the search sees it (model_search_offset)
+     - 2.92 mV (Vlatch 2.85 mV, Vrel 0.23 mV)
+     - 0.44 fF
+   * - Vsh (model_hold_offset)
+     - 0.016 mV
+     - 0.005 fF
+   * - Vbuf, both buffers (model_buffer_offset)
+     - 0.92 mV
+     - 0.28 fF
+   * - residual offset
+     -
+     - 0.52 fF
+
+The sigmas come from ``signoff sim signoff/cv_readout.toml model_offsets --corner tt --samples 10``
+at 58337b7, with charge_amp, cmfb and chopper extracted, and are referred with the tt parameters
+above (``doc/plot_model.py`` prints the sum and the bounds). The latch sets the spread. Its input
+pair has 1.6 mV of threshold sigma per device, and its regenerative pair adds to that. With
+±3 sigma on either side of the quantisation window, the model puts the residual offset between
+−1.56 and 6.57 fF over one-arm imbalances of ±1 pF. The transistors gave −0.71 to 5.16 fF in
+the 15 runs of the residual_offset row (5 mismatch samples at each of −1, 0 and +1 pF, tt, CI at
+4cf89c5, extracted), well inside the model's bounds and the ±20 fF limit. Ten samples fix a
+sigma to about ±25 %, which is enough to see that the latch and not the buffers sets the spread.
 
 The planted fault ``exc_driver_pullup_vcm`` ties the driver's pull-up source to VCM instead of
 VREFP. The drivers then swing from VREFN to VCM, the model bench measures Vex = 0.5 V, and the
 model's sensitivity at tt falls to 1.655 V/pF (1.657 V/pF from the transistors), outside the
 model_sensitivity row of 3.135 to 3.465 V/pF. That row reads the ``model_blocks`` bench, the
-same script with ``--blocks``, which stops before the channel transient and takes about 40 s
-instead of 3 minutes. model_agreement cannot catch this fault, because model and transistors
-move together.
+same script with ``--blocks``, which stops before the channel transient and takes about a minute
+instead of 2.5 to 3.5 minutes. model_agreement cannot catch this fault, because model and
+transistors move together.
 
 Layout
 ------

@@ -81,6 +81,11 @@ at every corner, the corners that ran are given.
 | flow_violations | 0 | 0 | slow and fast | OpenROAD flow | met |
 | slack_slow, slack_fast (5 % derate) | ≥ 0 ns | 0.358 ns, 0.115 ns (hold) | slow, fast | OpenROAD flow | met |
 
+Three project rows came after that run. model_search_offset, model_hold_offset and
+model_buffer_offset give the sigma of the offsets that calibration leaves, over 10 mismatch
+samples of the model's block decks at tt. `signoff sim` at 58337b7 (extracted) gave 2.92, 0.016
+and 0.92 mV, which the design notes (section Model) refer to dC.
+
 The drawn core, signed off by `signoff run signoff/core.toml` in the same run (SIGNOFF PASS):
 
 | cell | area | extracted wiring | DRC | LVS | row on the block alone (tt, ss, ff) |
