@@ -191,8 +191,11 @@ dC = ±0.3 pF and compares the two sensitivities. It reads ``benches/transfer.sp
 keeps one dC value in each of two runs, and puts the corner's header and the model's cells in
 place of the deck's cell include, so the channel run always has the transfer bench's options and
 step limit. If the include, the loop over dC, its ``alterparam`` or file name, or ``.control``
-is not found exactly once, the bench stops with an error. We use the model to see which block
-sets a figure, and the comparison catches a block change that the model no longer describes.
+is not found exactly once, the bench stops with an error. Its former copy of the deck limited
+the step to 2 ns. With the deck's own 5 ns, each channel transient at tt takes 7385 time points
+instead of 12860, and the whole bench 252 instead of 361 CPU-seconds (``signoff sim`` at
+7f7fe54 and at e271687, on a shared machine). We use the model to see which block sets a
+figure, and the comparison catches a block change that the model no longer describes.
 
 Every deck of the model takes charge_amp, cmfb and chopper from the netlist that signoff hands
 the bench, which is their extraction because the benches name the three cells, and the other
