@@ -399,6 +399,8 @@ def channel_deck(transfer, delta_ff):
     find(r"alterparam\s+dc\s*=\s*\$d", "alterparam dc")
     find(r"set\s+name\s*=\s*transfer_\{\$d\}\.dat", "the wrdata file name")
     control = find(r"\.control", ".control")
+    if include > control:
+        raise MeasureError("transfer deck: the cv_channel include stands inside the control section")
 
     values = [int(word) for word in lines[loop].split()[2:]]
     if delta_ff not in values:

@@ -419,6 +419,14 @@ def test_channel_deck_refuses_a_changed_transfer_deck(change):
         model_bench.channel_deck(transfer.replace(change[0], change[1]), 300)
 
 
+def test_channel_deck_refuses_an_include_in_the_control_section():
+    transfer = model_bench.TRANSFER_DECK.read_text()
+    moved = transfer.replace(".include ../cells/cv_channel.spice\n", "").replace(
+        ".control\n", ".control\n.include ../cells/cv_channel.spice\n")
+    with pytest.raises(MeasureError):
+        model_bench.channel_deck(moved, 300)
+
+
 def test_channel_deck_refuses_a_second_include():
     transfer = model_bench.TRANSFER_DECK.read_text()
     with pytest.raises(MeasureError):
