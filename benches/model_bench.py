@@ -1,5 +1,6 @@
 """Model bench: block simulations that give the model its parameters at one corner, and a short
-channel transient that the model's sensitivity is held against (left out with --blocks)."""
+channel transient that the model's sensitivity is held against (left out with --blocks). With
+--offsets it runs only the decks of the offsets that calibration leaves, once per mismatch sample."""
 import json
 import math
 import os
@@ -17,10 +18,12 @@ import cv_model  # noqa: E402
 import transfer_post  # noqa: E402
 from measure import MeasureError, crossings, read_wrdata, value_at  # noqa: E402
 
-# charge_amp comes from $SIGNOFF_NETLIST; every other cell from its schematic
-SCHEMATIC_CELLS = ["bias", "cmfb", "exc_driver", "chopper", "sample_hold", "out_buffer", "strongarm",
-                   "trim_bank", "clkgen", "level_up", "level_down", "cv_channel"]
+# the drawn cells come from $SIGNOFF_NETLIST, every other cell from its schematic
+DRAWN_CELLS = ("charge_amp", "cmfb", "chopper")
+SCHEMATIC_CELLS = ["bias", "exc_driver", "sample_hold", "out_buffer", "strongarm", "trim_bank", "clkgen",
+                   "level_up", "level_down", "cv_channel"]
 PARAMETER_FILE = "model_parameters.json"
+TRANSFER_DECK = ROOT / "benches" / "transfer.sp"
 CHANNEL_DELTAS_FF = (-300, 300)
 
 
@@ -167,7 +170,7 @@ echo "hold_pf = $&hold_pf"
 .end
 """
 
-SAMPLE_HOLD = """model_sample_hold: chopper and sample-and-hold in the channel's timing, two held levels
+SAMPLE_HOLD = """model_sample_hold: chopper and sample-and-hold in the channel's timing, four held levels
 .include @HEADER@
 .include @CELLS@
 .param level=0.3
@@ -290,8 +293,8 @@ LATCH = """model_latch: StrongARM threshold from a slow differential ramp, up an
 VDD vdd 0 {vdd}
 * evaluates from 50 ns in each 100 ns period
 Vclk clk 0 pulse(0 {vdd} 49n 1n 1n 48n 100n)
-* +-4 mV over 40 decisions each way, about VCMO
-Vdiff diff 0 pwl(0 -4m 4u 4m 8u -4m)
+* centre +-span over one ramp time each way, about VCMO
+Vdiff diff 0 pwl(0 @LOW@ @RAMP@ @HIGH@ @END@ @LOW@)
 Binp inp 0 V = {0.4*vdd} + 0.5*v(diff)
 Binn inn 0 V = {0.4*vdd} - 0.5*v(diff)
 Xlatch vdd 0 inp inn clk q qb strongarm
@@ -300,100 +303,112 @@ Cqb qb 0 10f
 
 .control
 set num_threads=1
-tran 1n 8u 0 1n
-wrdata latch.dat v(clk) v(diff) v(q)
+tran 1n @END@ 0 1n
+wrdata @DATA@ v(clk) v(diff) v(q)
 .endc
 .end
 """
 
-CHANNEL = """model_channel: held output of cv_channel at two dC values, trim code 128
+RELEASE = """model_release: stage one's output when the latch decides, 2.25 us after a calibration reset
 .include @HEADER@
 .include @CELLS@
-.param dc=0
+.nodeset v(cip)={0.4*vdd} v(cim)={0.4*vdd} v(vop)={0.4*vdd} v(von)={0.4*vdd}
 
-* the transfer bench's set-up: supplies ramp from 0 V, references through 20 ohm and 1 nF
-VDD vdd 0 pwl(0 0 0.5u {vdd})
-VDDD vddd 0 pwl(0 0 0.5u {vddd})
-Vrefp refp_src 0 pwl(0 0 0.5u {vdd/2+1})
-Rrefp refp_src vrefp 20
-Crefp vrefp 0 1n
-Vrefn refn_src 0 pwl(0 0 0.5u {vdd/2-1})
-Rrefn refn_src vrefn 20
-Crefn vrefn 0 1n
-Vcm cm_src 0 pwl(0 0 0.5u {vdd/2})
-Rcm cm_src vcm 20
-Ccm vcm 0 1n
+VDD vdd 0 {vdd}
 Ibias vdd ibias 10u
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+Vcm cm 0 {vdd/2}
 
-Vclk clk_src 0 pwl(0 0
-+ 1.0000u 0 1.0020u {vdd} 3.5000u {vdd} 3.5020u 0
-+ 6.0000u 0 6.0020u {vdd} 8.5000u {vdd} 8.5020u 0
-+ 11.0000u 0 11.0020u {vdd} 13.5000u {vdd} 13.5020u 0
-+ 16.0000u 0 16.0020u {vdd} 18.5000u {vdd} 18.5020u 0)
-Rclk clk_src clk 50
-
-* one calibration-like period, the parked reset, then code 128 held
-Vcal cal_src 0 pwl(0 0 0.5u {vddd} 6.1u {vddd} 6.102u 0)
-Rcal cal_src calen 1k
-Vc7 c7_src 0 pwl(0 0 0.5u {vddd})
-Rc7 c7_src code7 1k
-Rc6 code6 0 1k
-Rc5 code5 0 1k
-Rc4 code4 0 1k
-Rc3 code3 0 1k
-Rc2 code2 0 1k
-Rc1 code1 0 1k
-Rc0 code0 0 1k
-Cclk_lv clk_lv 0 5f
-Ccmp_lv cmp_lv 0 5f
-
-* bridge with the dC set on movers while the drivers are parked, as in the transfer bench
-Cpp vdp cip 4.85p
-Cmp vdm cip 4.85p
-Cmm vdm cim 4.85p
-Cpm vdp cim 4.85p
-Vmixp mixp 0 pwl(0 0.5 6.15u 0.5 6.22u {0.5 + dc/600})
-Vmixm mixm 0 pwl(0 0.5 6.15u 0.5 6.22u {0.5 - dc/600})
-Bmovep movep 0 V = v(vdm) + v(mixp)*(v(vdp) - v(vdm))
-Bmovem movem 0 V = v(vdm) + v(mixm)*(v(vdp) - v(vdm))
-Cmovep movep cip 0.3p
-Cmovem movem cim 0.3p
+* bridge, parasitics and mid-code bank as plain capacitors with the drivers still: calibration nulls
+* what the excitation moves, so only stage one's own level is wanted here
+Cbridgep cm cip 10p
+Cbridgem cm cim 10p
+Cbankp cm cip 2.56p
+Cbankm cm cim 2.56p
 Cparp cip 0 5p
 Cparm cim 0 5p
-Cdrvp vdp 0 0.3p
-Cdrvm vdm 0 0.3p
 
-Xch vdd 0 vddd vrefp vrefn vcm ibias clk vdp vdm cip cim outp outm
-+ clk_lv cmp_lv calen code7 code6 code5 code4 code3 code2 code1 code0 cv_channel
+* calibration timing: reset released and the hold taken at 0.25 us, the chopper swaps at 0.5 us, the
+* latch decides at 2.5 us
+Vrst rst 0 pwl(0 {vdd} 0.25u {vdd} 0.252u 0)
+Brstb rstb 0 V = {vdd} - v(rst)
+Vsh sh 0 pwl(0 {vdd} 0.25u {vdd} 0.252u 0)
+Bshb shb 0 V = {vdd} - v(sh)
+Vex ex 0 pwl(0 0 0.5u 0 0.502u {vdd})
+Bexb exb 0 V = {vdd} - v(ex)
+
+Xbias vdd 0 ibias ib_amp ib_cmfb ib_bufp ib_bufm ib_clk vcmo bias
+Rclk_load ib_clk 0 50k
+Xamp vdd 0 ib_amp cip cim vop von vcmfb rst rstb vcmo charge_amp
+Xcmfb vdd 0 ib_cmfb vop von vcmo vcmfb cmfb
+Xlatch vdd 0 vop von lo cmp cmpb strongarm
+Xchop vdd 0 vop von chp chn ex exb chopper
+Xsh vdd 0 chp chn hp hn sh shb sample_hold
+XbufP vdd 0 ib_bufp hp outp out_buffer
+XbufM vdd 0 ib_bufm hn outm out_buffer
 Cloadp outp 0 10p
 Cloadm outm 0 10p
 
-* 1 Tohm from every node as in the transfer bench, and a 2 ns step limit: at 5 ns the tt run stopped in
-* the supply ramp with "timestep too small" at VREFN
-.option rshunt=1e12 klu
-.save v(clk) v(vdp) v(xch.vop) v(xch.von) v(outp) v(outm) v(xch.vcmo)
-
 .control
 set num_threads=1
-foreach d @DELTAS@
-  alterparam dc = $d
-  reset
-  tran 2n 19.1u 0 2n uic
-  set name = transfer_{$d}.dat
-  wrdata $name v(clk) v(vdp) v(xch.vop) v(xch.von) v(outp) v(outm) v(xch.vcmo)
-end
+tran 1n 2.5u 0 5n
+wrdata release.dat v(vop) v(von)
 .endc
 .end
 """
 
+def defined_cells(netlist):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    try:
+        text = Path(netlist).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"{netlist}: {error}") from None
+    return {name.lower() for name in re.findall(r"^[ \t]*\.subckt[ \t]+(\S+)", text, re.M | re.I)}
+
 
 def write_cells(folder, netlist):
-    """One include file: the drawn charge_amp's extraction and every other cell's schematic."""
+    """One include file: the drawn cells from the sign-off's netlist, and the schematic of every cell it
+    does not define."""
+    defined = defined_cells(netlist)
+    missing = [cell for cell in DRAWN_CELLS if cell not in defined]
+    if missing:
+        raise MeasureError(f"{netlist} defines no {', '.join(missing)}; the bench's cell list must name "
+                           f"{', '.join(DRAWN_CELLS)}")
     lines = [f".include {netlist}"]
-    lines += [f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in SCHEMATIC_CELLS]
+    lines += [f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in SCHEMATIC_CELLS if cell not in defined]
     path = folder / "model_cells.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def channel_deck(transfer, delta_ff):
+    """The transfer deck for one dC in fF, with its cell include taken out and the corner's header and the
+    model's cells included ahead of its control section, so that the corner's parameters win over the
+    deck's own defaults. A deck whose lines are not the ones expected raises."""
+    lines = transfer.splitlines()
+
+    def find(pattern, what):
+        found = [index for index, line in enumerate(lines) if re.fullmatch(pattern, line.strip(), re.I)]
+        if len(found) != 1:
+            raise MeasureError(f"transfer deck: {len(found)} lines of {what}, expected one")
+        return found[0]
+
+    include = find(r"\.include\s+\S*cv_channel\.spice", "the cv_channel include")
+    loop = find(r"foreach\s+d(\s+[-+]?\d+)+", "the foreach loop over dC")
+    find(r"alterparam\s+dc\s*=\s*\$d", "alterparam dc")
+    find(r"set\s+name\s*=\s*transfer_\{\$d\}\.dat", "the wrdata file name")
+    control = find(r"\.control", ".control")
+    if include > control:
+        raise MeasureError("transfer deck: the cv_channel include stands inside the control section")
+
+    values = [int(word) for word in lines[loop].split()[2:]]
+    if delta_ff not in values:
+        raise MeasureError(f"transfer deck: dC = {delta_ff} fF is not among its runs {values}")
+    lines[loop] = f"foreach d {delta_ff}"
+    lines[control:control] = ["* corner and cells", ".include @HEADER@", ".include @CELLS@", ""]
+    del lines[include]
+    return "\n".join(lines) + "\n"
 
 
 def run_deck(folder, name, text, header, cells):
@@ -411,6 +426,24 @@ def run_deck(folder, name, text, header, cells):
     return text
 
 
+def setting(name):
+    """One of the values that signoff sets for a run; a missing or empty one raises."""
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise MeasureError(f"{name} is not set; the bench runs under signoff")
+    return value
+
+
+def number(text, name):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{name} = {text} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} = {text} is not finite")
+    return value
+
+
 def figures(log, names):
     """The "name = number" lines of a log, for the names asked; a missing or garbled one raises."""
     found = {}
@@ -418,13 +451,7 @@ def figures(log, names):
         match = re.search(rf"^\s*{name}\s*=\s*(\S+)", log, re.M)
         if not match:
             raise MeasureError(f"{name} missing from the log")
-        try:
-            value = float(match[1])
-        except ValueError:
-            raise MeasureError(f"{name} = {match[1]} is not a number") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} = {match[1]} is not finite")
-        found[name] = value
+        found[name] = number(match[1], name)
     return found
 
 
@@ -449,18 +476,34 @@ def stage_one_noise(path, beta, closed_loop_hz):
 
 
 def sample_hold_levels(path):
-    """Held differential levels at the hold nodes and at the buffer outputs, late in the holds that
-    follow the tracking windows at 2.5 us and 7.5 us, and the droop over the first of them."""
+    """Held differential levels of the sample-and-hold deck, at the hold nodes and at the buffer outputs.
+
+    Each hold is read 50 ns before the next tracking window. The holds after 2.5 us (+level) and 7.5 us
+    (-level) give the gains, the droop is taken over the first of them, and the offsets come from the
+    means of all four holds, whose chopper states and signs cancel the signal as a reading does.
+    """
     wave = read_wrdata(path, ["hp", "hn", "outp", "outm"])
     time = wave["time"]
 
     def held(node_p, node_n, when):
         return value_at(time, wave[node_p], when) - value_at(time, wave[node_n], when)
 
-    high, low = held("hp", "hn", 4.95e-6), held("hp", "hn", 9.95e-6)
-    out_high, out_low = held("outp", "outm", 4.95e-6), held("outp", "outm", 9.95e-6)
-    droop = held("hp", "hn", 4.95e-6) - held("hp", "hn", 2.8e-6)
-    return high, low, out_high, out_low, droop
+    reads = (2.45e-6, 4.95e-6, 7.45e-6, 9.95e-6)
+    hold = [held("hp", "hn", when) for when in reads]
+    out = [held("outp", "outm", when) for when in reads]
+    if hold[1] - hold[3] <= 0:
+        raise MeasureError(f"{path}: the held levels do not follow the input's sign")
+    levels = {"high": hold[1], "low": hold[3], "droop": hold[1] - held("hp", "hn", 2.8e-6),
+              "hold_offset": sum(hold) / 4}
+    levels["buffer_gain"] = (out[1] - out[3]) / (hold[1] - hold[3])
+    levels["buffer_offset"] = sum(out) / 4 - levels["buffer_gain"] * levels["hold_offset"]
+    return levels
+
+
+def release_level(path, when=2.45e-6):
+    """Stage one's differential output VOP - VON just before the latch decides."""
+    wave = read_wrdata(path, ["vop", "von"])
+    return value_at(wave["time"], wave["vop"], when) - value_at(wave["time"], wave["von"], when)
 
 
 def latch_offset(path):
@@ -480,6 +523,19 @@ def latch_offset(path):
     return 0.5 * (up[0] + down[0])
 
 
+def latch_threshold(folder, header, cells):
+    """The latch's threshold in V: a coarse ramp of +-24 mV finds it, and a fine one of +-3 mV around
+    that result, 0.2 mV a decision, measures it."""
+    centre = 0.0
+    for name, span, ramp in (("model_latch_coarse", 24e-3, 2e-6), ("model_latch", 3e-3, 3e-6)):
+        deck = (LATCH.replace("@LOW@", f"{centre - span:.6e}").replace("@HIGH@", f"{centre + span:.6e}")
+                .replace("@RAMP@", f"{ramp:.6e}").replace("@END@", f"{2 * ramp:.6e}")
+                .replace("@DATA@", f"{name}.dat"))
+        run_deck(folder, name, deck, header, cells)
+        centre = latch_offset(folder / f"{name}.dat")
+    return centre
+
+
 def channel_sensitivity(folder):
     """Sensitivity of the transistor-level channel from its two runs, in V/pF."""
     readings = {}
@@ -489,14 +545,43 @@ def channel_sensitivity(folder):
     return (readings[high] - readings[low]) / ((high - low) * 1e-3)
 
 
+def block_offsets(folder, header, cells):
+    """Offsets that calibration leaves, in mV: the latch's threshold and stage one's level after a
+    calibration reset, which the search sees, and the hold capacitors' and buffers' after the chopper,
+    which the reading keeps. The sample-and-hold deck's levels come back too, for its gain."""
+    latch = latch_threshold(folder, header, cells)
+    run_deck(folder, "model_release", RELEASE, header, cells)
+    release = release_level(folder / "release.dat")
+    run_deck(folder, "model_sample_hold", SAMPLE_HOLD, header, cells)
+    levels = sample_hold_levels(folder / "sample_hold.dat")
+    offsets = {
+        "latch_offset_mv": 1e3 * latch,
+        "stage1_release_mv": 1e3 * release,
+        "hold_offset_mv": 1e3 * levels["hold_offset"],
+        "buffer_offset_mv": 1e3 * levels["buffer_offset"],
+    }
+    return offsets, levels
+
+
 def main():
-    blocks_only = sys.argv[1:] == ["--blocks"]
-    if sys.argv[1:] not in ([], ["--blocks"]):
-        raise MeasureError(f"unknown arguments {' '.join(sys.argv[1:])}; the only one is --blocks")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    cells = write_cells(folder, Path(os.environ["SIGNOFF_NETLIST"]))
-    temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    modes = {(): "model", ("--blocks",): "blocks", ("--offsets",): "offsets"}
+    mode = modes.get(tuple(sys.argv[1:]))
+    if mode is None:
+        raise MeasureError(f"unknown arguments {' '.join(sys.argv[1:])}; the bench takes --blocks or --offsets")
+    folder = Path(setting("SIGNOFF_DIR"))
+    header = Path(setting("SIGNOFF_HEADER"))
+    temp_c = number(setting("SIGNOFF_TEMP"), "SIGNOFF_TEMP") if mode != "offsets" else None
+    cells = write_cells(folder, Path(setting("SIGNOFF_NETLIST")))
+
+    offsets, levels = block_offsets(folder, header, cells)
+    if mode == "offsets":
+        for name, value in offsets.items():
+            print(f"{name} = {value:.5g}")
+        search = cv_model.search_offset_mv(offsets["latch_offset_mv"], offsets["stage1_release_mv"])
+        read = levels["buffer_gain"] * offsets["hold_offset_mv"] + offsets["buffer_offset_mv"]
+        print(f"search_offset_mv = {search:.5g}")
+        print(f"read_offset_mv = {read:.5g}")
+        return
 
     log = run_deck(folder, "model_stage1", STAGE_ONE, header, cells)
     stage = figures(log, ["offset_out_mv", "cint_pf", "csense_pf", "open_loop_gain", "stage1_v_per_pf",
@@ -505,15 +590,9 @@ def main():
     white, corner = stage_one_noise(folder / "stage1_noise.dat", beta, stage["closed_loop_hz"])
 
     caps = figures(run_deck(folder, "model_caps", CAPACITORS, header, cells), ["bank_pf", "trim_lsb_ff", "hold_pf"])
-
-    run_deck(folder, "model_sample_hold", SAMPLE_HOLD, header, cells)
-    high, low, out_high, out_low, droop = sample_hold_levels(folder / "sample_hold.dat")
-
     buffer = figures(run_deck(folder, "model_buffer", BUFFER, header, cells),
                      ["buffer_gain", "buffer_hz", "buffer_nv_rthz"])
     driver = figures(run_deck(folder, "model_driver", DRIVER, header, cells), ["vex_v"])
-    run_deck(folder, "model_latch", LATCH, header, cells)
-    offset = latch_offset(folder / "latch.dat")
 
     parameters = {
         "vex_v": driver["vex_v"],
@@ -524,13 +603,13 @@ def main():
         "stage1_offset_mv": stage["offset_out_mv"],
         "white_nv_rthz": 1e9 * white,
         "flicker_corner_hz": corner,
-        "sample_hold_gain": (high - low) / 0.6,
+        "sample_hold_gain": (levels["high"] - levels["low"]) / 0.6,
         "hold_pf": caps["hold_pf"],
-        "droop_mv": 1e3 * droop,
+        "droop_mv": 1e3 * levels["droop"],
         "buffer_gain": buffer["buffer_gain"],
         "buffer_hz": buffer["buffer_hz"],
         "buffer_nv_rthz": buffer["buffer_nv_rthz"],
-        "latch_offset_mv": 1e3 * offset,
+        **offsets,
         "trim_lsb_ff": caps["trim_lsb_ff"],
         "bank_pf": caps["bank_pf"],
         "temp_c": temp_c,
@@ -540,10 +619,12 @@ def main():
     summary = cv_model.evaluate(cv_model.load_parameters(path))
 
     # the two channel runs go side by side, one thread each, because they are most of the bench's time
-    if not blocks_only:
+    if mode == "model":
+        transfer = TRANSFER_DECK.read_text()
+        decks = {delta: channel_deck(transfer, delta) for delta in CHANNEL_DELTAS_FF}
         with ThreadPoolExecutor(len(CHANNEL_DELTAS_FF)) as pool:
-            list(pool.map(lambda delta: run_deck(folder, f"model_channel_{delta}", CHANNEL.replace("@DELTAS@", str(delta)),
-                                                 header, cells), CHANNEL_DELTAS_FF))
+            list(pool.map(lambda delta: run_deck(folder, f"model_channel_{delta}", decks[delta], header, cells),
+                          CHANNEL_DELTAS_FF))
         transistors = channel_sensitivity(folder)
         print(f"sensitivity_error_pct = {100 * abs(summary['sensitivity_v_per_pf'] - transistors) / transistors:.4g}")
         print(f"transistor_sensitivity_v_per_pf = {transistors:.5g}")
@@ -551,7 +632,7 @@ def main():
     for name, value in summary.items():
         print(f"{name} = {value:.5g}")
     print(f"stage1_small_signal_v_per_pf = {stage['stage1_v_per_pf']:.5g}")
-    print(f"buffer_out_gain = {(out_high - out_low) / (high - low):.5g}")
+    print(f"buffer_out_gain = {levels['buffer_gain']:.5g}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,8 @@
 import json
 import math
+import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -18,7 +21,8 @@ def typical(**changes):
         vex_v=1.0, cint_pf=0.6, csense_pf=19.4, open_loop_gain=1e4, closed_loop_hz=1.3e6,
         stage1_offset_mv=0.5, white_nv_rthz=2.3, flicker_corner_hz=2e5, sample_hold_gain=1.004,
         hold_pf=4.0, droop_mv=0.03, buffer_gain=0.999, buffer_hz=7e6, buffer_nv_rthz=46.0,
-        latch_offset_mv=0.0, trim_lsb_ff=10.0, bank_pf=1.28, temp_c=27.0,
+        latch_offset_mv=0.0, stage1_release_mv=0.0, hold_offset_mv=0.0, buffer_offset_mv=0.0, trim_lsb_ff=10.0,
+        bank_pf=1.28, temp_c=27.0,
     )
     parameters.update(changes)
     return parameters
@@ -54,9 +58,21 @@ def test_gain_error_sign():
 
 # calibration and residual offset
 
-def test_latch_offset_referred_through_excitation():
-    assert cv_model.latch_offset_ff(2.0, 0.6, 1.0) == pytest.approx(0.6)
-    assert cv_model.latch_offset_ff(2.0, 0.6, 2.0) == pytest.approx(0.3)
+def test_search_offset_referred_through_excitation():
+    assert cv_model.search_offset_ff(2.0, 0.6, 1.0) == pytest.approx(0.6)
+    assert cv_model.search_offset_ff(2.0, 0.6, 2.0) == pytest.approx(0.3)
+    assert cv_model.search_offset_ff(-2.0, 0.6, 1.0) == pytest.approx(-0.6)
+
+
+def test_search_offset_is_latch_less_release():
+    assert cv_model.search_offset_mv(2.0, 0.5) == pytest.approx(1.5)
+    assert cv_model.search_offset_mv(0.5, 2.0) == pytest.approx(-1.5)
+
+
+def test_read_offset():
+    assert cv_model.read_offset_ff(1.0, 0.5, 1.0, 2.5) == pytest.approx(0.6)
+    assert cv_model.read_offset_ff(1.0, 0.0, 0.5, 2.0) == pytest.approx(0.25)
+    assert cv_model.read_offset_ff(0.0, -1.0, 0.5, 2.0) == pytest.approx(-0.5)
 
 
 def test_common_mode_gain():
@@ -83,6 +99,42 @@ def test_worst_residual_offset_follows_latch_offset_sign():
     # 13.33 mV is 4 fF on one arm: residuals from 4 to 14 fF, 7 fF of dC at worst
     assert cv_model.worst_residual_offset_ff(typical(latch_offset_mv=40 / 3)) == pytest.approx(7)
     assert cv_model.worst_residual_offset_ff(typical(latch_offset_mv=-40 / 3)) == pytest.approx(3)
+
+
+def test_worst_residual_offset_takes_the_release_level_off_the_latch():
+    assert cv_model.worst_residual_offset_ff(typical(stage1_release_mv=-40 / 3)) == pytest.approx(7)
+    assert cv_model.worst_residual_offset_ff(typical(stage1_release_mv=40 / 3)) == pytest.approx(3)
+    assert cv_model.worst_residual_offset_ff(typical(latch_offset_mv=40 / 3, stage1_release_mv=40 / 3)) == pytest.approx(5)
+
+
+def test_residual_offsets_add_the_read_offset():
+    gain = cv_model.sensitivity(typical())
+    offsets = cv_model.residual_offsets_ff(typical(buffer_offset_mv=2 * gain))
+    assert offsets.max() == pytest.approx(7)
+    assert offsets.min() == pytest.approx(2, abs=0.51)
+    assert offsets.min() > 2
+    assert cv_model.worst_residual_offset_ff(typical(buffer_offset_mv=2 * gain)) == pytest.approx(7)
+    # -2 fF: from just above -2 to 3 fF, 3 fF at worst
+    assert cv_model.worst_residual_offset_ff(typical(buffer_offset_mv=-2 * gain)) == pytest.approx(3)
+    assert cv_model.worst_residual_offset_ff(typical(hold_offset_mv=-2 * gain / 0.999, buffer_gain=0.999)) == pytest.approx(3)
+
+
+def test_mismatch_offset_sigma():
+    parameters = typical()
+    gain = cv_model.sensitivity(parameters)
+    # 2 mV at stage one's output is 0.6 fF on one arm, 0.3 fF of dC
+    assert cv_model.mismatch_offset_sigma_ff(parameters, 2.0, 0.0, 0.0) == pytest.approx(0.3)
+    assert cv_model.mismatch_offset_sigma_ff(parameters, 0.0, 0.0, 0.4 * gain) == pytest.approx(0.4)
+    assert cv_model.mismatch_offset_sigma_ff(parameters, 2.0, 0.0, 0.4 * gain) == pytest.approx(0.5)
+    assert cv_model.mismatch_offset_sigma_ff(parameters, 2.0, 0.4 * gain / 0.999, 0.0) == pytest.approx(0.5)
+
+
+def test_residual_offset_bounds():
+    low, high = cv_model.residual_offset_bounds_ff(typical(), 0.5)
+    assert high == pytest.approx(6.5)
+    assert low == pytest.approx(-1.5, abs=0.51)
+    assert low > -1.5
+    assert cv_model.residual_offset_bounds_ff(typical(), 0.5, spread=1.0)[1] == pytest.approx(5.5)
 
 
 # ripple
@@ -148,6 +200,24 @@ def test_bandwidth_of_the_held_average():
     parameters = typical(closed_loop_hz=1e30, buffer_hz=1e30)
     assert cv_model.bandwidth_hz(parameters) == pytest.approx(1.39156 / (2 * math.pi) * 400e3, rel=1e-4)
     assert cv_model.bandwidth_hz(typical(buffer_hz=100e3)) < 70e3
+
+
+def test_image_rejection_of_the_held_average():
+    # one reading per period: 25 kHz against its image at 175 kHz through sinc(f/200 kHz)
+    parameters = typical(closed_loop_hz=1e30, buffer_hz=1e30)
+    expected = 20 * math.log10(math.sin(math.pi / 8) / (math.pi / 8) / (math.sin(7 * math.pi / 8) / (7 * math.pi / 8)))
+    assert expected == pytest.approx(16.902, abs=1e-3)
+    assert cv_model.image_rejection_db(25e3, parameters) == pytest.approx(expected, rel=1e-9)
+    assert cv_model.image_rejection_db(99.9e3, parameters) == pytest.approx(0, abs=0.02)
+    assert cv_model.image_rejection_db(50e3, parameters) < cv_model.image_rejection_db(25e3, parameters)
+    # a pole passes the image less
+    assert cv_model.image_rejection_db(25e3, typical(buffer_hz=200e3)) > expected + 1
+
+
+@pytest.mark.parametrize("frequency", [0.0, 100e3, 150e3, -25e3])
+def test_image_rejection_needs_a_frequency_below_half_the_reading_rate(frequency):
+    with pytest.raises(cv_model.ParameterError):
+        cv_model.image_rejection_db(frequency, typical())
 
 
 # parameter file
@@ -225,6 +295,64 @@ def test_stage_one_noise_refuses_a_garbled_file(tmp_path):
         model_bench.stage_one_noise(tmp_path / "absent.dat", 0.03, 1.3e6)
 
 
+def write_latch(path, threshold, hysteresis=0.0, low=-4e-3, high=4e-3, ramp=4e-6, step=2e-9):
+    """A latch deck's wrdata: clock of 100 ns rising at 50 ns, the input ramped up and down, and a decision at
+    each clock rise that needs the threshold plus half the hysteresis to set and less half of it to clear."""
+    rows, decision = [], 0
+    for index in range(round(2 * ramp / step) + 1):
+        instant = index * step
+        phase = instant % 100e-9
+        clock = 3.3 if 50e-9 <= phase < 98e-9 else 0.0
+        diff = low + (high - low) * (instant / ramp if instant <= ramp else 2 - instant / ramp)
+        if abs(phase - 50e-9) < step / 2:
+            decision = int(diff > threshold + (hysteresis / 2 if decision == 0 else -hysteresis / 2))
+        rows.append(f"{instant:.9e} {clock} {instant:.9e} {diff:.9e} {instant:.9e} {3.3 * decision}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("threshold", [1.3e-3, -2.1e-3])
+def test_latch_offset_known_answer(tmp_path, threshold):
+    path = tmp_path / "latch.dat"
+    write_latch(path, threshold, hysteresis=0.4e-3)
+    assert model_bench.latch_offset(path) == pytest.approx(threshold, abs=0.12e-3)
+
+
+def test_latch_offset_refuses_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(MeasureError):
+        model_bench.latch_offset(tmp_path / "absent.dat")
+    path = tmp_path / "latch.dat"
+    write_latch(path, 1e-3)
+    path.write_text(path.read_text().replace(" 3.3 ", " x ", 1))
+    with pytest.raises(MeasureError):
+        model_bench.latch_offset(path)
+
+
+def test_latch_offset_outside_the_ramp_fails(tmp_path):
+    path = tmp_path / "latch.dat"
+    write_latch(path, 5e-3)
+    with pytest.raises(MeasureError):
+        model_bench.latch_offset(path)
+
+
+@pytest.mark.parametrize("threshold", [-4.3e-3, 11.7e-3])
+def test_latch_threshold_centres_the_fine_ramp_on_the_coarse_one(tmp_path, monkeypatch, threshold):
+    ramps = []
+
+    def simulate(folder, name, text, header, cells):
+        words = re.search(r"^Vdiff diff 0 pwl\(0 (\S+) (\S+) (\S+) (\S+) \S+\)$", text, re.M).groups()
+        low, ramp, high, _ = (float(word) for word in words)
+        data = re.search(r"^wrdata (\S+) ", text, re.M)[1]
+        ramps.append((low, high))
+        write_latch(folder / data, threshold, hysteresis=0.2e-3, low=low, high=high, ramp=ramp)
+        return ""
+
+    monkeypatch.setattr(model_bench, "run_deck", simulate)
+    assert model_bench.latch_threshold(tmp_path, "header", "cells") == pytest.approx(threshold, abs=0.12e-3)
+    assert ramps[0] == pytest.approx((-24e-3, 24e-3))
+    assert ramps[1][0] < threshold < ramps[1][1]
+    assert ramps[1][1] - ramps[1][0] == pytest.approx(6e-3)
+
+
 def test_latch_offset_needs_a_change_of_decision(tmp_path):
     rows = []
     for index in range(800):
@@ -235,3 +363,274 @@ def test_latch_offset_needs_a_change_of_decision(tmp_path):
     path.write_text("\n".join(rows) + "\n")
     with pytest.raises(MeasureError):
         model_bench.latch_offset(path)
+
+
+# cells and the channel deck
+
+def test_write_cells_takes_the_drawn_cells_from_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt charge_amp a b\n.ends\n.SUBCKT cmfb a b\n.ends\n  .subckt chopper a\n.ends\n")
+    text = model_bench.write_cells(tmp_path, netlist).read_text()
+    assert text.splitlines()[0] == f".include {netlist}"
+    for cell in ("charge_amp", "cmfb", "chopper"):
+        assert f"cells/{cell}.spice" not in text
+    for cell in ("bias", "strongarm", "sample_hold", "cv_channel"):
+        assert f"cells/{cell}.spice" in text
+
+
+def test_write_cells_refuses_a_netlist_without_a_drawn_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt charge_amp a b\n.ends\n* .subckt cmfb a b\n.subckt chopper a\n.ends\n")
+    with pytest.raises(MeasureError, match="cmfb"):
+        model_bench.write_cells(tmp_path, netlist)
+    with pytest.raises(MeasureError):
+        model_bench.write_cells(tmp_path, tmp_path / "absent.spice")
+
+
+def test_channel_deck_from_the_transfer_deck():
+    transfer = model_bench.TRANSFER_DECK.read_text()
+    deck = model_bench.channel_deck(transfer, 300)
+    lines = deck.splitlines()
+    assert not any("cv_channel.spice" in line for line in lines)
+    assert [line.strip() for line in lines if line.strip().startswith("foreach")] == ["foreach d 300"]
+    # the corner's parameters must come after the deck's own defaults
+    header = lines.index(".include @HEADER@")
+    assert lines.index(".include @CELLS@") == header + 1
+    assert header < lines.index(".control")
+    assert all(index < header for index, line in enumerate(lines) if line.startswith(".param"))
+    # every other line as in the deck
+    kept = [line for line in transfer.splitlines() if "cv_channel.spice" not in line and "foreach" not in line]
+    assert [line for line in lines if line not in (".include @HEADER@", ".include @CELLS@", "* corner and cells", "")
+            and "foreach" not in line] == [line for line in kept if line]
+
+
+@pytest.mark.parametrize("change", [
+    (".include ../cells/cv_channel.spice\n", ""),
+    ("foreach d -300 -150 0 150 300", "foreach dc -300 -150 0 150 300"),
+    ("foreach d -300 -150 0 150 300", "foreach d -150 0 150"),
+    ("alterparam dc = $d", "alterparam dcap = $d"),
+    ("set name = transfer_{$d}.dat", "set name = run_{$d}.dat"),
+    (".control\n", ""),
+])
+def test_channel_deck_refuses_a_changed_transfer_deck(change):
+    transfer = model_bench.TRANSFER_DECK.read_text()
+    assert change[0] in transfer
+    with pytest.raises(MeasureError):
+        model_bench.channel_deck(transfer.replace(change[0], change[1]), 300)
+
+
+def test_channel_deck_refuses_an_include_in_the_control_section():
+    transfer = model_bench.TRANSFER_DECK.read_text()
+    moved = transfer.replace(".include ../cells/cv_channel.spice\n", "").replace(
+        ".control\n", ".control\n.include ../cells/cv_channel.spice\n")
+    with pytest.raises(MeasureError):
+        model_bench.channel_deck(moved, 300)
+
+
+def test_channel_deck_refuses_a_second_include():
+    transfer = model_bench.TRANSFER_DECK.read_text()
+    with pytest.raises(MeasureError):
+        model_bench.channel_deck(transfer.replace(".include ../cells/cv_channel.spice",
+                                                  ".include ../cells/cv_channel.spice\n.include cv_channel.spice"), 300)
+
+
+# settings from signoff
+
+def test_setting_refuses_a_missing_or_empty_value(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    assert model_bench.number(model_bench.setting("SIGNOFF_TEMP"), "SIGNOFF_TEMP") == 85.0
+    monkeypatch.setenv("SIGNOFF_TEMP", " ")
+    with pytest.raises(MeasureError, match="SIGNOFF_TEMP"):
+        model_bench.setting("SIGNOFF_TEMP")
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(MeasureError, match="SIGNOFF_TEMP"):
+        model_bench.setting("SIGNOFF_TEMP")
+
+
+@pytest.mark.parametrize("text", ["hot", "nan", "inf", ""])
+def test_number_refuses_garbled_text(text):
+    with pytest.raises(MeasureError):
+        model_bench.number(text, "SIGNOFF_TEMP")
+
+
+def run_bench(folder, settings, *arguments):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment.update(settings)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "model_bench.py"), *arguments], cwd=folder,
+                          env=environment, capture_output=True, text=True, timeout=60)
+
+
+def test_bench_without_its_folder_fails(tmp_path):
+    result = run_bench(tmp_path, {}, "--blocks")
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_bench_without_a_temperature_fails_before_simulating(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a\n.ends\n" for cell in ("charge_amp", "cmfb", "chopper")))
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    settings = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
+    for arguments in ((), ("--blocks",)):
+        result = run_bench(tmp_path, settings, *arguments)
+        assert result.returncode != 0
+        assert "SIGNOFF_TEMP" in result.stderr
+        assert not list(tmp_path.glob("*.sp"))
+
+
+# sample-and-hold and release levels
+
+def write_sample_hold(path, offset, level=0.3, droop_v_per_s=20.0, gain=0.999, buffer_offset=-0.7e-3):
+    """A sample-and-hold deck's wrdata: holds from 0.25, 2.75, 5.25 and 7.75 us at +level, +level, -level and
+    -level plus the offset, each drooping from its start, and outputs at gain times the hold plus the buffer
+    offset."""
+    starts = (0.25e-6, 2.75e-6, 5.25e-6, 7.75e-6)
+    signs = (1, 1, -1, -1)
+    rows = []
+    for index in range(1001):
+        instant = index * 10e-9
+        hold = max([number for number, start in enumerate(starts) if start <= instant], default=0)
+        held = signs[hold] * level + offset + droop_v_per_s * max(instant - starts[hold], 0.0)
+        out = gain * held + buffer_offset
+        values = (1.32 + held / 2, 1.32 - held / 2, 1.32 + out / 2, 1.32 - out / 2)
+        rows.append(" ".join(f"{instant:.9e} {value:.12e}" for value in values))
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("offset", [2e-3, -2e-3])
+def test_sample_hold_levels_known_answer(tmp_path, offset):
+    path = tmp_path / "sample_hold.dat"
+    write_sample_hold(path, offset)
+    levels = model_bench.sample_hold_levels(path)
+    late = 20.0 * 2.2e-6
+    assert levels["high"] == pytest.approx(0.3 + offset + late, abs=1e-9)
+    assert levels["low"] == pytest.approx(-0.3 + offset + late, abs=1e-9)
+    assert levels["droop"] == pytest.approx(20.0 * 2.15e-6, abs=1e-9)
+    assert levels["hold_offset"] == pytest.approx(offset + late, abs=1e-9)
+    assert levels["buffer_gain"] == pytest.approx(0.999, rel=1e-7)
+    assert levels["buffer_offset"] == pytest.approx(-0.7e-3, abs=1e-9)
+
+
+def test_sample_hold_levels_refuse_a_missing_garbled_or_inverted_file(tmp_path):
+    with pytest.raises(MeasureError):
+        model_bench.sample_hold_levels(tmp_path / "absent.dat")
+    path = tmp_path / "sample_hold.dat"
+    write_sample_hold(path, 0.0, level=-0.3)
+    with pytest.raises(MeasureError):
+        model_bench.sample_hold_levels(path)
+    write_sample_hold(path, 0.0)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:700]) + "\n")
+    with pytest.raises(MeasureError):
+        model_bench.sample_hold_levels(path)
+    path.write_text("\n".join(lines[:10] + [lines[10] + " 1.0"] + lines[11:]) + "\n")
+    with pytest.raises(MeasureError):
+        model_bench.sample_hold_levels(path)
+
+
+def write_release(path, level, end=2.5e-6):
+    rows = []
+    for index in range(round(end / 10e-9) + 1):
+        instant = index * 10e-9
+        # a kick at the release, then the level
+        step = level if instant > 0.3e-6 else (5e-3 if instant > 0.25e-6 else 0.0)
+        rows.append(f"{instant:.9e} {1.32 + step / 2:.12e} {instant:.9e} {1.32 - step / 2:.12e}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("level", [0.35e-3, -0.8e-3])
+def test_release_level_known_answer(tmp_path, level):
+    path = tmp_path / "release.dat"
+    write_release(path, level)
+    assert model_bench.release_level(path) == pytest.approx(level, abs=1e-12)
+
+
+def test_release_level_refuses_a_short_or_missing_file(tmp_path):
+    path = tmp_path / "release.dat"
+    write_release(path, 0.35e-3, end=2.0e-6)
+    with pytest.raises(MeasureError):
+        model_bench.release_level(path)
+    with pytest.raises(MeasureError):
+        model_bench.release_level(tmp_path / "absent.dat")
+
+
+# transistor sensitivity
+
+def write_transfer(path, reading, ripple=0.05, vcmo=1.32):
+    """A transfer run's wrdata: CLK rising at 1 us + 5 us steps, VDP 0.5 us behind CLK, stage one's square
+    wave on VDP, and held outputs whose two phases differ by twice the ripple about the reading."""
+    rows = []
+    for index in range(1911):
+        instant = index * 10e-9
+        clock = instant >= 1e-6 and (instant - 1e-6) % 5e-6 < 2.5e-6
+        drive = instant >= 1.5e-6 and (instant - 1.5e-6) % 5e-6 < 2.5e-6
+        held = reading + (ripple if clock else -ripple)
+        stage = 0.3 if drive else -0.3
+        values = (3.3 * clock, 2.65 if drive else 0.65, vcmo + stage, vcmo - stage, vcmo + held / 2, vcmo - held / 2, vcmo)
+        rows.append(" ".join(f"{instant:.9e} {value:.9e}" for value in values))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_channel_sensitivity_known_answer(tmp_path):
+    write_transfer(tmp_path / "transfer_-300.dat", -0.99)
+    write_transfer(tmp_path / "transfer_300.dat", 1.00)
+    assert model_bench.channel_sensitivity(tmp_path) == pytest.approx(1.99 / 0.6, rel=1e-6)
+
+
+def test_channel_sensitivity_sign_follows_the_runs(tmp_path):
+    write_transfer(tmp_path / "transfer_-300.dat", 1.00)
+    write_transfer(tmp_path / "transfer_300.dat", -0.99)
+    assert model_bench.channel_sensitivity(tmp_path) == pytest.approx(-1.99 / 0.6, rel=1e-6)
+
+
+def test_channel_sensitivity_refuses_a_missing_or_garbled_run(tmp_path):
+    write_transfer(tmp_path / "transfer_-300.dat", -0.99)
+    with pytest.raises(MeasureError):
+        model_bench.channel_sensitivity(tmp_path)
+    path = tmp_path / "transfer_300.dat"
+    write_transfer(path, 1.00)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:500]) + "\n")
+    with pytest.raises(MeasureError):
+        model_bench.channel_sensitivity(tmp_path)
+    path.write_text("\n".join(lines[:1000] + [lines[1000].replace("e", "x", 3)] + lines[1001:]) + "\n")
+    with pytest.raises(MeasureError):
+        model_bench.channel_sensitivity(tmp_path)
+
+
+# the model's offset over mismatch from a sign-off run's values
+
+def load_plot_model():
+    sys.path.insert(0, str(ROOT / "doc"))
+    import plot_model
+    return plot_model
+
+
+VALUES = """row,where,value,unit,netlist
+model_search_offset,"tt, sigma of 10 samples",2.9,mV,configured
+model_hold_offset,"tt, sigma of 10 samples",0.016,mV,configured
+sensitivity,tt,3.31,V/pF,configured
+model_buffer_offset,"tt, sigma of 10 samples",0.92,mV,configured
+"""
+
+
+def test_offset_sigmas_from_values(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    assert load_plot_model().offset_sigmas(path) == [2.9, 0.016, 0.92]
+
+
+@pytest.mark.parametrize("change", [
+    ("model_hold_offset,", "model_hold,"),
+    ("0.92,mV", "x,mV"),
+    ("0.92,mV", "0.92,V"),
+    ('"tt, sigma of 10 samples",2.9', '"tt",2.9'),
+])
+def test_offset_sigmas_refuse_a_missing_or_garbled_row(tmp_path, change):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES.replace(*change))
+    with pytest.raises(cv_model.ParameterError):
+        load_plot_model().offset_sigmas(path)
+    with pytest.raises(OSError):
+        load_plot_model().offset_sigmas(tmp_path / "absent.csv")

@@ -88,6 +88,11 @@ nothing as installed. The kit's whole DRC with its maximal deck, run once outsid
 commit fdbbf7c (`make flow-drc`), flags only the nine global density minimums of Activ, GatPoly
 and the seven metals, with one marker each ([doc/flow.rst](doc/flow.rst)).
 
+Three project rows came after that run. model_search_offset, model_hold_offset and
+model_buffer_offset give the sigma of the offsets that calibration leaves, over 10 mismatch
+samples of the model's block decks at tt. `signoff sim` at 58337b7 (extracted) gave 2.92, 0.016
+and 0.92 mV, which the design notes (section Model) refer to dC.
+
 The drawn core, signed off by `signoff run signoff/core.toml` in the same run (SIGNOFF PASS):
 
 | cell | area | extracted wiring | DRC | LVS | row on the block alone (tt, ss, ff) |
