@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -414,7 +415,7 @@ def channel_deck(transfer, delta_ff):
 def run_deck(folder, name, text, header, cells):
     """Write one deck, run it in batch mode and return its log; a failed run raises."""
     deck = folder / f"{name}.sp"
-    deck.write_text(text.replace("@HEADER@", str(header)).replace("@CELLS@", str(cells)))
+    deck.write_text(text.replace("@HEADER@", str(header)).replace("@CELLS@", str(cells)).replace("$ROOT", str(ROOT)))
     log = folder / f"{name}.log"
     result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
@@ -638,6 +639,8 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.2f} s")
     except (MeasureError, cv_model.ParameterError, OSError, KeyError, ValueError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         sys.exit(1)

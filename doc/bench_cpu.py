@@ -5,6 +5,7 @@ import re
 import sys
 from pathlib import Path
 
+LOGS = ("run.log", "command.log")
 LINE = re.compile(r"^(ngspice|flow|sar) cpu time (\S+) s\s*$", re.M)
 
 
@@ -13,9 +14,12 @@ class LogError(Exception):
 
 
 def run_cpu(folder):
-    """CPU seconds of one run folder: every CPU line of every log in it."""
+    """CPU seconds of one run folder: every CPU line of its deck's or command's log. A command's
+    own decks keep logs of their own, which its total already counts."""
     total, found = 0.0, 0
-    for log in sorted(folder.glob("*.log")):
+    for log in (folder / name for name in LOGS):
+        if not log.is_file():
+            continue
         text = log.read_text(errors="replace")
         for match in LINE.finditer(text):
             try:

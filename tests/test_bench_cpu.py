@@ -16,7 +16,9 @@ def test_runs_and_logs_add_up(tmp_path, capsys):
     run(tmp_path / "channel" / "tt", "ngspice cpu time 200.50 s")
     run(tmp_path / "channel" / "ss", "ngspice cpu time 100.25 s")
     run(tmp_path / "model" / "tt", "ngspice cpu time 10.00 s", "ngspice cpu time 2.50 s")
-    (tmp_path / "model" / "tt" / "model_stage1.log").write_text("ngspice cpu time 4.00 s\n")
+    (tmp_path / "model" / "tt" / "command.log").write_text("sensitivity = 3.3\nngspice cpu time 4.00 s\n")
+    # a command's own deck logs are in its total already
+    (tmp_path / "model" / "tt" / "model_stage1.log").write_text("ngspice cpu time 100.00 s\n")
     found = bench_cpu.bench_cpu(tmp_path)
     assert found == {"channel": (2, pytest.approx(300.75)), "model": (1, pytest.approx(16.5))}
     assert bench_cpu.main([str(tmp_path)]) == 0
