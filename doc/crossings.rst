@@ -144,13 +144,53 @@ keeps its own temperature of 85 C, as its row does, so at ss_bcs it ran at 85 C.
      - 14.4 mV
      - 2.6 mV
 
+Two of these benches changed later and ran again at the four crossings on the tree of 6e0c6d2,
+with the core from its reduced extraction. stage1_loop now loads stage one with the hold path
+through the chopper and the sample-and-hold, tracking and holding, and startup times the whole
+channel from the instant its supplies are valid, with the bias block and clkgen running.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ss_hot
+     - ff_hot_lowv
+     - ss_bcs
+     - ff_wcs
+   * - stage-one phase margin (worst of four states)
+     - ≥ 60°
+     - 68.7°
+     - 70.0°
+     - 70.7°
+     - 72.2°
+   * - stage-one common-mode phase margin
+     - ≥ 60°
+     - 66.7°
+     - 61.7°
+     - 60.4°
+     - 66.0°
+   * - stage-one closed-loop bandwidth
+     -
+     - 1.16 MHz
+     - 1.23 MHz
+     - 1.41 MHz
+     - 1.26 MHz
+   * - start-up after the supplies are valid
+     - ≤ 20 µs
+     - 1.6 µs
+     - 0.3 µs
+     - 0.4 µs
+     - 1.6 µs
+
 The transfer bench ran its five dC values at each crossing. The sensitivity follows the MIM
 capacitor, 10% small at bcs and 10% large at wcs, as the sensitivity_mim_spread row reports at ss
 and ff.
 
 Every block works at every crossing and no row is missed. Two figures are close to their limits.
-The common-mode phase margin at ss_bcs is 60.2° against 60°, because slow transistors with the
-MIM capacitor small leave the Miller compensation of the common-mode loop at its lowest. The
+The common-mode phase margin at ss_bcs is 60.2° against 60° (60.4° with the hold path), because
+slow transistors with the MIM capacitor small leave the Miller compensation of the common-mode
+loop at its lowest. The
 nonlinearity at ff_hot_lowv is 0.18 %FS against the 0.2 %FS that the specification sets at tt
 and ss only. There the MIM capacitor at bcs makes Cint 10% small, so stage one swings 10% more,
 from 0.66 to 1.75 V on a 3.0 V supply, and reaches into the edges of its linear range. Neither

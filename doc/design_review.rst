@@ -144,3 +144,50 @@ Figures in that run come from the schematic.
      - ``transfer`` prints ``stage1_centre_mv``, and ``charge_amp_gain`` prints ``out_high_v`` and
        ``out_low_v``. In CI at 5698429 the wave's centre was within 2.9 to 9.7 mV of VCMO, and
        at ff stage one swung 0.894 to 1.992 V inside a linear range of 0.858 to 2.027 V.
+   * - R21
+     - signoff's extraction gives one device per drawn finger (380 MOS in charge_amp against 34 in
+       its schematic), which took a whole-channel run from about 9 to 17 ms a time point. CI took
+       2030 s and 241.5 CPU-minutes at e271687, over CI's two hours on a 2-core machine.
+     - serious
+     - cv_readout's benches simulate a reduced extraction: parallel fingers on the same nets as one
+       finger times the kit's multiplier, shorted dummies dropped, every capacitor kept (design
+       notes, section Layout). signoff/core.toml keeps signoff's own extraction.
+     - The comparison of both netlists and the CPU of each bench in :doc:`ci_time`: transfer at tt
+       the same to 0.0002 %FS of INL and 4 ns of settling in half the CPU, the noise estimate the
+       same to 0.004 zF/√Hz, and the offset spread of the input pair 1.47 mV against 0.26 mV,
+       larger as expected.
+   * - R22
+     - The flow's routing violations were counted by a text prefix, so an empty or reformatted
+       report read as zero, and the Icarus tests skipped when Icarus was missing.
+     - serious
+     - ``flow/flow_figures.py`` parses every line of the routing report and fails when its markers
+       and the router's ``detailedroute__route__drc_errors`` disagree or either cannot be read. A
+       missing Icarus fails the tests.
+     - ``tests/test_flow_figures.py`` with an empty, a reformatted and a disagreeing report, and
+       ``tests/test_sar.py``.
+   * - R23
+     - The model benches simulated cmfb and chopper as schematics, carried their own copy of the
+       transfer deck, read a missing temperature as 27 C, and gave a residual offset of
+       quantisation alone and a bandwidth without the reading rate.
+     - moderate
+     - Both model benches name the three drawn cells, the channel run is built from
+       ``benches/transfer.sp`` at run time, a missing setting is an error, and the latch, stage-one,
+       sample-and-hold and buffer offsets enter the residual offset with their sigma over 10
+       mismatch samples. The datasheet states the reading rate and the image rejection.
+     - The model, model_blocks and model_offsets benches and their rows (design notes, section
+       Model).
+   * - R24
+     - The noise bench folded stage one's output as white from 100 kHz, while the flicker corner
+       lies near the chopping frequency.
+     - moderate
+     - ``benches/noise_post.py`` folds the spectrum at the hold nodes at every odd harmonic with
+       the tracking window's gain, and ``make noise-split`` splits the estimate by device group.
+     - The noise row at ss and 85 C: 106.5 zF/√Hz against 107.9 with the white fold, from the same
+       runs at 7cff055 on signoff's extraction (design notes, section Noise).
+   * - R28
+     - Merging fingers saves at most about 90 of the 241.5 CPU-minutes, and later rows add more.
+     - serious for the project
+     - The channel's time points were tried as well: ``set xtrtol=3`` stopped 1 of 24 runs at tt
+       and 1 of 24 at ss in the supply ramp, so it was not adopted. Each bench's CPU is printed
+       by CI.
+     - The per-bench CPU table in :doc:`ci_time`.

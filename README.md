@@ -28,7 +28,8 @@ output swings the signal back to DC in step with the excitation, and the sample-
 just before every excitation edge. A reading is the mean of the two held phases of one period.
 Calibration periods drive the bridge exactly as normal operation does, so the search nulls the
 charge that a reading sees. charge_amp, cmfb and chopper are drawn from the kit's PCells, and
-every bench simulates their extracted layout. The design is described in
+every bench simulates their extracted layout, with the parallel fingers of each device merged
+(design notes, section Layout). The design is described in
 [doc/design.rst](doc/design.rst), its plan review in [doc/design_review.rst](doc/design_review.rst)
 and its use in [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -146,11 +147,11 @@ Each design failure met so far has a short note under `doc/failures/`.
 | path | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `cv_channel.spice` and `cv_readout.spice` join them |
-| `layout/` | the KLayout script that draws charge_amp, cmfb and chopper from the kit's PCells |
+| `layout/` | the KLayout script that draws charge_amp, cmfb and chopper from the kit's PCells, and the script that merges the fingers of their extraction |
 | `model/` | the Python model of the channel, whose parameters the `model` bench measures |
 | `rtl/` | `sar_cal.sv` and the wrapper that ngspice's d_cosim runs in Icarus |
 | `flow/` | the OpenROAD flow script, configuration and constraints of sar_cal, and its figures script |
 | `benches/` | ngspice decks of the sign-off, their Python measurements and the stop counter |
 | `signoff/` | the two sign-off configurations (`core.toml` for the drawn cells, `cv_readout.toml` for the channel), the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code and the model, sar_cal's Icarus benches under `tests/logic/`, their generated cases under `tests/cases/`, and the planted faults under `tests/faults/` |
-| `doc/` | design notes, the plan review, the datasheet, design failures, plots and CI times |
+| `doc/` | design notes, the plan review, the datasheet, design failures, plots, CI times and the script that sums each bench's CPU |
