@@ -187,7 +187,8 @@ Figures in that run come from the schematic.
    * - R28
      - Merging fingers saves at most about 90 of the 241.5 CPU-minutes, and later rows add more.
      - serious for the project
-     - The channel's time points were tried as well: ``set xtrtol=3`` stopped 1 of 24 runs at tt
-       and 1 of 24 at ss in the supply ramp, so it was not adopted. Each bench's CPU is printed
-       by CI.
+     - The channel's time points were tried as well. Over the stop population ``set xtrtol=3``
+       stopped 1 of 24 runs at tt and 1 of 24 at ss, and ``set xtrtol=2`` none at tt and 1 at ss,
+       all in the first 1.3 µs of the supply ramp, so neither was adopted. The channel's runs
+       start first, and CI prints each bench's CPU.
      - The per-bench CPU table in :doc:`ci_time`.
