@@ -4,6 +4,7 @@ import argparse
 import json
 import math
 import re
+import resource
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree

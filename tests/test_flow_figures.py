@@ -1,5 +1,6 @@
 import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -43,6 +44,25 @@ def test_clean_run_takes_worst_of_setup_and_hold(capsys, tmp_path):
     # setup is the worse at slow and hold at fast
     assert flow_figures.main(["--no-run", "--work", str(case("clean", tmp_path))]) == 0
     assert printed(capsys) == {"violations": 0, "slack_slow_ns": 0.42, "slack_fast_ns": 0.114932}
+
+
+def test_flow_run_prints_its_cpu_after_the_figures(capsys, tmp_path, monkeypatch):
+    # the flow itself is stood in for by a command that succeeds
+    calls = []
+    monkeypatch.setattr(flow_figures.subprocess, "run",
+                        lambda command, **options: calls.append(command) or subprocess.CompletedProcess(command, 0, ""))
+    assert flow_figures.main(["--work", str(case("clean", tmp_path))]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert calls and calls[0][0].endswith("run_flow.sh")
+    assert lines[:3] == ["violations = 0", "slack_slow_ns = 0.42", "slack_fast_ns = 0.114932"]
+    assert re.fullmatch(r"flow cpu time \d+\.\d\d s", lines[3])
+
+
+def test_failed_flow_run_fails(capsys, tmp_path, monkeypatch):
+    monkeypatch.setattr(flow_figures.subprocess, "run",
+                        lambda command, **options: subprocess.CompletedProcess(command, 2, "routing stopped\n"))
+    assert flow_figures.main(["--work", str(case("clean", tmp_path))]) == 1
+    assert "status 2" in capsys.readouterr().err
 
 
 def test_violations_add_up_and_negative_slacks_stay_negative(tmp_path):
