@@ -15,8 +15,8 @@ Ccm vcm 0 1n
 Ibias vdd ibias 10u
 
 .option gmin=1e-15
-* the sense inputs hang on the pseudo-resistors alone; without a start near VCMO the operating point
-* falls back to a transient one
+* The sense inputs hang on the pseudo-resistors alone, so the operating point starts near VCMO. It
+* still ends in ngspice's transient fallback, with stage one's outputs about 0.3 V apart.
 .nodeset v(cip)=1.2 v(cim)=1.2 v(vop)=1.2 v(von)=1.2
 
 * static controls: VDP high, VDM low, amplifying, chopper straight, tracking, latch precharged
