@@ -85,7 +85,13 @@ Cloadm outm 0 10p
 
 .control
 set num_threads=1
+* ngspice sets trtol to 1 for the XSPICE devices. It stays 1 through the supply ramp, where xtrtol
+* of 2 and 3 stopped some runs, and goes to 2 once the transient resumes at 3 us, which takes about
+* a sixth off the time points after that.
+stop when time = 3u
 tran 5n $&stop 0 10n uic
+set xtrtol=2
+resume
 let held = v(outp) - v(outm)
 let stage1 = v(xdut.xch.vop) - v(xdut.xch.von)
 let supply = -i(VDD)

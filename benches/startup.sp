@@ -24,10 +24,7 @@ Vclk clk_src 0 pwl(0 0
 + 1.5000u 0 1.5020u {vdd} 4.0000u {vdd} 4.0020u 0
 + 6.5000u 0 6.5020u {vdd} 9.0000u {vdd} 9.0020u 0
 + 11.5000u 0 11.5020u {vdd} 14.0000u {vdd} 14.0020u 0
-+ 16.5000u 0 16.5020u {vdd} 19.0000u {vdd} 19.0020u 0
-+ 21.5000u 0 21.5020u {vdd} 24.0000u {vdd} 24.0020u 0
-+ 26.5000u 0 26.5020u {vdd} 29.0000u {vdd} 29.0020u 0
-+ 31.5000u 0 31.5020u {vdd} 34.0000u {vdd} 34.0020u 0)
++ 16.5000u 0 16.5020u {vdd} 19.0000u {vdd} 19.0020u 0)
 Rclk clk_src clk 50
 
 * sar_cal held in reset: CALEN high and the mid code, with its pin loads
@@ -65,7 +62,7 @@ Cloadm outm 0 10p
 
 .control
 set num_threads=1
-tran 5n 36u 0 10n uic
+tran 5n 21u 0 10n uic
 wrdata startup.dat v(clk) v(xch.vop) v(xch.von) v(xch.vcmo)
 * CPU time for the CI time notes
 shell sh $ROOT/benches/cpu_time.sh

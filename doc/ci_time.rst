@@ -2,11 +2,14 @@ CI time
 =======
 
 ``.ci/run`` installs the Python packages, builds sar_cal for d_cosim, runs the unit tests, draws
-the core and then runs ``signoff run signoff/core.toml`` and ``signoff run signoff/cv_readout.toml``
-whole. The sign-off takes nearly all of the time, and
+the core, writes its reduced extraction and then runs ``signoff run signoff/core.toml`` and
+``signoff run signoff/cv_readout.toml`` whole. The sign-off takes nearly all of the time, and
 within it the channel bench, which runs 20 times (tt, ss, ff, ss_mimtyp, ff_mimtyp and 15
 mismatch samples), each a transient of 68.6 µs of the whole circuit. signoff runs eight
-simulations at once on the 8-core machine.
+simulations at once on the 8-core machine, and starts the channel's runs first. Every deck ends
+by printing its ngspice CPU time into its log, and the model, flow and sar commands print their
+children's. ``doc/bench_cpu.py`` sums those lines by bench, and CI prints that table and its own
+CPU time after the verdicts.
 
 .. list-table::
    :header-rows: 1
@@ -75,69 +78,141 @@ simulations at once on the 8-core machine.
      - documents and an empty pending list after 4cf89c5 (c8567ef)
      - 1666 s
      - SIGNOFF PASS for both configurations, exit 0, on a machine of its own
+   * - fourteenth
+     - the finished specification (e271687)
+     - 2030 s
+     - SIGNOFF PASS for both configurations, 241.5 CPU-minutes
+   * - fifteenth
+     - reduced extraction, no rshunt, the startup, stage1_loop and noise benches as the circuit
+       runs, the model on the drawn cells (a4d424b)
+     - 913 s
+     - SIGNOFF FAIL for cv_readout: flow_figures printed its figures and then stopped on a missing
+       import, so the three flow rows had no value. Every other row was met. 110 CPU-minutes
+   * - sixteenth
+     - the import mended (aa238eb)
+     - 1160 s
+     - SIGNOFF PASS for both configurations, exit 0, 139.2 CPU-minutes (user 8282.7 s, system
+       68.7 s). The same benches took 28 % more CPU than in the fifteenth run
+@NEXT@
+@BENCHES@
 
-In the twelfth run (4cf89c5) the set-up, the tests, the layout and the core configuration took
-about 35 s, the cv_readout benches 1660 s and its faults 43 s. The table gives the wall time of
-each bench's runs, read from the times of their files, with eight simulations at a time. signoff
-starts the decks first, in the order of the configuration, and the commands (model,
-model_blocks, flow, sar) once the decks have all started.
+Reduced extraction against signoff's
+------------------------------------
+
+The benches simulate the core from its reduced extraction (design notes, section Layout). Both
+netlists ran the transfer and noise benches at tt with ``signoff sim``, the reduced one from the
+working tree of aa0669c and the full one from a copy of the configuration without ``extracted``,
+both with the decks of e271687 (the noise bench's white fold, ``rshunt`` still in the transfer
+deck). The CPU times are each run's own, with other simulations on the machine.
 
 .. list-table::
    :header-rows: 1
 
-   * - bench
-     - runs
-     - seconds, all runs
-     - longest run
-   * - channel
-     - 20
-     - 8386
-     - 472 s
-   * - transfer
-     - 5 (five dC values in each)
-     - 2787
-     - 569 s
-   * - model
-     - 3
-     - 716
-     - 264 s
-   * - flow
-     - 1
-     - 162
-     - 162 s
-   * - startup
-     - 3
-     - 124
-     - 47 s
-   * - stage1_loop
-     - 3
-     - 91
-     - 33 s
-   * - model_blocks
-     - 1
-     - 45
-     - 45 s
-   * - noise
-     - 1
-     - 22
-     - 22 s
-   * - sar, buffer_loop
-     - 1 and 3
-     - under 2
-     - 1 s
+   * - figure
+     - signoff's extraction
+     - reduced extraction
+   * - MOS instances in charge_amp, cmfb and chopper
+     - 380, 19 and 32
+     - 34, 11 and 8
+   * - sensitivity over ±0.3 pF
+     - 3.3142 V/pF
+     - 3.3142 V/pF
+   * - nonlinearity
+     - 0.00461 %FS
+     - 0.00476 %FS
+   * - settling to 0.1 %
+     - 0.651 µs
+     - 0.647 µs
+   * - stage-one levels at ±0.3 pF
+     - 0.8263 to 1.820 V
+     - 0.8263 to 1.820 V
+   * - excursion from VCMO
+     - 0.5006 V
+     - 0.5006 V
+   * - centre of the wave from VCMO
+     - 3.655 mV
+     - 3.649 mV
+   * - output offset at dC = 0, code 128
+     - −0.786 mV (−0.2372 fF)
+     - −0.786 mV (−0.2371 fF)
+   * - CPU of the transfer run (five dC values)
+     - 494 s
+     - 245 s
+   * - noise estimate at tt and 85 C
+     - 105.682 zF/√Hz
+     - 105.678 zF/√Hz
+   * - stage one's integrated noise at the hold nodes
+     - 151.79 µV
+     - 151.79 µV
+   * - input pair's offset, sigma over 30 mismatch seeds (``stage1_offset``)
+     - 0.263 mV (−0.54 to 0.50 mV)
+     - 1.47 mV (−3.11 to 2.95 mV)
 
-In the tenth run the set-up, the tests, the layout and the core configuration took 39 s. The
-channel runs took 467 to 563 s while the machine was shared and 383 to 410 s after, and the
-transfer runs 708 to 759 s, all shared. The small benches ran last (stage1_loop 27 to 32 s,
-startup 38 to 40 s, noise 32 s, buffer_loop under 2 s). The last channel run started at 1501 s
-and ended the run at 1884 s. On a machine of its own, with the channel at about 395 s and the
-transfer at about 585 s a run (the trials below), the same work is about 11100 s of simulation,
-or about 1400 s on eight cores plus one run's tail.
+The offset spread comes out 5.6 times larger on the reduced netlist. The kit draws a finger's
+length and width offsets as absolute values, and the input pair's 0.5 µm fingers make the
+length term the larger one. The fingers average 100 such draws where the merged device takes
+one, so the reduced netlist is conservative there. Stage one's offset is stored in each reset and
+chopped away in every reading, so it does not reach the residual offset.
 
-The channel bench is still about two thirds of the work. CI is now under the 30-minute aim with
-about 70 s to spare, so a bench that adds more than about 500 s of simulation on eight cores
-will need time taken elsewhere first. The solver trials below are where the last third came
-from.
+A whole-channel run at tt (``signoff sim ... channel --corner tt --samples 0`` at 1683a58, no
+``rshunt``) gave a readout error of 1.8612 %, a residual offset of 0.640 fF, code 192, 49.90 µs of
+calibration and 1.9189 mA, against 1.8616 %, 0.642 fF, code 192 and 1.9189 mA on signoff's
+extraction at e271687, in 233 s of CPU against about 470 s.
+
+``make stoprate`` on the reduced netlist, the channel deck of 1683a58 without ``rshunt``, over its
+population (−1 pF, mismatch seeds 101 to 124, cut at 16.6 µs): no stop in 24 runs at tt and
+none in 24 at ss.
+
+Time points of the channel
+--------------------------
+
+With any XSPICE device in the circuit ngspice lowers trtol from 7 to 1 for the whole circuit,
+and ``set xtrtol`` sets it back. The settings below were tried over the stop population with
+``benches/stoprate.py``, on the reduced netlist, first cut at 16.6 µs as the population is and
+then over the whole deck. The time points are the mean over the runs that finished.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting (tree)
+     - cut
+     - time points at tt / ss
+     - stops at tt
+     - stops at ss
+   * - trtol 1, the deck of 1683a58
+     - 16.6 µs
+     - 8245 / 8472
+     - 0 of 24
+     - 0 of 24
+   * - ``set xtrtol=2`` from the start (1683a58)
+     - 16.6 µs
+     - 6786 / 6507
+     - 0 of 24
+     - 1 of 24 (seed 109 at 0.34 µs, node lclk1 of clkgen)
+   * - ``set xtrtol=3`` from the start (1683a58)
+     - 16.6 µs
+     - 5834 / 5949
+     - 1 of 24 (seed 114 at 0.68 µs, VREFP)
+     - 1 of 24 (seed 103 at 1.23 µs, VREFP)
+   * - trtol 1 to 3 µs, then ``set xtrtol=3`` and ``resume`` (working tree after aa238eb)
+     - 68.6 µs
+     - not counted
+     - 1 of 24 (seed 107 at 18.96 µs)
+     - 2 of the 8 that had ended (seeds 110 and 111 at 41.24 and 51.24 µs)
+   * - trtol 1 to 3 µs, then ``set xtrtol=2`` and ``resume`` (the deck as it is)
+     - 68.6 µs
+     - 21906 / 22123
+     - 0 of 24
+     - 0 of 24
+
+The stops with xtrtol from the start all came in the first 1.3 µs of the supply ramp. xtrtol 3
+after the ramp stopped runs later, two of them 0.24 µs after a rising clock edge, where clkgen's
+delayed edge ends the reset, and that population was stopped once it had three. ngspice reads
+xtrtol again when a stopped transient resumes, so the channel deck stops at 3 µs and resumes
+with xtrtol 2. At tt (``signoff sim``, working tree after aa238eb) that took the run from 25209
+to 21584 time points, with a readout error of 1.86104 % against 1.86117 %, a residual offset of
+0.64002 against 0.64003 fF, and the same code (192), calibration time (49.90 µs) and supply
+current (1.919 mA).
 
 Solver and tolerance trials
 ---------------------------

@@ -67,10 +67,12 @@ Ports
 Performance
 -----------
 
-The figures come from the extracted core (charge_amp, cmfb, chopper) with the other blocks as
-schematics, in the sign-off run of CI at commit 4cf89c5 (1730 s), unless a line names another run. The
-corners are tt (3.3 V, 27 C), ss (3.0 V, −40 C) and ff (3.6 V, 85 C) with the passives at their
-matching extremes, and ss_mimtyp and ff_mimtyp with the MIM capacitor typical.
+The figures come from the sign-off run of CI at commit aa238eb (a clean clone, 913 s on 8 cores),
+unless a line names another run. charge_amp, cmfb and chopper were simulated from their
+extracted layout with the parallel fingers of each device merged (design notes, section Layout),
+and the other blocks from their schematics. The corners are tt (3.3 V, 27 C), ss (3.0 V, −40 C)
+and ff (3.6 V, 85 C) with the passives at their matching extremes, and ss_mimtyp and ff_mimtyp
+with the MIM capacitor typical.
 
 .. list-table::
    :header-rows: 1
@@ -97,29 +99,34 @@ matching extremes, and ss_mimtyp and ff_mimtyp with the MIM capacitor typical.
      - 0.008 %FS
    * - settling of stage one to 0.1%
      - tt, ss, ff
-     - 0.646 µs
-     - 0.651 µs
-     - 0.660 µs
-   * - input-referred noise (estimate from .noise)
+     - 0.647 µs
+     - 0.652 µs
+     - 0.661 µs
+   * - input-referred noise (estimate from .noise, folded at the odd harmonics)
      - ss, 85 C
      - 
      - 
-     - 107.9 zF/√Hz
+     - 106.7 zF/√Hz
    * - readout error of a 0.2 pF step after calibration
      - tt, ss_mimtyp, ff_mimtyp
      - 1.65 %
      - 1.86 %
      - 2.06 %
+   * - readout error with the MIM spread
+     - ss, ff
+     - 8.59 %
+     - 
+     - 10.48 %
    * - residual offset after calibration
      - −1, 0 and +1 pF imbalance, 5 mismatch samples each, tt
-     - −0.71 fF
+     - −0.24 fF
      - 
-     - 5.16 fF
+     - 5.10 fF
    * - offset before trim
      - the same 15 runs
-     - −535.7 fF
+     - −535.3 fF
      - 
-     - 534.9 fF
+     - 535.4 fF
    * - calibration time after RSTN
      - tt, ss, ff
      - 
@@ -130,34 +137,41 @@ matching extremes, and ss_mimtyp and ff_mimtyp with the MIM capacitor typical.
      - 
      - 1.92 mA
      - 
-   * - stage-one phase margin, differential and common mode
+   * - stage-one phase margin, differential and common mode, hold path tracking or holding
      - tt, ss, ff
-     - 72.2° and 61.6°
-     - 72.2° and 64.0°
+     - 71.3° and 61.7°
+     - 71.4° and 63.9°
      - 
-   * - stage-one closed-loop bandwidth
+   * - stage-one closed-loop bandwidth, hold path tracking
      - tt, ss, ff
-     - 1.26 MHz
-     - 1.35 MHz
-     - 1.43 MHz
+     - 1.28 MHz
+     - 1.33 MHz
+     - 1.39 MHz
    * - output buffer phase margin (schematic)
      - tt, ss, ff
      - 65.4°
      - 74.4°
      - 
-   * - start-up of the stage-one common mode
+   * - start-up of stage one's output common mode and VCMO, from valid supplies
      - tt, ss, ff
      - 
-     - 5.3 µs
-     - 6.3 µs
+     - 1.6 µs
+     - 1.6 µs
 
-The offset before trim is what the search cancelled plus what it left, (N − 128) × 5 fF of dC
-plus the residual offset, and it reads about 7% beyond the bench imbalance because of the
-common-mode step of the sense inputs (design notes, section Calibration). At power-up RSTN must
-stay low for 20 µs after the supplies, references and IBIAS are valid. From a 10 µs supply ramp
-with RSTN released exactly then, the channel calibrated a −1 pF imbalance to code 30 with a
-residual offset of 1.0 fF at ss and to code 9 with 4.2 fF at ff (extracted core, ``signoff sim``
-runs at f1962ac, before Cint was resized, so the codes and offsets there are indicative).
+The readout error with the MIM spread is measured against 2·Vex·ΔC/0.6 pF, so it is mostly the
+MIM capacitor's own spread of Cint, as the sensitivity's is. The offset before trim is what the
+search cancelled plus what it left, (N − 128) × 5 fF of dC plus the residual offset, and it reads
+about 7% beyond the bench imbalance because of the common-mode step of the sense inputs (design
+notes, section Calibration).
+
+At power-up RSTN must stay low for 20 µs after the supplies, references and IBIAS are valid. The
+startup bench times stage one's output common mode and VCMO from that instant, with the bias
+block and clkgen running, and both were within 1 % of their final values after at most 1.6 µs at
+tt, ss, ff and the four crossings of the specification's ranges, so the rule keeps a margin of
+more than three. From a 10 µs supply ramp with RSTN released exactly 20 µs after it, the channel
+calibrated a −1 pF imbalance to code 30 with a residual offset of 1.0 fF at ss and to code 9 with
+4.2 fF at ff (extracted core, ``signoff sim`` runs at f1962ac, before Cint was resized, so the
+codes and offsets there are indicative).
 
 Model
 -----
@@ -227,8 +241,10 @@ With mismatch, the model adds the sigma of the offsets that calibration leaves: 
 threshold less stage one's level after the calibration reset (2.92 mV), the sample-and-hold's
 (0.016 mV) and the buffers' (0.92 mV), from 10 mismatch samples of the ``model_offsets`` bench
 at tt (``signoff sim``, 58337b7, extracted). Referred to dC they give 0.52 fF, mostly from the
-latch, and the model's residual offset at ±3 sigma lies between −1.56 and 6.57 fF at tt. The
-transistors gave −0.71 to 5.16 fF in their 15 runs (residual_offset row above, CI at 4cf89c5).
+latch, and the model's residual offset at ±3 sigma lies between −1.56 and 6.57 fF at tt. In CI
+at aa238eb the same bench gave 3.03, 0.017 and 0.92 mV. The transistors gave −0.24 to 5.10 fF in
+their 15 runs (residual_offset row above, CI at aa238eb, on the reduced extraction, whose input
+pair draws a larger offset than its fingers do).
 
 Calibration logic
 -----------------

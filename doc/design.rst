@@ -156,9 +156,16 @@ the parked reset before the first normal edge. The dC is set inside that parked 
 of VDP and VDM towards one of them, so the five runs of a corner share one start-up.
 ``channel`` runs the whole circuit with sar_cal in Icarus through d_cosim, from reset release
 through calibration to a readout of a 0.2 pF step in dC. ``noise`` estimates the input-referred
-noise from .noise, ``stage1_loop`` and ``buffer_loop`` give the phase margins, and ``startup``
-the settling of stage one after a supply ramp. The whole-channel benches start from zero and ramp
-the supplies, because the operating point of the whole channel does not converge.
+noise from .noise, and ``stage1_loop`` and ``buffer_loop`` give the phase margins. stage1_loop
+loads stage one as the channel does, with the hold capacitors behind the chopper and the
+sample-and-hold and the buffers after them, and takes the worst margin of four states: amplifying
+or in reset, each with the sample-and-hold tracking or holding. ``startup`` runs the whole
+cv_channel from a 1 µs ramp of the supplies, references and IBIAS, with the bias block and clkgen
+running and sar_cal held in reset, and times stage one's output common mode and VCMO to within
+1 % of their final values from the instant the ramp ends. It reads both outside the microsecond
+after each clock edge, where the reset switches kick the common mode. The whole-channel benches
+start from zero and ramp the supplies, because the operating point of the whole channel does not
+converge, and no bench puts a shunt resistance on its nodes.
 
 The channel bench drives CLK from a PWL source with every corner written out. A PULSE clock put
 one breakpoint a rounding error from the present time at its fourth rising edge, and ngspice
@@ -262,7 +269,14 @@ density at ss and 85 C from 314.3 to 326.3 nV/√Hz. The images lie 400 kHz apar
 integral from 100 kHz gave the first of them only 300 kHz of band. Starting it lower would not
 have helped, because it would have counted stage one's flicker below 100 kHz, which the chopper
 moves away. The window's gain G takes the density back to 310.0 nV/√Hz, so the estimate moves
-down by 1.3 %.
+down by 1.3 %. On the reduced extraction of the core the row read 106.7 zF/√Hz in CI at aa238eb.
+
+The bench holds stage one amplifying with no reset, so its DC point rests on the
+pseudo-resistors' picoampere currents. ngspice finds it only through its transient fallback,
+which signoff notes, and at ss and 85 C the outputs stand about 0.3 V apart (1.469 and 1.174 V)
+where the channel resets them together every period. The input pair's and the sinks'
+transconductances hardly move with that split, and the estimate agreed within 0.2 % between the
+two extractions, whose operating points differ.
 
 Contributions
 ~~~~~~~~~~~~~
@@ -641,13 +655,15 @@ pair has 1.6 mV of threshold sigma per device, and its regenerative pair adds to
 ±3 sigma on either side of the quantisation window, the model puts the residual offset between
 −1.56 and 6.57 fF over one-arm imbalances of ±1 pF. The transistors gave −0.71 to 5.16 fF in
 the 15 runs of the residual_offset row (5 mismatch samples at each of −1, 0 and +1 pF, tt, CI at
-4cf89c5, extracted), well inside the model's bounds and the ±20 fF limit. Ten samples fix a
+4cf89c5, extracted), and −0.24 to 5.10 fF on the reduced extraction in CI at aa238eb, well
+inside the model's bounds and the ±20 fF limit. Ten samples fix a
 sigma to about ±25 %, which is enough to see that the latch and not the buffers sets the spread.
 
 The planted fault ``exc_driver_pullup_vcm`` ties the driver's pull-up source to VCM instead of
 VREFP. The drivers then swing from VREFN to VCM, the model bench measures Vex = 0.5 V, and the
-model's sensitivity at tt falls to 1.655 V/pF (1.657 V/pF from the transistors), outside the
-model_sensitivity row of 3.135 to 3.465 V/pF. That row reads the ``model_blocks`` bench, the
+model's sensitivity at tt falls to 1.6552 V/pF in the fault's run in CI at aa238eb (the model;
+the fault's row runs no transistor transient), outside the model_sensitivity row of 3.135 to
+3.465 V/pF. That row reads the ``model_blocks`` bench, the
 same script with ``--blocks``, which stops before the channel transient and takes about a minute
 instead of 2.5 to 3.5 minutes. model_agreement cannot catch this fault, because model and
 transistors move together.

@@ -187,8 +187,9 @@ Figures in that run come from the schematic.
    * - R28
      - Merging fingers saves at most about 90 of the 241.5 CPU-minutes, and later rows add more.
      - serious for the project
-     - The channel's time points were tried as well. Over the stop population ``set xtrtol=3``
-       stopped 1 of 24 runs at tt and 1 of 24 at ss, and ``set xtrtol=2`` none at tt and 1 at ss,
-       all in the first 1.3 µs of the supply ramp, so neither was adopted. The channel's runs
-       start first, and CI prints each bench's CPU.
+     - The channel's time points were cut as well. xtrtol of 2 or 3 from the start stopped runs of
+       the stop population in the supply ramp, and xtrtol 3 after it stopped runs later on. The
+       channel deck keeps trtol 1 through the ramp and resumes at 3 µs with xtrtol 2, which
+       stopped none of the 48 runs over the whole deck and took a seventh off the time points
+       at tt. The channel's runs start first, and CI prints each bench's CPU.
      - The per-bench CPU table in :doc:`ci_time`.

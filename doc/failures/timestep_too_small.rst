@@ -97,3 +97,8 @@ Reduced extraction, no shunt
 The benches now simulate the reduced extraction of the core (design notes, section Layout) and
 no bench carries ``rshunt``. ``make stoprate`` at 1683a58 over the same population, trapezoidal
 integration and KLU as in the channel deck: no stop in 24 runs at tt and none in 24 at ss.
+
+The channel deck then kept trtol at the 1 that ngspice sets for XSPICE devices only through the
+supply ramp, and resumes at 3 µs with ``set xtrtol=2``. xtrtol 2 or 3 from the start, and xtrtol 3
+after the ramp, stopped runs of the population (the CI time notes give each). The deck as it is
+stopped none of the 48 runs, run to its end at 68.6 µs.

@@ -51,36 +51,39 @@ and its use in [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Every figure comes from the sign-off run of CI at commit 4cf89c5 on 2026-12-22 (`.ci/run` on a
-clean clone, 1730 s, SIGNOFF PASS for both configurations). "extracted" means that charge_amp, cmfb and chopper were simulated from
-their extracted layout and the other blocks from their schematics. Where a row was not measured
-at every corner, the corners that ran are given.
+Every figure comes from the sign-off run of CI at commit aa238eb on 2026-12-23 (`.ci/run` on a
+clean clone, @WALL@ s and @CPU@ CPU-minutes on 8 cores, SIGNOFF PASS for both configurations).
+"extracted" means that charge_amp, cmfb and chopper were simulated from their extracted layout,
+with the parallel fingers of each device merged, and the other blocks from their schematics.
+Where a row was not measured at every corner, the corners that ran are given.
 
 | row | limit | result | corners | from | status |
 |---|---|---|---|---|---|
 | function_tt: readout error of a 0.2 pF step after calibration | ≤ 10 % | 1.86 % | tt | extracted | met |
 | function | ≤ 10 % | 1.65 to 2.06 % | tt, ss_mimtyp, ff_mimtyp | extracted | met |
+| function_mim_spread (the project's own row) | reported | 10.48 (ss) and 8.59 (ff) % | ss, ff | extracted | reported |
 | calibration_time | ≤ 60 µs | 49.9 µs | tt, ss, ff | extracted | met |
-| residual_offset | ±20 fF | −0.71 to 5.16 fF | 15 mismatch runs at −1, 0, +1 pF, tt | extracted | met |
-| offset_before_trim | reported | −535.7 to 534.9 fF | the same 15 runs | extracted | reported |
+| residual_offset | ±20 fF | −0.24 to 5.10 fF | 15 mismatch runs at −1, 0, +1 pF, tt | extracted | met |
+| offset_before_trim | reported | −535.3 to 535.4 fF | the same 15 runs | extracted | reported |
 | supply_current | ≤ 3.0 mA | 1.92 mA | tt | extracted | met |
 | sensitivity | 3.135 to 3.465 V/pF | 3.313 to 3.316 V/pF | tt, ss_mimtyp, ff_mimtyp | extracted | met |
 | sensitivity_mim_spread | reported | 3.02 (ss) to 3.67 (ff) V/pF | ss, ff | extracted | reported |
 | settling | ≤ 1 µs | 0.65 to 0.66 µs | tt, ss, ff | extracted | met |
 | nonlinearity | ≤ 0.2 %FS | 0.005 to 0.008 %FS | tt, ss | extracted | met |
-| noise (estimate from .noise) | ≤ 150 zF/√Hz | 107.9 zF/√Hz | ss, 85 C | extracted | met |
-| noise_stretch | ≤ 80 zF/√Hz | 107.9 zF/√Hz | ss, 85 C | extracted | missed (stretch) |
-| stage1_phase_margin | ≥ 60° | 72.2 to 72.4° | tt, ss, ff | extracted | met |
-| stage1_cm_phase_margin | ≥ 60° | 61.6 to 65.1° | tt, ss, ff | extracted | met |
+| noise (estimate from .noise) | ≤ 150 zF/√Hz | 106.7 zF/√Hz | ss, 85 C | extracted | met |
+| noise_stretch | ≤ 80 zF/√Hz | 106.7 zF/√Hz | ss, 85 C | extracted | missed (stretch) |
+| stage1_phase_margin (hold path tracking or holding) | ≥ 60° | 71.3 to 71.6° | tt, ss, ff | extracted | met |
+| stage1_cm_phase_margin | ≥ 60° | 61.7 to 64.8° | tt, ss, ff | extracted | met |
 | buffer_phase_margin | ≥ 60° | 65.4 to 86.6° | tt, ss, ff | schematic (buffer not drawn) | met |
-| startup | ≤ 20 µs | 4.5 to 6.3 µs | tt, ss, ff | extracted | met |
-| model_agreement: model sensitivity against the transistors | ≤ 3 % | 0.06 to 0.22 % | tt, ss, ff | model, and transistors with charge_amp extracted | met |
+| startup (from valid supplies, bias and clkgen running) | ≤ 20 µs | 0.3 to 1.6 µs | tt, ss, ff | extracted | met |
+| model_agreement: model sensitivity against the transistors | ≤ 3 % | 0.06 to 0.22 % | tt, ss, ff | model, and transistors with the core extracted | met |
 | bandwidth | ≥ 25 kHz | 88.3 kHz | tt | model | met (stretch) |
 | model_sensitivity (the project's own row) | 3.135 to 3.465 V/pF | 3.310 V/pF | tt | model | met |
+| model_search_offset, model_hold_offset, model_buffer_offset (the project's own rows, sigma) | reported | 3.03, 0.017 and 0.92 mV | 10 mismatch samples, tt | model's block decks, core extracted | reported |
 | logic_bench: failures of the sar_cal testbench | 0 | 0 | 471 cases | Icarus | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | | Icarus | met |
-| flow_violations | 0 | 0 | slow and fast | OpenROAD flow | met |
-| slack_slow, slack_fast (5 % derate) | ≥ 0 ns | 0.358 ns, 0.115 ns (hold) | slow, fast | OpenROAD flow | met |
+| flow_violations | 0 | @VIOL@ | slow and fast | OpenROAD flow | met |
+| slack_slow, slack_fast (5 % derate) | ≥ 0 ns | @SLOW@ ns, @FAST@ ns (hold) | slow, fast | OpenROAD flow | met |
 
 flow_violations counts the router's markers, the nets that break the antenna rule and the markers
 of the kit's minimal KLayout DRC deck, run on sar_cal's GDS with its density rules off, because
@@ -89,10 +92,9 @@ nothing as installed. The kit's whole DRC with its maximal deck, run once outsid
 commit fdbbf7c (`make flow-drc`), flags only the nine global density minimums of Activ, GatPoly
 and the seven metals, with one marker each ([doc/flow.rst](doc/flow.rst)).
 
-Three project rows came after that run. model_search_offset, model_hold_offset and
-model_buffer_offset give the sigma of the offsets that calibration leaves, over 10 mismatch
-samples of the model's block decks at tt. `signoff sim` at 58337b7 (extracted) gave 2.92, 0.016
-and 0.92 mV, which the design notes (section Model) refer to dC.
+The model's offset rows give the sigma of the offsets that calibration leaves, which the design
+notes (section Model) refer to dC. signoff notes that the noise bench's operating point comes
+from ngspice's transient fallback (design notes, section Noise).
 
 The drawn core, signed off by `signoff run signoff/core.toml` in the same run (SIGNOFF PASS):
 
