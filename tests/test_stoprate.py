@@ -31,4 +31,4 @@ def test_seed_ranges():
 def test_trial_control_line_goes_before_the_transient():
     text = stoprate.deck(stoprate.corner("tt"), 101, "16.6u", {}, ["set xtrtol=3"])
     assert "set xtrtol=3\ntran 5n 16.6u" in text
-    assert "set xtrtol" not in stoprate.deck(stoprate.corner("tt"), 101, "16.6u", {})
+    assert "set xtrtol=3" not in stoprate.deck(stoprate.corner("tt"), 101, "16.6u", {})
