@@ -93,8 +93,78 @@ CPU time after the verdicts.
      - 1160 s
      - SIGNOFF PASS for both configurations, exit 0, 139.2 CPU-minutes (user 8282.7 s, system
        68.7 s). The same benches took 28 % more CPU than in the fifteenth run
-@NEXT@
-@BENCHES@
+   * - seventeenth
+     - the channel deck resumed with xtrtol 2 after the supply ramp, the startup bench ended at
+       21 µs (2a0a547)
+     - 837 s
+     - SIGNOFF PASS for both configurations, exit 0, 97.0 CPU-minutes (user 5767.9 s, system
+       51.9 s), on a machine of its own
+
+The seventeenth run took 837 s on 8 cores and 97.0 CPU-minutes of user and system time, which on
+a 2-core machine is about 49 minutes of simulation. The table gives each bench's CPU from its
+run logs, as CI printed it, for the sixteenth and seventeenth runs. The same benches took 28 %
+more CPU in the sixteenth run than in the fifteenth with the same netlists and decks, so a
+bench's CPU moves by that much with the load of the host. The resumed transient takes about a
+seventh off the channel's time points (section Time points of the channel below), and the rest
+of the difference between the two runs is the host's load. The worst of the three runs, the
+sixteenth, still kept 40 s under the 20 minutes and 11 CPU-minutes under the 150.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU, sixteenth run (aa238eb)
+     - CPU, this run (2a0a547)
+   * - channel
+     - 20
+     - 5023 s
+     - 3348 s
+   * - transfer
+     - 5
+     - 1649 s
+     - 1288 s
+   * - model
+     - 3
+     - 592 s
+     - 435 s
+   * - flow
+     - 1
+     - 270 s
+     - 226 s
+   * - model_offsets
+     - 10
+     - 198 s
+     - 159 s
+   * - startup
+     - 3
+     - 334 s
+     - 149 s
+   * - stage1_loop
+     - 3
+     - 43 s
+     - 40 s
+   * - model_blocks
+     - 1
+     - 33 s
+     - 22 s
+   * - noise
+     - 1
+     - 25 s
+     - 17 s
+   * - buffer_loop
+     - 3
+     - 1 s
+     - 1 s
+   * - sar
+     - 1
+     - 0 s
+     - 0 s
+   * - all benches
+     - 51
+     - 8169 s
+     - 5684 s
+
 
 Reduced extraction against signoff's
 ------------------------------------

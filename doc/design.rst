@@ -269,7 +269,7 @@ density at ss and 85 C from 314.3 to 326.3 nV/√Hz. The images lie 400 kHz apar
 integral from 100 kHz gave the first of them only 300 kHz of band. Starting it lower would not
 have helped, because it would have counted stage one's flicker below 100 kHz, which the chopper
 moves away. The window's gain G takes the density back to 310.0 nV/√Hz, so the estimate moves
-down by 1.3 %. On the reduced extraction of the core the row read 106.7 zF/√Hz in CI at aa238eb.
+down by 1.3 %. On the reduced extraction of the core the row read 106.7 zF/√Hz in CI at 2a0a547.
 
 The bench holds stage one amplifying with no reset, so its DC point rests on the
 pseudo-resistors' picoampere currents. ngspice finds it only through its transient fallback,
@@ -655,13 +655,13 @@ pair has 1.6 mV of threshold sigma per device, and its regenerative pair adds to
 ±3 sigma on either side of the quantisation window, the model puts the residual offset between
 −1.56 and 6.57 fF over one-arm imbalances of ±1 pF. The transistors gave −0.71 to 5.16 fF in
 the 15 runs of the residual_offset row (5 mismatch samples at each of −1, 0 and +1 pF, tt, CI at
-4cf89c5, extracted), and −0.24 to 5.10 fF on the reduced extraction in CI at aa238eb, well
+4cf89c5, extracted), and −0.24 to 5.10 fF on the reduced extraction in CI at 2a0a547, well
 inside the model's bounds and the ±20 fF limit. Ten samples fix a
 sigma to about ±25 %, which is enough to see that the latch and not the buffers sets the spread.
 
 The planted fault ``exc_driver_pullup_vcm`` ties the driver's pull-up source to VCM instead of
 VREFP. The drivers then swing from VREFN to VCM, the model bench measures Vex = 0.5 V, and the
-model's sensitivity at tt falls to 1.6552 V/pF in the fault's run in CI at aa238eb (the model;
+model's sensitivity at tt falls to 1.6552 V/pF in the fault's run in CI at 2a0a547 (the model;
 the fault's row runs no transistor transient), outside the model_sensitivity row of 3.135 to
 3.465 V/pF. That row reads the ``model_blocks`` bench, the
 same script with ``--blocks``, which stops before the channel transient and takes about a minute

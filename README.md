@@ -51,8 +51,8 @@ and its use in [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Every figure comes from the sign-off run of CI at commit aa238eb on 2026-12-23 (`.ci/run` on a
-clean clone, @WALL@ s and @CPU@ CPU-minutes on 8 cores, SIGNOFF PASS for both configurations).
+Every figure comes from the sign-off run of CI at commit 2a0a547 on 2026-12-23 (`.ci/run` on a
+clean clone, 837 s and 97.0 CPU-minutes on 8 cores, SIGNOFF PASS for both configurations).
 "extracted" means that charge_amp, cmfb and chopper were simulated from their extracted layout,
 with the parallel fingers of each device merged, and the other blocks from their schematics.
 Where a row was not measured at every corner, the corners that ran are given.
@@ -82,8 +82,8 @@ Where a row was not measured at every corner, the corners that ran are given.
 | model_search_offset, model_hold_offset, model_buffer_offset (the project's own rows, sigma) | reported | 3.03, 0.017 and 0.92 mV | 10 mismatch samples, tt | model's block decks, core extracted | reported |
 | logic_bench: failures of the sar_cal testbench | 0 | 0 | 471 cases | Icarus | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | | Icarus | met |
-| flow_violations | 0 | @VIOL@ | slow and fast | OpenROAD flow | met |
-| slack_slow, slack_fast (5 % derate) | ≥ 0 ns | @SLOW@ ns, @FAST@ ns (hold) | slow, fast | OpenROAD flow | met |
+| flow_violations | 0 | 0 | slow and fast | OpenROAD flow | met |
+| slack_slow, slack_fast (5 % derate) | ≥ 0 ns | 0.358 ns, 0.115 ns (hold) | slow, fast | OpenROAD flow | met |
 
 flow_violations counts the router's markers, the nets that break the antenna rule and the markers
 of the kit's minimal KLayout DRC deck, run on sar_cal's GDS with its density rules off, because
