@@ -87,7 +87,7 @@ Cloadm outm 0 10p
 set num_threads=1
 * ngspice sets trtol to 1 for the XSPICE devices. It stays 1 through the supply ramp, where xtrtol
 * of 2 and 3 stopped some runs, and goes to 2 once the transient resumes at 3 us, which takes about
-* a sixth off the time points after that.
+* a seventh off the time points at tt.
 stop when time = 3u
 tran 5n $&stop 0 10n uic
 set xtrtol=2

@@ -1,7 +1,7 @@
 """Start-up time of stage one's output common mode and of VCMO, from the instant the supplies are valid."""
 import os
 
-from measure import MeasureError, crossings, read_wrdata, value_at
+from measure import MeasureError, crossings, read_wrdata, run_post, value_at
 
 COLUMNS = ["clk", "vop", "von", "vcmo"]
 VALID_S = 1e-6
@@ -30,7 +30,8 @@ def reading_instants(time, clock, valid=VALID_S):
     """A 100 ns grid from the valid instant to the end, less the microsecond after each clock edge."""
     half = 0.5 * max(clock)
     # instants in whole picoseconds, so a grid point on a window's edge falls on its intended side
-    edges = [round(edge, 12) for edge in crossings(time, clock, half, rising=True) + crossings(time, clock, half, rising=False)]
+    edges = crossings(time, clock, half, rising=True) + crossings(time, clock, half, rising=False)
+    edges = [round(edge, 12) for edge in edges]
     count = int((time[-1] - valid) / STEP_S + 1e-9)
     grid = [round(valid + index * STEP_S, 12) for index in range(count + 1)]
     return [when for when in grid if not any(edge <= when < edge + EDGE_SETTLE_S for edge in edges)]
@@ -56,5 +57,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    from measure import run_post
     run_post("startup_post", main)

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Reduced extraction: the fingers of one device on the same nets merged into one MOS instance.
-
-The merged instance is one finger with the kit's multiplier m, not one device of the summed width
-and finger count. The kit's model card sets each instance's bulk and well resistances from its
-width per finger (0.002*ng/w), so a single instance of N fingers kept one finger's resistance and
-gave the input pair N times the back-gate noise of its fingers."""
+"""Reduced extraction: the fingers of one device on the same nets merged into one MOS instance."""
 import argparse
 import re
 import sys
@@ -63,6 +58,9 @@ def parse_mos(line):
             "params": params}
 
 
+# One finger times m, not one device of the summed width and finger count: the kit's model card
+# sets an instance's bulk and well resistances from its width per finger (0.002*ng/w), so one
+# instance of N fingers kept one finger's resistance and N times its fingers' back-gate noise.
 def merge(devices):
     """One instance for each group of fingers with the same model, gate, bulk, width, length and
     the same pair of diffusion nets, as one finger times the kit's multiplier m. Each finger's
