@@ -99,6 +99,11 @@ CPU time after the verdicts.
      - 837 s
      - SIGNOFF PASS for both configurations, exit 0, 97.0 CPU-minutes (user 5767.9 s, system
        51.9 s), on a machine of its own
+   * - eighteenth
+     - documents, plots and comments after 2a0a547 (cd112e6)
+     - 898 s
+     - SIGNOFF PASS for both configurations, exit 0, 105.6 CPU-minutes, with the same table of
+       figures as the seventeenth run
 
 The seventeenth run took 837 s on 8 cores and 97.0 CPU-minutes of user and system time, which on
 a 2-core machine is about 49 minutes of simulation. The table gives each bench's CPU from its
