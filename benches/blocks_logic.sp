@@ -43,7 +43,7 @@ Vrstn rstn_src 0 pwl(0 0 1.1u 0 1.102u {vddd})
 
 * clkgen and its loads
 * EX and EXB each also see half of the chopper gates, PARK/PARKB the park switches in the drivers
-Xclk vdd_clkgen 0 ib_clk clk calen ex exb sh shb rst rstb park parkb lclk clkgen
+Xclk vdd_clkgen 0 ib_clk clk calen rstreq ex exb sh shb rst rstb park parkb lclk clkgen
 Xdrvp vdd 0 vrefp vrefn vcm ex park parkb excp exc_driver
 Xdrvm vdd 0 vrefp vrefn vcm exb park parkb excm exc_driver
 Cexcp excp 0 14p
@@ -58,9 +58,9 @@ Clclk lclk 0 0.1p
 
 * sar_cal in d_cosim, with cmp = 1 while code <= 200
 Aclk [clkd_src rstn_src cmp] [clk_dig rstn_dig cmp_dig] bridge_in
-Asar [clk_dig rstn_dig cmp_dig] [c7_dig c6_dig c5_dig c4_dig c3_dig c2_dig c1_dig c0_dig calen_dig done_dig] sar_dut
+Asar [clk_dig rstn_dig cmp_dig] [c7_dig c6_dig c5_dig c4_dig c3_dig c2_dig c1_dig c0_dig calen_dig rreq_dig done_dig] sar_dut
 Acode [c7_dig c6_dig c5_dig c4_dig c3_dig c2_dig c1_dig c0_dig done_dig] [c7 c6 c5 c4 c3 c2 c1 c0 done] bridge_out
-Acalen [calen_dig] [calen] bridge_vdd
+Acalen [calen_dig rreq_dig] [calen rstreq] bridge_vdd
 Bcmp cmp 0 v = (128*v(c7) + 64*v(c6) + 32*v(c5) + 16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)) < 200.5*{vddd} ? {vddd} : 0
 * thresholds apart, as in cv_readout
 .model bridge_in adc_bridge(in_low={0.35*vddd} in_high={0.65*vddd} rise_delay=0.1n fall_delay=0.1n)

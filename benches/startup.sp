@@ -27,7 +27,7 @@ Vclk clk_src 0 pwl(0 0
 + 16.5000u 0 16.5020u {vdd} 19.0000u {vdd} 19.0020u 0)
 Rclk clk_src clk 50
 
-* sar_cal held in reset: CALEN high and the mid code, with its pin loads
+* sar_cal held in reset: CALEN and RSTREQ high and the mid code, with its pin loads
 Vcal cal_src 0 pwl(0 0 1u {vddd})
 Rcal cal_src calen 1k
 Vc7 c7_src 0 pwl(0 0 1u {vddd})
@@ -51,7 +51,7 @@ Cparp cip 0 5p
 Cparm cim 0 5p
 
 Xch vdd 0 vddd vrefp vrefn vcm ibias clk vdp vdm cip cim outp outm
-+ clk_lv cmp_lv calen code7 code6 code5 code4 code3 code2 code1 code0 cv_channel
++ clk_lv cmp_lv calen calen code7 code6 code5 code4 code3 code2 code1 code0 cv_channel
 
 * off-chip load
 Cloadp outp 0 10p

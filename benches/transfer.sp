@@ -26,9 +26,8 @@ Vclk clk_src 0 pwl(0 0
 + 16.0000u 0 16.0020u {vdd} 18.5000u {vdd} 18.5020u 0)
 Rclk clk_src clk 50
 
-* logic inputs: calibration periods until 6.1 us, then the parked reset and code 128 held. The first
-* hold window after the release starts from VCMO and kicks stage one, so the bench reads the two
-* periods after it.
+* logic inputs: calibration periods until 6.1 us (CALEN and RSTREQ high), then the parked reset and
+* code 128 held. The bench reads the two periods after the first normal one.
 Vcal cal_src 0 pwl(0 0 0.5u {vddd} 6.1u {vddd} 6.102u 0)
 Rcal cal_src calen 1k
 Vc7 c7_src 0 pwl(0 0 0.5u {vddd})
@@ -67,7 +66,7 @@ Cdrvp vdp 0 0.3p
 Cdrvm vdm 0 0.3p
 
 Xch vdd 0 vddd vrefp vrefn vcm ibias clk vdp vdm cip cim outp outm
-+ clk_lv cmp_lv calen code7 code6 code5 code4 code3 code2 code1 code0 cv_channel
++ clk_lv cmp_lv calen calen code7 code6 code5 code4 code3 code2 code1 code0 cv_channel
 
 * off-chip load
 Cloadp outp 0 10p

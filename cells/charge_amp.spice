@@ -37,30 +37,18 @@ XCI2A CIM VOP cap_cmim w=13.91u l=13.91u
 XCI2B CIM VOP cap_cmim w=13.91u l=13.91u
 
 * reset switches
-* The PMOS halves are kept small. Their junction leakage from the well flows into
-* CIP and CIM and shortens the pseudo-resistor time constant when hot.
+* The PMOS halves are kept small: their drain junctions in the VDD well are the largest DC
+* current into CIP and CIM when hot, and Cint alone carries it between re-centrings.
 XMSN1 CIP RST VON VSS sg13_hv_nmos w=20u l=0.45u ng=5       $ low Ron keeps the reset loop's second pole high
 XMSP1 CIP RSTB VON VDD sg13_hv_pmos w=6u l=0.4u ng=3
 XMSN2 CIM RST VOP VSS sg13_hv_nmos w=20u l=0.45u ng=5
 XMSP2 CIM RSTB VOP VDD sg13_hv_pmos w=6u l=0.4u ng=3
 
-* pseudo-resistor bias
-XMPR0 NR BP VDD VDD sg13_hv_pmos w=0.5u l=1.5u ng=1        $ 1 uA
-XMNR0 NR NR VSS VSS sg13_hv_nmos w=10u l=1u ng=2            $ 1 uA diode
-XMNR1 PG NR VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1          $ 5 nA each
-XMNR2 PGP NR VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1
-XMNR3 PGN NR VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1
-XMRV PG PG VCMO VCMO sg13_hv_pmos w=20u l=1u ng=2           $ replica, input side
-XMRP PGP PGP VOP VOP sg13_hv_pmos w=20u l=1u ng=2           $ replica, follows VOP
-XMRN PGN PGN VON VON sg13_hv_pmos w=20u l=1u ng=2           $ replica, follows VON
-
-* pseudo-resistors
-* Each half has its gate one replica Vsg below its own outer terminal, so the
-* half that faces the higher terminal limits the current for either sign of swing.
-XMA1 M1 PG CIP CIP sg13_hv_pmos w=0.5u l=40u ng=1           $ 1/1600 of the replica
-XMB1 M1 PGN VON VON sg13_hv_pmos w=0.5u l=40u ng=1
-XMA2 M2 PG CIM CIM sg13_hv_pmos w=0.5u l=40u ng=1
-XMB2 M2 PGP VOP VOP sg13_hv_pmos w=0.5u l=40u ng=1
+* No pseudo-resistors: between resets Cint alone holds the charge, and sar_cal re-centres stage one
+* through one parked reset period every 64 excitation periods (design notes, section Continuous operation).
+* A subthreshold pseudo-resistor limits at a few pA beyond 0.1 V, so under the ±0.5 V wave it rectified
+* any difference of its two directions into a walk of the centre with no restoring force, and its well
+* sat on the sense input.
 
 * output load
 XCL1 VON VSS cap_cmim w=90u l=90u                           $ 12.2 pF, sets the closed-loop bandwidth

@@ -1,5 +1,8 @@
-* clkgen: excitation, sample, reset, park and latch clocks from CLK and CALEN
-.subckt clkgen VDD VSS IB CLK CALEN EX EXB SH SHB RST RSTB PARK PARKB LCLK
+* clkgen: excitation, sample, reset, park and latch clocks from CLK, CALEN and RSTREQ
+* RSTREQ asks for stage one's reset at the end of each period in which it is high (every calibration
+* period, and one period in each re-centring cycle), and the drivers park before the first period
+* after it falls. CALEN gates the latch alone.
+.subckt clkgen VDD VSS IB CLK CALEN RSTREQ EX EXB SH SHB RST RSTB PARK PARKB LCLK
 
 * bias
 * long channels keep the 4:1 mirrors accurate with the ramp node swinging
@@ -42,9 +45,15 @@ XMP16 calenb CALEN VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 XMN17 caleni calenb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMP17 caleni calenb VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 
-* CALL flip-flop, master transparent while D2 is low
-XMN20 master d2b caleni VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMP20 master d2 caleni VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
+* RSTREQ input
+XMN18 rreqb RSTREQ VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMP18 rreqb RSTREQ VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
+XMN19 rreqi rreqb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMP19 rreqi rreqb VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
+
+* CALL flip-flop on RSTREQ, master transparent while D2 is low
+XMN20 master d2b rreqi VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMP20 master d2 rreqi VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 XMN21 masterb master VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMP21 masterb master VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 XMN22 masterf masterb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
@@ -60,15 +69,31 @@ XMP26 slavef call VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 XMN27 slave d2b slavef VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMP27 slave d2 slavef VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 
-* SHB = CLK xnor D1
-XMN30 shr clki xorn1 VSS sg13_hv_nmos w=2u l=0.45u ng=1
+* SHB = (CLK xnor D1) or (CALL and not D2)
+* The window from the CLK rise to 0.25 us after a reset period finds stage one in reset, so the
+* sample-and-hold keeps the previous sample there. CALL and D2 change only at 0.5 us and 3.0 us,
+* 0.25 us from either window's edges, so the gating adds no race.
+XMN30 shx clki xorn1 VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMN31 xorn1 d1b VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMN32 shr clkb xorn2 VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMN32 shx clkb xorn2 VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMN33 xorn2 d1 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMP30 xorp clki VDD VDD sg13_hv_pmos w=5u l=0.4u ng=1
 XMP31 xorp d1b VDD VDD sg13_hv_pmos w=5u l=0.4u ng=1
-XMP32 shr clkb xorp VDD sg13_hv_pmos w=5u l=0.4u ng=1
-XMP33 shr d1 xorp VDD sg13_hv_pmos w=5u l=0.4u ng=1
+XMP32 shx clkb xorp VDD sg13_hv_pmos w=5u l=0.4u ng=1
+XMP33 shx d1 xorp VDD sg13_hv_pmos w=5u l=0.4u ng=1
+* shx is CLK xnor D1; shxb its complement, the open window
+XMN34 shxb shx VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMP34 shxb shx VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
+* held = not (CALL and not D2)
+XMN35 held call heldstack VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMN36 heldstack d2b VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMP35 held call VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
+XMP36 held d2b VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
+* shr = not (open window and held)
+XMN37 shr shxb shstack VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMN38 shstack held VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMP37 shr shxb VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
+XMP38 shr held VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 
 * RSTB = not (CALL and not D1 and not D2)
 XMN40 rstr call rststack1 VSS sg13_hv_nmos w=3u l=0.45u ng=1
@@ -78,15 +103,16 @@ XMP40 rstr call VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 XMP41 rstr d1b VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 XMP42 rstr d2b VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 
-* PARKB = not (CALL and not CALEN and not D2)
+* PARKB = not (CALL and not RSTREQ and not D2)
 * Calibration periods step the drivers as normal operation does, so the search nulls the charge
-* that a reading sees. Only the reset before the first normal edge parks them at VCM.
+* that a reading sees. Only the reset before the first period after RSTREQ falls parks them at VCM,
+* after calibration and after each re-centring period alike.
 XMN43 parkr call parkstack1 VSS sg13_hv_nmos w=3u l=0.45u ng=1
-XMN44 parkstack1 calenb parkstack2 VSS sg13_hv_nmos w=3u l=0.45u ng=1
+XMN44 parkstack1 rreqb parkstack2 VSS sg13_hv_nmos w=3u l=0.45u ng=1
 XMN46 parkstack2 d2b VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
 XMP43 parkr call VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 XMP44 parkr d2b VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
-XMP46 parkr calenb VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
+XMP46 parkr rreqb VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 
 * EXB before buffering
 XMN45 exr d2 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
@@ -152,12 +178,13 @@ XMP84 parkb2 parkt VDD VDD sg13_hv_pmos w=5u l=0.4u ng=1
 XMN85 PARKB parkb2 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=3
 XMP85 PARKB parkb2 VDD VDD sg13_hv_pmos w=20u l=0.4u ng=5
 
-* LCLK = not CLK, during calibration only
-* An idle latch keeps its kickback off the stage-one outputs, which would spoil their settling.
+* LCLK = not CLK, while CALEN is high
+* An idle latch keeps its kickback off the stage-one outputs, which would spoil their settling and
+* the sample of a re-centring period. CALEN changes at CLK rises, while LCLK is low.
 XMN90 lclk1 clkb lclkstack VSS sg13_hv_nmos w=4u l=0.45u ng=1
-XMN92 lclkstack call VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMN92 lclkstack caleni VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMP90 lclk1 clkb VDD VDD sg13_hv_pmos w=5u l=0.4u ng=1
-XMP92 lclk1 call VDD VDD sg13_hv_pmos w=5u l=0.4u ng=1
+XMP92 lclk1 caleni VDD VDD sg13_hv_pmos w=5u l=0.4u ng=1
 XMN91 LCLK lclk1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=3
 XMP91 LCLK lclk1 VDD VDD sg13_hv_pmos w=20u l=0.4u ng=5
 .ends

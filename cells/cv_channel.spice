@@ -1,10 +1,10 @@
 * cv_channel: the analog channel, with the level shifters to the calibration logic
 .subckt cv_channel VDD VSS VDDD VREFP VREFN VCM IBIAS CLK VDP VDM CIP CIM OUTP OUTM
-+ CLK_LV CMP_LV CALEN_LV CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
++ CLK_LV CMP_LV CALEN_LV RSTREQ_LV CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 
 * bias and timing
 Xbias VDD VSS IBIAS IB_AMP IB_CMFB IB_BUFP IB_BUFM IB_CLK VCMO bias
-Xclk VDD VSS IB_CLK CLK CALEN EX EXB SH SHB RST RSTB PARK PARKB LCLK clkgen
+Xclk VDD VSS IB_CLK CLK CALEN RSTREQ EX EXB SH SHB RST RSTB PARK PARKB LCLK clkgen
 
 * excitation
 XdrvP VDD VSS VREFP VREFN VCM EXB PARK PARKB VDP exc_driver
@@ -26,6 +26,7 @@ Xlatch VDD VSS VOP VON LCLK CMP CMPB strongarm
 
 * logic side
 XupC VDD VSS VDDD CALEN_LV CALEN CALENB level_up
+XupR VDD VSS VDDD RSTREQ_LV RSTREQ RSTREQB level_up
 Xup7 VDD VSS VDDD CODE7 D7 D7B level_up
 Xup6 VDD VSS VDDD CODE6 D6 D6B level_up
 Xup5 VDD VSS VDDD CODE5 D5 D5B level_up

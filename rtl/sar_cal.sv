@@ -1,17 +1,28 @@
-// Successive-approximation search for the 8-bit trim code, run once after reset.
+// Successive-approximation search for the 8-bit trim code, run once after reset, and the
+// re-centring of stage one in normal operation.
 // The code starts at mid scale, and from one full clock period after the synchronised reset
 // release each rising edge settles one bit, MSB first. A 1 on cmp keeps the bit under trial and
 // a 0 clears it, and the next lower bit becomes the new trial. With the eighth decision cal_done
 // rises, cal_en falls and the code is held until the next reset.
+// rst_req asks the analog side to reset stage one at the end of each period in which it is high;
+// the drivers park before the first period after it falls, so that period starts a centred wave.
+// It is high through calibration, and then in the last period of every RECENTRE_PERIODS, so that
+// Cint alone never holds stage one's charge for longer than that (one parked period in 256 is
+// 1.28 ms at 200 kHz).
 
-module sar_cal (
+module sar_cal #(
+    parameter int RECENTRE_PERIODS = 256
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
     output logic [7:0] code,
     output logic       cal_en,
+    output logic       rst_req,
     output logic       cal_done
 );
+
+    localparam int W = $clog2(RECENTRE_PERIODS);
 
     // reset synchroniser
     logic [1:0] rst_sync;
@@ -40,6 +51,22 @@ module sar_cal (
                 cal_en   <= 1'b0;
                 cal_done <= 1'b1;
             end
+        end
+    end
+
+    // re-centring: period counts from the first normal period, which is number 0
+    logic [W-1:0] period;
+
+    always_ff @(posedge clk or negedge rst_n_sync) begin
+        if (!rst_n_sync) begin
+            period  <= '0;
+            rst_req <= 1'b1;
+        end else if (cal_en) begin
+            period  <= '0;
+            rst_req <= !trial[0];
+        end else begin
+            period  <= period + 1'b1;
+            rst_req <= (period == W'(RECENTRE_PERIODS - 2));
         end
     end
 

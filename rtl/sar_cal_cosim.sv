@@ -2,8 +2,8 @@
 `timescale 1ns/1ps
 
 module sar_cal_cosim (
-    input  [2:0] in_vec,
-    output [9:0] out_vec
+    input  [2:0]  in_vec,
+    output [10:0] out_vec
 );
 
     // The adc_bridge reports an unknown level while an input is between its two thresholds, and
@@ -14,6 +14,7 @@ module sar_cal_cosim (
 
     wire [7:0] code;
     wire       cal_en;
+    wire       rst_req;
     wire       cal_done;
 
     sar_cal dut (
@@ -22,9 +23,10 @@ module sar_cal_cosim (
         .cmp      (cmp),
         .code     (code),
         .cal_en   (cal_en),
+        .rst_req  (rst_req),
         .cal_done (cal_done)
     );
 
-    assign out_vec = {code, cal_en, cal_done};
+    assign out_vec = {code, cal_en, rst_req, cal_done};
 
 endmodule
