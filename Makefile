@@ -51,11 +51,9 @@ plots:
 	$(PYTHON) doc/plot_transfer.py build/signoff/cv_readout/spec/transfer/ss_mimtyp doc/transfer_ss_mimtyp.png "ss_mimtyp (3.0 V, -40 C, MIM typical)"
 	$(PYTHON) doc/plot_model.py build/signoff/cv_readout/spec/model/tt/model_parameters.json doc/model_tt.png "tt" build/signoff/cv_readout/spec/values.csv
 
-# block checks outside CI: the pseudo-resistor time constant at both temperature ends, the latch,
-# level shifters, clock generator and driver at the three corners, and the noise of single devices
+# block checks outside CI: the latch, level shifters, clock generator and driver at the three
+# corners, and the noise of single devices
 blocks: build reduced
-	signoff sim $(CONFIG) pseudo_res --corner ff
-	signoff sim $(CONFIG) pseudo_res --corner ss
 	for corner in tt ss ff; do signoff sim $(CONFIG) blocks_latch --corner $$corner; done
 	for corner in tt ss ff; do signoff sim $(CONFIG) blocks_logic --corner $$corner; done
 	for corner in tt ss ff; do signoff sim $(CONFIG) noise_sources --corner $$corner; done
@@ -70,7 +68,7 @@ noise-split: build reduced
 # each block's shortest bench at the crossings of the specification's ranges, eight at a time;
 # the figures go to build/crossings/*.log and, by hand, to doc/crossings.rst
 CROSSINGS := ss_hot ff_hot_lowv ss_bcs ff_wcs
-CROSSING_BENCHES := stage1_loop buffer_loop startup pseudo_res blocks_latch blocks_logic noise transfer
+CROSSING_BENCHES := stage1_loop buffer_loop startup dc_hold blocks_latch blocks_logic noise transfer
 crossings: build reduced
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \

@@ -32,7 +32,7 @@ STAGE_ONE = """model_stage1: capacitances, gains and noise of charge_amp with cm
 .include @HEADER@
 .include @CELLS@
 .option gmin=1e-15
-* the sense inputs hang on the pseudo-resistors alone, so the operating point needs a start near VCMO
+* a start near VCMO for the operating point
 .nodeset v(cip)={0.4*vdd} v(cim)={0.4*vdd} v(vop)={0.4*vdd} v(von)={0.4*vdd}
 
 VDD vdd 0 {vdd}
@@ -58,6 +58,10 @@ Xbias vdd 0 ibias ib_amp ib_cmfb ib_bufp ib_bufm ib_clk vcmo bias
 Rclk_load ib_clk 0 50k
 Xtrim vdd 0 cip cim exm cm lo lo lo lo lo lo lo hi trim_bank
 Xamp vdd 0 ib_amp cip cim vop von vcmfb lo hi vcmo charge_amp
+* Between resets only Cint holds the sense inputs, so 10 Gohm across each Cint gives the operating
+* point the level a reset leaves. Its corner (26 Hz) and noise (1.3 fA/rtHz) lie far below the band.
+Rdcp cip von 10g
+Rdcm cim vop 10g
 Xcmfb vdd 0 ib_cmfb vop von vcmo vcmfb cmfb
 Xlatch vdd 0 vop von lo cmp cmpb strongarm
 Xchop vdd 0 vop von chp chn hi lo chopper

@@ -15,8 +15,10 @@ Ccm vcm 0 1n
 Ibias vdd ibias 10u
 
 .option gmin=1e-15
-* The sense inputs hang on the pseudo-resistors alone, so the operating point starts near VCMO. It
-* still ends in ngspice's transient fallback, with stage one's outputs about 0.3 V apart.
+* Between resets only Cint holds the sense inputs, so 10 Gohm across each Cint gives the operating
+* point the level a reset leaves. Its corner (26 Hz) and noise (1.3 fA/rtHz) lie far below the band.
+Rdcp cip von 10g
+Rdcm cim vop 10g
 .nodeset v(cip)=1.2 v(cim)=1.2 v(vop)=1.2 v(von)=1.2
 
 * static controls: VDP high, VDM low, amplifying, chopper straight, tracking, latch precharged

@@ -1,4 +1,4 @@
-noise_sources: noise of a resistor, a pseudo-resistor and the switches against 4kT*Re(Y) and 2qI
+noise_sources: noise of a resistor and the switches against 4kT*Re(Y)
 .param vdd=3.3 vddd=1.2
 .option gmin=1e-15
 
@@ -15,24 +15,6 @@ Vr_sense r_ref r_bot 0
 Vr_ref r_ref 0 {0.4*vdd}
 XR r_top r_bot 0 rhigh w=1u l=46.6u
 Hr r_out 0 Vr_sense 1
-
-* pseudo-resistor half with its replica, gate held by 1 uF so the replica's own noise stays out
-Ipr_bias pr_gate 0 5n
-XPR_rep pr_gate pr_gate pr_src pr_src sg13_hv_pmos w=20u l=1u ng=1
-Cpr_gate pr_gate 0 1u
-Vpr_src pr_src 0 dc {0.4*vdd} ac 1
-
-* at zero drain-source voltage
-Vpz_sense pz_ref pz_drain 0
-Vpz_ref pz_ref 0 {0.4*vdd}
-XPZ pz_drain pr_gate pr_src pr_src sg13_hv_pmos w=0.5u l=40u ng=1
-Hpz pz_out 0 Vpz_sense 1
-
-* limiting, 0.3 V below its source
-Vps_sense ps_ref ps_drain 0
-Vps_ref ps_ref 0 {0.4*vdd-0.3}
-XPS ps_drain pr_gate pr_src pr_src sg13_hv_pmos w=0.5u l=40u ng=1
-Hps ps_out 0 Vps_sense 1
 
 * switch halves of the chopper and sample-and-hold, fully on, at VCMO - 0.6 V, VCMO and VCMO + 0.6 V
 Vsw_hi sw_hi 0 {vdd}
@@ -67,11 +49,7 @@ set num_threads=1
 set sqrnoise
 op
 let four_kt = 4*1.380649e-23*v(kelvin)
-let limit_current = abs(i(vps_sense))
 set four_kt = "$&four_kt"
-set limit_current = "$&limit_current"
-let limit_pa = 1e12*limit_current
-echo "pseudo_limit_pa = $&limit_pa"
 
 * the resistor: thermal at 1 MHz, and the excess that its flicker adds at 1 kHz
 ac lin 1 1meg 1meg
@@ -85,19 +63,6 @@ echo "rhigh_thermal_ratio = $&ratio"
 noise v(r_out) Vr_top lin 1 1k 1k
 let ratio = onoise_spectrum/($four_kt*$g)
 echo "rhigh_1khz_ratio = $&ratio"
-
-* the pseudo-resistor at 100 Hz: 4kT*G at zero bias, 2qI when it limits
-ac lin 1 100 100
-let g = abs(real(i(vpz_sense)))
-set g = "$&g"
-let r_gohm = 1e-9/g
-echo "pseudo_gohm = $&r_gohm"
-noise v(pz_out) Vpr_src lin 1 100 100
-let ratio = onoise_spectrum/($four_kt*$g)
-echo "pseudo_zero_bias_ratio = $&ratio"
-noise v(ps_out) Vpr_src lin 1 100 100
-let ratio = onoise_spectrum/(2*1.602177e-19*$limit_current)
-echo "pseudo_shot_ratio = $&ratio"
 
 * the switches at 1 MHz
 ac lin 1 1meg 1meg

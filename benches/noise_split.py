@@ -136,15 +136,13 @@ def stage_one_group(nets, model):
         return "folding sinks"
     if gate in ("rst", "rstb"):
         return "reset switches"
-    if gate in ("pg", "pgp", "pgn", "nr"):
-        return "pseudo-resistors" if channel & {"m1", "m2"} else "pseudo-resistor bias"
     if gate in ("cn", "cp") and channel & {"vop", "von"}:
         return "cascodes"
     if gate == "bp" and "tail" in channel:
         return "tail source"
     if gate == "bp" and channel & {"t1", "t2"}:
         return "PMOS current sources"
-    if gate in ("ib", "bp", "cn", "cp") and channel <= {"ib", "bp", "cn", "cp", "nr", "vdd", "vss"}:
+    if gate in ("ib", "bp", "cn", "cp") and channel <= {"ib", "bp", "cn", "cp", "vdd", "vss"}:
         return "stage-one bias"
     raise MeasureError(f"a charge_amp device on {drain} {gate} {source} fits no group")
 

@@ -10,6 +10,10 @@ XBIAS vdd 0 ibias ib_amp ib_cmfb ib_bufp ib_bufm ib_clk vcmo bias
 XDCK ib_clk ib_clk 0 0 sg13_hv_nmos w=2u l=1u ng=1
 
 XAMP vdd 0 ib_amp cip cim vop von vcmfb rst rstb vcmo charge_amp
+* Between resets only Cint holds the sense inputs, so 10 Gohm across each Cint gives the operating
+* point the level a reset leaves. Its corner (26 Hz) and noise (1.3 fA/rtHz) lie far below the band.
+RDCP cip von 10g
+RDCM cim vop 10g
 XCMFB vdd 0 ib_cmfb sensep sensem vcmo vcmfb cmfb
 
 CBP1 cip exp 5p
@@ -53,7 +57,7 @@ RSH sh_src sh 50
 VSHB shb_src 0 0
 RSHB shb_src shb 50
 
-* the sense inputs hang on the pseudo-resistors alone, so the operating point needs a start near VCMO
+* a start near VCMO for the operating point
 .nodeset v(cip)={0.4*vdd} v(cim)={0.4*vdd} v(vop)={0.4*vdd} v(von)={0.4*vdd}
 + v(cip2)={0.4*vdd} v(cim2)={0.4*vdd} v(vop2)={0.4*vdd} v(von2)={0.4*vdd}
 

@@ -5,10 +5,10 @@
 Xch VDD VSS VDDD VREFP VREFN VCM IBIAS CLK VDP VDM CIP CIM OUTP OUTM
 + CLK_LV CMP_LV CALEN_LV RSTREQ_LV CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 cv_channel
 
-* sar_cal's input pins, from the kit's typical Liberty and the synthesised netlist: 20 flip-flop
-* clocks on CLK_LV, and seven o21ai A1 pins and one nor3 B pin on CMP_LV
-Cclk_pins CLK_LV VSS 55.4f
-Ccmp_pins CMP_LV VSS 26.6f
+* sar_cal's input pins, from the kit's typical Liberty and the synthesised netlist: 29 flip-flop
+* clocks on CLK_LV, and a nand2b A_N pin and a nor2_2 A pin on CMP_LV
+Cclk_pins CLK_LV VSS 80.3f
+Ccmp_pins CMP_LV VSS 8.0f
 
 * the first node of a d_cosim vector is its most significant bit
 Ain [CLK_LV RSTN CMP_LV] [d_clk d_rstn d_cmp] sar_in

@@ -30,8 +30,6 @@ XMNC1 VON CN F1 VSS sg13_hv_nmos w=80u l=2u ng=8
 XMNB2 CN CN VSS VSS sg13_hv_nmos w=1u l=3u ng=1
 XMPT1 T1 BP VDD VDD sg13_hv_pmos w=33u l=1u ng=3
 XMPT TAIL BP VDD VDD sg13_hv_pmos w=297u l=1u ng=27
-XMA1 M1 PG CIP CIP sg13_hv_pmos w=0.5u l=40u ng=1
-XMRV PG PG VCMO VCMO sg13_hv_pmos w=20u l=1u ng=2
 X5 tail tail tail tail sg13_hv_pmos w=10u l=0.5u
 XMSN1 CIP RST VON VSS sg13_hv_nmos w=20u l=0.45u ng=5
 XCL1 VON VSS cap_cmim w=90u l=90u
@@ -50,8 +48,6 @@ GROUPS = {
     "onoise_n.xamp.xmnb2.nsg13_hv_nmos": "stage-one bias",
     "onoise_n.xamp.xmpt1.nsg13_hv_pmos": "PMOS current sources",
     "onoise_n.xamp.xmpt.nsg13_hv_pmos": "tail source",
-    "onoise_n.xamp.xma1.nsg13_hv_pmos": "pseudo-resistors",
-    "onoise_n.xamp.xmrv.nsg13_hv_pmos": "pseudo-resistor bias",
     "onoise_n.xamp.x5.nsg13_hv_pmos": "dummies",
     "onoise_n.xamp.xmsn1.nsg13_hv_nmos": "reset switches",
     "onoise_r.xamp.xcl1.r1": "capacitors' series resistance",

@@ -11,6 +11,7 @@ module sar_cal_reset_tb;
     logic       cmp;
     logic [7:0] code;
     logic       cal_en;
+    logic       rst_req;
     logic       cal_done;
 
     sar_cal dut (.*);
@@ -24,13 +25,13 @@ module sar_cal_reset_tb;
     task automatic check(input string when);
         int found;
 
-        found = $isunknown(cal_en) + $isunknown(cal_done);
+        found = $isunknown(cal_en) + $isunknown(rst_req) + $isunknown(cal_done);
         if (code_known)
             foreach (code[bit_index]) found += $isunknown(code[bit_index]);
         if (found > 0) begin
             unknowns += found;
-            $display("UNKNOWN %s %s at %.0f ns: code %b cal_en %b cal_done %b",
-                     phase, when, $realtime, code, cal_en, cal_done);
+            $display("UNKNOWN %s %s at %.0f ns: code %b cal_en %b rst_req %b cal_done %b",
+                     phase, when, $realtime, code, cal_en, rst_req, cal_done);
         end
     endtask
 
@@ -93,8 +94,8 @@ module sar_cal_reset_tb;
         phase = "search after the first reset";
         search(2);
 
-        // An unknown decision gives an unknown code bit, so with cmp unknown only cal_en and
-        // cal_done must stay known, and the next reset must clear the code.
+        // An unknown decision gives an unknown code bit, so with cmp unknown only cal_en, rst_req
+        // and cal_done must stay known, and the next reset must clear the code.
         phase = "search on an unknown cmp";
         deciding = 1'b0;
         reset(2 * PERIOD);

@@ -25,9 +25,14 @@ module sar_cal_tb;
     logic       cmp   = 1'b0;
     logic [7:0] code;
     logic       cal_en;
+    logic       rst_req;
     logic       cal_done;
 
     sar_cal dut (.*);
+
+    // the product's own re-centring cycle
+    int recentre;
+    initial recentre = dut.RECENTRE_PERIODS;
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -57,6 +62,21 @@ module sar_cal_tb;
 
     always @(negedge cal_en) if (en_edge < 0) en_edge = edges;
 
+    // rst_req after each rising edge, from the edge that ends calibration
+    int req_edge;
+    int req_wrong;
+    int req_first_wrong;
+
+    always @(posedge clk) begin
+        #1;
+        if (req_edge >= 0 && edges >= req_edge) begin
+            if (rst_req !== ((edges < DONE_EDGE) || (edges > DONE_EDGE && (edges - DONE_EDGE) % recentre == recentre - 1))) begin
+                req_wrong++;
+                if (req_first_wrong < 0) req_first_wrong = edges;
+            end
+        end
+    end
+
     // one search
     int    failures = 0;
     int    checks_failed;
@@ -73,11 +93,11 @@ module sar_cal_tb;
     endtask
 
     task automatic expect_reset(input string when);
-        if (code !== 8'b1000_0000 || cal_en !== 1'b1 || cal_done !== 1'b0)
-            fail($sformatf("%s code %b cal_en %b cal_done %b", when, code, cal_en, cal_done));
+        if (code !== 8'b1000_0000 || cal_en !== 1'b1 || rst_req !== 1'b1 || cal_done !== 1'b0)
+            fail($sformatf("%s code %b cal_en %b rst_req %b cal_done %b", when, code, cal_en, rst_req, cal_done));
     endtask
 
-    task automatic search(input string run, input int best);
+    task automatic search(input string run, input int best, input int periods);
         logic [7:0] landed;
         real        time_us;
 
@@ -87,6 +107,9 @@ module sar_cal_tb;
         done_edge   = -1;
         done_rises  = 0;
         en_edge     = -1;
+        req_edge    = 1;
+        req_wrong   = 0;
+        req_first_wrong = -1;
 
         repeat (DONE_EDGE + 3) @(posedge clk);
         landed = code;
@@ -105,6 +128,13 @@ module sar_cal_tb;
             fail($sformatf("%s cal_en falls on edge %0d, not %0d", run, en_edge, DONE_EDGE));
         if (cal_done !== 1'b1 || cal_en !== 1'b0)
             fail($sformatf("%s ends with cal_done %b and cal_en %b", run, cal_done, cal_en));
+
+        // the re-centring periods, over as many periods as the run asks
+        repeat (periods) @(posedge clk);
+        #2;
+        req_edge = -1;
+        if (req_wrong > 0)
+            fail($sformatf("%s rst_req wrong after %0d edges, first after edge %0d", run, req_wrong, req_first_wrong));
 
         time_us = done_edge * PERIOD / 1000.0;
         if (done_edge < 0 || time_us > LIMIT_US)
@@ -128,7 +158,7 @@ module sar_cal_tb;
         expect_reset("in reset");
         after_rise(first);
         expect_reset("before release");
-        search($sformatf("release at %.0f ns", first), best);
+        search($sformatf("release at %.0f ns", first), best, 2 * recentre + 1);
 
         after_rise(again);
         rst_n = 1'b0;
@@ -136,7 +166,7 @@ module sar_cal_tb;
         expect_reset("after a second reset");
         after_rise(second);
         expect_reset("before the second release");
-        search($sformatf("second release at %.0f ns", second), best);
+        search($sformatf("second release at %.0f ns", second), best, 0);
 
         if (checks_failed > 0) begin
             failures += checks_failed;
