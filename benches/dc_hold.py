@@ -355,9 +355,9 @@ def worst(values):
     return max(values, key=abs)
 
 
-def analyse(wave, cycle):
-    """Figures of one run: the centre's and the inputs' equilibrium cycles and the hold across the
-    re-centrings."""
+def analyse_maps(wave, cycle):
+    """The cycle maps of the centre and of the inputs' level through the run's re-centrings, the rates
+    after them, and the rows of the periods read."""
     rows = {}
     for number in {n for window in BEFORE + AFTER for n in window}:
         rows[number] = centres(wave, [number])[0]
@@ -368,6 +368,13 @@ def analyse(wave, cycle):
         rates.append(mapped[3])
         input_maps.append(cycle_map([(rows[n][0], rows[n][2]) for n in before],
                                     [(rows[n][0], rows[n][2]) for n in after], cycle)[:3])
+    return centre_maps, input_maps, rates, rows
+
+
+def analyse(wave, cycle):
+    """Figures of one run: the centre's and the inputs' equilibrium cycles and the hold across the
+    re-centrings."""
+    centre_maps, input_maps, rates, rows = analyse_maps(wave, cycle)
     centre, centre_slope, centre_start = equilibrium(centre_maps)
     level, level_slope, level_start = equilibrium(input_maps)
     step = max(rows[n][3] for n in rows)

@@ -22,13 +22,19 @@ FIRST_EDGE = dc_hold.FIRST_EDGE
 SINE_HZ = 1e3
 SIGNALS = ["vop", "von", "cip", "cim"]
 
-# name: sustained dC in pF (None for the sine), leak as in dc_hold, re-centring, push in mV a side
+# name: sustained dC in pF (None for the sine), leak as in dc_hold, re-centring, push in mV a side.
+# The null run has the wave and no leak and no re-centring, so nothing but the solver and the
+# models' own leakage can move its centre.
 RUNS = {
     "plus": (0.3, True, True, 100),
     "minus": (-0.3, True, True, -100),
     "sine": (None, True, True, 0),
-    "null": (0.0, False, False, 0),
+    "null": (0.3, False, False, 0),
+    "quiet": (0.3, False, True, 0),
 }
+
+# the runs whose cycles are checked against dc_hold's equilibrium at the same corner
+CHECKED = ("plus", "minus")
 
 
 def run_deck_text(name, delta_pf, leak, recentre, push_mv, periods, cycle):
@@ -80,7 +86,14 @@ XdrvP vdd 0 vrefp vrefn vcm exb park parkb vdp exc_driver
 XdrvM vdd 0 vrefp vrefn vcm ex park parkb vdm exc_driver
 Xamp vdd 0 ib_amp cip cim vop von vcmfb rst rstb vcmo charge_amp
 Xcmfb vdd 0 ib_cmfb vop von vcmo vcmfb cmfb
-Xtrim vdd 0 cip cim vdm vcm 0 0 0 0 0 0 0 vdd trim_bank
+* the bank at code 128 as its capacitors: the switches carry no DC current to the sense inputs and
+* were half of this run's devices
+XbankPd cip vdm cap_cmim w=28.960u l=29.360u
+XbankPc cip vcm cap_cmim w=28.845u l=29.245u
+XbankMd cim vdm cap_cmim w=28.960u l=29.360u
+XbankMc cim vcm cap_cmim w=28.845u l=29.245u
+Cwirep cip 0 60f
+Cwirem cim 0 60f
 
 * the hold path and latch as their capacitance
 Choldp vop 0 4p
@@ -179,11 +192,31 @@ def report(name, rows, recentre, cycle):
     return lines
 
 
+def check_against_dc_hold(folder, header, cells, cycle, ends):
+    """dc_hold's equilibrium at this corner against the cycle ends of the long runs, after their first
+    cycle; they must agree within 20 % or 2 mV a side."""
+    misses = []
+    for name, measured in ends.items():
+        if not measured:
+            raise MeasureError(f"{name}: no cycle after the first")
+        delta = RUNS[name][0]
+        run_deck(folder, f"dc_hold_{delta:+.1f}", dc_hold.hold_deck(delta), header, cells)
+        fixed, _, _ = dc_hold.equilibrium(dc_hold.analyse_maps(
+            read_wrdata(folder / f"hold_{delta:+.1f}.dat", dc_hold.SIGNALS), cycle)[0])
+        mean_end = sum(measured) / len(measured)
+        print(f"{name}_cycle_end_mv_mean = {1e3 * mean_end:.4g}")
+        print(f"{name}_dc_hold_equilibrium_mv = {1e3 * fixed:.4g}")
+        if abs(mean_end - fixed) > max(2e-3, 0.2 * abs(fixed)):
+            misses.append(name)
+    if misses:
+        raise MeasureError(f"dc_hold's equilibrium and the long runs disagree: {', '.join(misses)}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--before", action="store_true", help="no re-centring, for the netlist before it")
     parser.add_argument("--periods", type=int, default=4001)
-    parser.add_argument("--runs", default=",".join(RUNS))
+    parser.add_argument("--runs", default="plus,minus,sine,null")
     args = parser.parse_args()
 
     folder = Path(setting("SIGNOFF_DIR"))
@@ -201,10 +234,15 @@ def main():
     with ThreadPoolExecutor(len(names)) as pool:
         list(pool.map(lambda name: run_deck(folder, f"longrun_{name}", decks[name], header, cells), names))
 
+    ends = {}
     for name in names:
         rows = period_centres(read_wrdata(folder / f"longrun_{name}.dat", SIGNALS), args.periods)
         for line in report(name, rows, RUNS[name][2] and not args.before, cycle):
             print(line)
+        if name in CHECKED and not args.before:
+            ends[name] = [end for _, end, _ in cycles(rows, cycle)[1:]]
+    if ends:
+        check_against_dc_hold(folder, header, cells, cycle, ends)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.2f} s")
 

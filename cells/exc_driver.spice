@@ -23,7 +23,8 @@ XMP6 OUT gp VREFP VDD sg13_hv_pmos w=30u l=0.4u ng=5
 XMN6 OUT gn VREFN VSS sg13_hv_nmos w=10u l=0.45u ng=3
 
 * park switch
-* it only holds OUT at VCM between conversions, so a few kohm is plenty
+* A few kohm against the line's 14 pF brings OUT to VCM well inside the 0.5 us park before the
+* half step that starts each centred wave.
 XMN7 OUT PARK VCM VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMP7 OUT PARKB VCM VDD sg13_hv_pmos w=8u l=0.4u ng=1
 .ends

@@ -20,9 +20,10 @@ removes the ripple of ± the stage-one offset that the chopper leaves.
 
 The wave is centred on VCMO only if stage one leaves reset with no charge on its bridge. The
 drivers are therefore parked at VCM in the reset that precedes the first normal edge, and that
-edge is a half step. Subthreshold pseudo-resistors across Cint hold the DC point between
-resets. Their gates follow replicas, one at VCMO and one following each output, so the time
-constant stays in milliseconds at ff and 85 C.
+edge is a half step. Between resets nothing but Cint holds stage one's charge, so sar_cal repeats
+that sequence once every 256 excitation periods (1.28 ms): one period ends in a reset and the next
+starts parked with a half step. The sample-and-hold keeps its previous sample through the one
+window that falls inside the reset (section Continuous operation).
 
 Timing
 ------
@@ -36,11 +37,11 @@ as normal operation does, so the search nulls the same charge that a reading see
 
    * - time after CLK rise
      - calibration period
-     - first normal period
+     - first normal period, and each first period after a re-centring
      - normal operation
    * - 0
      - sar_cal registers a decision and applies the next trial code, stage one in reset
-     - CALEN falls, the drivers park at VCM, stage one in reset
+     - RSTREQ falls, the drivers park at VCM, stage one in reset, the sample-and-hold holds
      - sample-and-hold tracks
    * - 0.25 µs (D1 rises)
      - reset released
@@ -63,11 +64,16 @@ as normal operation does, so the search nulls the same charge that a reading see
      - VDP falls by 2·Vex, the chopper swaps
      - VDP falls by 2·Vex, the chopper swaps
 
-The clock signals are EX = D2, SH = CLK xor D1, LCLK = not CLK, RST = CALL and not (D1 or D2)
-and PARK = CALL and not CALEN and not D2. CALL is sar_cal's calibration enable, level-shifted
-and latched on the rising edge of D2, so a change of the enable at a CLK edge takes effect only
-from the next excitation edge. PARK is therefore high only between the CLK edge that ends the
-search and the first normal edge, and the drivers leave VCM exactly when EX rises.
+The clock signals are EX = D2, SH = (CLK xor D1) and not (CALL and not D2), LCLK = not CLK and
+CALEN, RST = CALL and not (D1 or D2) and PARK = CALL and not RSTREQ and not D2. RSTREQ is
+sar_cal's reset request, high through calibration and in the last period of every re-centring
+cycle. CALL is RSTREQ level-shifted and latched on the rising edge of D2, so a change of the
+request at a CLK edge takes effect only from the next excitation edge. PARK is therefore high only
+between the CLK edge at which the request falls and the next excitation edge, and the drivers leave
+VCM exactly when EX rises. The sample-and-hold's window at the CLK rise after a reset period finds
+stage one still in reset, so CALL and not D2 closes it, and both signals change 0.25 µs away from
+either window's edges. The latch is clocked only while CALEN is high, so it never kicks stage one
+during a re-centring period.
 
 Calibration
 -----------
@@ -125,8 +131,8 @@ Blocks
        VCMO = 0.4·VDD from five equal rhigh units with 2 pF of cap_cmim
    * - charge_amp
      - folded cascode with a PMOS input pair, 0.6 pF Cint per side in two halves, reset
-       transmission gates, replica-biased pseudo-resistors, a load cap_cmim per output and the
-       Miller capacitors of the common-mode loop
+       transmission gates, a load cap_cmim per output and the Miller capacitors of the
+       common-mode loop
    * - cmfb
      - two PMOS pairs comparing VOP and VON with VCMO, driving the gates of the folding sinks
    * - exc_driver
@@ -142,7 +148,8 @@ Blocks
      - one cap_cmim per bit and per arm-M group with bottom-plate transmission gates, written by
        ``cells/trim_bank.py``
    * - clkgen
-     - two current-starved delays, a transmission-gate flip-flop for CALL and static gates
+     - two current-starved delays, a transmission-gate flip-flop for CALL on RSTREQ and static
+       gates
    * - level_up, level_down
      - cross-coupled shifter from VDDD to VDD, and two inverters from VDD to VDDD
 
