@@ -118,6 +118,83 @@ offsets, with CAL_DONE on the tenth rising edge after RSTN is released at six ph
 again after a second reset. A reset test starts with every input unknown and counts unknown outputs
 once RSTN has been asserted.
 
+Continuous operation
+--------------------
+
+Between resets only Cint holds stage one's charge, so a reading stays valid only as long as
+nothing moves that charge. We first used subthreshold pseudo-resistors across Cint. They limit at
+a few pA beyond about 0.1 V, and the wave puts ±0.5 V across them, so in each half period their
+current hardly depends on where the centre sits. Any difference between the two directions (the
+±69 mV common-mode step at the sense inputs, the replicas' mismatch, leakage) then walked the
+centre with nothing to stop it short of the linear range's edge, and their wells sat on the sense
+inputs. The failure note on the pseudo-resistors' walk has the runs.
+
+The design now re-centres stage one instead. sar_cal raises RSTREQ for one period in every 256
+after calibration, and clkgen turns that into exactly the sequence that ends calibration: stage
+one is reset from the falling edge at 3.0 µs, the drivers park at VCM from the next CLK rise, and
+the first edge at 0.5 µs is a half step, so the wave starts centred again. Only the sample-and-hold
+window at that CLK rise falls inside the reset, and clkgen keeps it closed, so OUTP and OUTM hold
+the previous sample for one extra half period every 1.28 ms. The latch stays idle throughout.
+
+We chose this over a servo on the period-averaged centre or a switched-capacitor resistor because
+it needs no new analog block and no conductance across Cint at all. The wave does not droop within
+a half period, so the gain is the same as in the 70 µs benches, and the re-centring erases any
+offset, whatever its size, in one step. The centre can only walk by the sense inputs' DC current
+over one cycle. Its cost is the one held sample in 512, an error of about 2π·f·2.5 µs of the
+signal in that sample (1.6 % of a full-scale 1 kHz sine, in one sample of 512).
+
+No device has its bulk on a sense input or on any other node of the DC path. The only DC current
+into CIP and CIM is the junction leakage of the reset switches. At 85 C it is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - ff, 3.6 V
+     - ss, 3.0 V
+   * - drain junctions of the reset switch's PMOS half (XMSP1, XMSP2) in the VDD well
+     - +4.72 pA
+     - +0.94 pA
+   * - drain junctions of the reset switch's NMOS half (XMSN1, XMSN2) to the substrate
+     - −0.06 pA
+     - −0.04 pA
+   * - input pair gates, Cint, bridge and bank (MIM)
+     - below 0.01 pA
+     - below 0.01 pA
+   * - total into each sense input
+     - +4.67 pA
+     - +0.90 pA
+
+These come from DC operating points of the charge_amp schematic with the sense inputs and
+outputs held at 0.4·VDD and each switch half taken out in turn (commit @COMMIT@). The dc_hold bench
+injects 15 pA, three times the worst total, all into one sense input, which is the worst case for
+the centre. At 15 pA the centre walks 12.7 V/s a side on the schematic at tt, about 16 mV over a
+cycle, against the row's 50 mV.
+
+``dc_hold`` runs stage one alone (bias, drivers, charge_amp, cmfb, the trim bank at code 128,
+chopper and sample-and-hold) with the bridge at a sustained +0.3 or −0.3 pF and the 15 pA, and no
+shunt on any node. Its clocks, reset and park are sources with clkgen's timing. After a reset and
+a parked start, a 100 ns charge pulse pushes the centre by about 100 mV a side and the inputs by
+about 100 mV; the run goes through a re-centring, is pushed the other way, and goes through a
+second one. Each re-centring maps the centre before it onto the centre before the next one, one
+cycle later, from the rate read over the three periods after it. The equilibrium is the fixed
+point of that map, and its slope shows the restoring force (0 for a full reset, 1 for none, which
+reads as no equilibrium). stage1_drift takes the worse of the equilibrium's two ends a side, and
+input_level the least distance of the inputs' two levels at either end from the range over which
+the open-loop gain of charge_amp stays within 6 dB of its peak, found from a sweep of the input
+common mode in the same bench. A run with clkgen in place of the sources moved the centre by
+another 4 to 11 V/s at ±0.3 pF with no leak, depending on the time step, and by 2.2 V/s at reltol
+1e-5, so that share is the solver's. clkgen drives only gates of stage one, so it adds no DC current.
+
+``make longrun`` runs the same circuit, with the bank as its capacitors and the hold path as 4 pF,
+for 20 ms at tt and ff, at +0.3 and −0.3 pF with the leak and a push at the start, with a 0.3 pF
+sine at 1 kHz, and a null run with the wave and neither leak nor re-centring, which only the solver
+and the models' own leakage can move. It prints rates, and checks the cycle ends of the ±0.3 pF
+runs against dc_hold's equilibrium at the same corner. ``--before`` leaves the re-centring out, for
+the netlist before it.
+
+@LONGRUN_TABLE@
+
 Blocks
 ------
 
