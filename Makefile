@@ -5,7 +5,7 @@ CHANNEL_RUN := build/signoff/cv_readout.sim.channel/spec/channel/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORE_CELLS := charge_amp cmfb chopper
 
-.PHONY: all setup build test signoff check channel plots blocks noise-split cells sar sar-cases stoprate crossings layout reduced layout-png flow flow-drc clean
+.PHONY: all setup build test signoff check channel plots blocks noise-split cells sar sar-cases stoprate longrun crossings layout reduced layout-png flow flow-drc clean
 
 all: build
 
@@ -73,6 +73,14 @@ crossings: build reduced
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
 	  xargs -P 8 -n 2 sh -c 'signoff sim $(CONFIG) $$0 --corner $$1 --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; grep "^$$0 " build/crossings/$$0.$$1.log || echo "$$0 $$1: no figures"'
+
+# stage one alone for 20 ms at tt and ff through re-centrings, four runs a corner side by side; the
+# rates go to build/longrun/*.log and, by hand, to the design notes
+longrun: build reduced
+	mkdir -p build/longrun
+	for corner in tt ff; do \
+	  signoff sim $(CONFIG) longrun --corner $$corner --out build/longrun/$$corner > build/longrun/$$corner.log 2>&1 & done; \
+	wait; grep -h "^longrun " build/longrun/tt.log build/longrun/ff.log
 
 # "timestep too small" stops of the channel deck cut after the first decision, over 24 mismatch seeds
 stoprate: build reduced

@@ -38,11 +38,10 @@ Figures in that run come from the schematic.
      - A pseudo-resistor sized for 2 ms at 27 C falls to about 20 µs at ff and 85 C, so the output
        droops 2.6% before the next sample.
      - serious
-     - The pseudo-resistor gates are biased from replicas that track process and temperature, and
-       τ is held above 2.5 ms at ff and 85 C.
-     - The settling row at ff (85 C), which counts droop up to the next edge, and
-       ``make blocks``, which prints ``tau_ms`` at ff (85 C) and ss (−40 C): 6.1 ms and 11.3 ms on
-       the schematic, in its pseudo_res runs at 53dc9bc.
+     - First, replica-biased gates held τ above 2.5 ms at ff and 85 C. Since R25 there are no
+       pseudo-resistors and nothing conducts across Cint between resets, so the wave does not
+       droop at all.
+     - The settling row at ff (85 C), which counts droop up to the next edge.
    * - R4
      - channel at ff with the MIM capacitor at bcs: Cint is 0.54 pF and the reading is 11.1% high
        before any circuit error.
@@ -86,8 +85,8 @@ Figures in that run come from the schematic.
        one-arm trim too far, about 7.5 fF of dC in normal operation.
      - serious
      - Calibration periods step the drivers exactly as normal operation does. The drivers park
-       at VCM only in the reset before the first normal edge (PARK = CALL and not CALEN and not
-       D2), which stays a half step for R1.
+       at VCM only in the reset before the first normal edge (PARK = CALL and not RSTREQ and
+       not D2), which stays a half step for R1.
      - ``channel`` runs with VCM 10 mV below the midpoint. In CI at 5698429 the residual
        offset of the 15 mismatch runs at −1, 0 and +1 pF was −0.71 to 5.16 fF, extracted core.
    * - R11
