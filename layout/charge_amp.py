@@ -5,8 +5,8 @@ from common import Sheet, Wiring, cap, mos, tap
 CL_SIDE = 90
 CL_ROOM = 100
 
-PORTS = "VDD VSS IB CIP CIM VOP VON VCMFB RST RSTB VCMO".split()
-SWAP = {"CIP": "CIM", "VON": "VOP", "F1": "F2", "T1": "T2", "M1": "M2", "PGN": "PGP"}
+PORTS = "VDD VSS IB CIP CIM VOP VON VCMFB RST RSTB".split()
+SWAP = {"CIP": "CIM", "VON": "VOP", "F1": "F2", "T1": "T2"}
 SWAP |= {right: left for left, right in SWAP.items()}
 
 # Supply and tail tracks carry up to 1.2 mA and are drawn 2 um wide.
@@ -38,43 +38,33 @@ DUMMY = fet("TAIL", "TAIL", "TAIL", 100, 0.5, 10)
 XMPT1 = fet("T1", "BP", "VDD", 11, 1)
 XMSP1 = fet("CIP", "RSTB", "VON", 6, 0.4, 3)
 XMPC1 = fet("VON", "CP", "T1", 20, 0.5, 2)
-XMA1 = fet("M1", "PG", "CIP", 0.5, 40)
-XMB1 = fet("M1", "PGN", "VON", 0.5, 40)
-XMRN = fet("PGN", "PGN", "VON", 20, 1, 2)
-XMN2, XMNC2, XMSN2, XMP2, XMPT2, XMSP2, XMPC2, XMA2, XMB2, XMRP = map(
-    swapped, (XMN1, XMNC1, XMSN1, XMP1, XMPT1, XMSP1, XMPC1, XMA1, XMB1, XMRN))
+XMN2, XMNC2, XMSN2, XMP2, XMPT2, XMSP2, XMPC2 = map(
+    swapped, (XMN1, XMNC1, XMSN1, XMP1, XMPT1, XMSP1, XMPC1))
 
 XMNB0 = fet("IB", "IB", "VSS", 2, 1)
 XMNB1 = fet("BP", "IB", "VSS", 4, 1)
 XMNB2 = fet("CN", "CN", "VSS", 1, 3)
 XMNB3 = fet("CP", "IB", "VSS", 2, 1)
-XMNR0 = fet("NR", "NR", "VSS", 10, 1, 2)
-XMNR1 = fet("PG", "NR", "VSS", 0.5, 20)
-XMNR3 = fet("PGN", "NR", "VSS", 0.5, 20)
-XMNR2 = swapped(XMNR3)
 XMPB0 = fet("BP", "BP", "VDD", 6.6, 1)
 XMPB1 = fet("CN", "BP", "VDD", 3.3, 1)
 XMPB2 = fet("CP", "CP", "VDD", 2, 2)
-XMPR0 = fet("NR", "BP", "VDD", 0.5, 1.5)
 XMPT = fet("TAIL", "BP", "VDD", 297, 1, 27) | {"stubs": 9}   # 0.1 mA a stub
-XMRV = fet("PG", "PG", "VCMO", 20, 1, 2)
 
 # rows from the bottom up: (kind, [(well net, units)])
 ROWS = [
     ("nmos", [("VSS", pair(XMN1, XMN2, "ABBA"))]),
     ("nmos", [("VSS", [XMSN1] + pair(XMNC1, XMNC2, "ABBA") + [XMSN2])]),
-    ("nmos", [("VSS", [XMNR3, XMNB0, XMNB1, XMNB3, XMNR1, XMNB2, XMNR0, XMNR2])]),
+    ("nmos", [("VSS", [XMNB0, XMNB1, XMNB3, XMNB2])]),
     ("pmos", [("TAIL", [DUMMY] + pair(XMP1, XMP2, "ABBAABBAAB") + [DUMMY])]),
     ("pmos", [("TAIL", [DUMMY] + pair(XMP1, XMP2, "BAABBAABBA") + [DUMMY])]),
-    ("pmos", [("VDD", [XMPB1, XMPB0, XMPT, XMPB2, XMPR0])]),
+    ("pmos", [("VDD", [XMPB1, XMPB0, XMPT, XMPB2])]),
     ("pmos", [("VDD", [XMSP1] + pair(XMPT1, XMPT2, "ABABAB") + [XMSP2])]),
     ("pmos", [("VDD", pair(XMPC1, XMPC2, "ABBA"))]),
-    ("pmos", [("CIP", [XMA1]), ("VON", [XMB1, XMRN]), ("VCMO", [XMRV]), ("VOP", [XMRP, XMB2]), ("CIM", [XMA2])]),
 ]
 
 # capacitors under the rows, from the centre out on the left: (name, top net, bottom net, side)
 SMALL_CAPS = [("XCI1B", "CIP", "VON", 13.91), ("XCI1A", "CIP", "VON", 13.91), ("XCC2", "VON", "VCMFB", 42)]
-SIDE_NETS = ["CIP", "VON", "F1", "T1", "PGN", "M1"]
+SIDE_NETS = ["CIP", "VON", "F1", "T1"]
 
 
 def width(unit):
@@ -192,4 +182,6 @@ def draw(layout):
         track = wiring.tracks(port)[0]
         x = min(wiring.spans[(port, track)])
         sheet.label(port, "Metal3", x, track)
+    sheet.rect("Metal3", -1, 2, 1, 3)
+    sheet.label("VCMO", "Metal3", 0, 2.5)
     return sheet.top
