@@ -29,12 +29,12 @@ XMPT1 T1 BP VDD VDD sg13_hv_pmos w=33u l=1u ng=3            $ 0.1 mA, 5x the dio
 XMPT2 T2 BP VDD VDD sg13_hv_pmos w=33u l=1u ng=3
 
 * integration caps, two halves per side
-* The drawn halves are 292.5 fF each. The layout adds about 15 fF from each input to its
-* output (wiring and plate edges), which makes Cint 0.6 pF in the extraction.
-XCI1A CIP VON cap_cmim w=13.91u l=13.91u
-XCI1B CIP VON cap_cmim w=13.91u l=13.91u
-XCI2A CIM VOP cap_cmim w=13.91u l=13.91u
-XCI2B CIM VOP cap_cmim w=13.91u l=13.91u
+* Each half is 300.0 fF from the kit's cmim (1.5 fF/um2 and 40 aF/um of perimeter), so Cint is
+* 0.6 pF from the MIM alone.
+XCI1A CIP VON cap_cmim w=14.09u l=14.09u
+XCI1B CIP VON cap_cmim w=14.09u l=14.09u
+XCI2A CIM VOP cap_cmim w=14.09u l=14.09u
+XCI2B CIM VOP cap_cmim w=14.09u l=14.09u
 
 * reset switches
 * The PMOS halves are kept small: their drain junctions in the VDD well are the largest DC
