@@ -1,28 +1,33 @@
 # Folded-cascode charge amplifier, drawn as a mirror image about x = 0 with the CIP/VON half on the left
-from common import Sheet, Wiring, cap, mos, tap
+from common import Plan, Sheet, TableError, Via, Wire, check_centroids, crossing, mos, snap, tap
 
-# Load capacitor side in um. It may grow up to CL_ROOM, which the floorplan keeps free.
-CL_SIDE = 90
-CL_ROOM = 100
-
-PORTS = "VDD VSS IB CIP CIM VOP VON VCMFB RST RSTB".split()
+PORTS = "VDD VSS IB CIP CIM VOP VON VCMFB RST RSTB VCMO".split()
 SWAP = {"CIP": "CIM", "VON": "VOP", "F1": "F2", "T1": "T2"}
 SWAP |= {right: left for left, right in SWAP.items()}
 
 # Supply and tail tracks carry up to 1.2 mA and are drawn 2 um wide.
 WIDTHS = {"VDD": 2.0, "VSS": 2.0, "TAIL": 2.0}
+WIRE = 0.8
+STUB = 0.3
 
 UNIT_GAP = 1.0
-GROUP_GAP = 8.0
 CAP_GAP = 3.0
 
+# Margins between a row's devices and the tracks on either side
+UNDER = 4.6
+OVER = 1.6
 
-def fet(d, g, s, w, l, ng=1):
-    return {"w": w, "l": l, "ng": ng, "D": d, "G": g, "S": s}
+# Half the distance between the risers of a crossing, and the width of its pieces
+CROSS_STEP = 1.5
+CROSS_WIDTH = 0.5
+
+
+def fet(name, d, g, s, w, l, ng=1):
+    return {"name": name, "w": w, "l": l, "ng": ng, "D": d, "G": g, "S": s}
 
 
 def swapped(unit):
-    return unit | {pin: SWAP.get(unit[pin], unit[pin]) for pin in "DGS"}
+    return unit | {"name": unit["name"][:-1] + "2"} | {pin: SWAP.get(unit[pin], unit[pin]) for pin in "DGS"}
 
 
 def pair(a, b, pattern):
@@ -30,158 +35,459 @@ def pair(a, b, pattern):
 
 
 # devices, in units where a device is split
-XMN1 = fet("F1", "VCMFB", "VSS", 99, 4, 11)
-XMNC1 = fet("VON", "CN", "F1", 40, 2, 4)
-XMSN1 = fet("CIP", "RST", "VON", 20, 0.45, 5)
-XMP1 = fet("F1", "CIP", "TAIL", 100, 0.5, 10)
-DUMMY = fet("TAIL", "TAIL", "TAIL", 100, 0.5, 10)
-XMPT1 = fet("T1", "BP", "VDD", 11, 1)
-XMSP1 = fet("CIP", "RSTB", "VON", 6, 0.4, 3)
-XMPC1 = fet("VON", "CP", "T1", 20, 0.5, 2)
-XMN2, XMNC2, XMSN2, XMP2, XMPT2, XMSP2, XMPC2 = map(
-    swapped, (XMN1, XMNC1, XMSN1, XMP1, XMPT1, XMSP1, XMPC1))
+XMN1 = fet("XMN1", "F1", "VCMFB", "VSS", 99, 4, 11)
+XMNC1 = fet("XMNC1", "VON", "CN", "F1", 20, 2, 2)
+XMSN1 = fet("XMSN1", "CIP", "RST", "VON", 20, 0.45, 5)
+XMP1 = fet("XMP1", "F1", "CIP", "TAIL", 100, 0.5, 10)
+XMPT1 = fet("XMPT1", "T1", "BP", "VDD", 11, 1)
+XMSP1 = fet("XMSP1", "CIP", "RSTB", "VON", 6, 0.4, 3)
+XMPC1 = fet("XMPC1", "VON", "CP", "T1", 10, 0.5, 1)
+XMN2, XMNC2, XMSN2, XMP2, XMPT2, XMSP2, XMPC2 = map(swapped, (XMN1, XMNC1, XMSN1, XMP1, XMPT1, XMSP1, XMPC1))
+DUMMY = fet("dummy", "TAIL", "TAIL", "TAIL", 100, 0.5, 10)
+TOP_DUMMY = fet("dummy", "VDD", "VDD", "VDD", 11, 1)
 
-XMNB0 = fet("IB", "IB", "VSS", 2, 1)
-XMNB1 = fet("BP", "IB", "VSS", 4, 1)
-XMNB2 = fet("CN", "CN", "VSS", 1, 3)
-XMNB3 = fet("CP", "IB", "VSS", 2, 1)
-XMPB0 = fet("BP", "BP", "VDD", 6.6, 1)
-XMPB1 = fet("CN", "BP", "VDD", 3.3, 1)
-XMPB2 = fet("CP", "CP", "VDD", 2, 2)
-XMPT = fet("TAIL", "BP", "VDD", 297, 1, 27) | {"stubs": 9}   # 0.1 mA a stub
+XMNB0 = fet("XMNB0", "IB", "IB", "VSS", 2, 1)
+XMNB1 = fet("XMNB1", "BP", "IB", "VSS", 4, 1)
+XMNB2 = fet("XMNB2", "CN", "CN", "VSS", 1, 3)
+XMNB3 = fet("XMNB3", "CP", "IB", "VSS", 2, 1)
+XMPB0 = fet("XMPB0", "BP", "BP", "VDD", 6.6, 1)
+XMPB1 = fet("XMPB1", "CN", "BP", "VDD", 3.3, 1)
+XMPB2 = fet("XMPB2", "CP", "CP", "VDD", 2, 2)
+XMPT = fet("XMPT", "TAIL", "BP", "VDD", 297, 1, 27) | {"stubs": 9}   # 0.1 mA a stub
 
-# rows from the bottom up: (kind, [(well net, units)])
+# Rows from the bottom up: (kind, well net, units, gap at the centre line). Every pattern but the
+# sinks' reads the same mirrored with P and M swapped, and each pair shares one centroid. The top
+# sources need an empty slot at the centre for that, which holds a dummy. The ABBA sinks mirror
+# onto themselves, so F1 and F2 reach both halves like the other crossing nets.
 ROWS = [
-    ("nmos", [("VSS", pair(XMN1, XMN2, "ABBA"))]),
-    ("nmos", [("VSS", [XMSN1] + pair(XMNC1, XMNC2, "ABBA") + [XMSN2])]),
-    ("nmos", [("VSS", [XMNB0, XMNB1, XMNB3, XMNB2])]),
-    ("pmos", [("TAIL", [DUMMY] + pair(XMP1, XMP2, "ABBAABBAAB") + [DUMMY])]),
-    ("pmos", [("TAIL", [DUMMY] + pair(XMP1, XMP2, "BAABBAABBA") + [DUMMY])]),
-    ("pmos", [("VDD", [XMPB1, XMPB0, XMPT, XMPB2])]),
-    ("pmos", [("VDD", [XMSP1] + pair(XMPT1, XMPT2, "ABABAB") + [XMSP2])]),
-    ("pmos", [("VDD", pair(XMPC1, XMPC2, "ABBA"))]),
+    ("nmos", "VSS", pair(XMN1, XMN2, "ABBA"), UNIT_GAP),
+    ("nmos", "VSS", [XMSN1] + pair(XMNC1, XMNC2, "ABBABAAB") + [XMSN2], UNIT_GAP),
+    ("nmos", "VSS", [XMNB0, XMNB1, XMNB3, XMNB2], UNIT_GAP),
+    ("pmos", "TAIL", [DUMMY] + pair(XMP1, XMP2, "ABBAABBAAB") + [DUMMY], UNIT_GAP),
+    ("pmos", "TAIL", [DUMMY] + pair(XMP1, XMP2, "BAABBAABBA") + [DUMMY], UNIT_GAP),
+    ("pmos", "VDD", [XMPB1, XMPB0, XMPT, XMPB2], UNIT_GAP),
+    ("pmos", "VDD", [XMSP1] + pair(XMPT1, XMPT2, "BAA") + [TOP_DUMMY] + pair(XMPT1, XMPT2, "BBA") + [XMSP2], UNIT_GAP),
+    # the wider centre keeps the innermost sources clear of the T1/T2 crossing
+    ("pmos", "VDD", pair(XMPC1, XMPC2, "ABBABAAB"), 3.0),
 ]
 
-# capacitors under the rows, from the centre out on the left: (name, top net, bottom net, side)
-SMALL_CAPS = [("XCI1B", "CIP", "VON", 13.91), ("XCI1A", "CIP", "VON", 13.91), ("XCC2", "VON", "VCMFB", 42)]
-SIDE_NETS = ["CIP", "VON", "F1", "T1"]
+MATCHED = [("XMP1", "XMP2"), ("XMN1", "XMN2"), ("XMNC1", "XMNC2"), ("XMPC1", "XMPC2"), ("XMPT1", "XMPT2")]
+
+# Tracks of the P (left) half, one table for each channel from below row 0 to above row 7:
+# (net, layer, height of the centre over the channel's floor, role). "up" takes the drains of
+# the row below, "down" the wells, gates and sources of the row above, "both" either, "pass"
+# only trunks and capacitor tabs, and "shield" is a quiet VSS line beside CIP or CIM. Shared nets
+# run on to the centre line, where they meet their own mirror image.
+CHANNELS = [
+    [   # capacitor tabs, sinks' gates and sources
+        ("VSS", "Metal3", 0.4, "shield"),
+        ("CIP", "Metal3", 1.8, "pass"),
+        ("VSS", "Metal3", 3.2, "shield"),
+        ("VON", "Metal3", 4.6, "pass"),
+        ("VCMFB", "Metal3", 6.0, "down"),
+        ("VSS", "Metal3", 8.0, "down"),
+    ],
+    [   # sinks' drains, cascodes' sources, NMOS switch sources
+        ("F2", "Metal3", 0.4, "both"),
+        ("F1", "Metal3", 3.2, "both"),
+        ("VON", "Metal3", 4.6, "down"),
+        ("CN", "Metal3", 6.0, "down"),
+        ("RST", "Metal3", 7.4, "down"),
+        ("VSS", "Metal3", 9.4, "down"),
+    ],
+    [   # NMOS switch drains and cascodes' drains, NMOS bias
+        ("VSS", "Metal3", 0.4, "shield"),
+        ("CIP", "Metal3", 1.8, "up"),
+        ("VSS", "Metal3", 3.2, "shield"),
+        ("VOP", "Metal3", 4.6, "up"),
+        ("VON", "Metal3", 7.4, "up"),
+        ("CN", "Metal3", 8.8, "down"),
+        ("IB", "Metal3", 10.2, "down"),
+        ("VSS", "Metal3", 12.2, "down"),
+    ],
+    [   # NMOS bias drains, first input row's gates
+        ("CN", "Metal3", 0.4, "up"),
+        ("CP", "Metal3", 1.8, "up"),
+        ("BP", "Metal3", 3.2, "up"),
+        ("IB", "Metal3", 4.6, "up"),
+        ("VSS", "Metal3", 6.0, "shield"),
+        ("CIM", "Metal3", 7.4, "down"),
+        ("VSS", "Metal3", 8.8, "shield"),
+        ("CIP", "Metal3", 10.2, "down"),
+        ("VSS", "Metal3", 11.6, "shield"),
+        ("TAIL", "Metal3", 13.6, "down"),
+    ],
+    [   # first input row's drains, second row's gates
+        ("F2", "Metal3", 0.4, "up"),
+        ("F1", "Metal3", 3.2, "up"),
+        ("TAIL", "Metal3", 5.2, "up"),
+        ("VSS", "Metal3", 7.2, "shield"),
+        ("CIM", "Metal3", 8.6, "down"),
+        ("VSS", "Metal3", 10.0, "shield"),
+        ("CIP", "Metal3", 11.4, "down"),
+        ("VSS", "Metal3", 12.8, "shield"),
+        ("TAIL", "Metal3", 14.8, "down"),
+    ],
+    [   # second input row's drains, load capacitor tabs, PMOS bias
+        ("F2", "Metal3", 0.4, "up"),
+        ("F1", "Metal3", 3.2, "up"),
+        ("TAIL", "Metal3", 5.2, "up"),
+        ("VON", "Metal3", 7.2, "pass"),
+        ("VSS", "Metal3", 9.2, "pass"),
+        ("CP", "Metal3", 11.2, "down"),
+        ("BP", "Metal3", 12.6, "down"),
+        ("VDD", "Metal3", 14.6, "down"),
+    ],
+    [   # PMOS bias drains, top sources' gates, PMOS switch sources
+        ("CN", "Metal3", 0.4, "up"),
+        ("CP", "Metal3", 1.8, "up"),
+        ("TAIL", "Metal3", 3.8, "up"),
+        ("BP", "Metal3", 5.8, "both"),
+        ("VON", "Metal3", 7.2, "down"),
+        ("RSTB", "Metal3", 8.6, "down"),
+        ("VDD", "Metal3", 10.6, "down"),
+    ],
+    [   # PMOS switch drains, top sources' drains, PMOS cascodes' sources
+        ("VSS", "Metal3", 0.4, "shield"),
+        ("CIP", "Metal3", 1.8, "up"),
+        ("VSS", "Metal3", 3.2, "shield"),
+        ("T2", "Metal3", 4.6, "both"),
+        ("T1", "Metal3", 7.4, "both"),
+        ("CP", "Metal3", 8.8, "down"),
+        ("VDD", "Metal3", 10.8, "both"),
+    ],
+    [   # PMOS cascodes' drains
+        ("VOP", "Metal3", 0.4, "up"),
+        ("VON", "Metal3", 3.2, "up"),
+    ],
+]
+
+# Pairs that trade tracks at the centre line: (channel, net leaving the upper track on the P side,
+# net on the lower track, height of the middle track)
+CROSSINGS = [
+    (1, "F1", "F2", 1.8),
+    (2, "VON", "VOP", 6.0),
+    (3, "CIP", "CIM", 8.8),
+    (4, "F1", "F2", 1.8),
+    (4, "CIP", "CIM", 10.0),
+    (5, "F1", "F2", 1.8),
+    (7, "T1", "T2", 6.0),
+    (8, "VON", "VOP", 1.8),
+]
+
+# Vertical trunks of the P half: (net, layer, x, first channel, last channel, width). Each joins
+# the tracks of its net in those channels. CIP runs between two VSS trunks.
+TRUNKS = [
+    ("VSS", "Metal4", -104.0, 0, 7, 2.0),
+    ("VDD", "Metal4", -100.5, 5, 7, 2.0),
+    ("TAIL", "Metal4", -57.0, 3, 6, 2.0),
+    ("F1", "Metal4", -48.0, 1, 5, WIRE),
+    ("VON", "Metal4", -44.0, 0, 8, WIRE),
+    ("CN", "Metal4", -40.0, 1, 6, WIRE),
+    ("BP", "Metal4", -36.0, 3, 6, WIRE),
+    ("CP", "Metal4", -32.0, 3, 7, WIRE),
+    ("VSS", "Metal4", -28.5, 0, 7, WIRE),
+    ("CIP", "Metal4", -27.0, 0, 7, WIRE),
+    ("VSS", "Metal4", -25.5, 0, 7, WIRE),
+    ("IB", "Metal4", -8.0, 2, 3, WIRE),
+]
+
+# Capacitors of the P half: (name, top net, bottom net, left, width, height, top tab, bottom
+# tab, channel of the tabs). Cint's halves and the Miller capacitor sit under row 0 with their
+# tabs up, aligned at their top edges. The load capacitor is two halves over the PMOS rows with
+# tabs down (one MIM may not exceed 5625 um2, MIM.g); its VSS bottom plates on Metal5 shield
+# the wiring below from the VON and VOP plates.
+CINT = 14.09
+BOTTOM_CAPS = [
+    ("XCI1B", "CIP", "VON", -1.5 - CINT, CINT, CINT, -12.0, -5.0, 0),
+    ("XCI1A", "CIP", "VON", -4.5 - 2 * CINT, CINT, CINT, -27.0, -31.0, 0),
+    ("XCC2", "VON", "VCMFB", -7.5 - 2 * CINT - 42, 42, 42, -60.0, -53.0, 0),
+]
+CL_SIDE = 90
+CL_PIECE = CL_SIDE / 2
+LOAD_CAPS = [
+    ("XCL1", "VON", "VSS", -1.5 - CL_PIECE, CL_PIECE, CL_SIDE, -42.0, -38.0, 5),
+    ("XCL1", "VON", "VSS", -4.5 - 2 * CL_PIECE, CL_PIECE, CL_SIDE, -90.0, -86.0, 5),
+]
+# bottom edge of the load capacitors over their channel's floor
+LOAD_FLOOR = 11.5
+
+LABELS = {"VSS": 1, "VDD": 6, "IB": 2, "CIP": 0, "VON": 8, "VCMFB": 0, "RST": 1, "RSTB": 6}
 
 
 def width(unit):
     return round(unit["ng"] * (unit["l"] + 0.38) + 0.3, 3)
 
 
-def span(units):
-    return sum(width(unit) for unit in units) + UNIT_GAP * (len(units) - 1)
+def track_width(net, role):
+    return WIRE if role == "shield" else WIDTHS.get(net, WIRE)
 
 
-def row_nets(groups):
-    below, above = [], []
-    for well, units in groups:
-        below += [well] + [unit[pin] for unit in units for pin in "GS"]
-        above += [unit["D"] for unit in units]
-    return list(dict.fromkeys(below)), list(dict.fromkeys(above))
+def shared(net):
+    return SWAP.get(net, net) == net
 
 
-def draw_row(sheet, wiring, kind, groups, floor, half):
-    below, above = row_nets(groups)
-    height = max(unit["w"] / unit["ng"] for _, units in groups for unit in units)
-    _, bottom = wiring.stack(below, 0, -1)
-    y = floor + 1.0 - bottom + 4.6
-    low, _ = wiring.stack(below, y - 4.6, -1)
-    high, top = wiring.stack(above, y + height + 1.6, 1)
-    spans = [span(units) for _, units in groups]
-    x = -(sum(spans) + GROUP_GAP * (len(groups) - 1)) / 2
-    for (well, units), length in zip(groups, spans):
-        left, right = x, x + length
+def place_row(units, gap):
+    """Left edges and widths of the units, placed from the centre out. An even row has `gap` on
+    the centre line, an odd one its middle unit."""
+    sizes = [width(unit) for unit in units]
+    middle = len(units) // 2 - 1 if len(units) % 2 == 0 else None
+    gaps = [gap if index == middle else UNIT_GAP for index in range(len(units) - 1)]
+    xs, x = [], -(sum(sizes) + sum(gaps)) / 2
+    for size, space in zip(sizes, gaps + [0]):
+        xs.append(x)
+        x += size + space
+    return xs, sizes
 
-        # wells, thick oxide and ties
+
+class Amplifier:
+    def __init__(self, layout):
+        self.sheet = Sheet(layout, "charge_amp")
+        self.plan = Plan("charge_amp", SWAP)
+        self.stubs = {}     # (channel, side, net, role class): [x]
+        self.pieces = []    # (device, x, y, weight)
+        self.tabs = []      # (channel, side, net, x)
+        self.floors = []
+
+    def check_tables(self):
+        nets = {unit[pin] for _, well, units, _ in ROWS for unit in units for pin in "DGS"}
+        nets |= {well for _, well, _, _ in ROWS}
+        nets |= {net for caps in (BOTTOM_CAPS, LOAD_CAPS) for _, top, bottom, *_ in caps for net in (top, bottom)}
+        nets |= {SWAP.get(net, net) for net in nets}
+        self.nets = nets
+        for index, table in enumerate(CHANNELS):
+            seen = set()
+            for net, layer, y, role in table:
+                if net not in nets:
+                    raise TableError(f"charge_amp: channel {index} has a track for {net}, which no device uses")
+                if role == "shield" and net != "VSS":
+                    raise TableError(f"charge_amp: channel {index} has a shield on {net}")
+                if role != "shield":
+                    for kind in self.roles(role):
+                        if (net, kind) in seen:
+                            raise TableError(f"charge_amp: channel {index} has two {kind} tracks for {net}")
+                        seen.add((net, kind))
+            ordered = sorted(table, key=lambda track: track[2])
+            for below, above in zip(ordered, ordered[1:]):
+                if below[1] == above[1] and below[2] + track_width(below[0], below[3]) / 2 + 0.6 > \
+                        above[2] - track_width(above[0], above[3]) / 2 + 1e-6:
+                    raise TableError(f"charge_amp: tracks {below[0]} and {above[0]} of channel {index} overlap")
+        for channel, upper, lower, _ in CROSSINGS:
+            if SWAP.get(upper) != lower:
+                raise TableError(f"charge_amp: the crossing of {upper} and {lower} in channel {channel} is not a pair")
+        for name, *_, top_tab, bottom_tab, _ in BOTTOM_CAPS + LOAD_CAPS:
+            if max(top_tab, bottom_tab) > 0:
+                raise TableError(f"charge_amp: the P side table places a tab of {name} on the M side")
+        for net, _, x, *_ in TRUNKS:
+            if x > 0:
+                raise TableError(f"charge_amp: the P side table places the {net} trunk on the M side")
+
+    @staticmethod
+    def roles(role):
+        return {"up": ["up"], "down": ["down"], "both": ["up", "down"]}.get(role, [])
+
+    def track(self, channel, side, net, kind):
+        """The table entry that a stub of `net` from the row below ("up") or above ("down") takes."""
+        wanted = net if side < 0 else SWAP.get(net, net)
+        for entry in CHANNELS[channel]:
+            if entry[0] == wanted and kind in self.roles(entry[3]):
+                return entry
+        where = "P" if side < 0 else "M"
+        raise TableError(f"charge_amp: {net} of the row {'below' if kind == 'up' else 'above'} channel {channel} "
+                         f"has no track on the {where} side")
+
+    # capacitors under the rows
+
+    def bottom_caps(self):
+        top = max(height for *_, height, _, _, _ in BOTTOM_CAPS)
+        for name, top_net, bottom_net, left, size, height, top_tab, bottom_tab, channel in BOTTOM_CAPS:
+            y = top - height
+            for piece in range(2):
+                self.sheet.place(self.sheet.pcell("cmim", w=f"{size:g}u", l=f"{height:g}u"),
+                                 left if piece == 0 else -left - size, y)
+            self.tabs.append((channel, top_net, top_tab, "TopMetal1", top, 1))
+            self.tabs.append((channel, bottom_net, bottom_tab, "Metal5", top, 1))
+        return top
+
+    def load_caps(self, floor):
+        y = floor + LOAD_FLOOR
+        for name, top_net, bottom_net, left, size, height, top_tab, bottom_tab, channel in LOAD_CAPS:
+            for piece in range(2):
+                self.sheet.place(self.sheet.pcell("cmim", w=f"{size:g}u", l=f"{height:g}u"),
+                                 left if piece == 0 else -left - size, y)
+            self.tabs.append((channel, top_net, top_tab, "TopMetal1", y, -1))
+            self.tabs.append((channel, bottom_net, bottom_tab, "Metal5", y, -1))
+
+    # transistor rows
+
+    def row(self, index, kind, well, units, gap):
+        floor = self.floors[index]
+        table = CHANNELS[index]
+        ceiling = max(y + track_width(net, role) / 2 for net, _, y, role in table)
+        y = snap(floor + ceiling + UNDER)
+        height = max(unit["w"] / unit["ng"] for unit in units)
+        xs, sizes = place_row(units, gap)
+        left, right = xs[0], xs[-1] + sizes[-1]
+        sheet = self.sheet
+
+        # well, thick oxide and tie; a row across the centre line is tied at both ends
         sheet.rect("ThickGateOx", left - 0.8, y - 2.0, right + 0.8, y + height + 0.7)
         if kind == "pmos":
             sheet.rect("NWell", left - 2.5, y - 4.2, right + 2.5, y + height + 1.0)
         middle = tap(sheet, "n" if kind == "pmos" else "p", left - 2.0, y - 3.8, right + 2.0, y - 2.8)
-        end = left - 1.5 if left < 0 else right + 1.5
-        wiring.stub(well, end, middle, low[well])
+        ends = [left - 1.5, right + 1.5] if left < 0 < right else [left - 1.5 if left < 0 else right + 1.5]
+        for x in ends:
+            self.stub(index, well, x, middle, "down")
 
         # devices and their stubs
-        for unit in units:
-            size, bars = mos(sheet, kind, x, y, unit["w"], unit["l"], unit["ng"], height)
+        for unit, x, size in zip(units, xs, sizes):
+            _, bars = mos(sheet, kind, x, y, unit["w"], unit["l"], unit["ng"], height)
+            self.pieces.append((unit["name"], x + size / 2, y + height / 2, unit["w"] * unit["l"]))
             count = unit.get("stubs", max(1, int(size // 8)))
-            mirror = x + size / 2 > 0
+            step = size / count
+            gate, source = (0.75, 0.25) if x + size / 2 > 0 else (0.25, 0.75)
             for i in range(count):
-                step = size / count
-                gate, source = (2 / 3, 1 / 3) if mirror else (1 / 3, 2 / 3)
-                wiring.stub(unit["G"], x + step * (i + gate), bars["G"], low[unit["G"]])
-                wiring.stub(unit["S"], x + step * (i + source), bars["S"], low[unit["S"]])
-                wiring.stub(unit["D"], x + step * (i + 0.5), bars["D"], high[unit["D"]])
-            x += size + UNIT_GAP
-        x += GROUP_GAP - UNIT_GAP
-        half = max(half, abs(left) + 2.5, right + 2.5)
-    return top, half
+                self.stub(index, unit["G"], x + step * (i + gate), bars["G"], "down")
+                self.stub(index, unit["S"], x + step * (i + source), bars["S"], "down")
+                self.stub(index + 1, unit["D"], x + step * (i + 0.5), bars["D"], "up")
+        self.floors.append(snap(y + height + OVER))
+
+    def stub(self, channel, net, x, bar, kind):
+        x = snap(x)
+        if x == 0 and not shared(net):
+            raise TableError(f"charge_amp: a stub of {net} sits on the centre line")
+        side = -1 if x < 0 else 1
+        entry = self.track(channel, side, net, kind)
+        self.stubs.setdefault((channel, entry), []).append((side, x, bar, net))
+
+    # wiring
+
+    def wires(self):
+        plan = self.plan
+        crossings = {}
+        for channel, upper, lower, middle in CROSSINGS:
+            crossings.setdefault(channel, []).append((upper, lower, middle))
+
+        # trunks and the tracks they join
+        joins = {}
+        for net, layer, x, first, last, _ in TRUNKS:
+            for channel in range(first, last + 1):
+                for entry in CHANNELS[channel]:
+                    if entry[0] == net:
+                        joins.setdefault((channel, entry), []).append(x)
+
+        tracks = {}
+        for channel, table in enumerate(CHANNELS):
+            floor = self.floors[channel]
+            for entry in table:
+                net, layer, y, role = entry
+                ends = self.track_ends(channel, entry, joins, crossings.get(channel, []))
+                if ends is None:
+                    raise TableError(f"charge_amp: the {net} track at {y:g} of channel {channel} joins nothing")
+                tracks[(channel, entry)] = (snap(floor + y), ends)
+                half = track_width(net, role)
+                low, high = ends
+                plan.side.append(Wire(net, layer, low, snap(floor + y), high, snap(floor + y), half))
+
+        # crossings and the pieces that lead the tracks to them
+        for channel, pairs in crossings.items():
+            floor = self.floors[channel]
+            for upper, lower, middle in pairs:
+                high = self.entry(channel, upper)
+                low = self.entry(channel, lower)
+                ys = (snap(floor + high[2]), snap(floor + middle), snap(floor + low[2]))
+                wires, vias = crossing(upper, lower, ys, 0.0, CROSS_STEP, ("Metal3", "Metal4"), CROSS_WIDTH)
+                plan.crossings += wires + vias
+                upper_end, lower_end = tracks[(channel, high)][1][1], tracks[(channel, low)][1][1]
+                leads = [(upper, ys[0], upper_end, -CROSS_STEP), (SWAP[upper], ys[0], 0.0, -upper_end),
+                         (lower, ys[2], lower_end, 0.0), (SWAP[lower], ys[2], CROSS_STEP, -lower_end)]
+                for net, y, start, end in leads:
+                    if start < end:
+                        plan.crossings.append(Wire(net, "Metal3", start, y, end, y, WIRE))
+
+        # trunks
+        landed = {(channel, net, x) for channel, net, x, *_ in self.tabs}
+        for net, layer, x, first, last, trunk in TRUNKS:
+            ys = [tracks[(channel, entry)][0] for channel in range(first, last + 1)
+                  for entry in CHANNELS[channel] if entry[0] == net]
+            if len(ys) < 2:
+                raise TableError(f"charge_amp: the {net} trunk at {x:g} joins fewer than two tracks")
+            plan.side.append(Wire(net, layer, x, min(ys), x, max(ys), trunk))
+            for channel in range(first, last + 1):
+                for entry in CHANNELS[channel]:
+                    # a capacitor tab's stack at the same spot already holds the cut
+                    if entry[0] == net and (channel, net, x) not in landed:
+                        cuts = 2 if min(trunk, track_width(net, entry[3])) >= 2 else 1
+                        plan.side.append(Via(net, x, tracks[(channel, entry)][0], "Metal3", "Metal4", cuts))
+
+        # capacitor tabs, landing on their tracks
+        for channel, net, x, layer, edge, toward in self.tabs:
+            y = tracks[(channel, self.entry(channel, net))][0]
+            if layer == "TopMetal1":
+                plan.side.append(Wire(net, layer, x, edge - toward * 3.0, x, y + toward * 0.82, 1.8))
+            else:
+                plan.side.append(Wire(net, layer, x, edge, x, y + toward * 0.5, 1.0))
+            plan.side.append(Via(net, x, y, "Metal3", layer, 2))
+
+        # stubs from the devices
+        for (channel, entry), stubs in self.stubs.items():
+            for side, x, bar, net in stubs:
+                y = tracks[(channel, entry)][0]
+                plan.devices += [Wire(net, "Metal2", x, bar, x, y, STUB), Via(net, x, bar, "Metal1", "Metal2"),
+                                 Via(net, x, y, "Metal2", "Metal3")]
+        return tracks
+
+    def entry(self, channel, net):
+        for entry in CHANNELS[channel]:
+            if entry[0] == net and entry[3] != "shield":
+                return entry
+        raise TableError(f"charge_amp: channel {channel} has no track for {net}")
+
+    def track_ends(self, channel, entry, joins, pairs):
+        """The P half's track from its outermost to its innermost connection, over the connections
+        of its own M image as well, so that both halves are drawn alike."""
+        net, layer, y, role = entry
+        xs = [x if side < 0 else -x for side, x, _, _ in self.stubs.get((channel, entry), [])]
+        xs += joins.get((channel, entry), [])
+        xs += [x for channel_, tab_net, x, *_ in self.tabs if channel_ == channel and role != "shield"
+               and tab_net == net and self.entry(channel, net) == entry]
+        if shared(net):
+            if y in [middle for _, _, middle in pairs]:
+                xs.append(-(CROSS_STEP + CROSS_WIDTH / 2 + 0.6 + track_width(net, role) / 2))
+            else:
+                xs.append(0.0)
+        if not xs:
+            return None
+        return snap(min(xs)), snap(max(xs))
+
+    def labels(self, tracks):
+        for port, channel in LABELS.items():
+            entry = self.entry(channel, port)
+            y, (low, _) = tracks[(channel, entry)]
+            self.sheet.label(port, "Metal3", low, y)
+            if not shared(port):
+                self.sheet.label(SWAP[port], "Metal3", -low, y)
+
+    def draw(self):
+        self.check_tables()
+        top = self.bottom_caps()
+        self.floors.append(top + 2.0)
+        for index, (kind, well, units, gap) in enumerate(ROWS):
+            self.row(index, kind, well, units, gap)
+        self.load_caps(self.floors[5])
+        tracks = self.wires()
+        self.plan.check(self.nets)
+        check_centroids("charge_amp", self.pieces, MATCHED)
+        self.plan.draw(self.sheet)
+        self.labels(tracks)
+
+        # VCMO is a port of the schematic that no device of the cell uses; its pin sits on the
+        # centre line above the last channel.
+        y = self.floors[-1] + CHANNELS[-1][-1][2] + 3.0
+        self.sheet.rect("Metal3", -0.4, y - 0.4, 0.4, y + 0.4)
+        self.sheet.label("VCMO", "Metal3", 0.0, y)
+        return self.sheet.top
 
 
 def draw(layout):
-    sheet = Sheet(layout, "charge_amp")
-    wiring = Wiring(sheet, WIDTHS)
-
-    # integration and Miller capacitors at the bottom, tabs up
-    tallest = max(side for *_, side in SMALL_CAPS)
-    x = -1.5
-    for _, top_net, bottom_net, side in SMALL_CAPS:
-        x -= side
-        for sign in (1, -1):
-            left = x if sign > 0 else -x - side
-            middle = left + side / 2
-            top_tab, bottom_tab = middle - sign * 3.5, middle + sign * 3.5
-            landing = cap(sheet, left, tallest - side, side, side, 1, top_tab, bottom_tab)
-            nets = (top_net, bottom_net) if sign > 0 else (SWAP[top_net], SWAP.get(bottom_net, bottom_net))
-            wiring.trunk(nets[0], top_tab, landing)
-            wiring.trunk(nets[1], bottom_tab, landing)
-        x -= CAP_GAP
-    half = -x
-
-    # transistor rows
-    y, floors = tallest + 6.0, []
-    for kind, groups in ROWS:
-        floors.append(y)
-        y, half = draw_row(sheet, wiring, kind, groups, y, half)
-
-    # Load capacitors over the PMOS bias, top and cascode rows, clear of the input pair, with
-    # tabs down. Each is drawn in two halves to keep under the MIM area limit (MIM.g). Their VSS
-    # bottom plates on Metal5 shield the wiring below from the VON and VOP plates.
-    y = floors[5]
-    piece = CL_SIDE / 2
-    for sign in (1, -1):
-        for k in range(2):
-            inner = 1.5 + k * (piece + CAP_GAP)
-            left = -inner - piece if sign > 0 else inner
-            outer = left + 4.0 if sign > 0 else left + piece - 4.0
-            top_tab, bottom_tab = outer, outer + sign * 5.0
-            landing = cap(sheet, left, y, piece, CL_SIDE, -1, top_tab, bottom_tab)
-            wiring.trunk("VON" if sign > 0 else "VOP", top_tab, landing)
-            wiring.trunk("VSS", bottom_tab, landing)
-    half = max(half, CL_ROOM + CAP_GAP + 1.5)
-
-    # trunks for the other nets on more than one track, in free columns from the edges in
-    nets = {net for net, _ in wiring.spans}
-    shared = [net for net in sorted(nets) if net not in wiring.trunks and len(wiring.tracks(net)) > 1]
-    taken = [abs(x) for trunks in wiring.trunks.values() for x in trunks]
-    x = half - 1.0
-    for net in shared:
-        if net in SWAP and net not in SIDE_NETS:
-            continue
-        while any(abs(x - other) < 3.0 for other in taken):
-            x -= 1.0
-        wiring.trunk(net, -x)
-        wiring.trunk(SWAP.get(net, net), x)
-        x -= 3.0
-    wiring.finish()
-
-    # port labels on their first track
-    for port in PORTS:
-        track = wiring.tracks(port)[0]
-        x = min(wiring.spans[(port, track)])
-        sheet.label(port, "Metal3", x, track)
-    sheet.rect("Metal3", -1, 2, 1, 3)
-    sheet.label("VCMO", "Metal3", 0, 2.5)
-    return sheet.top
+    return Amplifier(layout).draw()

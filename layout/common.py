@@ -178,67 +178,252 @@ def diode(sheet, device):
 
 # capacitors
 
-def cap(sheet, x, y, width, height, toward, top_tab, bottom_tab):
+def cap(sheet, x, y, width, height, toward, top_tab, bottom_tab, top_landing, bottom_landing):
     """A cmim with its MIM's lower left corner at (x, y) and two tabs that leave it `toward` +1 (up)
-    or -1 (down). The top plate's tab ends on TopMetal1 and the bottom plate's on Metal5, both
-    with a via stack down to Metal4 at the returned height."""
+    or -1 (down) and end at their landings: the top plate's on TopMetal1, the bottom plate's on
+    Metal5. Returns the tabs as wires without nets, top plate first."""
     sheet.place(sheet.pcell("cmim", w=f"{width:g}u", l=f"{height:g}u"), x, y)
     edge = y + height if toward > 0 else y
-    landing = edge + toward * 4.0
-    sheet.rect("TopMetal1", top_tab - 0.9, edge - toward * 3.0, top_tab + 0.9, landing + toward * 0.82)
-    sheet.via(top_tab, landing, "Metal4", "TopMetal1", 2, 2)
-    sheet.rect("Metal5", bottom_tab - 0.5, edge, bottom_tab + 0.5, landing + toward * 0.5)
-    sheet.via(bottom_tab, landing, "Metal4", "Metal5", 2, 2)
-    return landing
+    top = ("TopMetal1", top_tab, edge - toward * 3.0, top_tab, top_landing + toward * 0.82, 1.8)
+    bottom = ("Metal5", bottom_tab, edge, bottom_tab, bottom_landing + toward * 0.5, 1.0)
+    return top, bottom
 
 
-class Wiring:
-    """Horizontal Metal3 tracks in channels between rows and vertical Metal4 trunks that join
-    the tracks of one net. A terminal reaches its track by a Metal2 stub."""
+# wiring tables
 
-    def __init__(self, sheet, widths=None):
-        self.sheet = sheet
-        self.widths = widths or {}
-        self.spans = {}    # (net, y): [x...]
-        self.trunks = {}   # net: {x: [y...]}
+class TableError(Exception):
+    """The wiring tables and the device tables of a cell disagree."""
 
-    def stub(self, net, x, y, track):
-        sheet, x = self.sheet, snap(x)
-        sheet.via(x, y, "Metal1", "Metal2")
-        sheet.rect("Metal2", x - 0.15, y, x + 0.15, track)
-        sheet.via(x, track, "Metal2", "Metal3")
-        self.spans.setdefault((net, track), []).append(x)
 
-    def trunk(self, net, x, y=None):
-        x = snap(x)
-        self.trunks.setdefault(net, {}).setdefault(x, [])
-        if y is not None:
-            self.trunks[net][x].append(y)
+# Space kept between shapes of two nets on one metal, a little over the kit's minimums
+SPACING = {"Metal1": 0.2, "Metal2": 0.25, "Metal3": 0.25, "Metal4": 0.25, "Metal5": 0.25, "TopMetal1": 1.7}
 
-    def width(self, net):
-        return self.widths.get(net, WIRE)
+# Half sizes of a via stack's landing on its end metals and on the metals between them
+LANDING = {1: (0.145, 0.105), 2: (0.35, 0.31)}
+INNER_LANDING = {1: (0.155, 0.25), 2: (0.35, 0.31)}
+TOP_LANDING = (0.82, 0.82)
 
-    def stack(self, nets, edge, direction):
-        """Tracks for nets from edge outward, up for direction +1: ({net: y}, the far edge)."""
-        tracks = {}
-        for net in nets:
-            tracks[net] = edge + direction * self.width(net) / 2
-            edge += direction * (self.width(net) + SPACE)
-        return tracks, edge - direction * SPACE
 
-    def finish(self):
-        sheet = self.sheet
-        for (net, track), xs in self.spans.items():
-            xs, half = xs + list(self.trunks.get(net, {})), self.width(net) / 2
-            sheet.rect("Metal3", min(xs) - 0.5, track - half, max(xs) + 0.5, track + half)
-        for net, trunks in self.trunks.items():
-            tracks, half = self.tracks(net), self.width(net) / 2
-            cuts = 2 if half >= 1 else 1
-            for x, ends in trunks.items():
-                ys = tracks + ends
-                sheet.rect("Metal4", x - half, min(ys) - half, x + half, max(ys) + half)
-                for track in tracks:
-                    sheet.via(x, track, "Metal3", "Metal4", cuts, cuts)
+@dataclass(frozen=True)
+class Wire:
+    net: str
+    layer: str
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+    width: float = 0.0
 
-    def tracks(self, net):
-        return sorted(track for (name, track) in self.spans if name == net)
+    def box(self):
+        half = (self.width or THIN.get(self.layer, 0.2)) / 2
+        return (min(self.x1, self.x2) - half, min(self.y1, self.y2) - half,
+                max(self.x1, self.x2) + half, max(self.y1, self.y2) + half)
+
+
+@dataclass(frozen=True)
+class Via:
+    net: str
+    x: float
+    y: float
+    bottom: str = "Metal1"
+    top: str = "Metal2"
+    cuts: int = 1
+
+    def landings(self):
+        """(layer, box) for each metal the stack lands on."""
+        first, last = METALS.index(self.bottom), METALS.index(self.top)
+        for index in range(first, last + 1):
+            metal = METALS[index]
+            if metal == "TopMetal1":
+                half = TOP_LANDING
+            elif index in (first, last):
+                half = LANDING[self.cuts]
+            else:
+                half = INNER_LANDING[self.cuts]
+            yield metal, (self.x - half[0], self.y - half[1], self.x + half[0], self.y + half[1])
+
+
+def mirror(items, swap, centre=0.0):
+    """The M side of a P side table: every wire and via reflected about x = centre, nets swapped."""
+    out = []
+    for item in items:
+        net = swap.get(item.net, item.net)
+        if isinstance(item, Wire):
+            out.append(Wire(net, item.layer, snap(2 * centre - item.x2), item.y1, snap(2 * centre - item.x1),
+                            item.y2, item.width))
+        else:
+            out.append(Via(net, snap(2 * centre - item.x), item.y, item.bottom, item.top, item.cuts))
+    return out
+
+
+def crossing(upper, lower, ys, centre, step, layers, width):
+    """Two nets that trade tracks at the centre line: `upper` leaves the upper track on the P side,
+    steps down through the middle one and lands on the lower track of the M side, while `lower`
+    climbs straight across at the centre. ys are the upper, middle and lower track heights, layers
+    the track metal and the metal between tracks."""
+    high, middle, low = ys
+    track, riser = layers
+    left, right = snap(centre - step), snap(centre + step)
+    wires = [
+        Wire(upper, riser, left, middle, left, high, width),
+        Wire(upper, track, left, middle, right, middle, width),
+        Wire(upper, riser, right, low, right, middle, width),
+        Wire(lower, riser, centre, low, centre, high, width),
+    ]
+    vias = [Via(upper, left, high, track, riser), Via(upper, left, middle, track, riser),
+            Via(upper, right, middle, track, riser), Via(upper, right, low, track, riser),
+            Via(lower, centre, low, track, riser), Via(lower, centre, high, track, riser)]
+    return wires, vias
+
+
+def overlaps(a, b, space=0.0):
+    return a[0] < b[2] + space and b[0] < a[2] + space and a[1] < b[3] + space and b[1] < a[3] + space
+
+
+class Plan:
+    """The wiring of one cell. `side` holds the P side as written, which is mirrored with the net
+    swap into the M side; `middle` holds wires of shared nets that are not mirrored, `crossings`
+    the pieces where a pair trades tracks at the centre, and `devices` the stubs and vias that
+    join the devices to their tracks."""
+
+    def __init__(self, name, swap, centre=0.0):
+        self.name = name
+        self.swap = swap
+        self.centre = centre
+        self.side, self.middle, self.crossings, self.devices = [], [], [], []
+
+    def shapes(self):
+        return self.side + mirror(self.side, self.swap, self.centre) + self.middle + self.crossings + self.devices
+
+    def fail(self, message):
+        raise TableError(f"{self.name}: {message}")
+
+    def check(self, device_nets):
+        self.check_sides()
+        items = self.shapes()
+        boxes = []
+        for item in items:
+            if item.net not in device_nets:
+                self.fail(f"{describe(item)} is on net {item.net}, which no device uses")
+            if isinstance(item, Wire):
+                boxes.append((item.layer, item.box(), item))
+            else:
+                boxes.extend((layer, box, item) for layer, box in item.landings())
+        self.check_spacing(boxes)
+        self.check_joins(items, boxes)
+        self.check_pieces(boxes)
+
+    def check_sides(self):
+        for item in self.side:
+            right = max(item.x1, item.x2) if isinstance(item, Wire) else item.x
+            differential = self.swap.get(item.net, item.net) != item.net
+            if right > self.centre + 1e-6:
+                self.fail(f"the P side table holds {describe(item)}, beyond the centre line")
+            if differential and isinstance(item, Wire) and item.box()[2] + SPACING[item.layer] / 2 > self.centre:
+                self.fail(f"{describe(item)} runs into its own mirror image on {self.swap[item.net]}")
+        for item in self.middle:
+            if self.swap.get(item.net, item.net) != item.net:
+                self.fail(f"{describe(item)} is a differential net outside the mirrored table")
+        for item in self.crossings:
+            if self.swap.get(item.net, item.net) == item.net:
+                self.fail(f"{describe(item)} is in a crossing but has no partner")
+        drawn = set(self.side + mirror(self.side, self.swap, self.centre))
+        if drawn != set(mirror(list(drawn), self.swap, self.centre)):
+            self.fail("the mirrored tables are not each other's image")
+
+    def check_spacing(self, boxes):
+        by_layer = {}
+        for layer, box, item in boxes:
+            by_layer.setdefault(layer, []).append((box, item))
+        for layer, entries in by_layer.items():
+            space = SPACING[layer]
+            entries.sort(key=lambda entry: entry[0][0])
+            for index, (box, item) in enumerate(entries):
+                for other_box, other in entries[index + 1:]:
+                    if other_box[0] >= box[2] + space:
+                        break
+                    if other.net != item.net and overlaps(box, other_box, space - 1e-6):
+                        self.fail(f"{describe(item)} and {describe(other)} cross or come too close on {layer}")
+
+    def check_joins(self, items, boxes):
+        """Every via must land on a wire of its net at both ends (a device's Metal1 and a cap's
+        plate aside), and every wire must meet a via or wire of its own net."""
+        wires = [(item.layer, item.box(), item) for item in items if isinstance(item, Wire)]
+        for item in items:
+            if isinstance(item, Via):
+                for layer, box in item.landings():
+                    if layer not in (item.bottom, item.top) or layer == "Metal1":
+                        continue
+                    if not any(wl == layer and other.net == item.net and overlaps(box, wb) for wl, wb, other in wires):
+                        self.fail(f"{describe(item)} has no {item.net} wire on {layer}")
+        for layer, box, item in wires:
+            if not any(ol == layer and other is not item and other.net == item.net and overlaps(box, ob)
+                       for ol, ob, other in boxes):
+                self.fail(f"{describe(item)} joins nothing")
+
+    def check_pieces(self, boxes):
+        """Each net's wiring must be one piece."""
+        index = {id(item): number for number, item in enumerate({id(item): item for _, _, item in boxes}.values())}
+        parent = list(range(len(index)))
+
+        def root(node):
+            while parent[node] != node:
+                parent[node] = parent[parent[node]]
+                node = parent[node]
+            return node
+
+        by_layer = {}
+        for layer, box, item in boxes:
+            by_layer.setdefault(layer, []).append((box, item))
+        for entries in by_layer.values():
+            entries.sort(key=lambda entry: entry[0][0])
+            for number, (box, item) in enumerate(entries):
+                for other_box, other in entries[number + 1:]:
+                    if other_box[0] > box[2]:
+                        break
+                    if other.net == item.net and overlaps(box, other_box):
+                        parent[root(index[id(item)])] = root(index[id(other)])
+        pieces = {}
+        for _, _, item in boxes:
+            pieces.setdefault(item.net, {}).setdefault(root(index[id(item)]), item)
+        for net, roots in sorted(pieces.items()):
+            if len(roots) > 1:
+                apart = ", ".join(describe(item) for item in list(roots.values())[:3])
+                self.fail(f"{net} is drawn in {len(roots)} pieces, among them {apart}")
+
+    def draw(self, sheet):
+        for item in self.shapes():
+            if isinstance(item, Wire):
+                sheet.rect(item.layer, *item.box())
+            else:
+                sheet.via(item.x, item.y, item.bottom, item.top, item.cuts, item.cuts)
+
+
+def describe(item):
+    if isinstance(item, Wire):
+        return f"the {item.layer} wire of {item.net} from ({item.x1:g}, {item.y1:g}) to ({item.x2:g}, {item.y2:g})"
+    return f"the via of {item.net} at ({item.x:g}, {item.y:g})"
+
+
+# matched groups
+
+def check_centroids(name, units, groups, tolerance=0.01):
+    """units: (device, x, y, weight) for each drawn piece. Each group's devices must share one
+    centroid within tolerance."""
+    sums = {}
+    for device, x, y, weight in units:
+        total = sums.setdefault(device, [0.0, 0.0, 0.0])
+        total[0] += weight * x
+        total[1] += weight * y
+        total[2] += weight
+    for group in groups:
+        missing = [device for device in group if device not in sums]
+        if missing:
+            raise TableError(f"{name}: matched group {' '.join(group)} has no drawn {' '.join(missing)}")
+        points = {device: (sums[device][0] / sums[device][2], sums[device][1] / sums[device][2]) for device in group}
+        first = points[group[0]]
+        for device in group[1:]:
+            point = points[device]
+            if abs(point[0] - first[0]) > tolerance or abs(point[1] - first[1]) > tolerance:
+                raise TableError(f"{name}: the centroid of {device} ({point[0]:.3f}, {point[1]:.3f}) is not that of "
+                                 f"{group[0]} ({first[0]:.3f}, {first[1]:.3f})")
