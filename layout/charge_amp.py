@@ -396,14 +396,9 @@ class Amplifier:
                 high = self.entry(channel, upper)
                 low = self.entry(channel, lower)
                 ys = (snap(floor + high[2]), snap(floor + middle), snap(floor + low[2]))
-                wires, vias = crossing(upper, lower, ys, 0.0, CROSS_STEP, ("Metal3", "Metal4"), CROSS_WIDTH)
+                ends = (tracks[(channel, high)][1][1], tracks[(channel, low)][1][1])
+                wires, vias = crossing(upper, lower, ys, ends, 0.0, CROSS_STEP, ("Metal3", "Metal4"), CROSS_WIDTH)
                 plan.crossings += wires + vias
-                upper_end, lower_end = tracks[(channel, high)][1][1], tracks[(channel, low)][1][1]
-                leads = [(upper, ys[0], upper_end, -CROSS_STEP), (SWAP[upper], ys[0], 0.0, -upper_end),
-                         (lower, ys[2], lower_end, 0.0), (SWAP[lower], ys[2], CROSS_STEP, -lower_end)]
-                for net, y, start, end in leads:
-                    if start < end:
-                        plan.crossings.append(Wire(net, "Metal3", start, y, end, y, WIRE))
 
         # trunks
         landed = {(channel, net, x) for channel, net, x, *_ in self.tabs}

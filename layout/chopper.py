@@ -1,15 +1,16 @@
 # Chopper: four transmission gates, mirrored about the vertical centre line
-from common import Sheet, tap
+from common import Plan, Sheet, Via, Wire, crossing, snap, tap
 
 NMOS = {"pcell": "nmosHV", "w": 6.0, "l": 0.45, "ng": 3, "height": 2.0, "y": 0.0, "side": -1}
 PMOS = {"pcell": "pmosHV", "w": 12.0, "l": 0.4, "ng": 5, "height": 2.4, "y": 4.1, "side": 1}
 
-# left half, outer column first: PMOS origin, output track, NMOS gate, PMOS gate
+# left half, outer column first: PMOS origin, output net, NMOS gate, PMOS gate
 COLUMNS = [
-    (2.2, "A", "CH", "CHB"),
-    (7.4, "B", "CHB", "CH"),
+    (2.2, "OUTP", "CH", "CHB"),
+    (7.4, "OUTN", "CHB", "CH"),
 ]
-MIRRORED = {"INP": "INN", "OUTP": "OUTN"}
+SWAP = {"INP": "INN", "OUTP": "OUTN", "INN": "INP", "OUTN": "OUTP"}
+NETS = {"VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "CH", "CHB"}
 
 CENTRE = 13.0
 CROSS = 0.8
@@ -17,16 +18,31 @@ WIDTH = 2 * CENTRE
 TRACK = 0.3
 STRIP = 0.16
 
-# horizontal tracks on Metal2, bottom to top
-GATE_LOW = {"CH": -1.6, "CHB": -1.0}
-SOURCE = {"nmosHV": 1.0, "pmosHV": 5.3}
-CHANNEL = {"B": 2.45, "MIDDLE": 3.05, "A": 3.65}  # A is OUTP on the left, OUTN on the right
-GATE_HIGH = {"CH": 7.5, "CHB": 8.1}
+# Tracks of the left (P) half on Metal2, bottom to top: (net, layer, height). Shared nets run on
+# to the centre line. OUTP's upper track is OUTN's on the right, and the two cross in the middle
+# track at the centre.
+TRACKS = [
+    ("CH", "Metal2", -1.6),
+    ("CHB", "Metal2", -1.0),
+    ("INP", "Metal2", 1.0),
+    ("OUTN", "Metal2", 2.45),
+    ("OUTP", "Metal2", 3.65),
+    ("INP", "Metal2", 5.3),
+    ("CH", "Metal2", 7.5),
+    ("CHB", "Metal2", 8.1),
+]
+MIDDLE = 3.05
+
+# Metal3 risers of the left half: (net, x, lower track, upper track). The gate links sit at the
+# cell's side, and INP's sources join over the outer column's middle source.
+RISERS = [
+    ("CH", 0.3, -1.6, 7.5),
+    ("CHB", 0.9, -1.0, 8.1),
+    ("INP", 3.91, 1.0, 5.3),
+]
+
 PTAP_Y = -3.1
 NTAP_Y = 8.7
-
-# gate links on Metal3 at each side
-LINK = {"CH": 0.3, "CHB": 0.9}
 
 
 def fingers(kind):
@@ -37,8 +53,15 @@ def fingers(kind):
     return width, strips, gates
 
 
-def draw_device(sheet, kind, x, fx, drain_track, gate, sources, drains):
-    """Place one device at x (left-half coordinates) and wire its strips and gate."""
+def track_height(net, near):
+    """The height of `net`'s track nearest to `near`."""
+    heights = [y for name, _, y in TRACKS if name == net]
+    return min(heights, key=lambda y: abs(y - near))
+
+
+def draw_device(sheet, kind, x, fx, net, output, gate, terminals):
+    """Place one device at x (left-half coordinates), draw its strips and gate strap, and note
+    where its sources, drains and gate land on their tracks."""
     width, strips, gates = fingers(kind)
     mirror = fx(0) != 0
     y, height, side = kind["y"], kind["height"], kind["side"]
@@ -47,17 +70,17 @@ def draw_device(sheet, kind, x, fx, drain_track, gate, sources, drains):
     outer = y + height if side > 0 else y
     inner = y if side > 0 else y + height
 
-    # sources to the row's source track, drains out to the channel
+    # sources to the row's source track, drains out to the output track; heights come from the
+    # left half's table, whose image the right half uses
+    source = track_height("INP", y + height / 2)
+    drain = track_height(output, MIDDLE)
     for index, u in enumerate(strips):
-        sx = fx(x + u)
+        sx = snap(fx(x + u))
         if index % 2 == 0:
-            sheet.via(sx, SOURCE[kind["pcell"]])
-            sources.append(sx)
+            terminals.append(Via(net("INP"), sx, source))
         else:
-            track = CHANNEL[drain_track]
-            sheet.wire("Metal1", sx, inner, sx, track, STRIP)
-            sheet.via(sx, track)
-            drains.append(sx)
+            sheet.wire("Metal1", sx, inner, sx, drain, STRIP)
+            terminals.append(Via(net(output), sx, drain))
 
     # gate strap beyond the outer edge, one contact per finger
     left, right = sorted([fx(x + gates[0]), fx(x + gates[-1] + kind["l"])])
@@ -68,77 +91,59 @@ def draw_device(sheet, kind, x, fx, drain_track, gate, sources, drains):
     sheet.rect("Metal1", left + 0.06, outer + side * 0.27, right - 0.06, outer + side * 0.53)
 
     # jumper from the middle finger to the gate track
-    middle = fx(x + gates[kind["ng"] // 2] + kind["l"] / 2)
-    track = (GATE_HIGH if side > 0 else GATE_LOW)[gate]
+    middle = snap(fx(x + gates[kind["ng"] // 2] + kind["l"] / 2))
+    track = track_height(gate, outer + side * 4)
     sheet.wire("Metal1", middle, outer + side * 0.4, middle, track, 0.29)
-    sheet.via(middle, track)
+    terminals.append(Via(gate, middle, track))
 
 
-def draw_half(sheet, mirror, channel_ends):
-    fx = (lambda u: WIDTH - u) if mirror else (lambda u: u)
-    net = (lambda name: MIRRORED[name]) if mirror else (lambda name: name)
-    sources = {"nmosHV": [], "pmosHV": []}
-    drains = {"A": [], "B": []}
+def draw_half(sheet, mirrored, terminals):
+    fx = (lambda u: WIDTH - u) if mirrored else (lambda u: u)
+    net = (lambda name: SWAP[name]) if mirrored else (lambda name: name)
 
     # each NMOS centred under its PMOS
-    for x, track, nmos_gate, pmos_gate in COLUMNS:
+    for x, output, nmos_gate, pmos_gate in COLUMNS:
         nmos_x = x + (fingers(PMOS)[0] - fingers(NMOS)[0]) / 2
-        draw_device(sheet, NMOS, nmos_x, fx, track, nmos_gate, sources["nmosHV"], drains[track])
-        draw_device(sheet, PMOS, x, fx, track, pmos_gate, sources["pmosHV"], drains[track])
-
-    # input tracks, joined over the outer column's middle source
-    link = sources["pmosHV"][1]
-    for pcell, xs in sources.items():
-        y = SOURCE[pcell]
-        sheet.wire("Metal2", min(xs), y, max(xs), y, TRACK)
-        sheet.via(link, y, "Metal2", "Metal3")
-    sheet.wire("Metal3", link, SOURCE["nmosHV"], link, SOURCE["pmosHV"], TRACK)
-    sheet.label(net("INP"), "Metal3", link, (SOURCE["nmosHV"] + SOURCE["pmosHV"]) / 2)
-
-    # output tracks run on to the crossing
-    for track, xs in drains.items():
-        end = fx(channel_ends[track])
-        start = max(xs, key=lambda v: abs(v - end))
-        sheet.wire("Metal2", start, CHANNEL[track], end, CHANNEL[track], TRACK)
-    outer_drain = min(drains["A"], key=lambda v: abs(v - fx(0)))
-    sheet.label(net("OUTP"), "Metal2", outer_drain, CHANNEL["A"])
-
-    # gate links at the cell's side
-    for gate in ("CH", "CHB"):
-        lx = fx(LINK[gate])
-        for y in (GATE_LOW[gate], GATE_HIGH[gate]):
-            sheet.via(lx, y, "Metal2", "Metal3")
-        sheet.wire("Metal3", lx, GATE_LOW[gate], lx, GATE_HIGH[gate], TRACK)
-        if not mirror:
-            sheet.label(gate, "Metal3", lx, (GATE_LOW[gate] + GATE_HIGH[gate]) / 2)
+        draw_device(sheet, NMOS, nmos_x, fx, net, output, nmos_gate, terminals)
+        draw_device(sheet, PMOS, x, fx, net, output, pmos_gate, terminals)
 
 
-def draw_crossing(sheet):
-    """OUTP steps down through the middle track, OUTN climbs straight across it at the centre."""
-    a, middle, b = CHANNEL["A"], CHANNEL["MIDDLE"], CHANNEL["B"]
-    left, right = CENTRE - CROSS, CENTRE + CROSS
-    sheet.wire("Metal2", left, middle, right, middle, TRACK)
-    for x, y1, y2 in ((left, a, middle), (right, middle, b), (CENTRE, b, a)):
-        sheet.via(x, y1, "Metal2", "Metal3")
-        sheet.via(x, y2, "Metal2", "Metal3")
-        sheet.wire("Metal3", x, y1, x, y2, TRACK)
+def side_table(terminals):
+    """The left half's tracks, each from its outermost to its innermost terminal or riser."""
+    wires, vias = [], []
+    for net, layer, y in TRACKS:
+        xs = [via.x for via in terminals if via.net == net and via.y == y and via.x < CENTRE]
+        xs += [x for name, x, low, high in RISERS if name == net and y in (low, high)]
+        if SWAP.get(net, net) == net:
+            xs.append(CENTRE)
+        wires.append(Wire(net, layer, min(xs), y, max(xs), y, TRACK))
+    for net, x, low, high in RISERS:
+        wires.append(Wire(net, "Metal3", x, low, x, high, TRACK))
+        vias += [Via(net, x, low, "Metal2", "Metal3"), Via(net, x, high, "Metal2", "Metal3")]
+    return wires + vias
 
 
 def draw(layout):
     sheet = Sheet(layout, "chopper")
+    plan = Plan("chopper", SWAP, CENTRE)
 
-    draw_half(sheet, False, {"A": CENTRE - CROSS, "B": CENTRE})
-    draw_half(sheet, True, {"A": CENTRE, "B": CENTRE - CROSS})
-    draw_crossing(sheet)
+    terminals = []
+    draw_half(sheet, False, terminals)
+    draw_half(sheet, True, terminals)
+    plan.side = side_table(terminals)
+    plan.devices = terminals
 
-    # gate tracks across the whole cell
-    for gate in ("CH", "CHB"):
-        for y in (GATE_LOW[gate], GATE_HIGH[gate]):
-            sheet.wire("Metal2", LINK[gate], y, WIDTH - LINK[gate], y, TRACK)
+    # OUTP steps down through the middle track, OUTN climbs straight across it at the centre
+    upper, lower = (track_height(name, MIDDLE) for name in ("OUTP", "OUTN"))
+    ends = [max(wire.x2 for wire in plan.side if isinstance(wire, Wire) and wire.net == name and wire.y1 == y)
+            for name, y in (("OUTP", upper), ("OUTN", lower))]
+    wires, vias = crossing("OUTP", "OUTN", (upper, MIDDLE, lower), ends, CENTRE, CROSS, ("Metal2", "Metal3"), TRACK)
+    plan.crossings = wires + vias
+    plan.check(NETS)
+    plan.draw(sheet)
 
     # thick oxide over both rows
-    sheet.rect("ThickGateOx", 1.8, NMOS["y"] - 0.95, WIDTH - 1.8,
-        PMOS["y"] + PMOS["height"] + 0.95)
+    sheet.rect("ThickGateOx", 1.8, NMOS["y"] - 0.95, WIDTH - 1.8, PMOS["y"] + PMOS["height"] + 0.95)
 
     # substrate and well ties
     vss = tap(sheet, "p", 0, PTAP_Y, WIDTH, PTAP_Y + 1)
@@ -146,4 +151,14 @@ def draw(layout):
     vdd = tap(sheet, "n", 0, NTAP_Y, WIDTH, NTAP_Y + 1)
     sheet.label("VDD", "Metal1", CENTRE, vdd)
     sheet.rect("NWell", -0.24, PMOS["y"] - 0.62, WIDTH + 0.24, NTAP_Y + 1.24)
+
+    # ports
+    for name, x, low, high in RISERS:
+        sheet.label(name, "Metal3", x, (low + high) / 2)
+        if SWAP.get(name, name) != name:
+            sheet.label(SWAP[name], "Metal3", WIDTH - x, (low + high) / 2)
+    outer = min(via.x for via in terminals if via.net == "OUTP" and via.x < CENTRE)
+    y = track_height("OUTP", MIDDLE)
+    sheet.label("OUTP", "Metal2", outer, y)
+    sheet.label("OUTN", "Metal2", WIDTH - outer, y)
     return sheet.top

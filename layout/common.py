@@ -256,12 +256,14 @@ def mirror(items, swap, centre=0.0):
     return out
 
 
-def crossing(upper, lower, ys, centre, step, layers, width):
+def crossing(upper, lower, ys, ends, centre, step, layers, width):
     """Two nets that trade tracks at the centre line: `upper` leaves the upper track on the P side,
     steps down through the middle one and lands on the lower track of the M side, while `lower`
-    climbs straight across at the centre. ys are the upper, middle and lower track heights, layers
-    the track metal and the metal between tracks."""
+    climbs straight across at the centre. ys are the upper, middle and lower track heights, ends
+    the inner ends of the P side's upper and lower tracks, and layers the track metal and the
+    metal between tracks. Returns the wires, the leads from the tracks' ends included, and vias."""
     high, middle, low = ys
+    upper_end, lower_end = ends
     track, riser = layers
     left, right = snap(centre - step), snap(centre + step)
     wires = [
@@ -270,6 +272,9 @@ def crossing(upper, lower, ys, centre, step, layers, width):
         Wire(upper, riser, right, low, right, middle, width),
         Wire(lower, riser, centre, low, centre, high, width),
     ]
+    leads = [(upper, high, upper_end, left), (lower, high, centre, snap(2 * centre - upper_end)),
+             (lower, low, lower_end, centre), (upper, low, right, snap(2 * centre - lower_end))]
+    wires += [Wire(net, track, start, y, end, y, width) for net, y, start, end in leads if start < end]
     vias = [Via(upper, left, high, track, riser), Via(upper, left, middle, track, riser),
             Via(upper, right, middle, track, riser), Via(upper, right, low, track, riser),
             Via(lower, centre, low, track, riser), Via(lower, centre, high, track, riser)]
