@@ -84,9 +84,11 @@ stoprate: build reduced
 layout:
 	$(KLAYOUT) -r layout/core.py
 
-# signoff's extraction of the core with each device's fingers merged, which cv_readout's benches simulate
+# signoff's extraction of the core with each device's fingers merged, which cv_readout's benches
+# simulate; charge_amp's sense inputs must see the same wiring on both sides
 reduced: layout
 	signoff extract signoff/core.toml $(CORE_CELLS)
+	$(PYTHON) layout/coupling.py build/extracted/charge_amp.spice
 	for cell in $(CORE_CELLS); do \
 	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; done
 
