@@ -1,7 +1,6 @@
 # Folded-cascode charge amplifier, drawn as a mirror image about x = 0 with the CIP/VON half on the left
 from common import Plan, Sheet, TableError, Via, Wire, check_centroids, crossing, mos, snap, tap
 
-PORTS = "VDD VSS IB CIP CIM VOP VON VCMFB RST RSTB VCMO".split()
 SWAP = {"CIP": "CIM", "VON": "VOP", "F1": "F2", "T1": "T2"}
 SWAP |= {right: left for left, right in SWAP.items()}
 
@@ -55,10 +54,10 @@ XMPB1 = fet("XMPB1", "CN", "BP", "VDD", 3.3, 1)
 XMPB2 = fet("XMPB2", "CP", "CP", "VDD", 2, 2)
 XMPT = fet("XMPT", "TAIL", "BP", "VDD", 297, 1, 27) | {"stubs": 9}   # 0.1 mA a stub
 
-# Rows from the bottom up: (kind, well net, units, gap at the centre line). Every pattern but the
-# sinks' reads the same mirrored with P and M swapped, and each pair shares one centroid. The top
+# Rows from the bottom up: (kind, well net, units, gap at the centre line). Each pair shares one
+# centroid, and all but the sinks read the same when mirrored with P and M swapped. The top
 # sources need an empty slot at the centre for that, which holds a dummy. The ABBA sinks mirror
-# onto themselves, so F1 and F2 reach both halves like the other crossing nets.
+# onto themselves. Every net of a pair thus reaches both halves and crosses the centre line.
 ROWS = [
     ("nmos", "VSS", pair(XMN1, XMN2, "ABBA"), UNIT_GAP),
     ("nmos", "VSS", [XMSN1] + pair(XMNC1, XMNC2, "ABBABAAB") + [XMSN2], UNIT_GAP),
@@ -199,17 +198,19 @@ TRUNKS = [
 # the wiring below from the VON and VOP plates.
 CINT = 14.09
 BOTTOM_CAPS = [
-    ("XCI1B", "CIP", "VON", -1.5 - CINT, CINT, CINT, -12.0, -5.0, 0),
-    ("XCI1A", "CIP", "VON", -4.5 - 2 * CINT, CINT, CINT, -27.0, -31.0, 0),
-    ("XCC2", "VON", "VCMFB", -7.5 - 2 * CINT - 42, 42, 42, -60.0, -53.0, 0),
+    ("XCI1B", "CIP", "VON", -CAP_GAP / 2 - CINT, CINT, CINT, -12.0, -5.0, 0),
+    ("XCI1A", "CIP", "VON", -3 * CAP_GAP / 2 - 2 * CINT, CINT, CINT, -27.0, -31.0, 0),
+    ("XCC2", "VON", "VCMFB", -5 * CAP_GAP / 2 - 2 * CINT - 42, 42, 42, -60.0, -53.0, 0),
 ]
 CL_SIDE = 90
 CL_PIECE = CL_SIDE / 2
 LOAD_CAPS = [
-    ("XCL1", "VON", "VSS", -1.5 - CL_PIECE, CL_PIECE, CL_SIDE, -42.0, -38.0, 5),
-    ("XCL1", "VON", "VSS", -4.5 - 2 * CL_PIECE, CL_PIECE, CL_SIDE, -90.0, -86.0, 5),
+    ("XCL1", "VON", "VSS", -CAP_GAP / 2 - CL_PIECE, CL_PIECE, CL_SIDE, -42.0, -38.0, 5),
+    ("XCL1", "VON", "VSS", -3 * CAP_GAP / 2 - 2 * CL_PIECE, CL_PIECE, CL_SIDE, -90.0, -86.0, 5),
 ]
-# bottom edge of the load capacitors over their channel's floor
+# Bottom of the first channel over the top of the capacitors under the rows, and bottom edge of
+# the load capacitors over their channel's floor. The tabs need about 3 um to their landings.
+CAP_MARGIN = 2.0
 LOAD_FLOOR = 11.5
 
 LABELS = {"VSS": 1, "VDD": 6, "IB": 2, "CIP": 0, "VON": 8, "VCMFB": 0, "RST": 1, "RSTB": 6}
@@ -244,10 +245,10 @@ class Amplifier:
     def __init__(self, layout):
         self.sheet = Sheet(layout, "charge_amp")
         self.plan = Plan("charge_amp", SWAP)
-        self.stubs = {}     # (channel, side, net, role class): [x]
-        self.pieces = []    # (device, x, y, weight)
-        self.tabs = []      # (channel, side, net, x)
-        self.floors = []
+        self.stubs = {}     # (channel, table entry): [(side, x, bar height, net)]
+        self.pieces = []    # (device, x, y, weight) for the centroids
+        self.tabs = []      # (channel, net, x, layer, capacitor edge, direction) of the P half
+        self.floors = []    # bottom of each channel
 
     def check_tables(self):
         nets = {unit[pin] for _, well, units, _ in ROWS for unit in units for pin in "DGS"}
@@ -385,9 +386,8 @@ class Amplifier:
                 if ends is None:
                     raise TableError(f"charge_amp: the {net} track at {y:g} of channel {channel} joins nothing")
                 tracks[(channel, entry)] = (snap(floor + y), ends)
-                half = track_width(net, role)
                 low, high = ends
-                plan.side.append(Wire(net, layer, low, snap(floor + y), high, snap(floor + y), half))
+                plan.side.append(Wire(net, layer, low, snap(floor + y), high, snap(floor + y), track_width(net, role)))
 
         # crossings and the pieces that lead the tracks to them
         for channel, pairs in crossings.items():
@@ -466,10 +466,10 @@ class Amplifier:
     def draw(self):
         self.check_tables()
         top = self.bottom_caps()
-        self.floors.append(top + 2.0)
+        self.floors.append(top + CAP_MARGIN)
         for index, (kind, well, units, gap) in enumerate(ROWS):
             self.row(index, kind, well, units, gap)
-        self.load_caps(self.floors[5])
+        self.load_caps(self.floors[LOAD_CAPS[0][-1]])
         tracks = self.wires()
         self.plan.check(self.nets)
         check_centroids("charge_amp", self.pieces, MATCHED)

@@ -332,9 +332,6 @@ class Plan:
         for item in self.crossings:
             if self.swap.get(item.net, item.net) == item.net:
                 self.fail(f"{describe(item)} is in a crossing but has no partner")
-        drawn = set(self.side + mirror(self.side, self.swap, self.centre))
-        if drawn != set(mirror(list(drawn), self.swap, self.centre)):
-            self.fail("the mirrored tables are not each other's image")
 
     def check_spacing(self, boxes):
         by_layer = {}
