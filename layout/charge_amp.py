@@ -1,12 +1,11 @@
 # Folded-cascode charge amplifier, drawn as a mirror image about x = 0 with the CIP/VON half on the left
-from common import Plan, Sheet, TableError, Via, Wire, check_centroids, crossing, mos, snap, tap
+from common import SPACE, WIRE, Plan, Sheet, TableError, Via, Wire, check_centroids, crossing, mos, snap, tap
 
 SWAP = {"CIP": "CIM", "VON": "VOP", "F1": "F2", "T1": "T2"}
 SWAP |= {right: left for left, right in SWAP.items()}
 
 # Supply and tail tracks carry up to 1.2 mA and are drawn 2 um wide.
 WIDTHS = {"VDD": 2.0, "VSS": 2.0, "TAIL": 2.0}
-WIRE = 0.8
 STUB = 0.3
 
 UNIT_GAP = 1.0
@@ -270,7 +269,7 @@ class Amplifier:
                         seen.add((net, kind))
             ordered = sorted(table, key=lambda track: track[2])
             for below, above in zip(ordered, ordered[1:]):
-                if below[1] == above[1] and below[2] + track_width(below[0], below[3]) / 2 + 0.6 > \
+                if below[1] == above[1] and below[2] + track_width(below[0], below[3]) / 2 + SPACE > \
                         above[2] - track_width(above[0], above[3]) / 2 + 1e-6:
                     raise TableError(f"charge_amp: tracks {below[0]} and {above[0]} of channel {index} overlap")
         for channel, upper, lower, _ in CROSSINGS:
@@ -448,7 +447,7 @@ class Amplifier:
                and tab_net == net and self.entry(channel, net) == entry]
         if shared(net):
             if y in [middle for _, _, middle in pairs]:
-                xs.append(-(CROSS_STEP + CROSS_WIDTH / 2 + 0.6 + track_width(net, role) / 2))
+                xs.append(-(CROSS_STEP + CROSS_WIDTH / 2 + SPACE + track_width(net, role) / 2))
             else:
                 xs.append(0.0)
         if not xs:

@@ -11,7 +11,7 @@ LAYERS = {
 PIN = 2
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
-# Width of tracks and trunks unless a net has its own, and the space between tracks
+# Width of tracks and trunks unless a net has its own, and the space between tracks in a channel
 WIRE = 0.8
 SPACE = 0.6
 
@@ -174,19 +174,6 @@ def diode(sheet, device):
     """Ties the drain column to the gate pad of a device with a top head."""
     column(sheet, device.drain, device.top - 0.1, device.head + 0.13)
     sheet.rect("Metal1", device.gate, device.head - 0.13, device.drain, device.head + 0.13)
-
-
-# capacitors
-
-def cap(sheet, x, y, width, height, toward, top_tab, bottom_tab, top_landing, bottom_landing):
-    """A cmim with its MIM's lower left corner at (x, y) and two tabs that leave it `toward` +1 (up)
-    or -1 (down) and end at their landings: the top plate's on TopMetal1, the bottom plate's on
-    Metal5. Returns the tabs as wires without nets, top plate first."""
-    sheet.place(sheet.pcell("cmim", w=f"{width:g}u", l=f"{height:g}u"), x, y)
-    edge = y + height if toward > 0 else y
-    top = ("TopMetal1", top_tab, edge - toward * 3.0, top_tab, top_landing + toward * 0.82, 1.8)
-    bottom = ("Metal5", bottom_tab, edge, bottom_tab, bottom_landing + toward * 0.5, 1.0)
-    return top, bottom
 
 
 # wiring tables
