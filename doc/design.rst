@@ -672,29 +672,98 @@ Layout
 ------
 
 charge_amp, cmfb and chopper are drawn by ``layout/core.py`` from the kit's PCells (``make
-layout``). Each half of charge_amp mirrors the other about the vertical centre line. The input
-pair is 20 units of ten fingers in two rows, common-centroid and interdigitated, with a shorted
-dummy at each end of each row. The sinks and cascodes are interdigitated ABBA pairs, and the
-integration, load and Miller capacitors sit symmetrically about the centre line. Each load
-capacitor is two halves, because one MIM device may not exceed 5625 µm². cmfb's sense pairs are
-ABBA quads in wells of their own, tied to their tail nodes. The chopper's four transmission gates
-are mirrored, and its outputs cross once in the middle. ``signoff run signoff/core.toml`` signs
-off the three cells (DRC, LVS, capacitance extraction and one row on each block alone), and
-every bench of ``signoff/cv_readout.toml`` simulates their extraction.
+layout``). Each half of charge_amp mirrors the other about the vertical centre line, with CIP and
+VON on the left. The input pair is 20 units of ten fingers in two rows, common-centroid and
+interdigitated, with a shorted dummy at each end of each row. The sinks are an ABBA row, the
+cascodes are eight units a device, and the top sources three a device with a dummy in the
+middle slot, so that every pair shares one centroid. The integration, load and Miller capacitors
+sit symmetrically about the centre line. Each half of Cint is a 300 fF MIM square of 14.09 µm,
+and each load capacitor is two halves, because one MIM device may not exceed 5625 µm². cmfb's
+sense pairs are ABBA quads in wells of their own, tied to their tail nodes. The chopper's four
+transmission gates are mirrored, and its outputs cross once in the middle. ``signoff run
+signoff/core.toml`` signs off the three cells (DRC, LVS, capacitance extraction and one row on
+each block alone), and every bench of ``signoff/cv_readout.toml`` simulates their extraction.
+
+Wiring
+~~~~~~
+
+The wiring of each cell is drawn from tables that are written by hand for its P half. In
+charge_amp a table for each channel between two rows gives every track its net, metal and height,
+and says what lands on it: the drains of the row below, the wells, gates and sources of the row
+above, or only trunks and capacitor tabs. A second table places the Metal4 trunks that join the
+channels. The script makes the M half by mirroring these tables with the P and M nets swapped. A
+shared net runs on to the centre line, where it meets its own image. The nets of a matched pair
+reach both halves, so in each channel they trade tracks once at the centre line: the P net steps
+down through a middle track and the M net climbs straight across it. CIP and CIM run between VSS
+tracks in every channel, and CIP's trunk runs between two VSS trunks. A track is drawn from its
+outermost to its innermost connection on either half, so both halves come out alike. cmfb and
+chopper have the same kind of table, with the positions written out.
+
+``make layout`` stops with an error when the tables and the devices disagree, for example a
+terminal with no track of its net, a track of a net that no device uses, two nets that cross or
+come too close on one metal, an entry of the P table on the M half or a P net that would meet
+its own image, or a net drawn in two pieces. It also stops when the centroids of a matched pair
+lie more than 0.01 µm apart, which is checked for the input pair, the sinks, cascodes and top
+sources, and cmfb's sense pairs, tails and mirror.
+
+The table below gives the wiring capacitance of the sense inputs in signoff's extraction of
+charge_amp at 6622e12 (``signoff extract signoff/core.toml charge_amp``). ``layout/coupling.py``
+prints it in every ``make reduced`` and fails when the two sides of one of the first five rows
+differ by more than 0.5 fF. The feedback capacitance is thus 600 fF of MIM and 5.8 fF of wiring
+on either side. The VSS shields raise the inputs' capacitance to VSS, which was 59.3 fF for CIP
+and 64.9 fF for CIM in signoff's extraction at 90fc5f7.
+
+.. list-table:: Wiring capacitance from each sense input, signoff's extraction at 6622e12 (fF)
+   :header-rows: 1
+
+   * - to
+     - CIP
+     - CIM
+   * - own output (VON, VOP)
+     - 5.76
+     - 5.76
+   * - other output
+     - 0.40
+     - 0.40
+   * - RST
+     - 0.56
+     - 0.56
+   * - RSTB
+     - 0.11
+     - 0.11
+   * - VCMFB
+     - 0.29
+     - 0.29
+   * - VSS
+     - 81.23
+     - 81.43
+   * - VDD
+     - 1.95
+     - 1.70
+   * - other input
+     - 3.19
+     - 3.19
+   * - own folding node (F1, F2)
+     - 23.09
+     - 22.94
+   * - TAIL
+     - 112.34
+     - 112.34
 
 Reduced extraction
 ~~~~~~~~~~~~~~~~~~
 
-signoff's extraction gives one MOS instance per drawn finger, dummies included: 380 in
-charge_amp against 34 in its schematic. That doubled the time of a whole-channel time point, so
-the benches of ``signoff/cv_readout.toml`` simulate a reduced netlist, which ``make reduced``
-writes into ``build/reduced`` with ``layout/merge_fingers.py`` from ``signoff extract``. Fingers
-with the same model, width, length, gate, bulk and pair of diffusion nets (drain and source in
-either order) become one finger with the kit's multiplier ``m``. Each finger's junction areas and
-perimeters stay with the net they sit on, and every copy carries the group's mean. Dummies whose
-four terminals sit on one net are dropped, and every capacitor is kept. charge_amp comes down to
-34 devices, cmfb to 11 and chopper to 8. signoff checks the netlist against the schematic in
-every run, and ``signoff/core.toml`` still signs the cells off on its own extraction.
+signoff's extraction gives one MOS instance per drawn finger, dummies included: 365 in charge_amp
+against 22 in its schematic at 6622e12. One instance per finger doubled the time of a
+whole-channel time point, so the benches of ``signoff/cv_readout.toml`` simulate a reduced
+netlist, which ``make reduced`` writes into ``build/reduced`` with ``layout/merge_fingers.py``
+from ``signoff extract``. Fingers with the same model, width, length, gate, bulk and pair of
+diffusion nets (drain and source in either order) become one finger with the kit's multiplier
+``m``. Each finger's junction areas and perimeters stay with the net they sit on, and every copy
+carries the group's mean. Dummies whose four terminals sit on one net are dropped, and every
+capacitor is kept. charge_amp comes down to 22 devices, cmfb to 11 and chopper to 8. signoff
+checks the netlist against the schematic in every run, and ``signoff/core.toml`` still signs the
+cells off on its own extraction.
 
 We first wrote each group as one device of the summed width and finger count, as the
 schematic does. The kit's model card sets an instance's bulk and well resistances from its width

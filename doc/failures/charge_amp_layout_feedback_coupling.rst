@@ -15,3 +15,7 @@ high, which is expected, because every bench simulates the extraction. In CI at 
 sensitivity was 3.313 to 3.316 V/pF and the readout error of the 0.2 pF step 1.65 to 2.06%. The CIM side has 2 fF
 more coupling than the CIP side, a gain mismatch of 0.3% between the halves, which the
 differential reading does not see.
+
+The shrunk halves were given up later, because the wiring's share came from a router and differed
+between the sides. Cint's halves are 300 fF again, and the wiring adds 5.76 fF on either side
+(failure note "Asymmetric wiring from the channel router").

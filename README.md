@@ -149,7 +149,7 @@ Each design failure met so far has a short note under `doc/failures/`.
 | path | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `cv_channel.spice` and `cv_readout.spice` join them |
-| `layout/` | the KLayout script that draws charge_amp, cmfb and chopper from the kit's PCells, and the script that merges the fingers of their extraction |
+| `layout/` | the KLayout script that draws charge_amp, cmfb and chopper from the kit's PCells and their mirrored wiring tables, the script that merges the fingers of their extraction, and the one that compares the sense inputs' wiring capacitance side by side |
 | `model/` | the Python model of the channel, whose parameters the `model` bench measures |
 | `rtl/` | `sar_cal.sv` and the wrapper that ngspice's d_cosim runs in Icarus |
 | `flow/` | the OpenROAD flow script, configuration and constraints of sar_cal, and its figures script |
