@@ -161,7 +161,8 @@ CHANNELS = [
 ]
 
 # Pairs that trade tracks at the centre line: (channel, net leaving the upper track on the P side,
-# net on the lower track, height of the middle track)
+# net on the lower track, height of the middle track). Between CIP and CIM the middle track is
+# their VSS shield, which stops short of the crossing on either side.
 CROSSINGS = [
     (1, "F1", "F2", 1.8),
     (2, "VON", "VOP", 6.0),
