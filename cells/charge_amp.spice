@@ -45,7 +45,7 @@ XMSN2 CIM RST VOP VSS sg13_hv_nmos w=20u l=0.45u ng=5
 XMSP2 CIM RSTB VOP VDD sg13_hv_pmos w=6u l=0.4u ng=3
 
 * No pseudo-resistors: between resets Cint alone holds the charge, and sar_cal re-centres stage one
-* through one parked reset period every 64 excitation periods (design notes, section Continuous operation).
+* through one parked reset period every 256 excitation periods (design notes, section Continuous operation).
 * A subthreshold pseudo-resistor limits at a few pA beyond 0.1 V, so under the ±0.5 V wave it rectified
 * any difference of its two directions into a walk of the centre with no restoring force, and its well
 * sat on the sense input.
