@@ -250,7 +250,8 @@ echo "leak_m_pa = $&leak_m_pa"
 
 
 def gain_range(log):
-    """Input common-mode range, in V, over which the open-loop gain stays within 6 dB of its peak."""
+    """Input common-mode range, in V, over which the open-loop gain stays within 6 dB of its peak,
+    from VSS to VDD at most, and whether each edge is the sweep's end."""
     points = []
     for line in log.splitlines():
         match = re.fullmatch(r"\s*level\s+(\S+)\s+gain\s+(\S+)\s*", line)
@@ -265,8 +266,9 @@ def gain_range(log):
 
 
 def half_gain_edges(points):
-    """Edges of the span about the peak where the gain stays above half of it; an edge that the
-    points never reach raises, because the range would read wider than shown."""
+    """Edges of the span about the peak where the gain stays above half of it. The sweep runs from
+    VSS to VDD, where the inputs must stay anyway, so an edge that it never reaches is taken at the
+    sweep's end, which reads the range narrower than it is."""
     points = sorted(points)
     peak = max(range(len(points)), key=lambda index: points[index][1])
     half = points[peak][1] / 2
@@ -276,11 +278,12 @@ def half_gain_edges(points):
         for index in indices:
             if points[index][1] < half:
                 (x_in, g_in), (x_out, g_out) = points[previous], points[index]
-                return x_in + (half - g_in) * (x_out - x_in) / (g_out - g_in)
+                return x_in + (half - g_in) * (x_out - x_in) / (g_out - g_in), False
             previous = index
-        raise MeasureError("the gain stays within 6 dB of its peak to the end of the sweep")
+        return points[previous][0], True
 
-    return edge(range(peak - 1, -1, -1)), edge(range(peak + 1, len(points)))
+    (low, low_end), (high, high_end) = edge(range(peak - 1, -1, -1)), edge(range(peak + 1, len(points)))
+    return low, high, low_end, high_end
 
 
 def levels(wave, number):
@@ -407,8 +410,8 @@ def main():
     cycle = recentre_periods(RTL.read_text())
     vdd = number(setting("SIGNOFF_VDD"), "SIGNOFF_VDD")
     leak = figures(run_deck(folder, "dc_hold_leak", leak_deck(), header, cells), ["leak_p_pa", "leak_m_pa"])
-    low, high = gain_range(run_deck(folder, "dc_hold_range", range_deck([0.05 * step for step in range(int(vdd / 0.05) + 1)]),
-                                    header, cells))
+    low, high, low_end, high_end = gain_range(run_deck(
+        folder, "dc_hold_range", range_deck([0.05 * step for step in range(int(vdd / 0.05) + 1)]), header, cells))
 
     with ThreadPoolExecutor(len(DELTAS_PF)) as pool:
         list(pool.map(lambda delta: run_deck(folder, f"dc_hold_{delta:+.1f}", hold_deck(delta), header, cells), DELTAS_PF))
@@ -429,6 +432,7 @@ def main():
         print(f"input_low_v_{tag} = {run['input_low']:.4g}")
     print(f"range_low_v = {low:.4g}")
     print(f"range_high_v = {high:.4g}")
+    print(f"range_edges_at_rails = {int(low_end) + int(high_end)}")
     print(f"leak_p_pa = {leak['leak_p_pa']:.4g}")
     print(f"leak_m_pa = {leak['leak_m_pa']:.4g}")
     print(f"cycle_periods = {cycle}")

@@ -355,12 +355,10 @@ have helped, because it would have counted stage one's flicker below 100 kHz, wh
 moves away. The window's gain G takes the density back to 310.0 nV/√Hz, so the estimate moves
 down by 1.3 %. On the reduced extraction of the core the row read 106.7 zF/√Hz in CI at 2a0a547.
 
-The bench holds stage one amplifying with no reset, so its DC point rests on the
-pseudo-resistors' picoampere currents. ngspice finds it only through its transient fallback,
-which signoff notes, and at ss and 85 C the outputs stand about 0.3 V apart (1.469 and 1.174 V)
-where the channel resets them together every period. The input pair's and the sinks'
-transconductances hardly move with that split, and the estimate agreed within 0.2 % between the
-two extractions, whose operating points differ.
+The bench holds stage one amplifying with no reset, where nothing but Cint holds the sense
+inputs. For the operating point it puts 10 GΩ across each Cint, which gives the level a reset
+leaves. Its corner lies at 26 Hz and its current noise of 1.4 fA/√Hz is far below the amplifier's
+at the images, and the operating point now converges by gmin stepping.
 
 Contributions
 ~~~~~~~~~~~~~

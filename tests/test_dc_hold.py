@@ -24,24 +24,23 @@ def test_half_gain_edges_interpolate_on_both_sides():
     # peak 100 at 1.0 V; half is crossed a quarter of the way from 0.4 to 0.2 V and halfway from
     # 1.6 to 1.8 V
     points = [(0.2, 20), (0.4, 60), (0.6, 90), (1.0, 100), (1.4, 90), (1.6, 60), (1.8, 40), (2.0, 10)]
-    low, high = dc_hold.half_gain_edges(points)
+    low, high, low_end, high_end = dc_hold.half_gain_edges(points)
     assert low == pytest.approx(0.35)
     assert high == pytest.approx(1.7)
+    assert (low_end, high_end) == (False, False)
     # order of the points does not matter
-    low2, high2 = dc_hold.half_gain_edges(list(reversed(points)))
+    low2, high2, _, _ = dc_hold.half_gain_edges(list(reversed(points)))
     assert (low2, high2) == pytest.approx((low, high))
 
 
-def test_half_gain_edge_beyond_the_sweep_fails():
-    with pytest.raises(MeasureError):
-        dc_hold.half_gain_edges([(0.0, 80), (1.0, 100), (2.0, 20)])
-    with pytest.raises(MeasureError):
-        dc_hold.half_gain_edges([(0.0, 20), (1.0, 100), (2.0, 80)])
+def test_half_gain_edge_beyond_the_sweep_is_the_sweep_end():
+    assert dc_hold.half_gain_edges([(0.0, 80), (1.0, 100), (2.0, 20)]) == pytest.approx((0.0, 1 + 50 / 80, True, False))
+    assert dc_hold.half_gain_edges([(0.0, 20), (1.0, 100), (2.0, 80)]) == pytest.approx((1 - 50 / 80, 2.0, False, True))
 
 
 def test_gain_range_reads_the_log_and_fails_on_garbage():
     log = "\n".join(f"level {0.5 * index:.4f} gain {gain}" for index, gain in enumerate([10, 60, 100, 60, 10]))
-    assert dc_hold.gain_range(log) == pytest.approx((0.5 * (1 - 10 / 50), 1.5 + 0.5 * 10 / 50))
+    assert dc_hold.gain_range(log)[:2] == pytest.approx((0.5 * (1 - 10 / 50), 1.5 + 0.5 * 10 / 50))
     with pytest.raises(MeasureError):
         dc_hold.gain_range("level 0.1 gain 3\nlevel 0.2 gain 4")
     with pytest.raises(MeasureError):
