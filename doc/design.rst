@@ -366,9 +366,9 @@ Contributions
 ``make noise-split`` runs the noise bench at ss and 85 C and ``benches/noise_split.py`` folds
 each device's own spectrum with the same weights. It sorts stage one's devices by their gate
 and channel nets, not their names, so the extraction and the schematic split alike. The table
-comes from that run at 7cff055 with charge_amp, cmfb and chopper extracted. Each group's
+comes from that run at 5301e25 with charge_amp, cmfb and chopper extracted. Each group's
 "alone" figure is its density over the sensitivity as if nothing else were there, and the
-shares of power add up to the estimate of 106.5 zF/√Hz.
+shares of power add up to the estimate of 106.3 zF/√Hz.
 
 .. list-table::
    :header-rows: 1
@@ -379,44 +379,44 @@ shares of power add up to the estimate of 106.5 zF/√Hz.
      - share of power
      - flicker in the group
    * - input pair
-     - 238.2 nV/√Hz
-     - 79.4 zF/√Hz
+     - 237.4 nV/√Hz
+     - 79.2 zF/√Hz
      - 55.6 %
      - 15 %
    * - folding sinks
-     - 147.8 nV/√Hz
-     - 49.3 zF/√Hz
+     - 147.3 nV/√Hz
+     - 49.2 zF/√Hz
      - 21.4 %
      - 16 %
    * - PMOS current sources above the cascodes
-     - 80.8 nV/√Hz
-     - 27.0 zF/√Hz
-     - 6.4 %
-     - 27 %
+     - 80.6 nV/√Hz
+     - 26.9 zF/√Hz
+     - 6.41 %
+     - 26 %
    * - buffers, their own noise at 1 kHz
      - 76.9 nV/√Hz
-     - 25.6 zF/√Hz
-     - 5.8 %
+     - 25.7 zF/√Hz
+     - 5.83 %
      - 91 %
    * - sample-and-hold switches
      - 57.0 nV/√Hz
      - 19.0 zF/√Hz
-     - 3.2 %
+     - 3.21 %
      - 0
    * - chopper switches
      - 56.7 nV/√Hz
      - 18.9 zF/√Hz
-     - 3.2 %
+     - 3.17 %
      - 0
    * - buffers, back through their input capacitance
      - 56.6 nV/√Hz
      - 18.9 zF/√Hz
-     - 3.1 %
+     - 3.16 %
      - 0
    * - drivers, trim bank and latch
      - 31.3 nV/√Hz
-     - 10.4 zF/√Hz
-     - 0.96 %
+     - 10.5 zF/√Hz
+     - 0.97 %
      - 0
    * - bias cell and VCMO divider
      - 12.2 nV/√Hz
@@ -428,24 +428,19 @@ shares of power add up to the estimate of 106.5 zF/√Hz.
      - 3.0 zF/√Hz
      - 0.08 %
      - 23 %
-   * - pseudo-resistors
-     - 7.3 nV/√Hz
-     - 2.5 zF/√Hz
-     - 0.05 %
-     - 0
-   * - pseudo-resistor replicas and their bias
-     - 4.4 nV/√Hz
-     - 1.5 zF/√Hz
-     - 0.02 %
-     - 0
    * - series resistance of the MIM capacitors
      - 4.3 nV/√Hz
      - 1.4 zF/√Hz
      - 0.02 %
      - 0
-   * - reset switches, stage-one bias, CMFB, tail source, bench sources
-     - 2.1 nV/√Hz
-     - 0.7 zF/√Hz
+   * - bench sources, with the operating point's 10 GΩ
+     - 3.5 nV/√Hz
+     - 1.2 zF/√Hz
+     - 0.01 %
+     - 0
+   * - reset switches, common-mode feedback, stage-one bias, tail source
+     - 1.5 nV/√Hz
+     - 0.5 zF/√Hz
      - under 0.01 %
      -
 
@@ -464,10 +459,10 @@ Noise of single devices
 
 The ``noise_sources`` bench (``make blocks``) checks the kit's noise of the devices that an
 estimate could silently lose. It takes each device's short-circuit current noise from .noise
-and divides it by 4kT·Re(Y), with Y from .ac, or by 2qI for a pseudo-resistor that limits. The
-rhigh unit of the VCMO divider has 0.66 V across it, as in the divider. The pseudo-resistor
-half has its gate on a replica at 5 nA, held by 1 µF. The switch halves are those of the
-chopper and the sample-and-hold, fully on. The runs were made at 7cff055:
+and divides it by 4kT·Re(Y), with Y from .ac. The rhigh unit of the VCMO divider has 0.66 V
+across it, as in the divider. The switch halves are those of the chopper and the
+sample-and-hold, fully on. The runs were made at 7cff055, and the bench's pseudo-resistor
+checks have gone with the pseudo-resistors:
 
 .. list-table::
    :header-rows: 1
@@ -492,26 +487,6 @@ chopper and the sample-and-hold, fully on. The runs were made at 7cff055:
      - 16.9
      - 14.5
      - 22.8
-   * - pseudo-resistor half at zero bias
-     - 9.0 GΩ
-     - 6.6 GΩ
-     - 9.9 GΩ
-     - 11.2 GΩ
-   * - its noise over 4kT·G at 100 Hz
-     - 1.000
-     - 1.000
-     - 0.999
-     - 0.998
-   * - its limit 0.3 V below its source
-     - 2.83 pA
-     - 3.01 pA
-     - 3.08 pA
-     - 2.72 pA
-   * - its noise over 2qI at 100 Hz
-     - 1.040
-     - 1.040
-     - 1.040
-     - 1.040
    * - switch halves, noise over 4kT·G at 1 MHz
      - 1.005 to 1.014
      - 1.000 to 1.011
@@ -520,10 +495,9 @@ chopper and the sample-and-hold, fully on. The runs were made at 7cff055:
 
 Every ratio is near 1, and the resistor's excess at 1 MHz is the tail of its flicker. No
 switch half gives negative noise, and in the noise bench's own run at ss and 85 C no device of
-the channel has a negative density at any frequency. The rhigh divider and the pseudo-resistors
-make noise of the expected size in the channel too, but little of it reaches the estimate. The
-divider's noise is common to both sense inputs, and the pseudo-resistors' current noise is
-integrated on Cint, so it falls as 1/f² towards the images at 200 kHz and above.
+the channel has a negative density at any frequency. The rhigh divider makes noise of the
+expected size in the channel too, but little of it reaches the estimate, because it is common to
+both sense inputs.
 
 Model
 -----

@@ -143,6 +143,47 @@ Figures in that run come from the schematic.
      - ``transfer`` prints ``stage1_centre_mv``, and ``charge_amp_gain`` prints ``out_high_v`` and
        ``out_low_v``. In CI at 5698429 the wave's centre was within 2.9 to 9.7 mV of VCMO, and
        at ff stage one swung 0.894 to 1.992 V inside a linear range of 0.858 to 2.027 V.
+   * - R17
+     - Nothing showed stage one's DC point beyond 70 µs, and the benches' ``.option rshunt=1e12``
+       put about 1.3 pA on every node, which alone drifted the centre at 12 to 14 V/s.
+     - serious
+     - No bench carries a shunt. Stage one is re-centred through one parked reset period every
+       256 periods (1.28 ms), the same sequence as the first normal period, and the dc_hold bench
+       finds the equilibrium of the centre and of the inputs' level from two pushed starts through
+       two re-centrings, with 15 pA injected into one sense input.
+     - The stage1_drift and input_level rows and their mismatch rows (dc_hold, tt, ss, ff and 5
+       samples): @R17_CI@ ``make longrun`` runs 20 ms at tt and ff (design notes, section
+       Continuous operation).
+   * - R18
+     - At ff and 85 C, 4.65 pA flowed into each sense input with no equilibrium of their level
+       shown, and the wells of the pseudo-resistors sat on CIP and CIM.
+     - serious
+     - No well on a sense input: the pseudo-resistors are gone, and no device has its bulk on a
+       node of the DC path, so no well junction needs a diode. The DC current at 85 C is the reset
+       switches' junction leakage, 4.67 pA at ff and 0.90 pA at ss on the schematic, and the
+       re-centring returns the inputs to VCMO every cycle.
+     - The input_level rows with 15 pA injected, three times the worst, and dc_hold at the hot
+       crossings (:doc:`crossings`). The budget is in the design notes, section Continuous
+       operation.
+   * - R19
+     - Headroom was neither gated nor run at slow transistors, 3.0 V, 85 C and the MIM capacitor
+       small, and R1's check read 0.553 V at ff.
+     - serious
+     - The stage1_headroom row: the wave's extremes at ±0.3 pF plus the 50 mV that stage1_drift
+       allows keep 100 mV from the edges of the range where the open-loop gain is within 6 dB of
+       its peak. The crossing ss_hot_mimsmall is added.
+     - The stage1_headroom row at tt, ss and ff: @R19_CI@
+   * - R20
+     - The core's wiring was given by a channel router that placed tracks by first appearance:
+       CIM ran beside VOP and PGP while CIP ran beside quiet nets, and Cint's halves were shrunk
+       to 292.5 fF so the wiring made up the rest.
+     - serious
+     - The wiring comes from hand-written tables of the P half, mirrored into the M half, with CIP
+       and CIM between VSS shields, and the layout script stops when the tables and the devices
+       disagree or a matched pair's centroids differ. Cint's halves are 300 fF of MIM again.
+     - ``layout/coupling.py`` in every ``make reduced``: the couplings from each sense input to
+       the outputs, RST, RSTB and VCMFB are equal on both sides within 0.01 fF (design notes,
+       section Layout).
    * - R21
      - signoff's extraction gives one device per drawn finger (380 MOS in charge_amp against 34 in
        its schematic), which took a whole-channel run from about 9 to 17 ms a time point. CI took
@@ -183,6 +224,22 @@ Figures in that run come from the schematic.
        the tracking window's gain, and ``make noise-split`` splits the estimate by device group.
      - The noise row at ss and 85 C: 106.5 zF/√Hz against 107.9 with the white fold, from the same
        runs at 7cff055 on signoff's extraction (design notes, section Noise).
+   * - R25
+     - A subthreshold pseudo-resistor limits at a few pA beyond 0.1 V, so under the ±0.5 V wave
+       any difference of its two directions walks the centre with no restoring force.
+     - serious
+     - The pseudo-resistors are removed. The re-centring sets the centre and the inputs' level
+       back at every cycle, whatever their offset, so its restoring slope is that of a full
+       reset, and the centre can only walk by the sense inputs' DC current over one cycle.
+     - dc_hold's cycle-map slopes, @R25_CI@ and the failure note on the pseudo-resistors' walk
+       with the runs before the change.
+   * - R26
+     - A 20 ms run reads "settled" on a circuit that walks at 0.2 to 0.3 V/s.
+     - serious
+     - ``make longrun`` prints rates per quarter of each run and per re-centring cycle, from a
+       push at the start, with a 1 kHz sine and a null run that carries the wave with neither leak
+       nor re-centring, and checks the cycle ends against dc_hold's equilibrium.
+     - The long runs in the design notes, section Continuous operation.
    * - R28
      - Merging fingers saves at most about 90 of the 241.5 CPU-minutes, and later rows add more.
      - serious for the project
