@@ -72,13 +72,30 @@ Xch vdd 0 vddd vrefp vrefn vcm ibias clk vdp vdm cip cim outp outm
 Cloadp outp 0 10p
 Cloadm outm 0 10p
 
+* stage one alone in open loop, for the output range where its gain is within 6 dB of its peak
+* A servo on the sink gates holds the output common mode on VCMO, as in the charge_amp_gain bench.
+* open_loop powers it for the DC sweep only, and the transients run with all of its nodes at 0 V.
+.param open_loop=1
+Vdd_ol vdd_ol 0 {open_loop*vdd}
+Iib_ol vdd_ol ib_ol {open_loop*10u}
+Vcmo_ol vcmo_ol 0 {open_loop*0.4*vdd}
+Vinp_ol cip_ol vcmo_ol 0
+Xamp_ol vdd_ol 0 ib_ol cip_ol vcmo_ol vop_ol von_ol vcmfb_ol 0 vdd_ol vcmo_ol charge_amp
+Bservo_ol vcmfb_ol 0 V = {open_loop}*(0.9 + 0.5*tanh(100*((v(vop_ol) + v(von_ol))/2 - v(vcmo_ol))))
+.nodeset v(vop_ol)={0.4*vdd} v(von_ol)={0.4*vdd} v(vcmfb_ol)=1.0 v(ib_ol)=0.9
+
 * the KLU solver and a 5 ns step limit take a third off this run with the same figures. Trapezoidal
 * integration is not used here because it stopped two runs at tt at stage one's reset edges.
 .option klu
 .save v(clk) v(vdp) v(xch.vop) v(xch.von) v(outp) v(outm) v(xch.vcmo)
+.save v(vop_ol) v(von_ol)
 
 .control
 set num_threads=1
+dc Vinp_ol -0.5m 0.5m 4u
+wrdata stage1_gain.dat v(vop_ol) v(von_ol)
+alterparam open_loop = 0
+
 foreach d -300 -150 0 150 300
   alterparam dc = $d
   reset

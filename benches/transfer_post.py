@@ -1,4 +1,4 @@
-"""Sensitivity, nonlinearity, settling and stage-one levels from the transfer bench's runs."""
+"""Sensitivity, nonlinearity, settling, stage-one levels and headroom from the transfer bench's runs."""
 import re
 from pathlib import Path
 
@@ -7,6 +7,12 @@ from measure import MeasureError, crossings, endpoint_fit, read_wrdata, run_post
 COLUMNS = ["clk", "vdp", "vop", "von", "outp", "outm", "vcmo"]
 FULL_SCALE_V = 2.0
 READ_BEFORE_TRACK_S = 50e-9
+GAIN_FILE = "stage1_gain.dat"
+GAIN_DROP_DB = 6.0
+MIN_SWEEP_POINTS = 50
+
+# the stage1_drift row bounds the wave's equilibrium shift to this per side, measured by its own bench
+DRIFT_ALLOWANCE_V = 0.050
 
 
 def measure_run(path):
@@ -41,9 +47,12 @@ def measure_run(path):
         settle = max(settle_time(time, stage_one, down[0], up[0]), settle_time(time, stage_one, up[0], down[1]))
 
     window = [index for index, instant in enumerate(time) if first_fall <= instant <= down[1]]
-    levels = [wave["vop"][index] for index in window] + [wave["von"][index] for index in window]
+    sides = {side: (min(wave[side][index] for index in window), max(wave[side][index] for index in window))
+             for side in ("vop", "von")}
+    high = max(top for _, top in sides.values())
+    low = min(bottom for bottom, _ in sides.values())
     vcmo = sum(wave["vcmo"][index] for index in window) / len(window)
-    return reading, settle, max(levels), min(levels), vcmo
+    return reading, settle, high, low, vcmo, sides
 
 
 def measure_runs(folder):
@@ -55,6 +64,59 @@ def measure_runs(folder):
             raise MeasureError(f"{path}: unexpected name")
         runs[int(match[1]) * 1e-3] = measure_run(path)
     return runs
+
+
+def gain_range(path):
+    """Each output's levels at the two edges of the open-loop sweep's range where the differential gain is
+    within GAIN_DROP_DB of its peak, as {side: (low, high)}."""
+    sweep = read_wrdata(path, ["vop", "von"])
+    inputs = sweep["time"]
+    if len(inputs) < MIN_SWEEP_POINTS:
+        raise MeasureError(f"{path}: {len(inputs)} points, expected at least {MIN_SWEEP_POINTS}")
+    if any(after <= before for before, after in zip(inputs, inputs[1:])):
+        raise MeasureError(f"{path}: the swept input does not rise at every point")
+
+    # slope of VOP - VON between neighbouring points, placed at their midpoints
+    difference = [p - n for p, n in zip(sweep["vop"], sweep["von"])]
+    middles = [0.5 * (before + after) for before, after in zip(inputs, inputs[1:])]
+    slopes = [(difference[index + 1] - difference[index]) / (inputs[index + 1] - inputs[index])
+              for index in range(len(middles))]
+    peak_index = max(range(len(slopes)), key=lambda index: abs(slopes[index]))
+    peak = slopes[peak_index]
+    if peak == 0:
+        raise MeasureError(f"{path}: no gain anywhere in the sweep")
+    threshold = abs(peak) * 10 ** (-GAIN_DROP_DB / 20)
+    # signed as the peak, so a slope of the other sign ends the range too
+    gains = [slope if peak > 0 else -slope for slope in slopes]
+
+    def edge(step):
+        index = peak_index
+        while 0 <= index + step < len(gains) and gains[index + step] >= threshold:
+            index += step
+        outside = index + step
+        if not 0 <= outside < len(gains):
+            raise MeasureError(f"{path}: the gain stays within {GAIN_DROP_DB:g} dB of its peak to the end of the sweep")
+        share = (gains[index] - threshold) / (gains[index] - gains[outside])
+        return middles[index] + share * (middles[outside] - middles[index])
+
+    edges = [edge(-1), edge(+1)]
+    levels = {}
+    for side in ("vop", "von"):
+        ends = [value_at(inputs, sweep[side], instant) for instant in edges]
+        levels[side] = (min(ends), max(ends))
+    return levels
+
+
+def headroom(sides, ranges, drift=DRIFT_ALLOWANCE_V):
+    """Distance in V from each side's wave extremes, widened by the drift allowance, to the edges of its
+    linear range, keyed (side, "high") and (side, "low")."""
+    margins = {}
+    for side in ("vop", "von"):
+        bottom, top = sides[side]
+        range_low, range_high = ranges[side]
+        margins[side, "high"] = range_high - (top + drift)
+        margins[side, "low"] = (bottom - drift) - range_low
+    return margins
 
 
 def main(folder):
@@ -72,6 +134,10 @@ def main(folder):
     low = min(run[3] for run in extremes)
     vcmo = runs[0.0][4]
     offset = runs[0.0][0]
+    sides = {side: (min(run[5][side][0] for run in extremes), max(run[5][side][1] for run in extremes))
+             for side in ("vop", "von")}
+    ranges = gain_range(Path(folder) / GAIN_FILE)
+    margins = headroom(sides, ranges)
 
     print(f"sensitivity_v_per_pf = {sensitivity:.5g}")
     print(f"inl_pct_fs = {100 * abs(worst) / FULL_SCALE_V:.4g}")
@@ -82,6 +148,12 @@ def main(folder):
     print(f"stage1_centre_mv = {1e3 * (0.5 * (high + low) - vcmo):.4g}")
     print(f"offset_mv = {1e3 * offset:.4g}")
     print(f"offset_dc0_ff = {1e3 * offset / sensitivity:.4g}")
+    for side in ("vop", "von"):
+        print(f"range_{side}_low_v = {ranges[side][0]:.4g}")
+        print(f"range_{side}_high_v = {ranges[side][1]:.4g}")
+    for (side, end), margin in margins.items():
+        print(f"headroom_{side}_{end}_mv = {1e3 * margin:.4g}")
+    print(f"headroom_mv = {1e3 * min(margins.values()):.4g}")
 
 
 if __name__ == "__main__":
