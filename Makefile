@@ -69,7 +69,7 @@ noise-split: build reduced
 
 # each block's shortest bench at the crossings of the specification's ranges, eight at a time;
 # the figures go to build/crossings/*.log and, by hand, to doc/crossings.rst
-CROSSINGS := ss_hot ff_hot_lowv ss_bcs ff_wcs
+CROSSINGS := ss_hot ff_hot_lowv ss_bcs ff_wcs ss_hot_mimsmall
 CROSSING_BENCHES := stage1_loop buffer_loop startup pseudo_res blocks_latch blocks_logic noise transfer
 crossings: build reduced
 	mkdir -p build/crossings
