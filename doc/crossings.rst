@@ -2,7 +2,7 @@ Crossings of the specification's ranges
 =======================================
 
 The locked corners pair slow transistors with a cold low supply and fast transistors with a hot
-high supply, each with the passives at the matching extreme. These four crossings are defined in
+high supply, each with the passives at the matching extreme. These five crossings are defined in
 ``signoff/cv_readout.toml`` for ``make crossings`` and judge no row:
 
 .. list-table::
@@ -33,6 +33,11 @@ high supply, each with the passives at the matching extreme. These four crossing
      - 3.6 V
      - 85 C
      - wcs
+   * - ss_hot_mimsmall
+     - ss
+     - 3.0 V
+     - 85 C
+     - resistors and HBT wcs, MIM bcs
 
 Each block's shortest bench ran once at each crossing, on the tree of commit 5698429 with the
 core extracted (``signoff sim signoff/cv_readout.toml BENCH --corner CORNER``). The noise bench
@@ -288,3 +293,90 @@ or less, so the search must end at 200.
 
 The parked driver never steps towards VREFP, the drivers do not park in calibration or in
 normal operation, and the search ends at 200 with CAL_DONE 49.9 µs after RSTN at every corner.
+
+Slow transistors hot with the MIM capacitor small
+-------------------------------------------------
+
+ss_hot_mimsmall is the crossing where stage one has the least room: slow transistors at 3.0 V and
+85 C, where the output range of the folded cascode is narrowest, with Cint 10% small, so the wave
+at ±0.3 pF is 10% larger. The short benches ran there on the tree of b396d22 with every cell from
+its schematic, because the drawn charge_amp of that tree still holds the pseudo-resistors that
+its schematic has dropped. stage1_loop, noise and pseudo_res have not run at this crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ss_hot_mimsmall
+   * - buffer phase margin
+     - ≥ 60°
+     - 71.0°
+   * - start-up after the supplies are valid
+     - ≤ 20 µs
+     - 1.6 µs
+   * - StrongARM decision after the clock
+     -
+     - 1.01 ns
+   * - StrongARM sign errors
+     - 0
+     - 0
+   * - level_up and level_down delay
+     - ≤ 10 ns
+     - 5.4 and 0.8 ns
+   * - sensitivity over ±0.3 pF (MIM at bcs)
+     - reported
+     - 3.741 V/pF
+   * - nonlinearity over ±0.3 pF
+     - ≤ 0.2 %FS at tt and ss
+     - 0.337 %FS
+   * - settling of stage one to 0.1%
+     - ≤ 1 µs
+     - 0.757 µs
+   * - stage-one levels at ±0.3 pF
+     -
+     - 0.663 to 1.784 V
+   * - centre of the stage-one wave from VCMO
+     -
+     - 23.2 mV
+   * - stage-one range within 6 dB of peak gain, each output
+     -
+     - 0.845 to 1.565 V
+   * - stage-one headroom (stage1_headroom, at tt, ss and ff)
+     - ≥ 100 mV
+     - −268.6 mV
+   * - CLK to D1 delay, rising / falling
+     -
+     - 205 / 207 ns
+   * - EX to EXB skew
+     -
+     - 0.03 ns
+   * - stage-one reset in a calibration period, from the falling edge
+     -
+     - 0.208 µs
+   * - PARK in a calibration period
+     -
+     - 0.004 V
+   * - the one park, from the last decision
+     -
+     - 0.41 µs
+   * - parked driver's highest level in that park, VCM
+     -
+     - 1.50 V, 1.50 V
+   * - excitation edge, 10 to 90 %
+     -
+     - 13.4 ns
+   * - clkgen supply
+     -
+     - 7.4 µA
+   * - calibration time, final code
+     - ≤ 60 µs
+     - 49.9 µs, 200
+
+Every block works here, but stage one leaves its linear range. The open-loop gain stays within
+6 dB of its peak only from 0.845 to 1.565 V on each output, while the wave spans 0.663 to 1.784 V,
+so the nonlinearity reaches 0.34 %FS. The low edge is set by the NMOS cascodes, which need about
+0.33 V across them before their output conductance stays low. Their gates come from a strongly
+inverted diode, and in the operating point of the transfer deck's open-loop stage one (schematic,
+b396d22) its voltage rises from 1.374 V at ss to 1.502 V here, and the fold nodes follow it from
+0.380 to 0.515 V. The row's own corners miss as well (design notes, section Stage-one headroom).

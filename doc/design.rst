@@ -172,6 +172,62 @@ one breakpoint a rounding error from the present time at its fourth rising edge,
 stopped there (``doc/failures/timestep_too_small.rst``). ``make stoprate`` counts such stops
 over 24 mismatch seeds at tt and ss.
 
+Stage-one headroom
+~~~~~~~~~~~~~~~~~~
+
+A reading is linear only while both stage-one outputs stay where the amplifier still has most of
+its gain. We take that range as the outputs' levels at the two edges of the region where the
+open-loop differential gain is within 6 dB of its peak, and the headroom as the least distance
+from the wave to those edges. The transfer deck finds the range at its own corner before its
+transients. A second charge_amp, in open loop with its inputs at 0.4·VDD and its output common
+mode held there by a servo on the sink gates, is swept over ±0.5 mV of differential input in
+4 µV steps. The post script takes the slope of VOP − VON between the points, walks out from the
+peak to where the slope falls 6 dB, and reads each output at both edges. The wave's extremes are
+taken on each output over the two held phases at dC = ±0.3 pF. Each is widened by 50 mV, which is
+the limit of the stage1_drift row on the equilibrium shift of the wave, because benches share no
+results. The headroom is the least of the four distances (each output, high and low), and the
+stage1_headroom row holds it at 100 mV or more at tt, ss and ff. The open-loop instance is
+unpowered through the transients, and the whole run at tt took 309.6 CPU-seconds against 306.7
+without the sweep (schematic).
+
+For example, at tt the wave reaches down to 0.813 V and the gain is 6 dB down at 0.764 V, so with
+the 50 mV allowance the two overlap and the headroom is −2.0 mV. The figures below come from
+``signoff sim`` of the transfer bench at b396d22 with every cell from its schematic, whose Cint is
+about 15 fF smaller than the extraction's, so its wave is about 3 % larger. ss_hot_mimsmall is
+the crossing of slow transistors, 3.0 V, 85 C and the MIM capacitor small (:doc:`crossings`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - wave at ±0.3 pF, both outputs
+     - range within 6 dB of peak gain, both outputs
+     - headroom
+   * - tt
+     - 0.813 to 1.836 V
+     - 0.764 to 1.884 V
+     - −2.0 mV
+   * - ss
+     - 0.743 to 1.673 V
+     - 0.663 to 1.747 V
+     - 23.1 mV
+   * - ff
+     - 0.876 to 2.011 V
+     - 0.858 to 2.027 V
+     - −34.8 mV
+   * - ss_hot_mimsmall
+     - 0.663 to 1.784 V
+     - 0.845 to 1.565 V
+     - −268.6 mV
+
+The row is missed at all three of its corners, and far more at the crossing. Because the sweep is differential with the common mode held,
+each output's range is symmetric about VCMO, and both of its edges are set by the NMOS side, the
+cascode of whichever output is low. The hv NMOS cascode needs about 0.33 V across it before its
+output conductance stays low, and it stands on fold nodes at 0.38 to 0.52 V, which the folding
+sinks need because they are close to the edge of saturation themselves. The PMOS side has room
+to spare above the range. The fold nodes are highest when hot, because the diode that biases the
+cascode gates is strongly inverted and its voltage rises with temperature.
+
 Noise
 -----
 
