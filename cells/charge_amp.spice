@@ -7,7 +7,7 @@ XMNB0 IB IB VSS VSS sg13_hv_nmos w=2u l=1u ng=1            $ 10 uA diode
 XMNB1 BP IB VSS VSS sg13_hv_nmos w=4u l=1u ng=1            $ 20 uA into the PMOS diode
 XMPB0 BP BP VDD VDD sg13_hv_pmos w=6.6u l=1u ng=1          $ 20 uA, same density as tail and tops
 XMPB1 CN BP VDD VDD sg13_hv_pmos w=3.3u l=1u ng=1          $ 10 uA
-XMNB2 CN CN VSS VSS sg13_hv_nmos w=1u l=3u ng=1            $ weak diode puts the fold nodes near 0.45 V
+XMNB2 CN CN VSS VSS sg13_hv_nmos w=2u l=3u ng=1            $ weak diode puts the fold nodes near 0.4 V
 XMNB3 CP IB VSS VSS sg13_hv_nmos w=2u l=1u ng=1            $ 10 uA
 XMPB2 CP CP VDD VDD sg13_hv_pmos w=2u l=2u ng=1            $ weak diode leaves about 0.45 V across the tops
 
@@ -17,12 +17,12 @@ XMP1 F1 CIP TAIL TAIL sg13_hv_pmos w=1000u l=0.5u ng=100   $ 5.8 mS at 0.45 mA, 
 XMP2 F2 CIM TAIL TAIL sg13_hv_pmos w=1000u l=0.5u ng=100
 
 * folding sinks, driven by the CMFB
-XMN1 F1 VCMFB VSS VSS sg13_hv_nmos w=198u l=4u ng=22       $ 0.55 mA; long, so gm and flicker stay low for noise
-XMN2 F2 VCMFB VSS VSS sg13_hv_nmos w=198u l=4u ng=22
+XMN1 F1 VCMFB VSS VSS sg13_hv_nmos w=396u l=4u ng=44       $ 0.55 mA; long for low gm and flicker, wide for a low VDSAT
+XMN2 F2 VCMFB VSS VSS sg13_hv_nmos w=396u l=4u ng=44
 
 * cascodes
-XMNC1 VON CN F1 VSS sg13_hv_nmos w=80u l=2u ng=8            $ 0.1 mA, long for gm*ro
-XMNC2 VOP CN F2 VSS sg13_hv_nmos w=80u l=2u ng=8
+XMNC1 VON CN F1 VSS sg13_hv_nmos w=240u l=2u ng=24          $ 0.1 mA, long for gm*ro, wide so the output swings to 0.6 V
+XMNC2 VOP CN F2 VSS sg13_hv_nmos w=240u l=2u ng=24
 XMPC1 VON CP T1 VDD sg13_hv_pmos w=40u l=0.5u ng=4          $ 0.1 mA
 XMPC2 VOP CP T2 VDD sg13_hv_pmos w=40u l=0.5u ng=4
 XMPT1 T1 BP VDD VDD sg13_hv_pmos w=33u l=1u ng=3            $ 0.1 mA, 5x the diode
@@ -57,7 +57,7 @@ XCL2 VOP VSS cap_cmim w=90u l=90u
 * CMFB compensation
 * The sink gates form a high-impedance node, so the CM loop is Miller compensated
 * here. The caps cancel for differential signals and act as part of the load.
-XCC1 VOP VCMFB cap_cmim w=42u l=42u                         $ 2.6 pF, for the longer sinks' gate load
-XCC2 VON VCMFB cap_cmim w=42u l=42u
+XCC1 VOP VCMFB cap_cmim w=46u l=46u                         $ 3.1 pF, for the wide sinks' gate load
+XCC2 VON VCMFB cap_cmim w=46u l=46u
 
 .ends charge_amp
