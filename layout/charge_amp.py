@@ -33,8 +33,8 @@ def pair(a, b, pattern):
 
 
 # devices, in units where a device is split
-XMN1 = fet("XMN1", "F1", "VCMFB", "VSS", 99, 4, 11)
-XMNC1 = fet("XMNC1", "VON", "CN", "F1", 20, 2, 2)
+XMN1 = fet("XMN1", "F1", "VCMFB", "VSS", 198, 4, 11)
+XMNC1 = fet("XMNC1", "VON", "CN", "F1", 60, 2, 6)
 XMSN1 = fet("XMSN1", "CIP", "RST", "VON", 20, 0.45, 5)
 XMP1 = fet("XMP1", "F1", "CIP", "TAIL", 100, 0.5, 10)
 XMPT1 = fet("XMPT1", "T1", "BP", "VDD", 11, 1)
@@ -46,7 +46,7 @@ TOP_DUMMY = fet("dummy", "VDD", "VDD", "VDD", 11, 1)
 
 XMNB0 = fet("XMNB0", "IB", "IB", "VSS", 2, 1)
 XMNB1 = fet("XMNB1", "BP", "IB", "VSS", 4, 1)
-XMNB2 = fet("XMNB2", "CN", "CN", "VSS", 1, 3)
+XMNB2 = fet("XMNB2", "CN", "CN", "VSS", 2, 3)
 XMNB3 = fet("XMNB3", "CP", "IB", "VSS", 2, 1)
 XMPB0 = fet("XMPB0", "BP", "BP", "VDD", 6.6, 1)
 XMPB1 = fet("XMPB1", "CN", "BP", "VDD", 3.3, 1)
@@ -197,10 +197,11 @@ TRUNKS = [
 # tabs down (one MIM may not exceed 5625 um2, MIM.g); its VSS bottom plates on Metal5 shield
 # the wiring below from the VON and VOP plates.
 CINT = 14.09
+CC = 46
 BOTTOM_CAPS = [
     ("XCI1B", "CIP", "VON", -CAP_GAP / 2 - CINT, CINT, CINT, -12.0, -5.0, 0),
     ("XCI1A", "CIP", "VON", -3 * CAP_GAP / 2 - 2 * CINT, CINT, CINT, -27.0, -31.0, 0),
-    ("XCC2", "VON", "VCMFB", -5 * CAP_GAP / 2 - 2 * CINT - 42, 42, 42, -60.0, -53.0, 0),
+    ("XCC2", "VON", "VCMFB", -5 * CAP_GAP / 2 - 2 * CINT - CC, CC, CC, -60.0, -53.0, 0),
 ]
 CL_SIDE = 90
 CL_PIECE = CL_SIDE / 2
