@@ -33,6 +33,8 @@ def pair(a, b, pattern):
 
 
 # devices, in units where a device is split
+# The sinks' fingers are 18 um, twice the schematic's, so that their ABBA row keeps the width of
+# the cell. LVS compares the summed width.
 XMN1 = fet("XMN1", "F1", "VCMFB", "VSS", 198, 4, 11)
 XMNC1 = fet("XMNC1", "VON", "CN", "F1", 60, 2, 6)
 XMSN1 = fet("XMSN1", "CIP", "RST", "VON", 20, 0.45, 5)
@@ -58,7 +60,9 @@ XMPT = fet("XMPT", "TAIL", "BP", "VDD", 297, 1, 27) | {"stubs": 9}   # 0.1 mA a 
 # sources need an empty slot at the centre for that, which holds a dummy. The ABBA sinks mirror
 # onto themselves. Every net of a pair thus reaches both halves and crosses the centre line.
 ROWS = [
-    ("nmos", "VSS", pair(XMN1, XMN2, "ABBA"), UNIT_GAP),
+    # the wider centre keeps the inner sinks' drains clear of the innermost cascode sources, which
+    # land on the same F2 track on the M side
+    ("nmos", "VSS", pair(XMN1, XMN2, "ABBA"), 3.0),
     ("nmos", "VSS", [XMSN1] + pair(XMNC1, XMNC2, "ABBABAAB") + [XMSN2], UNIT_GAP),
     ("nmos", "VSS", [XMNB0, XMNB1, XMNB3, XMNB2], UNIT_GAP),
     ("pmos", "TAIL", [DUMMY] + pair(XMP1, XMP2, "ABBAABBAAB") + [DUMMY], UNIT_GAP),
