@@ -786,13 +786,16 @@ Layout
 charge_amp, cmfb and chopper are drawn by ``layout/core.py`` from the kit's PCells (``make
 layout``). Each half of charge_amp mirrors the other about the vertical centre line, with CIP and
 VON on the left. The input pair is 20 units of ten fingers in two rows, common-centroid and
-interdigitated, with a shorted dummy at each end of each row. The sinks are an ABBA row, the
-cascodes are eight units a device, and the top sources three a device with a dummy in the
-middle slot, so that every pair shares one centroid. The integration, load and Miller capacitors
-sit symmetrically about the centre line. Each half of Cint is a 300 fF MIM square of 14.09 µm,
-and each load capacitor is two halves, because one MIM device may not exceed 5625 µm². cmfb's
-sense pairs are ABBA quads in wells of their own, tied to their tail nodes. The chopper's four
-transmission gates are mirrored, and its outputs cross once in the middle. ``signoff run
+interdigitated, with a shorted dummy at each end of each row. The sinks are an ABBA row of
+units with eleven fingers, the cascodes are four units of six fingers a device (ABBABAAB), and
+the top sources three a device with a dummy in the middle slot, so that every pair shares one
+centroid. The sinks' fingers are 18 µm wide against the schematic's 9 µm, which keeps their row
+within the cell's width, and LVS compares the summed width. The integration, load and Miller
+capacitors sit symmetrically about the centre line. Each half of Cint is a 300 fF MIM square of
+14.09 µm, and each load capacitor is two halves, because one MIM device may not exceed 5625 µm².
+cmfb's sense pairs are ABBA quads in wells of their own, tied to their tail nodes. The chopper's
+four transmission gates are mirrored, and its outputs cross once in the middle. charge_amp is
+210 µm wide and 296.7 µm high (62307 µm² in signoff's run at 3bbd8ed). ``signoff run
 signoff/core.toml`` signs off the three cells (DRC, LVS, capacitance extraction and one row on
 each block alone), and every bench of ``signoff/cv_readout.toml`` simulates their extraction.
 
@@ -819,36 +822,36 @@ lie more than 0.01 µm apart, which is checked for the input pair, the sinks, ca
 sources, and cmfb's sense pairs, tails and mirror.
 
 The table below gives the wiring capacitance of the sense inputs in signoff's extraction of
-charge_amp at 6622e12 (``signoff extract signoff/core.toml charge_amp``). ``layout/coupling.py``
+charge_amp at 3bbd8ed (``signoff extract signoff/core.toml charge_amp``). ``layout/coupling.py``
 prints it in every ``make reduced`` and fails when the two sides of one of the first five rows
 differ by more than 0.5 fF. The feedback capacitance is thus 600 fF of MIM and 5.8 fF of wiring
 on either side. The VSS shields raise the inputs' capacitance to VSS, which was 59.3 fF for CIP
 and 64.9 fF for CIM in signoff's extraction at 90fc5f7.
 
-.. list-table:: Wiring capacitance from each sense input, signoff's extraction at 6622e12 (fF)
+.. list-table:: Wiring capacitance from each sense input, signoff's extraction at 3bbd8ed (fF)
    :header-rows: 1
 
    * - to
      - CIP
      - CIM
    * - own output (VON, VOP)
-     - 5.76
-     - 5.76
+     - 5.77
+     - 5.78
    * - other output
-     - 0.40
-     - 0.40
+     - 0.69
+     - 0.69
    * - RST
-     - 0.56
-     - 0.56
+     - 0.49
+     - 0.48
    * - RSTB
      - 0.11
      - 0.11
    * - VCMFB
-     - 0.29
-     - 0.29
+     - 0.44
+     - 0.44
    * - VSS
-     - 81.23
-     - 81.43
+     - 88.12
+     - 88.31
    * - VDD
      - 1.95
      - 1.70
@@ -856,8 +859,8 @@ and 64.9 fF for CIM in signoff's extraction at 90fc5f7.
      - 3.19
      - 3.19
    * - own folding node (F1, F2)
-     - 23.09
-     - 22.94
+     - 23.24
+     - 23.10
    * - TAIL
      - 112.34
      - 112.34
@@ -865,8 +868,8 @@ and 64.9 fF for CIM in signoff's extraction at 90fc5f7.
 Reduced extraction
 ~~~~~~~~~~~~~~~~~~
 
-signoff's extraction gives one MOS instance per drawn finger, dummies included: 365 in charge_amp
-against 22 in its schematic at 6622e12. One instance per finger doubled the time of a
+signoff's extraction gives one MOS instance per drawn finger, dummies included: 397 in charge_amp
+against 22 in its schematic at 3bbd8ed. One instance per finger doubled the time of a
 whole-channel time point, so the benches of ``signoff/cv_readout.toml`` simulate a reduced
 netlist, which ``make reduced`` writes into ``build/reduced`` with ``layout/merge_fingers.py``
 from ``signoff extract``. Fingers with the same model, width, length, gate, bulk and pair of

@@ -96,11 +96,13 @@ The model's offset rows give the sigma of the offsets that calibration leaves, w
 notes (section Model) refer to dC. signoff notes that the noise bench's operating point comes
 from ngspice's transient fallback (design notes, section Noise).
 
-The drawn core, signed off by `signoff run signoff/core.toml` in the same run (SIGNOFF PASS):
+The drawn core, signed off by `signoff run signoff/core.toml` (SIGNOFF PASS). charge_amp's row
+comes from the run at 3bbd8ed, after stage one was resized, and the other rows from the CI run
+above:
 
 | cell | area | extracted wiring | DRC | LVS | row on the block alone (tt, ss, ff) |
 |---|---|---|---|---|---|
-| charge_amp | 64704 µm² | 2801 fF | clean | match | open-loop gain 83.0 to 83.2 dB (≥ 80 dB) |
+| charge_amp | 62307 µm² | 2273 fF | clean | match | open-loop gain 84.1 to 84.3 dB (≥ 80 dB) |
 | cmfb | 603 µm² | 34 fF | clean | match | supply current 62.7 to 65.0 µA (≤ 100 µA) |
 | chopper | 346 µm² | 42 fF | clean | match | on-resistance 404 to 654 Ω (≤ 1 kΩ) |
 
