@@ -88,12 +88,6 @@ keeps its own temperature of 85 C, as its row does, so at ss_bcs it ran at 85 C.
      - 5.27 µs
      - 6.27 µs
      - 4.55 µs
-   * - pseudo-resistor time constant
-     - ≥ 2.5 ms
-     - 10.2 ms
-     - 8.7 ms
-     - 9.9 ms
-     - 9.2 ms
    * - noise estimate at 85 C
      - ≤ 150 zF/√Hz
      - 107.9 zF/√Hz
