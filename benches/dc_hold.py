@@ -63,18 +63,19 @@ def period_start(number):
 
 
 def pwl_pulse(start, rise, width, level):
-    return f"{start:.6g} 0 {start + rise:.6g} {level} {start + width:.6g} {level} {start + width + rise:.6g} 0"
+    return f"{start:.10g} 0 {start + rise:.10g} {level} {start + width:.10g} {level} {start + width + rise:.10g} 0"
 
 
 def edges(pairs, level):
     """A PWL of 2 ns edges that is high from each start to each end."""
     points = [] if pairs and pairs[0][0] == 0 else ["0 0"]
     for start, end in pairs:
+        # ten digits keep 2 ns edges apart at milliseconds
         if start > 0:
-            points.append(f"{start:.6g} 0 {start + 2e-9:.6g} {level}")
+            points.append(f"{start:.10g} 0 {start + 2e-9:.10g} {level}")
         else:
             points.append(f"0 {level}")
-        points.append(f"{end:.6g} {level} {end + 2e-9:.6g} 0")
+        points.append(f"{end:.10g} {level} {end + 2e-9:.10g} 0")
     return " ".join(points)
 
 

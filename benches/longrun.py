@@ -50,9 +50,27 @@ def run_deck_text(name, delta_pf, leak, recentre, push_mv, periods, cycle):
     leak_p = dc_hold.LEAK if leak and (delta_pf is None or delta_pf >= 0) else 0
     leak_m = dc_hold.LEAK if leak and delta_pf is not None and delta_pf < 0 else 0
     if delta_pf is None:
-        mix = f"0.5 + 0.5*sin({2 * math.pi * SINE_HZ:.8g}*max(time - {dc_hold.period_start(1):.6g}, 0))"
+        mix = f"0.5 + 0.5*sin({2 * math.pi * SINE_HZ:.8g}*max(time - {dc_hold.period_start(1):.10g}, 0))"
+        bridge = f"""* bridge: 4.85 pF branches, 0.3 pF of each input's hangs from a mover at VDM + mix*(VDP - VDM)
+Cpp vdp cip 4.85p
+Cmp vdm cip 4.85p
+Cmm vdm cim 4.85p
+Cpm vdp cim 4.85p
+Bmix mix 0 V = {mix}
+Bmovep movep 0 V = v(vdm) + v(mix)*(v(vdp) - v(vdm))
+Bmovem movem 0 V = v(vdm) + (1 - v(mix))*(v(vdp) - v(vdm))
+Cmovep movep cip 0.3p
+Cmovem movem cim 0.3p
+Cparp cip 0 5p
+Cparm cim 0 5p"""
     else:
-        mix = f"{0.5 + delta_pf / 0.6:.6g}"
+        bridge = f"""* bridge, 5 pF +- dC/2 branches and 5 pF parasitic per sense input
+Cpp vdp cip {5 + delta_pf / 2:.6g}p
+Cmp vdm cip {5 - delta_pf / 2:.6g}p
+Cmm vdm cim {5 + delta_pf / 2:.6g}p
+Cpm vdp cim {5 - delta_pf / 2:.6g}p
+Cparp cip 0 5p
+Cparm cim 0 5p"""
     end = dc_hold.period_start(periods)
     return f"""longrun_{name}: stage one alone for {end * 1e3:.3g} ms
 .include @HEADER@
@@ -71,7 +89,7 @@ Ccm vcm 0 1n
 Ibias vdd ibias 10u
 
 * timing as in dc_hold, with a re-centring every {cycle} periods
-Vex ex 0 pulse(0 {{vdd}} {FIRST_EDGE + 0.5e-6:.6g} 2n 2n 2.498u 5u)
+Vex ex 0 pulse(0 {{vdd}} {FIRST_EDGE + 0.5e-6:.10g} 2n 2n 2.498u 5u)
 Bexb exb 0 V = v(vdd) - v(ex)
 Vrst rst 0 pwl({dc_hold.edges(reset, "{vdd}")})
 Brstb rstb 0 V = v(vdd) - v(rst)
@@ -101,19 +119,7 @@ Choldm von 0 4p
 Clatchp vop 0 20f
 Clatchm von 0 20f
 
-* bridge: 4.85 pF branches, 0.3 pF of each input's hangs from a mover at VDM + mix*(VDP - VDM)
-Cpp vdp cip 4.85p
-Cmp vdm cip 4.85p
-Cmm vdm cim 4.85p
-Cpm vdp cim 4.85p
-Bmix mix 0 V = {mix}
-Bmovep movep 0 V = v(vdm) + v(mix)*(v(vdp) - v(vdm))
-Bmovem movem 0 V = v(vdm) + (1 - v(mix))*(v(vdp) - v(vdm))
-Cmovep movep cip 0.3p
-Cmovem movem cim 0.3p
-Cparp cip 0 5p
-Cparm cim 0 5p
-
+{bridge}
 Ileakp 0 cip {leak_p:.6g}
 Ileakm 0 cim {leak_m:.6g}
 Ipushp 0 cip pwl(0 0 {dc_hold.pwl_pulse(start, 10e-9, dc_hold.PUSH_TIME, f"{push / dc_hold.PUSH_TIME:.6g}")})

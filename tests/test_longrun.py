@@ -77,3 +77,13 @@ def test_deck_of_each_run_has_its_resets():
     quiet = longrun.run_deck_text("null", 0.3, False, False, 0, 2 * 256 + 10, 256)
     assert next(line for line in quiet.splitlines() if line.startswith("Vrst")).count("{vdd}") == 2
     assert "Ileakp 0 cip 0" in quiet
+
+
+def test_pwl_times_increase_over_20_ms():
+    deck = longrun.run_deck_text("plus", 0.3, True, True, 100, 4001, 256)
+    for name in ("Vrst", "Vpark", "Ipushp"):
+        line = next(line for line in deck.splitlines() if line.startswith(name))
+        words = line.split("pwl(")[1].rstrip(")").split()
+        times = [float(word) for word in words[0::2]]
+        assert all(later > earlier for earlier, later in zip(times, times[1:])), name
+        assert times[-1] > 19e-3 or name == "Ipushp"
