@@ -14,7 +14,7 @@ by a successive-approximation search that resolves one bit per excitation period
  | exc_driver |-------->| bridge  |------>|charge_amp| +--------+   | (RTL)   |
  +------------+   VDM   |  +trim  |  CIM  |  + cmfb  |  EX SH RST   +---------+
                         |  bank   |------>|  Cint    |  PARK LCLK    ^       |
-                        +---------+       +----------+               | cmp   | code, cal_en
+                        +---------+       +----------+               | cmp   | code, cal_en, rst_req
                                            VOP | | VON               |       v
                                  +---------+   | +-->  strongarm ----+   level shifters
                      OUTP <------| buffers |<--sample_hold<--chopper
@@ -27,7 +27,9 @@ The excitation drivers apply an antiphase ±1.0 V square wave about VDD/2 to the
 output swings the signal back to DC in step with the excitation, and the sample-and-hold takes it
 just before every excitation edge. A reading is the mean of the two held phases of one period.
 Calibration periods drive the bridge exactly as normal operation does, so the search nulls the
-charge that a reading sees. charge_amp, cmfb and chopper are drawn from the kit's PCells, and
+charge that a reading sees. Between resets only Cint holds stage one's charge, so sar_cal
+re-centres stage one once every 256 periods (1.28 ms) through one parked reset period, while the
+outputs hold their last sample. charge_amp, cmfb and chopper are drawn from the kit's PCells, and
 every bench simulates their extracted layout, with the parallel fingers of each device merged
 (design notes, section Layout). The design is described in
 [doc/design.rst](doc/design.rst), its plan review in [doc/design_review.rst](doc/design_review.rst)
@@ -93,8 +95,7 @@ commit fdbbf7c (`make flow-drc`), flags only the nine global density minimums of
 and the seven metals, with one marker each ([doc/flow.rst](doc/flow.rst)).
 
 The model's offset rows give the sigma of the offsets that calibration leaves, which the design
-notes (section Model) refer to dC. signoff notes that the noise bench's operating point comes
-from ngspice's transient fallback (design notes, section Noise).
+notes (section Model) refer to dC.
 
 The drawn core, signed off by `signoff run signoff/core.toml` (SIGNOFF PASS). charge_amp's row
 comes from the run at 3bbd8ed, after stage one was resized, and the other rows from the CI run
@@ -132,8 +133,9 @@ listed in `signoff/pending`, which CI prints on every run.
 
 Longer runs outside CI: `make stoprate` counts "timestep too small" stops of the channel deck
 over 24 mismatch seeds at tt and ss, `make crossings` runs each block's shortest bench at the
-crossings of the specification's ranges (`doc/crossings.rst`), `make blocks` runs the
-pseudo-resistor, latch, logic and device-noise checks, `make noise-split` splits the noise
+crossings of the specification's ranges (`doc/crossings.rst`), `make longrun` runs stage one
+alone for 20 ms at tt and ff through its re-centrings and prints the centre's drift rates,
+`make blocks` runs the latch, logic and device-noise checks, `make noise-split` splits the noise
 estimate by device group, and `make layout-png` draws the layout pictures.
 `make sar` and `make flow` run sar_cal's Icarus benches and its OpenROAD flow alone, and
 `make flow-drc` runs the kit's whole KLayout DRC on the flow's GDS.
