@@ -293,84 +293,146 @@ Slow transistors hot with the MIM capacitor small
 
 ss_hot_mimsmall is the crossing where stage one has the least room: slow transistors at 3.0 V and
 85 C, where the output range of the folded cascode is narrowest, with Cint 10% small, so the wave
-at ±0.3 pF is 10% larger. The short benches ran there on the tree of b396d22 with every cell from
-its schematic, because the drawn charge_amp of that tree still holds the pseudo-resistors that
-its schematic has dropped. stage1_loop, noise and pseudo_res have not run at this crossing.
+at ±0.3 pF is 10% larger. Its short benches first ran on the tree of b396d22 with every cell from
+its schematic, before charge_amp was resized for headroom, and ran again on the tree of b512592
+with charge_amp, cmfb and chopper from their reduced extraction. The benches without a drawn cell
+(buffer_loop, blocks_latch and blocks_logic) ran only the first time, and nothing they simulate
+changed between the two.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - limit
-     - ss_hot_mimsmall
+     - b396d22, schematic
+     - b512592, extracted
+   * - stage-one phase margin (worst of four states)
+     - ≥ 60°
+     -
+     - 65.9°
+   * - stage-one common-mode phase margin
+     - ≥ 60°
+     -
+     - 67.2°
+   * - noise estimate at 85 C
+     - ≤ 150 zF/√Hz
+     -
+     - 105.4 zF/√Hz
    * - buffer phase margin
      - ≥ 60°
      - 71.0°
+     -
    * - start-up after the supplies are valid
      - ≤ 20 µs
+     - 1.6 µs
      - 1.6 µs
    * - StrongARM decision after the clock
      -
      - 1.01 ns
+     -
    * - StrongARM sign errors
      - 0
      - 0
+     -
    * - level_up and level_down delay
      - ≤ 10 ns
      - 5.4 and 0.8 ns
+     -
    * - sensitivity over ±0.3 pF (MIM at bcs)
      - reported
      - 3.741 V/pF
+     - 3.664 V/pF
    * - nonlinearity over ±0.3 pF
      - ≤ 0.2 %FS at tt and ss
      - 0.337 %FS
+     - 0.013 %FS
    * - settling of stage one to 0.1%
      - ≤ 1 µs
      - 0.757 µs
+     - 0.748 µs
    * - stage-one levels at ±0.3 pF
      -
      - 0.663 to 1.784 V
-   * - centre of the stage-one wave from VCMO
-     -
-     - 23.2 mV
+     - 0.670 to 1.768 V
    * - stage-one range within 6 dB of peak gain, each output
      -
      - 0.845 to 1.565 V
-   * - stage-one headroom (stage1_headroom, at tt, ss and ff)
+     - 0.662 to 1.741 V
+   * - stage-one headroom (stage1_headroom holds it at tt, ss and ff)
      - ≥ 100 mV
      - −268.6 mV
+     - −76.6 mV
+   * - equilibrium shift of the centre a side, nominal and 5 mismatch samples (stage1_drift)
+     - ±50 mV
+     -
+     - −17.5 mV, −18.4 to 18.0 mV
+   * - inputs' margin to the common-mode range, nominal and 5 samples (input_level)
+     - ≥ 100 mV
+     -
+     - 1139 mV, 1137 to 1147 mV
    * - CLK to D1 delay, rising / falling
      -
      - 205 / 207 ns
+     -
    * - EX to EXB skew
      -
      - 0.03 ns
+     -
    * - stage-one reset in a calibration period, from the falling edge
      -
      - 0.208 µs
-   * - PARK in a calibration period
      -
-     - 0.004 V
    * - the one park, from the last decision
      -
      - 0.41 µs
+     -
    * - parked driver's highest level in that park, VCM
      -
      - 1.50 V, 1.50 V
-   * - excitation edge, 10 to 90 %
      -
-     - 13.4 ns
-   * - clkgen supply
-     -
-     - 7.4 µA
    * - calibration time, final code
      - ≤ 60 µs
      - 49.9 µs, 200
+     -
 
-Every block works here, but stage one leaves its linear range. The open-loop gain stays within
-6 dB of its peak only from 0.845 to 1.565 V on each output, while the wave spans 0.663 to 1.784 V,
-so the nonlinearity reaches 0.34 %FS. The low edge is set by the NMOS cascodes, which need about
-0.33 V across them before their output conductance stays low. Their gates come from a strongly
-inverted diode, and in the operating point of the transfer deck's open-loop stage one (schematic,
-b396d22) its voltage rises from 1.374 V at ss to 1.502 V here, and the fold nodes follow it from
-0.380 to 0.515 V. The row's own corners miss as well (design notes, section Stage-one headroom).
+Every block works here, and after the resize stage one stays linear (0.013 %FS), but its
+headroom misses by 177 mV. The open-loop gain stays within 6 dB of its peak from 0.662 to
+1.741 V on each output, while the wave spans 0.670 to 1.768 V and the row adds 50 mV on either
+side. The low edge is set by the NMOS cascodes, which need about 0.33 V across them before their
+output conductance stays low. Their gates come from a strongly inverted diode whose voltage rises
+when hot, and in the operating point of the transfer deck's open-loop stage one (schematic,
+b396d22) the fold nodes rose from 0.380 V at ss to 0.515 V here. The attempts so far are in the
+design notes, section Stage-one headroom, and the figure stands in ``signoff/pending``.
+
+The equilibrium of the centre and of the inputs' level ran at the three other hot crossings as
+well, on the tree of b512592 with the core extracted, each with 15 pA injected into one sense
+input and with the nominal run and five mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ss_hot
+     - ff_hot_lowv
+     - ff_wcs
+   * - equilibrium shift of the centre a side, nominal
+     - ±50 mV
+     - −14.4 mV
+     - −17.5 mV
+     - −14.5 mV
+   * - the same over 5 mismatch samples
+     - ±50 mV
+     - −15.3 to 14.9 mV
+     - −18.7 to 18.3 mV
+     - −15.7 to 15.2 mV
+   * - inputs' margin to the common-mode range, nominal
+     - ≥ 100 mV
+     - 1128 mV
+     - 1038 mV
+     - 1264 mV
+   * - DC current into each sense input (the models' own)
+     -
+     - 0.90 pA
+     - 1.35 pA
+     - 2.26 pA

@@ -274,11 +274,10 @@ stage1_headroom row holds it at 100 mV or more at tt, ss and ff. The open-loop i
 unpowered through the transients, and the whole run at tt took 309.6 CPU-seconds against 306.7
 without the sweep (schematic).
 
-For example, at tt the wave reaches down to 0.813 V and the gain is 6 dB down at 0.764 V, so with
-the 50 mV allowance the two overlap and the headroom is −2.0 mV. The figures below come from
-``signoff sim`` of the transfer bench at b396d22 with every cell from its schematic, whose Cint is
-about 15 fF smaller than the extraction's, so its wave is about 3 % larger. ss_hot_mimsmall is
-the crossing of slow transistors, 3.0 V, 85 C and the MIM capacitor small (:doc:`crossings`).
+The figures below come from ``signoff sim`` of the transfer bench, first at b396d22 with every
+cell from its schematic, and then on the reduced extraction in the CI run at @FINAL@ and, for the
+crossing, at b512592. ss_hot_mimsmall is the crossing of slow transistors, 3.0 V, 85 C and the
+MIM capacitor small (:doc:`crossings`).
 
 .. list-table::
    :header-rows: 1
@@ -287,30 +286,63 @@ the crossing of slow transistors, 3.0 V, 85 C and the MIM capacitor small (:doc:
      - wave at ±0.3 pF, both outputs
      - range within 6 dB of peak gain, both outputs
      - headroom
-   * - tt
+   * - tt, before the resize (schematic)
      - 0.813 to 1.836 V
      - 0.764 to 1.884 V
      - −2.0 mV
-   * - ss
+   * - ss, before the resize (schematic)
      - 0.743 to 1.673 V
      - 0.663 to 1.747 V
      - 23.1 mV
-   * - ff
+   * - ff, before the resize (schematic)
      - 0.876 to 2.011 V
      - 0.858 to 2.027 V
      - −34.8 mV
-   * - ss_hot_mimsmall
+   * - ss_hot_mimsmall, before the resize (schematic)
      - 0.663 to 1.784 V
      - 0.845 to 1.565 V
      - −268.6 mV
+   * - tt (extracted)
+     - 0.826 to 1.816 V
+     - 0.602 to 2.039 V
+     - 172.4 mV
+   * - ss (extracted)
+     -
+     -
+     - 166.1 mV
+   * - ff (extracted)
+     -
+     -
+     - 166.7 mV
+   * - ss_hot_mimsmall (extracted)
+     - 0.670 to 1.768 V
+     - 0.662 to 1.741 V
+     - −76.6 mV
 
-The row is missed at all three of its corners, and far more at the crossing. Because the sweep is differential with the common mode held,
-each output's range is symmetric about VCMO, and both of its edges are set by the NMOS side, the
-cascode of whichever output is low. The hv NMOS cascode needs about 0.33 V across it before its
-output conductance stays low, and it stands on fold nodes at 0.38 to 0.52 V, which the folding
-sinks need because they are close to the edge of saturation themselves. The PMOS side has room
-to spare above the range. The fold nodes are highest when hot, because the diode that biases the
-cascode gates is strongly inverted and its voltage rises with temperature.
+Because the sweep is differential with the common mode held, each output's range is symmetric
+about VCMO, and both of its edges are set by the NMOS side, the cascode of whichever output is
+low. The hv NMOS cascode needs about 0.33 V across it before its output conductance stays low,
+and it stood on fold nodes at 0.38 to 0.52 V, which the folding sinks needed because they were
+close to the edge of saturation themselves. The fold nodes are highest when hot, because the
+diode that biases the cascode gates is strongly inverted and its voltage rises with temperature.
+
+The mend widens the NMOS side. The sinks are twice as wide at the same length, which lowers
+their saturation voltage, the cascodes three times as wide, and the cascode-bias diode twice as
+wide, which puts the fold nodes near 0.4 V. The wider sinks load the common-mode loop's Miller
+node more, so its capacitors grew from 2.6 to 3.1 pF. The open-loop gain went up (84.1 to 84.3 dB
+on the block alone) and the nonlinearity at the crossing fell from 0.34 to 0.013 %FS. The
+stage1_loop margins moved from 71.3 to 69.0° (differential) and from 61.7 to 66.0° (common mode)
+at their worst, and the noise estimate from 106.7 to 109.0 zF/√Hz (CI at 2a0a547 against
+@FINAL@).
+
+The crossing still misses, by 177 mV. Two attempts are recorded. Sizing the NMOS side took it
+from −268.6 to −98.6 mV on the schematic and to −76.6 mV on the extraction, and going further
+dropped the open-loop gain below 80 dB. A study on the
+schematic at b396d22 with the resized charge_amp and the common-mode loop's reference moved from
+0.40 to 0.47 to 0.48·VDD gave about 60 to 66 mV, because the PMOS side then runs out of room as
+well. At this crossing the wave is 10 % larger than at ss while the output range is at its
+narrowest, so the next attempt needs an output common mode set apart from the sense inputs'
+level, or an output stage with more swing. The figure stands in the pending list.
 
 Noise
 -----

@@ -53,39 +53,44 @@ and its use in [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Every figure comes from the sign-off run of CI at commit 2a0a547 on 2026-12-23 (`.ci/run` on a
-clean clone, 837 s and 97.0 CPU-minutes on 8 cores, SIGNOFF PASS for both configurations).
+Every figure comes from the sign-off run of CI at commit @FINAL@ on 2026-12-23 (`.ci/run` on a
+clean clone, @FINAL_TIME@ on 8 cores, SIGNOFF PASS for both configurations).
 "extracted" means that charge_amp, cmfb and chopper were simulated from their extracted layout,
 with the parallel fingers of each device merged, and the other blocks from their schematics.
 Where a row was not measured at every corner, the corners that ran are given.
 
 | row | limit | result | corners | from | status |
 |---|---|---|---|---|---|
-| function_tt: readout error of a 0.2 pF step after calibration | ≤ 10 % | 1.86 % | tt | extracted | met |
-| function | ≤ 10 % | 1.65 to 2.06 % | tt, ss_mimtyp, ff_mimtyp | extracted | met |
-| function_mim_spread (the project's own row) | reported | 10.48 (ss) and 8.59 (ff) % | ss, ff | extracted | reported |
+| function_tt: readout error of a 0.2 pF step after calibration | ≤ 10 % | 1.89 % | tt | extracted | met |
+| function | ≤ 10 % | 1.68 to 2.14 % | tt, ss_mimtyp, ff_mimtyp | extracted | met |
+| function_mim_spread (the project's own row) | reported | 10.75 (ss) and 8.79 (ff) % | ss, ff | extracted | reported |
 | calibration_time | ≤ 60 µs | 49.9 µs | tt, ss, ff | extracted | met |
-| residual_offset | ±20 fF | −0.24 to 5.10 fF | 15 mismatch runs at −1, 0, +1 pF, tt | extracted | met |
-| offset_before_trim | reported | −535.3 to 535.4 fF | the same 15 runs | extracted | reported |
+| residual_offset | ±20 fF | −0.33 to 5.31 fF | 15 mismatch runs at −1, 0, +1 pF, tt | extracted | met |
+| offset_before_trim | reported | −534.9 to 535.9 fF | the same 15 runs | extracted | reported |
 | supply_current | ≤ 3.0 mA | 1.92 mA | tt | extracted | met |
-| sensitivity | 3.135 to 3.465 V/pF | 3.313 to 3.316 V/pF | tt, ss_mimtyp, ff_mimtyp | extracted | met |
-| sensitivity_mim_spread | reported | 3.02 (ss) to 3.67 (ff) V/pF | ss, ff | extracted | reported |
-| settling | ≤ 1 µs | 0.65 to 0.66 µs | tt, ss, ff | extracted | met |
-| nonlinearity | ≤ 0.2 %FS | 0.005 to 0.008 %FS | tt, ss | extracted | met |
-| noise (estimate from .noise) | ≤ 150 zF/√Hz | 106.7 zF/√Hz | ss, 85 C | extracted | met |
-| noise_stretch | ≤ 80 zF/√Hz | 106.7 zF/√Hz | ss, 85 C | extracted | missed (stretch) |
-| stage1_phase_margin (hold path tracking or holding) | ≥ 60° | 71.3 to 71.6° | tt, ss, ff | extracted | met |
-| stage1_cm_phase_margin | ≥ 60° | 61.7 to 64.8° | tt, ss, ff | extracted | met |
+| sensitivity | 3.135 to 3.465 V/pF | 3.306 to 3.310 V/pF | tt, ss_mimtyp, ff_mimtyp | extracted | met |
+| sensitivity_mim_spread | reported | 3.01 (ss) to 3.67 (ff) V/pF | ss, ff | extracted | reported |
+| settling | ≤ 1 µs | 0.66 to 0.69 µs | tt, ss, ff | extracted | met |
+| nonlinearity | ≤ 0.2 %FS | 0.002 to 0.012 %FS | tt, ss | extracted | met |
+| noise (estimate from .noise) | ≤ 150 zF/√Hz | 109.0 zF/√Hz | ss, 85 C | extracted | met |
+| noise_stretch | ≤ 80 zF/√Hz | 109.0 zF/√Hz | ss, 85 C | extracted | missed (stretch) |
+| stage1_phase_margin (hold path tracking or holding) | ≥ 60° | 68.9 to 69.1° | tt, ss, ff | extracted | met |
+| stage1_cm_phase_margin | ≥ 60° | 66.0 to 69.2° | tt, ss, ff | extracted | met |
 | buffer_phase_margin | ≥ 60° | 65.4 to 86.6° | tt, ss, ff | schematic (buffer not drawn) | met |
-| startup (from valid supplies, bias and clkgen running) | ≤ 20 µs | 0.3 to 1.6 µs | tt, ss, ff | extracted | met |
-| model_agreement: model sensitivity against the transistors | ≤ 3 % | 0.06 to 0.22 % | tt, ss, ff | model, and transistors with the core extracted | met |
+| startup (from valid supplies, bias and clkgen running) | ≤ 20 µs | 0.4 to 1.6 µs | tt, ss, ff | extracted | met |
+| stage1_headroom (the project's own row): least distance of the wave at ±0.3 pF plus 50 mV from the range within 6 dB of peak gain | ≥ 100 mV | 166.1 to 172.4 mV | tt, ss, ff | extracted | met |
+| stage1_drift (the project's own row): equilibrium shift of the wave's centre a side, ±0.3 pF, 15 pA into one sense input | ±50 mV | −17.6 to −14.9 mV | tt, ss, ff | extracted | met |
+| stage1_drift_mismatch | ±50 mV | −17.0 to 16.5 mV | 5 mismatch samples, tt | extracted | met |
+| input_level (the project's own row): least distance of the sense inputs' levels from the input pair's range | ≥ 100 mV | 1030 to 1275 mV | tt, ss, ff | extracted | met |
+| input_level_mismatch | ≥ 100 mV | 1249 to 1259 mV | 5 mismatch samples, tt | extracted | met |
+| model_agreement: model sensitivity against the transistors | ≤ 3 % | 0.03 to 0.14 % | tt, ss, ff | model, and transistors with the core extracted | met |
 | bandwidth | ≥ 25 kHz | 88.3 kHz | tt | model | met (stretch) |
-| model_sensitivity (the project's own row) | 3.135 to 3.465 V/pF | 3.310 V/pF | tt | model | met |
-| model_search_offset, model_hold_offset, model_buffer_offset (the project's own rows, sigma) | reported | 3.03, 0.017 and 0.92 mV | 10 mismatch samples, tt | model's block decks, core extracted | reported |
+| model_sensitivity (the project's own row) | 3.135 to 3.465 V/pF | 3.311 V/pF | tt | model | met |
+| model_search_offset, model_hold_offset, model_buffer_offset (the project's own rows, sigma) | reported | 3.75, 0.017 and 0.92 mV | 10 mismatch samples, tt | model's block decks, core extracted | reported |
 | logic_bench: failures of the sar_cal testbench | 0 | 0 | 471 cases | Icarus | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | | Icarus | met |
 | flow_violations | 0 | 0 | slow and fast | OpenROAD flow | met |
-| slack_slow, slack_fast (5 % derate) | ≥ 0 ns | 0.358 ns, 0.115 ns (hold) | slow, fast | OpenROAD flow | met |
+| slack_slow, slack_fast (5 % derate) | ≥ 0 ns | 0.346 ns, 0.113 ns (hold) | slow, fast | OpenROAD flow | met |
 
 flow_violations counts the router's markers, the nets that break the antenna rule and the markers
 of the kit's minimal KLayout DRC deck, run on sar_cal's GDS with its density rules off, because
@@ -97,20 +102,19 @@ and the seven metals, with one marker each ([doc/flow.rst](doc/flow.rst)).
 The model's offset rows give the sigma of the offsets that calibration leaves, which the design
 notes (section Model) refer to dC.
 
-The drawn core, signed off by `signoff run signoff/core.toml` (SIGNOFF PASS). charge_amp's row
-comes from the run at 3bbd8ed, after stage one was resized, and the other rows from the CI run
+The drawn core, signed off by `signoff run signoff/core.toml` (SIGNOFF PASS) in the CI run
 above:
 
 | cell | area | extracted wiring | DRC | LVS | row on the block alone (tt, ss, ff) |
 |---|---|---|---|---|---|
 | charge_amp | 62307 µm² | 2273 fF | clean | match | open-loop gain 84.1 to 84.3 dB (≥ 80 dB) |
-| cmfb | 603 µm² | 34 fF | clean | match | supply current 62.7 to 65.0 µA (≤ 100 µA) |
+| cmfb | 603 µm² | 37 fF | clean | match | supply current 62.7 to 65.0 µA (≤ 100 µA) |
 | chopper | 346 µm² | 42 fF | clean | match | on-resistance 404 to 654 Ω (≤ 1 kΩ) |
 
-The four planted faults were caught in the same run: the buffer's Miller capacitor a hundredth of
-its size by buffer_phase_margin, a typing slip in the input-pair pattern of the layout by LVS, the
-drivers' pull-up source on VCM by model_sensitivity, and sar_cal's comparator sense inverted by
-logic_bench.
+The five planted faults were caught in the same run: the buffer's Miller capacitor a hundredth of
+its size by buffer_phase_margin, a slip in the input-pair pattern of the layout by LVS, the
+drivers' pull-up source on VCM by model_sensitivity, their park switches drawn 10 µm long by
+stage1_drift, and sar_cal's comparator sense inverted by logic_bench.
 
 ## Use
 
