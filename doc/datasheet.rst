@@ -67,7 +67,7 @@ Ports
 Performance
 -----------
 
-The figures come from the sign-off run of CI at commit 2a0a547 (a clean clone, 837 s on 8 cores),
+The figures come from the sign-off run of CI at commit @FINAL@ (a clean clone, @FINAL_WALL@ on 8 cores),
 unless a line names another run. charge_amp, cmfb and chopper were simulated from their
 extracted layout with the parallel fingers of each device merged (design notes, section Layout),
 and the other blocks from their schematics. The corners are tt (3.3 V, 27 C), ss (3.0 V, −40 C)
@@ -84,49 +84,49 @@ with the MIM capacitor typical.
      - max
    * - sensitivity
      - ±0.3 pF, MIM typical (ss_mimtyp, tt, ff_mimtyp)
-     - 3.313 V/pF
-     - 3.314 V/pF
-     - 3.316 V/pF
+     - 3.306 V/pF
+     - 3.308 V/pF
+     - 3.310 V/pF
    * - sensitivity with the MIM spread
      - ss, ff
-     - 3.02 V/pF
+     - 3.01 V/pF
      - 
      - 3.67 V/pF
    * - nonlinearity
      - ±0.3 pF, tt and ss
      - 
-     - 0.005 %FS
-     - 0.008 %FS
+     - 0.012 %FS
+     - 0.012 %FS
    * - settling of stage one to 0.1%
      - tt, ss, ff
-     - 0.647 µs
-     - 0.652 µs
-     - 0.661 µs
+     - 0.658 µs
+     - 0.673 µs
+     - 0.692 µs
    * - input-referred noise (estimate from .noise, folded at the odd harmonics)
      - ss, 85 C
      - 
      - 
-     - 106.7 zF/√Hz
+     - 109.0 zF/√Hz
    * - readout error of a 0.2 pF step after calibration
      - tt, ss_mimtyp, ff_mimtyp
-     - 1.65 %
-     - 1.86 %
-     - 2.06 %
+     - 1.68 %
+     - 1.89 %
+     - 2.14 %
    * - readout error with the MIM spread
      - ss, ff
-     - 8.59 %
+     - 8.79 %
      - 
-     - 10.48 %
+     - 10.75 %
    * - residual offset after calibration
      - −1, 0 and +1 pF imbalance, 5 mismatch samples each, tt
-     - −0.24 fF
+     - −0.33 fF
      - 
-     - 5.10 fF
+     - 5.31 fF
    * - offset before trim
      - the same 15 runs
-     - −535.3 fF
+     - −534.9 fF
      - 
-     - 535.4 fF
+     - 535.9 fF
    * - calibration time after RSTN
      - tt, ss, ff
      - 
@@ -139,14 +139,14 @@ with the MIM capacitor typical.
      - 
    * - stage-one phase margin, differential and common mode, hold path tracking or holding
      - tt, ss, ff
-     - 71.3° and 61.7°
-     - 71.4° and 63.9°
+     - 68.9° and 66.0°
+     - 69.0° and 68.2°
      - 
    * - stage-one closed-loop bandwidth, hold path tracking
      - tt, ss, ff
      - 1.28 MHz
-     - 1.33 MHz
-     - 1.39 MHz
+     - 1.34 MHz
+     - 1.41 MHz
    * - output buffer phase margin (schematic)
      - tt, ss, ff
      - 65.4°
@@ -157,12 +157,35 @@ with the MIM capacitor typical.
      - 
      - 1.6 µs
      - 1.6 µs
+   * - stage-one headroom to the range within 6 dB of peak gain, wave at ±0.3 pF plus 50 mV
+     - tt, ss, ff
+     - 166.1 mV
+     - 172.4 mV
+     - 
+   * - equilibrium shift of the wave's centre a side, ±0.3 pF, 15 pA into one sense input
+     - tt, ss, ff and 5 mismatch samples at tt
+     - −17.6 mV
+     - −15.9 mV
+     - 16.5 mV
+   * - sense inputs' margin to the input pair's common-mode range, same runs
+     - tt, ss, ff and 5 mismatch samples at tt
+     - 1030 mV
+     - 1251 mV
+     - 
 
 The readout error with the MIM spread is measured against 2·Vex·ΔC/0.6 pF, so it is mostly the
 MIM capacitor's own spread of Cint, as the sensitivity's is. The offset before trim is what the
 search cancelled plus what it left, (N − 128) × 5 fF of dC plus the residual offset, and it reads
 about 7% beyond the bench imbalance because of the common-mode step of the sense inputs (design
 notes, section Calibration).
+
+In normal operation sar_cal re-centres stage one once every 256 periods (1.28 ms): one period
+ends in a reset, the next starts with the drivers parked and a half step, and OUTP and OUTM hold
+their last sample through the one sample window that falls inside the reset, so one sample in 512
+is 2.5 µs older than the rest. Between re-centrings only Cint holds stage one's charge, and the
+wave's centre walks by the sense inputs' DC current, the reset switches' junction leakage of at
+most 4.7 pA at 85 C on the schematic. The rows above inject 15 pA into one sense input. The
+design notes (section Continuous operation) give the 20 ms runs of ``make longrun``.
 
 At power-up RSTN must stay low for 20 µs after the supplies, references and IBIAS are valid. The
 startup bench times stage one's output common mode and VCMO from that instant, with the bias
@@ -251,11 +274,12 @@ Calibration logic
 -----------------
 
 sar_cal passes its Icarus testbench (471 cases against the model's calibration equation, every
-code reached, RSTN released at six phases of CLK and asserted again after calibration) with no
-failure, and its reset test with no unknown output. Through the kit's OpenROAD flow at a 20 ns
-clock, far tighter than the 5 µs that it needs, it routes with no violation in 94.6 µm × 94.6 µm
-and keeps 0.358 ns of slack at the slow corner and 0.115 ns at the fast one, both hold, with a
-5 % derate (CI at 2a0a547).
+code reached, RSTN released at six phases of CLK and asserted again after calibration, and
+rst_req checked over two re-centring cycles after each first search) with no failure, and its
+reset test with no unknown output. With the re-centring counter it has 29 flip-flops. Through
+the kit's OpenROAD flow at a 20 ns clock, far tighter than the 5 µs that it needs, it routes with
+no violation in 107.4 µm × 107.4 µm and keeps 0.346 ns of slack at the slow corner and 0.113 ns
+at the fast one, both hold, with a 5 % derate (CI at @FINAL@).
 
 Its DRC in the flow is the kit's minimal KLayout deck with the density rules off, because density
 is met by the chip's fill, and sar_cal has no LVS. The kit's whole DRC with its maximal deck, run

@@ -166,10 +166,13 @@ into CIP and CIM is the junction leakage of the reset switches. At 85 C it is:
      - +0.90 pA
 
 These come from DC operating points of the charge_amp schematic with the sense inputs and
-outputs held at 0.4·VDD and each switch half taken out in turn (commit @COMMIT@). The dc_hold bench
-injects 15 pA, three times the worst total, all into one sense input, which is the worst case for
-the centre. At 15 pA the centre walks 12.7 V/s a side on the schematic at tt, about 16 mV over a
-cycle, against the row's 50 mV.
+outputs held at 0.4·VDD and each switch half taken out in turn (commit 196d182). The schematic
+gives the switches the junction areas that the kit computes from their widths. The extraction's
+drawn areas are smaller, and dc_hold's own operating point of the same kind gives 2.26 pA at ff
+and 0.90 pA at ss_hot (b512592, reduced extraction). The dc_hold bench injects 15 pA, three times
+the schematic's worst total, all into one sense input, which is the worst case for the centre.
+At 15 pA the centre walks 11 to 14 V/s a side, about 15 to 18 mV over a cycle, against the row's
+50 mV.
 
 ``dc_hold`` runs stage one alone (bias, drivers, charge_amp, cmfb, the trim bank at code 128,
 chopper and sample-and-hold) with the bridge at a sustained +0.3 or −0.3 pF and the 15 pA, and no

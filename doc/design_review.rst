@@ -152,7 +152,8 @@ Figures in that run come from the schematic.
        finds the equilibrium of the centre and of the inputs' level from two pushed starts through
        two re-centrings, with 15 pA injected into one sense input.
      - The stage1_drift and input_level rows and their mismatch rows (dc_hold, tt, ss, ff and 5
-       samples): @R17_CI@ ``make longrun`` runs 20 ms at tt and ff (design notes, section
+       samples): −17.6 to −14.9 mV at the corners and −17.0 to 16.5 mV over
+       the samples in CI at @FINAL@, with the core extracted. ``make longrun`` runs 20 ms at tt and ff (design notes, section
        Continuous operation).
    * - R18
      - At ff and 85 C, 4.65 pA flowed into each sense input with no equilibrium of their level
@@ -172,7 +173,10 @@ Figures in that run come from the schematic.
      - The stage1_headroom row: the wave's extremes at ±0.3 pF plus the 50 mV that stage1_drift
        allows keep 100 mV from the edges of the range where the open-loop gain is within 6 dB of
        its peak. The crossing ss_hot_mimsmall is added.
-     - The stage1_headroom row at tt, ss and ff: @R19_CI@
+     - The stage1_headroom row at tt, ss and ff: 166.1 to 172.4 mV in CI at @FINAL@, core
+       extracted, after charge_amp's NMOS side was widened. At ss_hot_mimsmall the figure is
+       −76.6 mV, which stands in the pending list with two attempts (design notes, section
+       Stage-one headroom).
    * - R20
      - The core's wiring was given by a channel router that placed tracks by first appearance:
        CIM ran beside VOP and PGP while CIP ran beside quiet nets, and Cint's halves were shrunk
@@ -231,7 +235,8 @@ Figures in that run come from the schematic.
      - The pseudo-resistors are removed. The re-centring sets the centre and the inputs' level
        back at every cycle, whatever their offset, so its restoring slope is that of a full
        reset, and the centre can only walk by the sense inputs' DC current over one cycle.
-     - dc_hold's cycle-map slopes, @R25_CI@ and the failure note on the pseudo-resistors' walk
+     - dc_hold's cycle-map slopes, within ±0.001 at every corner and sample in CI at @FINAL@ (0 for a full
+       reset, 1 for none), and the failure note on the pseudo-resistors' walk
        with the runs before the change.
    * - R26
      - A 20 ms run reads "settled" on a circuit that walks at 0.2 to 0.3 V/s.

@@ -103,9 +103,9 @@ report and count that disagree all stop the script.
 Results
 -------
 
-The run below is of commit 6362967, on a clean clone, through
-``signoff sim signoff/cv_readout.toml flow``. The flow bench of the CI run at 4cf89c5 gave the
-same slacks and violations in 162 s.
+The run below is the flow bench of the CI run at @FINAL@ on a clean clone, after sar_cal gained
+its re-centring counter (``signoff run signoff/cv_readout.toml``, figures from the flow's own
+metrics).
 
 .. list-table::
    :header-rows: 1
@@ -113,26 +113,26 @@ same slacks and violations in 162 s.
    * - quantity
      - value
    * - die
-     - 94.6 um × 94.6 um (8941 um²)
+     - 107.4 um × 107.4 um (11544 um²)
    * - core
-     - 3348 um², 15 rows
+     - 4899 um², 18 rows
    * - standard cells (without fill)
-     - 93, of which 20 registers, 5 clock buffers and 19 buffers added by repair (port
-       and hold buffers)
-   * - cell area and utilisation
-     - 1597 um², 48%
+     - 131, of which 29 registers, 12 clock buffers and inverters and 23 buffers added by
+       repair
+   * - utilisation
+     - 49 %
    * - setup slack, slow and fast
-     - 13.815 ns, 14.388 ns
+     - 13.253 ns, 14.178 ns
    * - hold slack, slow and fast
-     - 0.358 ns, 0.115 ns
+     - 0.346 ns, 0.113 ns
    * - ``slack_slow_ns``, ``slack_fast_ns``
-     - 0.358 ns, 0.115 ns
+     - 0.346 ns, 0.113 ns
    * - routing DRC, antenna and KLayout DRC markers (minimal deck without density)
      - 0, 0, 0
    * - run time (flow and DRC, two threads)
-     - 135 s
+     - 125 s
 
-Hold sets both figures. The repair after the tree inserted two hold buffers, and the fast corner
+Hold sets both figures. The repair after the tree inserted three hold buffers, and the fast corner
 keeps just the 0.1 ns margin that the repair aims at.
 
 Full DRC
