@@ -47,6 +47,32 @@ LOW_AT = 4.95e-6
 SIGNALS = ["vop", "von", "cip", "cim", "hp", "hn"]
 
 
+# supplies and references from 0 V in 0.5 us, and stage one with its bias and drivers, shared with
+# the long run
+SUPPLIES = """VDD vdd 0 pwl(0 0 0.5u {vdd})
+Vrefp refp_src 0 pwl(0 0 0.5u {vdd/2+1})
+Rrefp refp_src vrefp 20
+Crefp vrefp 0 1n
+Vrefn refn_src 0 pwl(0 0 0.5u {vdd/2-1})
+Rrefn refn_src vrefn 20
+Crefn vrefn 0 1n
+Vcm cm_src 0 pwl(0 0 0.5u {vdd/2})
+Rcm cm_src vcm 20
+Ccm vcm 0 1n
+Ibias vdd ibias 10u
+"""
+
+STAGE_ONE = """Xbias vdd 0 ibias ib_amp ib_cmfb ib_bufp ib_bufm ib_clk vcmo bias
+Rbufp ib_bufp 0 10k
+Rbufm ib_bufm 0 10k
+Rclk ib_clk 0 50k
+XdrvP vdd 0 vrefp vrefn vcm exb park parkb vdp exc_driver
+XdrvM vdd 0 vrefp vrefn vcm ex park parkb vdm exc_driver
+Xamp vdd 0 ib_amp cip cim vop von vcmfb rst rstb vcmo charge_amp
+Xcmfb vdd 0 ib_cmfb vop von vcmo vcmfb cmfb
+"""
+
+
 def recentre_periods(text):
     """The product's re-centring cycle in excitation periods, from sar_cal's parameter."""
     found = re.findall(r"parameter\s+int\s+RECENTRE_PERIODS\s*=\s*(\d+)", text)
@@ -105,18 +131,7 @@ def hold_deck(delta_pf):
 
 * supplies and references ramp up from 0 V in 0.5 us; the whole circuit's operating point does not
 * converge, so the run starts from zero (uic) and from reset
-VDD vdd 0 pwl(0 0 0.5u {{vdd}})
-Vrefp refp_src 0 pwl(0 0 0.5u {{vdd/2+1}})
-Rrefp refp_src vrefp 20
-Crefp vrefp 0 1n
-Vrefn refn_src 0 pwl(0 0 0.5u {{vdd/2-1}})
-Rrefn refn_src vrefn 20
-Crefn vrefn 0 1n
-Vcm cm_src 0 pwl(0 0 0.5u {{vdd/2}})
-Rcm cm_src vcm 20
-Ccm vcm 0 1n
-Ibias vdd ibias 10u
-
+{SUPPLIES}
 * clkgen's outputs as sar_cal's rst_req makes them: EX is CLK delayed 0.5 us, reset from 3.0 us into
 * a reset period to 0.25 us into the next, park in the first 0.5 us of that one, and the
 * sample-and-hold's windows except the one that the reset's period ends in
@@ -130,15 +145,7 @@ Vsh sh 0 pwl({edges(track, "{vdd}")})
 Bshb shb 0 V = v(vdd) - v(sh)
 
 * stage one with its drivers, bank at code 128 and hold path
-Xbias vdd 0 ibias ib_amp ib_cmfb ib_bufp ib_bufm ib_clk vcmo bias
-Rbufp ib_bufp 0 10k
-Rbufm ib_bufm 0 10k
-Rclk ib_clk 0 50k
-XdrvP vdd 0 vrefp vrefn vcm exb park parkb vdp exc_driver
-XdrvM vdd 0 vrefp vrefn vcm ex park parkb vdm exc_driver
-Xamp vdd 0 ib_amp cip cim vop von vcmfb rst rstb vcmo charge_amp
-Xcmfb vdd 0 ib_cmfb vop von vcmo vcmfb cmfb
-Xtrim vdd 0 cip cim vdm vcm 0 0 0 0 0 0 0 vdd trim_bank
+{STAGE_ONE}Xtrim vdd 0 cip cim vdm vcm 0 0 0 0 0 0 0 vdd trim_bank
 Xchop vdd 0 vop von chp chn ex exb chopper
 Xsh vdd 0 chp chn hp hn sh shb sample_hold
 Clatchp vop 0 20f

@@ -76,18 +76,7 @@ Cparm cim 0 5p"""
 .include @HEADER@
 .include @CELLS@
 
-VDD vdd 0 pwl(0 0 0.5u {{vdd}})
-Vrefp refp_src 0 pwl(0 0 0.5u {{vdd/2+1}})
-Rrefp refp_src vrefp 20
-Crefp vrefp 0 1n
-Vrefn refn_src 0 pwl(0 0 0.5u {{vdd/2-1}})
-Rrefn refn_src vrefn 20
-Crefn vrefn 0 1n
-Vcm cm_src 0 pwl(0 0 0.5u {{vdd/2}})
-Rcm cm_src vcm 20
-Ccm vcm 0 1n
-Ibias vdd ibias 10u
-
+{dc_hold.SUPPLIES}
 * timing as in dc_hold, with a re-centring every {cycle} periods
 Vex ex 0 pulse(0 {{vdd}} {FIRST_EDGE + 0.5e-6:.10g} 2n 2n 2.498u 5u)
 Bexb exb 0 V = v(vdd) - v(ex)
@@ -96,15 +85,7 @@ Brstb rstb 0 V = v(vdd) - v(rst)
 Vpark park 0 pwl({dc_hold.edges(park, "{vdd}")})
 Bparkb parkb 0 V = v(vdd) - v(park)
 
-Xbias vdd 0 ibias ib_amp ib_cmfb ib_bufp ib_bufm ib_clk vcmo bias
-Rbufp ib_bufp 0 10k
-Rbufm ib_bufm 0 10k
-Rclk ib_clk 0 50k
-XdrvP vdd 0 vrefp vrefn vcm exb park parkb vdp exc_driver
-XdrvM vdd 0 vrefp vrefn vcm ex park parkb vdm exc_driver
-Xamp vdd 0 ib_amp cip cim vop von vcmfb rst rstb vcmo charge_amp
-Xcmfb vdd 0 ib_cmfb vop von vcmo vcmfb cmfb
-* the bank at code 128 as its capacitors: the switches carry no DC current to the sense inputs and
+{dc_hold.STAGE_ONE}* the bank at code 128 as its capacitors: the switches carry no DC current to the sense inputs and
 * were half of this run's devices
 XbankPd cip vdm cap_cmim w=28.960u l=29.360u
 XbankPc cip vcm cap_cmim w=28.845u l=29.245u
