@@ -196,7 +196,48 @@ and the models' own leakage can move. It prints rates, and checks the cycle ends
 runs against dc_hold's equilibrium at the same corner. ``--before`` leaves the re-centring out, for
 the netlist before it.
 
-@LONGRUN_TABLE@
+The runs below are ``make longrun`` at 17ccd37, 20 ms each, with
+charge_amp, cmfb and chopper from their reduced extraction. The cycle rate is the worst over the
+15 re-centring cycles, and the cycle end is the centre a side in the last period before a request,
+as the mean over the cycles after the first; the first cycle starts from the push.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - tt
+     - ff (3.6 V, 85 C)
+   * - +0.3 pF, 15 pA into CIP, pushed 100 mV: rate in each cycle
+     - 12.42 V/s
+     - 13.72 V/s
+   * - the same: cycle end, first cycle and the mean of the rest
+     - 114.6 mV, 15.72 mV
+     - 127.0 mV, 17.39 mV
+   * - dc_hold's equilibrium at the same corner, +0.3 pF
+     - 15.65 mV
+     - 17.40 mV
+   * - −0.3 pF, 15 pA into CIM, pushed −100 mV: cycle end, the mean after the first
+     - −15.74 mV
+     - −17.40 mV
+   * - dc_hold's equilibrium at the same corner, −0.3 pF
+     - −15.91 mV
+     - −17.63 mV
+   * - 0.3 pF sine at 1 kHz, 15 pA into CIP: rate in each cycle, worst cycle end
+     - 12.38 V/s, 15.76 mV
+     - 13.72 V/s, 17.46 mV
+   * - null run (+0.3 pF, no leak, no re-centring): rate over each quarter
+     - 0.032 to 0.033 V/s
+     - below 0.001 V/s
+   * - null run: centre at the start and after 20 ms
+     - −0.008 mV, 0.64 mV
+     - −0.010 mV, −0.005 mV
+
+The pushed start is gone after the first re-centring, every later cycle repeats the one before
+it within 0.02 mV, and the 20 sine cycles do not change the walk. The long runs' cycle ends agree
+with dc_hold's equilibrium within 0.23 mV. The null run shows that the solver and the models'
+own leakage move the centre by at most 0.033 V/s, under 0.3 % of the walk that the injected leak
+gives. Before the re-centring the same bench walked for the whole 20 ms (the failure note on the
+pseudo-resistors' walk).
 
 Blocks
 ------
