@@ -104,59 +104,77 @@ CPU time after the verdicts.
      - 898 s
      - SIGNOFF PASS for both configurations, exit 0, 105.6 CPU-minutes, with the same table of
        figures as the seventeenth run
+   * - nineteenth
+     - the re-centring, dc_hold with its rows and fault, the headroom row, the hand-drawn wiring
+       and the resized stage one (7307557)
+     - 2308 s
+     - SIGNOFF FAIL for cv_readout only because the pending list still named stage1_headroom,
+       which was met; every row and fault passed. 141 CPU-minutes, with eight 20 ms long runs
+       and then the crossing benches sharing the machine throughout
+   * - twentieth
+     - the pending row mended, documents (d1285e5)
+     - 825 s
+     - SIGNOFF PASS for both configurations, exit 0, 100.3 CPU-minutes (user 5976.6 s, system
+       43.0 s), on a machine of its own, with the same figures as the nineteenth run
 
-The seventeenth run took 837 s on 8 cores and 97.0 CPU-minutes of user and system time, which on
-a 2-core machine is about 49 minutes of simulation. The table gives each bench's CPU from its
-run logs, as CI printed it, for the sixteenth and seventeenth runs. The same benches took 28 %
-more CPU in the sixteenth run than in the fifteenth with the same netlists and decks, so a
-bench's CPU moves by that much with the load of the host. The resumed transient takes about a
-seventh off the channel's time points (section Time points of the channel below), and the rest
-of the difference between the two runs is the host's load. The worst of the three runs, the
-sixteenth, still kept 40 s under the 20 minutes and 11 CPU-minutes under the 150.
+The twentieth run took 825 s on 8 cores and 100.3 CPU-minutes of user and system time, which on
+a 2-core machine is about 50 minutes of simulation. The table gives each bench's CPU from its run
+logs, as CI printed it, for the seventeenth and twentieth runs. dc_hold is new, and its 8 runs
+take 7.2 CPU-minutes against the 15 it may use. The three runs of dc_hold that its planted fault
+repeats at tt, ss and ff are not in the table, and the four faults took 62 s of wall time in all.
+The transfer and channel benches are about as fast as before, because the resized charge_amp
+comes down to 22 devices in the reduced extraction against 34, which pays for the transfer
+deck's open-loop copy of charge_amp. A bench's CPU moves by up to 30 % with the load of the host,
+as the sixteenth run showed, and the nineteenth run, with eight long runs beside it, took
+141 CPU-minutes for the same benches.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - runs
-     - CPU, sixteenth run (aa238eb)
-     - CPU, this run (2a0a547)
+     - CPU, seventeenth run (2a0a547)
+     - CPU, twentieth run (d1285e5)
    * - channel
      - 20
-     - 5023 s
      - 3348 s
+     - 3227 s
    * - transfer
      - 5
-     - 1649 s
      - 1288 s
+     - 1310 s
+   * - dc_hold
+     - 8
+     -
+     - 431 s
    * - model
      - 3
-     - 592 s
      - 435 s
+     - 392 s
    * - flow
      - 1
-     - 270 s
      - 226 s
+     - 59 s
    * - model_offsets
      - 10
-     - 198 s
      - 159 s
+     - 136 s
    * - startup
      - 3
-     - 334 s
      - 149 s
+     - 122 s
    * - stage1_loop
      - 3
-     - 43 s
      - 40 s
+     - 26 s
    * - model_blocks
      - 1
-     - 33 s
      - 22 s
+     - 20 s
    * - noise
      - 1
-     - 25 s
      - 17 s
+     - 3 s
    * - buffer_loop
      - 3
      - 1 s
@@ -164,12 +182,15 @@ sixteenth, still kept 40 s under the 20 minutes and 11 CPU-minutes under the 150
    * - sar
      - 1
      - 0 s
-     - 0 s
+     - 1 s
    * - all benches
-     - 51
-     - 8169 s
+     - 59 in the twentieth run
      - 5684 s
+     - 5729 s
 
+``make longrun`` is outside CI. Its four 20 ms runs at a corner took 7165 s (ff) and 7586 s (tt)
+of CPU at 17ccd37, on a machine shared with CI and the crossing benches, so about two CPU-hours
+a corner.
 
 Reduced extraction against signoff's
 ------------------------------------

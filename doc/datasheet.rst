@@ -67,7 +67,7 @@ Ports
 Performance
 -----------
 
-The figures come from the sign-off run of CI at commit @FINAL@ (a clean clone, @FINAL_WALL@ on 8 cores),
+The figures come from the sign-off run of CI at commit d1285e5 (a clean clone, 825 s on 8 cores),
 unless a line names another run. charge_amp, cmfb and chopper were simulated from their
 extracted layout with the parallel fingers of each device merged (design notes, section Layout),
 and the other blocks from their schematics. The corners are tt (3.3 V, 27 C), ss (3.0 V, −40 C)
@@ -265,9 +265,9 @@ threshold less stage one's level after the calibration reset (2.92 mV), the samp
 (0.016 mV) and the buffers' (0.92 mV), from 10 mismatch samples of the ``model_offsets`` bench
 at tt (``signoff sim``, 58337b7, extracted). Referred to dC they give 0.52 fF, mostly from the
 latch, and the model's residual offset at ±3 sigma lies between −1.56 and 6.57 fF at tt. In CI
-at 2a0a547 the same bench gave 3.03, 0.017 and 0.92 mV, a sigma of 0.54 fF and bounds of −1.60
-and 6.61 fF. The transistors gave −0.24 to 5.10 fF in
-their 15 runs (residual_offset row above, CI at 2a0a547, on the reduced extraction, whose input
+at d1285e5 the same bench gave 3.75, 0.017 and 0.92 mV, a sigma of 0.63 fF and bounds of −1.90
+and 6.90 fF. The transistors gave −0.33 to 5.31 fF in
+their 15 runs (residual_offset row above, CI at d1285e5, on the reduced extraction, whose input
 pair draws a larger offset than its fingers do).
 
 Calibration logic
@@ -279,7 +279,7 @@ rst_req checked over two re-centring cycles after each first search) with no fai
 reset test with no unknown output. With the re-centring counter it has 29 flip-flops. Through
 the kit's OpenROAD flow at a 20 ns clock, far tighter than the 5 µs that it needs, it routes with
 no violation in 107.4 µm × 107.4 µm and keeps 0.346 ns of slack at the slow corner and 0.113 ns
-at the fast one, both hold, with a 5 % derate (CI at @FINAL@).
+at the fast one, both hold, with a 5 % derate (CI at d1285e5).
 
 Its DRC in the flow is the kit's minimal KLayout deck with the density rules off, because density
 is met by the chip's fill, and sar_cal has no LVS. The kit's whole DRC with its maximal deck, run
@@ -304,7 +304,7 @@ run; ``make channel`` writes it again.
 
 .. image:: model_tt.png
 
-The model at tt from the parameters of the model bench (CI at 2a0a547, extracted),
+The model at tt from the parameters of the model bench (CI at d1285e5, extracted),
 written by ``doc/plot_model.py`` (``make plots``). On the left, the response of a reading to dC
 up to 400 kHz, with the Nyquist frequency of the readings (100 kHz) and their rate (200 kHz)
 marked and dots at 25 kHz and at its image, 175 kHz. On the right, stage one's output noise

@@ -283,7 +283,9 @@ of the locked limits. ``transfer`` holds the code at 128 and reads the held outp
 the parked reset before the first normal edge. The dC is set inside that parked window, through bench capacitors whose bottom plates move from the mean
 of VDP and VDM towards one of them, so the five runs of a corner share one start-up.
 ``channel`` runs the whole circuit with sar_cal in Icarus through d_cosim, from reset release
-through calibration to a readout of a 0.2 pF step in dC. ``noise`` estimates the input-referred
+through calibration to a readout of a 0.2 pF step in dC. ``dc_hold`` finds where the wave's
+centre and the sense inputs' level settle under the re-centring (section Continuous operation).
+``noise`` estimates the input-referred
 noise from .noise, and ``stage1_loop`` and ``buffer_loop`` give the phase margins. stage1_loop
 loads stage one as the channel does, with the hold capacitors behind the chopper and the
 sample-and-hold and the buffers after them, and takes the worst margin of four states: amplifying
@@ -319,7 +321,7 @@ unpowered through the transients, and the whole run at tt took 309.6 CPU-seconds
 without the sweep (schematic).
 
 The figures below come from ``signoff sim`` of the transfer bench, first at b396d22 with every
-cell from its schematic, and then on the reduced extraction in the CI run at @FINAL@ and, for the
+cell from its schematic, and then on the reduced extraction in the CI run at d1285e5 and, for the
 crossing, at b512592. ss_hot_mimsmall is the crossing of slow transistors, 3.0 V, 85 C and the
 MIM capacitor small (:doc:`crossings`).
 
@@ -377,7 +379,7 @@ node more, so its capacitors grew from 2.6 to 3.1 pF. The open-loop gain went up
 on the block alone) and the nonlinearity at the crossing fell from 0.34 to 0.013 %FS. The
 stage1_loop margins moved from 71.3 to 69.0° (differential) and from 61.7 to 66.0° (common mode)
 at their worst, and the noise estimate from 106.7 to 109.0 zF/√Hz (CI at 2a0a547 against
-@FINAL@).
+d1285e5).
 
 The crossing still misses, by 177 mV. Two attempts are recorded. Sizing the NMOS side took it
 from −268.6 to −98.6 mV on the schematic and to −76.6 mV on the extraction, and going further
@@ -485,7 +487,7 @@ density at ss and 85 C from 314.3 to 326.3 nV/√Hz. The images lie 400 kHz apar
 integral from 100 kHz gave the first of them only 300 kHz of band. Starting it lower would not
 have helped, because it would have counted stage one's flicker below 100 kHz, which the chopper
 moves away. The window's gain G takes the density back to 310.0 nV/√Hz, so the estimate moves
-down by 1.3 %. On the reduced extraction of the core the row read 106.7 zF/√Hz in CI at 2a0a547.
+down by 1.3 %. On the reduced extraction of the core the row read 106.7 zF/√Hz in CI at 2a0a547, and 109.0 zF/√Hz at d1285e5 after stage one was resized.
 
 The bench holds stage one amplifying with no reset, where nothing but Cint holds the sense
 inputs. For the operating point it puts 10 GΩ across each Cint, which gives the level a reset

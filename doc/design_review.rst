@@ -153,7 +153,7 @@ Figures in that run come from the schematic.
        two re-centrings, with 15 pA injected into one sense input.
      - The stage1_drift and input_level rows and their mismatch rows (dc_hold, tt, ss, ff and 5
        samples): −17.6 to −14.9 mV at the corners and −17.0 to 16.5 mV over
-       the samples in CI at @FINAL@, with the core extracted. ``make longrun`` runs 20 ms at tt and ff (design notes, section
+       the samples in CI at d1285e5, with the core extracted. ``make longrun`` runs 20 ms at tt and ff (design notes, section
        Continuous operation).
    * - R18
      - At ff and 85 C, 4.65 pA flowed into each sense input with no equilibrium of their level
@@ -173,7 +173,7 @@ Figures in that run come from the schematic.
      - The stage1_headroom row: the wave's extremes at ±0.3 pF plus the 50 mV that stage1_drift
        allows keep 100 mV from the edges of the range where the open-loop gain is within 6 dB of
        its peak. The crossing ss_hot_mimsmall is added.
-     - The stage1_headroom row at tt, ss and ff: 166.1 to 172.4 mV in CI at @FINAL@, core
+     - The stage1_headroom row at tt, ss and ff: 166.1 to 172.4 mV in CI at d1285e5, core
        extracted, after charge_amp's NMOS side was widened. At ss_hot_mimsmall the figure is
        −76.6 mV, which stands in the pending list with two attempts (design notes, section
        Stage-one headroom).
@@ -235,7 +235,7 @@ Figures in that run come from the schematic.
      - The pseudo-resistors are removed. The re-centring sets the centre and the inputs' level
        back at every cycle, whatever their offset, so its restoring slope is that of a full
        reset, and the centre can only walk by the sense inputs' DC current over one cycle.
-     - dc_hold's cycle-map slopes, within ±0.001 at every corner and sample in CI at @FINAL@ (0 for a full
+     - dc_hold's cycle-map slopes, within ±0.001 at every corner and sample in CI at d1285e5 (0 for a full
        reset, 1 for none), and the failure note on the pseudo-resistors' walk
        with the runs before the change.
    * - R26

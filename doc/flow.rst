@@ -103,7 +103,7 @@ report and count that disagree all stop the script.
 Results
 -------
 
-The run below is the flow bench of the CI run at @FINAL@ on a clean clone, after sar_cal gained
+The run below is the flow bench of the CI run at d1285e5 on a clean clone, after sar_cal gained
 its re-centring counter (``signoff run signoff/cv_readout.toml``, figures from the flow's own
 metrics).
 
@@ -130,7 +130,7 @@ metrics).
    * - routing DRC, antenna and KLayout DRC markers (minimal deck without density)
      - 0, 0, 0
    * - run time (flow and DRC, two threads)
-     - 125 s
+     - 83 s
 
 Hold sets both figures. The repair after the tree inserted three hold buffers, and the fast corner
 keeps just the 0.1 ns margin that the repair aims at.

@@ -53,8 +53,8 @@ and its use in [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Every figure comes from the sign-off run of CI at commit @FINAL@ on 2026-12-23 (`.ci/run` on a
-clean clone, @FINAL_TIME@ on 8 cores, SIGNOFF PASS for both configurations).
+Every figure comes from the sign-off run of CI at commit d1285e5 on 2026-12-23 (`.ci/run` on a
+clean clone, 825 s and 100.3 CPU-minutes on 8 cores, SIGNOFF PASS for both configurations).
 "extracted" means that charge_amp, cmfb and chopper were simulated from their extracted layout,
 with the parallel fingers of each device merged, and the other blocks from their schematics.
 Where a row was not measured at every corner, the corners that ran are given.
@@ -138,7 +138,8 @@ listed in `signoff/pending`, which CI prints on every run.
 Longer runs outside CI: `make stoprate` counts "timestep too small" stops of the channel deck
 over 24 mismatch seeds at tt and ss, `make crossings` runs each block's shortest bench at the
 crossings of the specification's ranges (`doc/crossings.rst`), `make longrun` runs stage one
-alone for 20 ms at tt and ff through its re-centrings and prints the centre's drift rates,
+alone for 20 ms at tt and ff through its re-centrings and prints the centre's drift rates
+(about two CPU-hours a corner, four runs side by side),
 `make blocks` runs the latch, logic and device-noise checks, `make noise-split` splits the noise
 estimate by device group, and `make layout-png` draws the layout pictures.
 `make sar` and `make flow` run sar_cal's Icarus benches and its OpenROAD flow alone, and
@@ -147,9 +148,12 @@ estimate by device group, and `make layout-png` draws the layout pictures.
 ## Status
 
 Every part of the specification is built: the channel with its core drawn and extracted, the
-Python model and its bench, sar_cal's testbench, reset test and OpenROAD flow, and the four
-planted faults. Both sign-off configurations end in SIGNOFF PASS, and `signoff/pending`, where
-a row not met yet would stand with its reason, is empty.
+Python model and its bench, sar_cal's testbench, reset test and OpenROAD flow, and the five
+planted faults. Stage one holds its DC point in continuous operation through the re-centring, with
+the project's own rows on its drift, its inputs' level and its headroom. Both sign-off
+configurations end in SIGNOFF PASS. `signoff/pending` holds one figure that no row gates: stage
+one's headroom at the crossing of slow transistors, 3.0 V, 85 C and the MIM capacitor small
+(−76.6 mV against 100 mV, two attempts recorded in the design notes, section Stage-one headroom).
 Each design failure met so far has a short note under `doc/failures/`.
 
 ## Files
