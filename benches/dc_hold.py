@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import MeasureError, read_wrdata, value_at  # noqa: E402
+from measure import MeasureError, read_wrdata, span_above, value_at  # noqa: E402
 from model_bench import figures, number, run_deck, setting, write_cells  # noqa: E402
 
 RTL = ROOT / "rtl" / "sar_cal.sv"
@@ -279,19 +279,7 @@ def half_gain_edges(points):
     sweep's end, which reads the range narrower than it is."""
     points = sorted(points)
     peak = max(range(len(points)), key=lambda index: points[index][1])
-    half = points[peak][1] / 2
-
-    def edge(indices):
-        previous = peak
-        for index in indices:
-            if points[index][1] < half:
-                (x_in, g_in), (x_out, g_out) = points[previous], points[index]
-                return x_in + (half - g_in) * (x_out - x_in) / (g_out - g_in), False
-            previous = index
-        return points[previous][0], True
-
-    (low, low_end), (high, high_end) = edge(range(peak - 1, -1, -1)), edge(range(peak + 1, len(points)))
-    return low, high, low_end, high_end
+    return span_above([x for x, _ in points], [gain for _, gain in points], points[peak][1] / 2, peak)
 
 
 def levels(wave, number):

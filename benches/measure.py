@@ -108,6 +108,25 @@ def endpoint_fit(inputs, outputs):
     return slope, worst
 
 
+def span_above(xs, values, threshold, start):
+    """Edges of the span about index start where values stay at or above threshold, each walked out
+    point by point and interpolated where it crosses, with a flag that is True where the points end
+    first (the edge is then the last x)."""
+
+    def edge(step):
+        index = start
+        while 0 <= index + step < len(values) and values[index + step] >= threshold:
+            index += step
+        outside = index + step
+        if not 0 <= outside < len(values):
+            return xs[index], True
+        share = (values[index] - threshold) / (values[index] - values[outside])
+        return xs[index] + share * (xs[outside] - xs[index]), False
+
+    (low, low_end), (high, high_end) = edge(-1), edge(+1)
+    return low, high, low_end, high_end
+
+
 def run_post(name, main):
     """Runs a post script on signoff's run folder, or on the folder given, and fails on any measure error."""
     try:

@@ -2,7 +2,7 @@
 import re
 from pathlib import Path
 
-from measure import MeasureError, crossings, endpoint_fit, read_wrdata, run_post, settle_time, value_at
+from measure import MeasureError, crossings, endpoint_fit, read_wrdata, run_post, settle_time, span_above, value_at
 
 COLUMNS = ["clk", "vdp", "vop", "von", "outp", "outm", "vcmo"]
 FULL_SCALE_V = 2.0
@@ -89,17 +89,10 @@ def gain_range(path):
     # signed as the peak, so a slope of the other sign ends the range too
     gains = [slope if peak > 0 else -slope for slope in slopes]
 
-    def edge(step):
-        index = peak_index
-        while 0 <= index + step < len(gains) and gains[index + step] >= threshold:
-            index += step
-        outside = index + step
-        if not 0 <= outside < len(gains):
-            raise MeasureError(f"{path}: the gain stays within {GAIN_DROP_DB:g} dB of its peak to the end of the sweep")
-        share = (gains[index] - threshold) / (gains[index] - gains[outside])
-        return middles[index] + share * (middles[outside] - middles[index])
-
-    edges = [edge(-1), edge(+1)]
+    low, high, low_end, high_end = span_above(middles, gains, threshold, peak_index)
+    if low_end or high_end:
+        raise MeasureError(f"{path}: the gain stays within {GAIN_DROP_DB:g} dB of its peak to the end of the sweep")
+    edges = [low, high]
     levels = {}
     for side in ("vop", "von"):
         ends = [value_at(inputs, sweep[side], instant) for instant in edges]

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from measure import MeasureError, crossings, endpoint_fit, mean, read_wrdata, settle_time, value_at  # noqa: E402
+from measure import MeasureError, crossings, endpoint_fit, mean, read_wrdata, settle_time, span_above, value_at  # noqa: E402
 
 
 def write_columns(path, time, *waves):
@@ -127,3 +127,16 @@ def test_read_wrdata_rejects_bad_input(tmp_path, text, names):
     path.write_text(text)
     with pytest.raises(MeasureError):
         read_wrdata(path, names)
+
+
+def test_span_above_walks_out_from_its_start_and_interpolates():
+    xs = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 8.0, 10.0, 6.0, 2.0]
+    # 5 is crossed 5/8 of the way back from 1 to 0, and a quarter of the way from 3 to 4
+    assert span_above(xs, values, 5.0, 2) == pytest.approx((1 - 3 / 8, 3.25, False, False))
+    assert span_above(xs, list(reversed(values)), 5.0, 2) == pytest.approx((0.75, 3 + 3 / 8, False, False))
+
+
+def test_span_above_flags_the_end_of_the_points():
+    assert span_above([0.0, 1.0, 2.0], [9.0, 10.0, 1.0], 5.0, 1) == pytest.approx((0.0, 1 + 5 / 9, True, False))
+    assert span_above([0.0, 1.0, 2.0], [1.0, 10.0, 9.0], 5.0, 1) == pytest.approx((1 - 5 / 9, 2.0, False, True))
