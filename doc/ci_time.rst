@@ -116,6 +116,11 @@ CPU time after the verdicts.
      - 825 s
      - SIGNOFF PASS for both configurations, exit 0, 100.3 CPU-minutes (user 5976.6 s, system
        43.0 s), on a machine of its own, with the same figures as the nineteenth run
+   * - twenty-first
+     - one walk from the peak for the two post scripts' 6 dB ranges (67ff2e5)
+     - 851 s
+     - SIGNOFF PASS for both configurations, exit 0, 102.7 CPU-minutes (user 6115.5 s, system
+       47.3 s), with the same table of figures as the twentieth run
 
 The twentieth run took 825 s on 8 cores and 100.3 CPU-minutes of user and system time, which on
 a 2-core machine is about 50 minutes of simulation. The table gives each bench's CPU from its run
