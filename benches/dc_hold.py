@@ -105,13 +105,21 @@ def edges(pairs, level):
     return " ".join(points)
 
 
+def reset_windows(periods):
+    """Stage one's reset and the drivers' park for the reset periods given, as clkgen makes them: the
+    reset from 3.0 us into the period to 0.25 us into the next, the park in the first 0.5 us of
+    that one. A reset period 0 holds both from the start of the run."""
+    reset = [(0.0 if k == 0 else period_start(k) + 3.0e-6, period_start(k + 1) + 0.25e-6) for k in periods]
+    park = [(0.0 if k == 0 else period_start(k + 1), period_start(k + 1) + 0.5e-6) for k in periods]
+    return reset, park
+
+
 def hold_deck(delta_pf):
     """The transient deck of one dC, with the product's timing of the clocks, resets and park, and the
     pushes."""
     resets = set(RESET_PERIODS) | set(RECENTRINGS)
     excitation = [(period_start(k) + 0.5e-6, period_start(k) + 3.0e-6) for k in range(PERIODS)]
-    reset = [(0.0 if k == 0 else period_start(k) + 3.0e-6, period_start(k + 1) + 0.25e-6) for k in sorted(resets)]
-    park = [(0.0 if k == 0 else period_start(k + 1), period_start(k + 1) + 0.5e-6) for k in sorted(resets)]
+    reset, park = reset_windows(sorted(resets))
     track = [(period_start(k), period_start(k) + 0.25e-6) for k in range(PERIODS)
              if k != 0 and k - 1 not in resets]
     track += [(period_start(k) + 2.5e-6, period_start(k) + 2.75e-6) for k in range(PERIODS)]

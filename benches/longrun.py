@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import dc_hold  # noqa: E402
 from measure import MeasureError, read_wrdata, value_at  # noqa: E402
-from model_bench import figures, run_deck, setting, write_cells  # noqa: E402
+from model_bench import run_deck, setting, write_cells  # noqa: E402
 
 PERIOD = dc_hold.PERIOD
 FIRST_EDGE = dc_hold.FIRST_EDGE
@@ -42,9 +42,7 @@ def run_deck_text(name, delta_pf, leak, recentre, push_mv, periods, cycle):
     the leak into one sense input, and a push of the centre 1.5 us into the first period."""
     # the run's period 1 is the first normal one, so a re-centring ends every cycle-th period
     resets = [0] + ([k * cycle for k in range(1, periods // cycle + 1) if k * cycle < periods - 1] if recentre else [])
-    reset = [(0.0 if k == 0 else dc_hold.period_start(k) + 3.0e-6, dc_hold.period_start(k + 1) + 0.25e-6)
-             for k in resets]
-    park = [(0.0 if k == 0 else dc_hold.period_start(k + 1), dc_hold.period_start(k + 1) + 0.5e-6) for k in resets]
+    reset, park = dc_hold.reset_windows(resets)
     push = 1e-3 * push_mv * dc_hold.PUSH_DIFFERENTIAL / 0.1
     start = dc_hold.period_start(1) + 1.5e-6
     leak_p = dc_hold.LEAK if leak and (delta_pf is None or delta_pf >= 0) else 0
@@ -162,15 +160,14 @@ def cycles(rows, cycle):
     return found
 
 
-def report(name, rows, recentre, cycle):
-    """Printed lines of one run."""
+def report(name, rows, found):
+    """Printed lines of one run, with its re-centring cycles where it has them (found, else None)."""
     lines = []
     rates = segment_rates(rows, 4)
     lines.append(f"{name}_rate_v_per_s_quarters = " + " ".join(f"{rate:.4g}" for rate in rates))
     lines.append(f"{name}_centre_first_mv = {1e3 * rows[0][2]:.4g}")
     lines.append(f"{name}_centre_last_mv = {1e3 * rows[-1][2]:.4g}")
-    if recentre:
-        found = cycles(rows, cycle)
+    if found is not None:
         ends = [end for _, end, _ in found]
         lines.append(f"{name}_cycles = {len(found)}")
         lines.append(f"{name}_cycle_rate_v_per_s = {dc_hold.worst([rate for _, _, rate in found]):.4g}")
@@ -224,10 +221,11 @@ def main():
     ends = {}
     for name in names:
         rows = period_centres(read_wrdata(folder / f"longrun_{name}.dat", SIGNALS), args.periods)
-        for line in report(name, rows, RUNS[name][2] and not args.before, cycle):
+        found = cycles(rows, cycle) if RUNS[name][2] and not args.before else None
+        for line in report(name, rows, found):
             print(line)
-        if name in CHECKED and not args.before:
-            ends[name] = [end for _, end, _ in cycles(rows, cycle)[1:]]
+        if name in CHECKED and found is not None:
+            ends[name] = [end for _, end, _ in found[1:]]
     if ends:
         check_against_dc_hold(folder, header, cells, cycle, ends)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

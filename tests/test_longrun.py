@@ -62,7 +62,7 @@ def test_cycles_restart_and_walk():
 
 def test_report_of_a_run_without_recentring_gives_rates_only():
     rows = longrun.period_centres(wave(42, 1000, 5.0), 42)
-    lines = longrun.report("before", rows, False, 256)
+    lines = longrun.report("before", rows, None)
     assert lines[0].startswith("before_rate_v_per_s_quarters = 5")
     assert not any("cycle" in line for line in lines)
 
