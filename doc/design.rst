@@ -172,7 +172,7 @@ drawn areas are smaller, and dc_hold's own operating point of the same kind give
 and 0.90 pA at ss_hot (b512592, reduced extraction). The dc_hold bench injects 15 pA, three times
 the schematic's worst total, all into one sense input, which is the worst case for the centre.
 At 15 pA the centre walks 11 to 14 V/s a side, about 15 to 18 mV over a cycle, against the row's
-50 mV.
+50 mV (dc_hold in CI at d1285e5 and at the hot crossings at b512592, reduced extraction).
 
 ``dc_hold`` runs stage one alone (bias, drivers, charge_amp, cmfb, the trim bank at code 128,
 chopper and sample-and-hold) with the bridge at a sustained +0.3 or −0.3 pF and the 15 pA, and no
@@ -185,7 +185,7 @@ point of that map, and its slope shows the restoring force (0 for a full reset, 
 reads as no equilibrium). stage1_drift takes the worse of the equilibrium's two ends a side, and
 input_level the least distance of the inputs' two levels at either end from the range over which
 the open-loop gain of charge_amp stays within 6 dB of its peak, found from a sweep of the input
-common mode in the same bench. A run with clkgen in place of the sources moved the centre by
+common mode in the same bench. A run with clkgen in place of the sources (schematic, at 196d182) moved the centre by
 another 4 to 11 V/s at ±0.3 pF with no leak, depending on the time step, and by 2.2 V/s at reltol
 1e-5, so that share is the solver's. clkgen drives only gates of stage one, so it adds no DC current.
 
