@@ -121,6 +121,11 @@ CPU time after the verdicts.
      - 851 s
      - SIGNOFF PASS for both configurations, exit 0, 102.7 CPU-minutes (user 6115.5 s, system
        47.3 s), with the same table of figures as the twentieth run
+   * - twenty-second
+     - one helper for the reset and park windows of dc_hold and the long run (d559568)
+     - 859 s
+     - SIGNOFF PASS for both configurations, exit 0, 104.6 CPU-minutes (user 6232.3 s, system
+       46.0 s), with the same figures as the twentieth run
 
 The twentieth run took 825 s on 8 cores and 100.3 CPU-minutes of user and system time, which on
 a 2-core machine is about 50 minutes of simulation. The table gives each bench's CPU from its run
