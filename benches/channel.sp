@@ -69,7 +69,7 @@ Bmovem movem 0 V = v(vdp) + v(step)*(v(vdm)-v(vdp))
 Cmovep movep cip 0.1p
 Cmovem movem cim 0.1p
 
-Xdut vdd 0 vddd vrefp vrefn vcm ibias clk rstn vdp vdm cip cim outp outm cal_done cv_readout
+Xdut vdd 0 vddd vrefp vrefn vcm ibias clk rstn 0 vdp vdm cip cim outp outm cal_done cv_readout
 
 * off-chip load
 Cloadp outp 0 10p

@@ -11,7 +11,7 @@ VRSTB rstb 0 {vdd}
 VINP cip vcmo dc 0 ac 0.5
 VINM cim vcmo dc 0 ac 0.5 180
 
-XAMP vdd 0 ib cip cim vop von vcmfb rst rstb vcmo charge_amp
+XAMP vdd 0 ib cip cim vop von vcmfb rst rstb vcmo 0 vdd charge_amp
 
 * common-mode servo on the sink gates; the 1 F cap keeps it out of the AC sweep
 Bservo servo 0 V = 0.9 + 0.5*tanh(100*((v(vop) + v(von))/2 - v(vcmo)))

@@ -68,7 +68,7 @@ Rbufm ib_bufm 0 10k
 Rclk ib_clk 0 50k
 XdrvP vdd 0 vrefp vrefn vcm exb park parkb vdp exc_driver
 XdrvM vdd 0 vrefp vrefn vcm ex park parkb vdm exc_driver
-Xamp vdd 0 ib_amp cip cim vop von vcmfb rst rstb vcmo charge_amp
+Xamp vdd 0 ib_amp cip cim vop von vcmfb rst rstb vcmo 0 vdd charge_amp
 Xcmfb vdd 0 ib_cmfb vop von vcmo vcmfb cmfb
 """
 
@@ -206,7 +206,7 @@ Einm inm level dsum 0 -0.5
 VINP cip inp dc 0 ac 0.5
 VINM cim inm dc 0 ac 0.5 180
 
-XAMP vdd 0 ib cip cim vop von vcmfb rst rstb vcmo charge_amp
+XAMP vdd 0 ib cip cim vop von vcmfb rst rstb vcmo 0 vdd charge_amp
 
 * common-mode servo on the sink gates and a differential servo on the inputs, which takes out the
 * pair's offset; each 1 F cap keeps its servo out of the AC point
@@ -251,7 +251,7 @@ VCIM cim 0 {0.4*vdd}
 VVOP vop 0 {0.4*vdd}
 VVON von 0 {0.4*vdd}
 VCF vcmfb 0 0.6
-XAMP vdd 0 ib cip cim vop von vcmfb rst rstb vcmo charge_amp
+XAMP vdd 0 ib cip cim vop von vcmfb rst rstb vcmo 0 vdd charge_amp
 
 .control
 set num_threads=1

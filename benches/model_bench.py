@@ -57,7 +57,7 @@ Cparm cim 0 5p
 Xbias vdd 0 ibias ib_amp ib_cmfb ib_bufp ib_bufm ib_clk vcmo bias
 Rclk_load ib_clk 0 50k
 Xtrim vdd 0 cip cim exm cm lo lo lo lo lo lo lo hi trim_bank
-Xamp vdd 0 ib_amp cip cim vop von vcmfb lo hi vcmo charge_amp
+Xamp vdd 0 ib_amp cip cim vop von vcmfb lo hi vcmo lo hi charge_amp
 * Between resets only Cint holds the sense inputs, so 10 Gohm across each Cint gives the operating
 * point the level a reset leaves. Its corner (26 Hz) and noise (1.3 fA/rtHz) lie far below the band.
 Rdcp cip von 10g
@@ -345,7 +345,7 @@ Bexb exb 0 V = {vdd} - v(ex)
 
 Xbias vdd 0 ibias ib_amp ib_cmfb ib_bufp ib_bufm ib_clk vcmo bias
 Rclk_load ib_clk 0 50k
-Xamp vdd 0 ib_amp cip cim vop von vcmfb rst rstb vcmo charge_amp
+Xamp vdd 0 ib_amp cip cim vop von vcmfb rst rstb vcmo 0 vdd charge_amp
 Xcmfb vdd 0 ib_cmfb vop von vcmo vcmfb cmfb
 Xlatch vdd 0 vop von lo cmp cmpb strongarm
 Xchop vdd 0 vop von chp chn ex exb chopper

@@ -38,7 +38,7 @@ Rclk_load ib_clk 0 50k
 XdrvP vdd 0 vrefp vrefn vcm lo lo hi vdp exc_driver
 XdrvM vdd 0 vrefp vrefn vcm hi lo hi vdm exc_driver
 Xtrim vdd 0 cip cim vdm vcm lo lo lo lo lo lo lo hi trim_bank
-Xamp vdd 0 ib_amp cip cim vop von vcmfb lo hi vcmo charge_amp
+Xamp vdd 0 ib_amp cip cim vop von vcmfb lo hi vcmo lo hi charge_amp
 Xcmfb vdd 0 ib_cmfb vop von vcmo vcmfb cmfb
 Xlatch vdd 0 vop von lo cmp cmpb strongarm
 Xchop vdd 0 vop von chp chn hi lo chopper

@@ -9,7 +9,7 @@ IBIAS vdd ibias 10u
 XBIAS vdd 0 ibias ib_amp ib_cmfb ib_bufp ib_bufm ib_clk vcmo bias
 XDCK ib_clk ib_clk 0 0 sg13_hv_nmos w=2u l=1u ng=1
 
-XAMP vdd 0 ib_amp cip cim vop von vcmfb rst rstb vcmo charge_amp
+XAMP vdd 0 ib_amp cip cim vop von vcmfb rst rstb vcmo 0 vdd charge_amp
 * Between resets only Cint holds the sense inputs, so 10 Gohm across each Cint gives the operating
 * point the level a reset leaves. Its corner (26 Hz) and noise (1.3 fA/rtHz) lie far below the band.
 RDCP cip von 10g

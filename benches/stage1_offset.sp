@@ -14,7 +14,7 @@ Xbias vdd 0 ibias ib_amp ib_cmfb ib_bufp ib_bufm ib_clk vcmo bias
 Rclk_load ib_clk 0 50k
 Rbufp_load ib_bufp 0 50k
 Rbufm_load ib_bufm 0 50k
-Xamp vdd 0 ib_amp cip cim vop von vcmfb rst rstb vcmo charge_amp
+Xamp vdd 0 ib_amp cip cim vop von vcmfb rst rstb vcmo 0 vdd charge_amp
 Xcmfb vdd 0 ib_cmfb vop von vcmo vcmfb cmfb
 
 * bridge held at VCM

@@ -51,7 +51,7 @@ Cparp cip 0 5p
 Cparm cim 0 5p
 
 Xch vdd 0 vddd vrefp vrefn vcm ibias clk vdp vdm cip cim outp outm
-+ clk_lv cmp_lv calen calen code7 code6 code5 code4 code3 code2 code1 code0 cv_channel
++ clk_lv cmp_lv calen calen 0 code7 code6 code5 code4 code3 code2 code1 code0 cv_channel
 
 * off-chip load
 Cloadp outp 0 10p

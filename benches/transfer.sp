@@ -66,7 +66,7 @@ Cdrvp vdp 0 0.3p
 Cdrvm vdm 0 0.3p
 
 Xch vdd 0 vddd vrefp vrefn vcm ibias clk vdp vdm cip cim outp outm
-+ clk_lv cmp_lv calen calen code7 code6 code5 code4 code3 code2 code1 code0 cv_channel
++ clk_lv cmp_lv calen calen 0 code7 code6 code5 code4 code3 code2 code1 code0 cv_channel
 
 * off-chip load
 Cloadp outp 0 10p
@@ -80,7 +80,7 @@ Vdd_ol vdd_ol 0 {open_loop*vdd}
 Iib_ol vdd_ol ib_ol {open_loop*10u}
 Vcmo_ol vcmo_ol 0 {open_loop*0.4*vdd}
 Vinp_ol cip_ol vcmo_ol 0
-Xamp_ol vdd_ol 0 ib_ol cip_ol vcmo_ol vop_ol von_ol vcmfb_ol 0 vdd_ol vcmo_ol charge_amp
+Xamp_ol vdd_ol 0 ib_ol cip_ol vcmo_ol vop_ol von_ol vcmfb_ol 0 vdd_ol vcmo_ol 0 vdd_ol charge_amp
 Bservo_ol vcmfb_ol 0 V = {open_loop}*(0.9 + 0.5*tanh(100*((v(vop_ol) + v(von_ol))/2 - v(vcmo_ol))))
 .nodeset v(vop_ol)={0.4*vdd} v(von_ol)={0.4*vdd} v(vcmfb_ol)=1.0 v(ib_ol)=0.9
 

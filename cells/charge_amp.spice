@@ -1,6 +1,6 @@
 * charge_amp: folded-cascode charge amplifier of stage one
 
-.subckt charge_amp VDD VSS IB CIP CIM VOP VON VCMFB RST RSTB VCMO
+.subckt charge_amp VDD VSS IB CIP CIM VOP VON VCMFB RST RSTB VCMO RNG RNGB
 
 * bias from IB
 XMNB0 IB IB VSS VSS sg13_hv_nmos w=2u l=1u ng=1            $ 10 uA diode
@@ -35,6 +35,23 @@ XCI1A CIP VON cap_cmim w=14.09u l=14.09u
 XCI1B CIP VON cap_cmim w=14.09u l=14.09u
 XCI2A CIM VOP cap_cmim w=14.09u l=14.09u
 XCI2B CIM VOP cap_cmim w=14.09u l=14.09u
+
+* high-range halves, two more per side
+* Their top plates stay on the sense inputs in both ranges, so the input node is the same. RNG joins
+* the bottom plates to the output for 1.2 pF, and in the low range they rest on VSS.
+XCI1C CIP BX1 cap_cmim w=14.09u l=14.09u
+XCI1D CIP BX1 cap_cmim w=14.09u l=14.09u
+XCI2C CIM BX2 cap_cmim w=14.09u l=14.09u
+XCI2D CIM BX2 cap_cmim w=14.09u l=14.09u
+
+* range switches
+* RNG changes only inside a reset, so their charge goes into the reset loop and not into a reading.
+XMGN1 BX1 RNG VON VSS sg13_hv_nmos w=6u l=0.45u ng=2       $ with the PMOS about 0.5 kohm, a zero near 0.5 GHz
+XMGP1 BX1 RNGB VON VDD sg13_hv_pmos w=6u l=0.4u ng=2
+XMGN2 BX2 RNG VOP VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XMGP2 BX2 RNGB VOP VDD sg13_hv_pmos w=6u l=0.4u ng=2
+XMGR1 BX1 RNGB VSS VSS sg13_hv_nmos w=1u l=1u ng=1         $ weak, so a brief overlap with the range switch draws little
+XMGR2 BX2 RNGB VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 
 * reset switches
 * The PMOS halves are kept small: their drain junctions in the VDD well are the largest DC

@@ -1,6 +1,6 @@
 * cv_channel: the analog channel, with the level shifters to the calibration logic
 .subckt cv_channel VDD VSS VDDD VREFP VREFN VCM IBIAS CLK VDP VDM CIP CIM OUTP OUTM
-+ CLK_LV CMP_LV CALEN_LV RSTREQ_LV CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
++ CLK_LV CMP_LV CALEN_LV RSTREQ_LV RNG_LV CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 
 * bias and timing
 Xbias VDD VSS IBIAS IB_AMP IB_CMFB IB_BUFP IB_BUFM IB_CLK VCMO bias
@@ -11,7 +11,7 @@ XdrvP VDD VSS VREFP VREFN VCM EXB PARK PARKB VDP exc_driver
 XdrvM VDD VSS VREFP VREFN VCM EX PARK PARKB VDM exc_driver
 
 * stage one
-Xamp VDD VSS IB_AMP CIP CIM VOP VON VCMFB RST RSTB VCMO charge_amp
+Xamp VDD VSS IB_AMP CIP CIM VOP VON VCMFB RST RSTB VCMO RNG RNGB charge_amp
 Xcmfb VDD VSS IB_CMFB VOP VON VCMO VCMFB cmfb
 Xtrim VDD VSS CIP CIM VDM VCM D0 D1 D2 D3 D4 D5 D6 D7 trim_bank
 
@@ -27,6 +27,7 @@ Xlatch VDD VSS VOP VON LCLK CMP CMPB strongarm
 * logic side
 XupC VDD VSS VDDD CALEN_LV CALEN CALENB level_up
 XupR VDD VSS VDDD RSTREQ_LV RSTREQ RSTREQB level_up
+XupG VDD VSS VDDD RNG_LV RNG RNGB level_up
 Xup7 VDD VSS VDDD CODE7 D7 D7B level_up
 Xup6 VDD VSS VDDD CODE6 D6 D6B level_up
 Xup5 VDD VSS VDDD CODE5 D5 D5B level_up

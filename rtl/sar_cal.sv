@@ -9,6 +9,10 @@
 // It is high through calibration, and then in the last period of every RECENTRE_PERIODS, so that
 // Cint alone never holds stage one's charge for longer than that (one parked period in 256 is
 // 1.28 ms at 200 kHz).
+// range_hi applies the gain range asked for on range_sel. It is low through calibration, and it
+// changes only at the edge that ends a period with rst_req high, which falls inside stage one's
+// reset. A change of range_sel in normal operation asks for one such period, so the new range also
+// starts from a parked period.
 
 module sar_cal #(
     parameter int RECENTRE_PERIODS = 256
@@ -16,9 +20,11 @@ module sar_cal #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
+    input  logic       range_sel,
     output logic [7:0] code,
     output logic       cal_en,
     output logic       rst_req,
+    output logic       range_hi,
     output logic       cal_done
 );
 
@@ -54,19 +60,36 @@ module sar_cal #(
         end
     end
 
-    // re-centring: period counts from the first normal period, which is number 0
+    // range_sel synchroniser
+    logic [1:0] range_sync;
+
+    always_ff @(posedge clk or negedge rst_n_sync) begin
+        if (!rst_n_sync) range_sync <= 2'b00;
+        else             range_sync <= {range_sync[0], range_sel};
+    end
+
+    // re-centring and range changes: period counts from the first normal period, which is number 0
     logic [W-1:0] period;
+    logic         last_cal;
+
+    assign last_cal = cal_en && trial[0];
 
     always_ff @(posedge clk or negedge rst_n_sync) begin
         if (!rst_n_sync) begin
-            period  <= '0;
-            rst_req <= 1'b1;
+            period   <= '0;
+            rst_req  <= 1'b1;
+            range_hi <= 1'b0;
         end else if (cal_en) begin
             period  <= '0;
             rst_req <= !trial[0];
+            if (last_cal) range_hi <= range_sync[1];
+        end else if (rst_req) begin
+            period   <= '0;
+            rst_req  <= 1'b0;
+            range_hi <= range_sync[1];
         end else begin
             period  <= period + 1'b1;
-            rst_req <= (period == W'(RECENTRE_PERIODS - 2));
+            rst_req <= (period == W'(RECENTRE_PERIODS - 2)) || (range_sync[1] != range_hi);
         end
     end
 

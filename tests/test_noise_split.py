@@ -13,7 +13,7 @@ from measure import MeasureError  # noqa: E402
 BENCH = """noise: a bench
 Vrefp refp 0 dc 2.65 ac 1
 Rrefp refp vrefp 20
-Xamp vdd 0 ib cip cim vop von vcmfb lo hi vcmo charge_amp
+Xamp vdd 0 ib cip cim vop von vcmfb lo hi vcmo lo hi charge_amp
 Xsh vdd 0 chp chn hp hn hi lo sample_hold
 XbufQ vdd 0 ib_quiet quiet outq out_buffer
 Xodd vdd 0 a b odd_cell
