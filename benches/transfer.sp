@@ -2,6 +2,9 @@ transfer: held output of cv_channel against a fixed sensor dC, trim code 128
 .include ../cells/cv_channel.spice
 .param vdd=3.3 vddd=1.2
 .param dc=0
+* gain range: 0 for 3.33 V/pF over +-0.3 pF, 1 for 1.67 V/pF over +-0.6 pF
+.param range=0
+.csparam high_range={range}
 
 * supplies and references ramp up from 0 V in 0.5 us, 20 ohm with 1 nF at each reference pin
 * The run starts from zero (uic): the operating point of the whole channel does not converge.
@@ -39,34 +42,36 @@ Rc3 code3 0 1k
 Rc2 code2 0 1k
 Rc1 code1 0 1k
 Rc0 code0 0 1k
+Vrng rng_lv 0 {range*vddd}
 Cclk_lv clk_lv 0 5f
 Ccmp_lv cmp_lv 0 5f
 
 * sensor bridge: 5 pF +- dC/2 branches, 5 pF parasitic per sense input
-* 0.3 pF of each input's branches hangs from a mover, a bottom plate at VDM + mix*(VDP - VDM), which
-* acts as mix*0.3 pF from VDP and (1 - mix)*0.3 pF from VDM. The mix leaves 0.5 only while the drivers
-* are parked before the first normal edge (VDP = VDM, so no charge moves). Until then the five runs of
-* a corner are the same circuit and share one start-up, which is where ngspice had stopped two of them
-* with "timestep too small".
-Cpp vdp cip 4.85p
-Cmp vdm cip 4.85p
-Cmm vdm cim 4.85p
-Cpm vdp cim 4.85p
-Vmixp mixp 0 pwl(0 0.5 6.15u 0.5 6.22u {0.5 + dc/600})
-Vmixm mixm 0 pwl(0 0.5 6.15u 0.5 6.22u {0.5 - dc/600})
+* A mover of the range's full scale (0.3 or 0.6 pF) hangs from each input's branches, a bottom plate
+* at VDM + mix*(VDP - VDM), which acts as mix*mover from VDP and (1 - mix)*mover from VDM.
+* The mix leaves 0.5 only while the drivers are parked before the first normal edge (VDP = VDM, so no
+* charge moves). Until then the five runs of a corner are the same circuit and share one start-up,
+* which is where ngspice had stopped two of them with "timestep too small".
+.param mover={0.3p*(1 + range)}
+Cpp vdp cip {5p - mover/2}
+Cmp vdm cip {5p - mover/2}
+Cmm vdm cim {5p - mover/2}
+Cpm vdp cim {5p - mover/2}
+Vmixp mixp 0 pwl(0 0.5 6.15u 0.5 6.22u {0.5 + 1e-15*dc/(2*mover)})
+Vmixm mixm 0 pwl(0 0.5 6.15u 0.5 6.22u {0.5 - 1e-15*dc/(2*mover)})
 Bmovep movep 0 V = v(vdm) + v(mixp)*(v(vdp) - v(vdm))
 Bmovem movem 0 V = v(vdm) + v(mixm)*(v(vdp) - v(vdm))
-Cmovep movep cip 0.3p
-Cmovem movem cim 0.3p
+Cmovep movep cip {mover}
+Cmovem movem cim {mover}
 Cparp cip 0 5p
 Cparm cim 0 5p
 
 * the driver load that the movers take off
-Cdrvp vdp 0 0.3p
-Cdrvm vdm 0 0.3p
+Cdrvp vdp 0 {mover}
+Cdrvm vdm 0 {mover}
 
 Xch vdd 0 vddd vrefp vrefn vcm ibias clk vdp vdm cip cim outp outm
-+ clk_lv cmp_lv calen calen 0 code7 code6 code5 code4 code3 code2 code1 code0 cv_channel
++ clk_lv cmp_lv calen calen rng_lv code7 code6 code5 code4 code3 code2 code1 code0 cv_channel
 
 * off-chip load
 Cloadp outp 0 10p
@@ -96,7 +101,13 @@ dc Vinp_ol -0.5m 0.5m 4u
 wrdata stage1_gain.dat v(vop_ol) v(von_ol)
 alterparam open_loop = 0
 
-foreach d -300 -150 0 150 300
+* dC in fF over the range's full scale
+if high_range > 0.5
+  set steps = ( -600 -300 0 300 600 )
+else
+  set steps = ( -300 -150 0 150 300 )
+end
+foreach d $steps
   alterparam dc = $d
   reset
   tran 2n 19.1u 0 5n uic
