@@ -1,6 +1,7 @@
 """dc_hold: where stage one's wave centre and its sense inputs' level settle under the re-centring.
 
-Stage one runs alone at a sustained dC of +0.3 and -0.3 pF with 15 pA injected into one sense input.
+Stage one runs alone at a sustained dC of plus and minus the range's full scale (0.3 or 0.6 pF) with
+15 pA injected into one sense input.
 Each run starts centred from a parked reset, is pushed off by a charge pulse, goes through one
 re-centring, is pushed the other way and goes through a second one. Each re-centring maps the
 centre before it onto the centre before the next one, one cycle of the product's re-centring later,
@@ -14,13 +15,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import MeasureError, read_wrdata, span_above, value_at  # noqa: E402
+from measure import MeasureError, gain_range as run_range, read_wrdata, span_above, value_at  # noqa: E402
 from model_bench import figures, number, run_deck, setting, write_cells  # noqa: E402
 
 RTL = ROOT / "rtl" / "sar_cal.sv"
 PERIOD = 5e-6
 FIRST_EDGE = 1e-6
-DELTAS_PF = (0.3, -0.3)
+FULL_SCALE_PF = (0.3, 0.6)
 LEAK = 15e-12
 PERIODS = 11
 
@@ -33,8 +34,8 @@ BEFORE = ((1,), (6,))
 AFTER = ((3, 4, 5), (8, 9, 10))
 PUSHES = (1, 6)
 
-# the push: 60 fC differential moves the centre by about 100 mV a side, 2 pC common the inputs by
-# about 100 mV
+# the push: 60 fC differential per 0.6 pF of Cint moves the centre by about 100 mV a side, 2 pC common
+# the inputs by about 100 mV
 PUSH_DIFFERENTIAL = 60e-15
 PUSH_COMMON = 2e-12
 PUSH_TIME = 100e-9
@@ -60,6 +61,8 @@ Vcm cm_src 0 pwl(0 0 0.5u {vdd/2})
 Rcm cm_src vcm 20
 Ccm vcm 0 1n
 Ibias vdd ibias 10u
+Vrng rng 0 {range*vdd}
+Vrngb rngb 0 {(1 - range)*vdd}
 """
 
 STAGE_ONE = """Xbias vdd 0 ibias ib_amp ib_cmfb ib_bufp ib_bufm ib_clk vcmo bias
@@ -68,7 +71,7 @@ Rbufm ib_bufm 0 10k
 Rclk ib_clk 0 50k
 XdrvP vdd 0 vrefp vrefn vcm exb park parkb vdp exc_driver
 XdrvM vdd 0 vrefp vrefn vcm ex park parkb vdm exc_driver
-Xamp vdd 0 ib_amp cip cim vop von vcmfb rst rstb vcmo 0 vdd charge_amp
+Xamp vdd 0 ib_amp cip cim vop von vcmfb rst rstb vcmo rng rngb charge_amp
 Xcmfb vdd 0 ib_cmfb vop von vcmo vcmfb cmfb
 """
 
@@ -114,9 +117,9 @@ def reset_windows(periods):
     return reset, park
 
 
-def hold_deck(delta_pf):
-    """The transient deck of one dC, with the product's timing of the clocks, resets and park, and the
-    pushes."""
+def hold_deck(delta_pf, high_range=0):
+    """The transient deck of one dC in a gain range, with the product's timing of the clocks, resets and
+    park, and the pushes."""
     resets = set(RESET_PERIODS) | set(RECENTRINGS)
     excitation = [(period_start(k) + 0.5e-6, period_start(k) + 3.0e-6) for k in range(PERIODS)]
     reset, park = reset_windows(sorted(resets))
@@ -128,7 +131,7 @@ def hold_deck(delta_pf):
     for number, sign in zip(PUSHES, (1, -1)):
         start = period_start(number) + 1.5e-6
         for side, differential in (("p", 1), ("m", -1)):
-            current = sign * (PUSH_COMMON + differential * PUSH_DIFFERENTIAL) / PUSH_TIME
+            current = sign * (PUSH_COMMON + differential * PUSH_DIFFERENTIAL * (1 + high_range)) / PUSH_TIME
             pushes[side].append(pwl_pulse(start, 10e-9, PUSH_TIME, f"{current:.6g}"))
     leak_p, leak_m = (LEAK, 0) if delta_pf > 0 else (0, LEAK)
     end = period_start(PERIODS)
@@ -136,6 +139,7 @@ def hold_deck(delta_pf):
 .include @HEADER@
 .include @CELLS@
 .param dc={delta_pf}
+.param range={high_range}
 
 * supplies and references ramp up from 0 V in 0.5 us; the whole circuit's operating point does not
 * converge, so the run starts from zero (uic) and from reset
@@ -417,9 +421,12 @@ def main():
     low, high, low_end, high_end = gain_range(run_deck(
         folder, "dc_hold_range", range_deck([0.05 * step for step in range(int(vdd / 0.05) + 1)]), header, cells))
 
-    with ThreadPoolExecutor(len(DELTAS_PF)) as pool:
-        list(pool.map(lambda delta: run_deck(folder, f"dc_hold_{delta:+.1f}", hold_deck(delta), header, cells), DELTAS_PF))
-    runs = {delta: analyse(read_wrdata(folder / f"hold_{delta:+.1f}.dat", SIGNALS), cycle) for delta in DELTAS_PF}
+    high_range = run_range()
+    deltas = (FULL_SCALE_PF[high_range], -FULL_SCALE_PF[high_range])
+    with ThreadPoolExecutor(len(deltas)) as pool:
+        list(pool.map(lambda delta: run_deck(folder, f"dc_hold_{delta:+.1f}", hold_deck(delta, high_range), header,
+                                             cells), deltas))
+    runs = {delta: analyse(read_wrdata(folder / f"hold_{delta:+.1f}.dat", SIGNALS), cycle) for delta in deltas}
 
     drift = worst([run["drift"] for run in runs.values()])
     margin = min(min(high - run["input_high"], run["input_low"] - low) for run in runs.values())

@@ -73,6 +73,7 @@ Cparm cim 0 5p"""
     return f"""longrun_{name}: stage one alone for {end * 1e3:.3g} ms
 .include @HEADER@
 .include @CELLS@
+.param range=0
 
 {dc_hold.SUPPLIES}
 * timing as in dc_hold, with a re-centring every {cycle} periods

@@ -127,6 +127,19 @@ def span_above(xs, values, threshold, start):
     return low, high, low_end, high_end
 
 
+def gain_range(environ=os.environ):
+    """The run's gain range from signoff's SIGNOFF_RANGE: 0 (low, the decks' default when no row sets
+    it) or 1 (high). Any other value raises."""
+    text = environ.get("SIGNOFF_RANGE", "0").strip()
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_RANGE = {text!r} is not a number") from None
+    if value not in (0.0, 1.0):
+        raise MeasureError(f"SIGNOFF_RANGE = {text!r}, expected 0 or 1")
+    return int(value)
+
+
 def run_post(name, main):
     """Runs a post script on signoff's run folder, or on the folder given, and fails on any measure error."""
     try:

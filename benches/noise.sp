@@ -1,5 +1,7 @@
 noise: input-referred noise estimate of the channel, chopper in one state and sample-and-hold tracking
 .param vdd=3.3 vddd=1.2
+* gain range: 1 joins the high range's Cint halves
+.param range=0
 
 * supplies and references; the references carry the antiphase AC drive for the gain
 VDD vdd 0 {vdd}
@@ -24,6 +26,8 @@ Rdcm cim vop 10g
 * static controls: VDP high, VDM low, amplifying, chopper straight, tracking, latch precharged
 Vhi hi 0 {vdd}
 Vlo lo 0 0
+Vrng rng 0 {range*vdd}
+Vrngb rngb 0 {(1 - range)*vdd}
 
 * sensor bridge at dC = 0.1 pF, so the AC drive gives the gain
 Cpp vdp cip 5.05p
@@ -38,7 +42,7 @@ Rclk_load ib_clk 0 50k
 XdrvP vdd 0 vrefp vrefn vcm lo lo hi vdp exc_driver
 XdrvM vdd 0 vrefp vrefn vcm hi lo hi vdm exc_driver
 Xtrim vdd 0 cip cim vdm vcm lo lo lo lo lo lo lo hi trim_bank
-Xamp vdd 0 ib_amp cip cim vop von vcmfb lo hi vcmo lo hi charge_amp
+Xamp vdd 0 ib_amp cip cim vop von vcmfb lo hi vcmo rng rngb charge_amp
 Xcmfb vdd 0 ib_cmfb vop von vcmo vcmfb cmfb
 Xlatch vdd 0 vop von lo cmp cmpb strongarm
 Xchop vdd 0 vop von chp chn hi lo chopper

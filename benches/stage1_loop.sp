@@ -1,15 +1,17 @@
 * stage1_loop: differential and common-mode loop gain of charge_amp with cmfb
 
 .param vdd=3.3 vddd=1.2
+* gain range: 1 joins the high range's Cint halves
+.param range=0
 .option method=gear reltol=1e-4 gmin=1e-15
 
 * stage one with its bias, bridge and load
-.subckt stage1_env vdd vcm rst rstb sh shb cip cim vop von sensep sensem exp exm
+.subckt stage1_env vdd vcm rst rstb rng rngb sh shb cip cim vop von sensep sensem exp exm
 IBIAS vdd ibias 10u
 XBIAS vdd 0 ibias ib_amp ib_cmfb ib_bufp ib_bufm ib_clk vcmo bias
 XDCK ib_clk ib_clk 0 0 sg13_hv_nmos w=2u l=1u ng=1
 
-XAMP vdd 0 ib_amp cip cim vop von vcmfb rst rstb vcmo 0 vdd charge_amp
+XAMP vdd 0 ib_amp cip cim vop von vcmfb rst rstb vcmo rng rngb charge_amp
 * Between resets only Cint holds the sense inputs, so 10 Gohm across each Cint gives the operating
 * point the level a reset leaves. Its corner (26 Hz) and noise (1.3 fA/rtHz) lie far below the band.
 RDCP cip von 10g
@@ -52,6 +54,8 @@ VRST rst_src 0 0
 RRST rst_src rst 50
 VRSTB rstb_src 0 {vdd}
 RRSTB rstb_src rstb 50
+VRNG rng 0 {range*vdd}
+VRNGB rngb 0 {(1 - range)*vdd}
 VSH sh_src 0 {vdd}
 RSH sh_src sh 50
 VSHB shb_src 0 0
@@ -62,7 +66,7 @@ RSHB shb_src shb 50
 + v(cip2)={0.4*vdd} v(cim2)={0.4*vdd} v(vop2)={0.4*vdd} v(von2)={0.4*vdd}
 
 * differential loop and bandwidth
-XDM vdd vcm rst rstb sh shb cip cim vop von vop von exp exm stage1_env
+XDM vdd vcm rst rstb rng rngb sh shb cip cim vop von vop von exp exm stage1_env
 VEP exp vcm dc 0 ac 0
 VEM vcm exm dc 0 ac 0
 IINP 0 cip dc 0 ac 0
@@ -71,7 +75,7 @@ IOUTN 0 von dc 0 ac 0
 IOUTP vop 0 dc 0 ac 0
 
 * CM loop, broken at the CMFB sense gates
-XCM vdd vcm rst rstb sh shb cip2 cim2 vop2 von2 sensep sensem vcm vcm stage1_env
+XCM vdd vcm rst rstb rng rngb sh shb cip2 cim2 vop2 von2 sensep sensem vcm vcm stage1_env
 LBP vop2 sensep 1e12
 LBM von2 sensem 1e12
 CBP sensep inj 1

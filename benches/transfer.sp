@@ -1,10 +1,8 @@
-transfer: held output of cv_channel against a fixed sensor dC, trim code 128
+transfer: held output of cv_channel against five steps of sensor dC, trim code 128
 .include ../cells/cv_channel.spice
 .param vdd=3.3 vddd=1.2
-.param dc=0
 * gain range: 0 for 3.33 V/pF over +-0.3 pF, 1 for 1.67 V/pF over +-0.6 pF
 .param range=0
-.csparam high_range={range}
 
 * supplies and references ramp up from 0 V in 0.5 us, 20 ohm with 1 nF at each reference pin
 * The run starts from zero (uic): the operating point of the whole channel does not converge.
@@ -26,11 +24,19 @@ Vclk clk_src 0 pwl(0 0
 + 1.0000u 0 1.0020u {vdd} 3.5000u {vdd} 3.5020u 0
 + 6.0000u 0 6.0020u {vdd} 8.5000u {vdd} 8.5020u 0
 + 11.0000u 0 11.0020u {vdd} 13.5000u {vdd} 13.5020u 0
-+ 16.0000u 0 16.0020u {vdd} 18.5000u {vdd} 18.5020u 0)
++ 16.0000u 0 16.0020u {vdd} 18.5000u {vdd} 18.5020u 0
++ 21.0000u 0 21.0020u {vdd} 23.5000u {vdd} 23.5020u 0
++ 26.0000u 0 26.0020u {vdd} 28.5000u {vdd} 28.5020u 0
++ 31.0000u 0 31.0020u {vdd} 33.5000u {vdd} 33.5020u 0
++ 36.0000u 0 36.0020u {vdd} 38.5000u {vdd} 38.5020u 0
++ 41.0000u 0 41.0020u {vdd} 43.5000u {vdd} 43.5020u 0
++ 46.0000u 0 46.0020u {vdd} 48.5000u {vdd} 48.5020u 0
++ 51.0000u 0 51.0020u {vdd} 53.5000u {vdd} 53.5020u 0
++ 56.0000u 0 56.0020u {vdd})
 Rclk clk_src clk 50
 
 * logic inputs: calibration periods until 6.1 us (CALEN and RSTREQ high), then the parked reset and
-* code 128 held. The bench reads the two periods after the first normal one.
+* code 128 held
 Vcal cal_src 0 pwl(0 0 0.5u {vddd} 6.1u {vddd} 6.102u 0)
 Rcal cal_src calen 1k
 Vc7 c7_src 0 pwl(0 0 0.5u {vddd})
@@ -48,17 +54,21 @@ Ccmp_lv cmp_lv 0 5f
 
 * sensor bridge: 5 pF +- dC/2 branches, 5 pF parasitic per sense input
 * A mover of the range's full scale (0.3 or 0.6 pF) hangs from each input's branches, a bottom plate
-* at VDM + mix*(VDP - VDM), which acts as mix*mover from VDP and (1 - mix)*mover from VDM.
-* The mix leaves 0.5 only while the drivers are parked before the first normal edge (VDP = VDM, so no
-* charge moves). Until then the five runs of a corner are the same circuit and share one start-up,
-* which is where ngspice had stopped two of them with "timestep too small".
+* at VDM + mix*(VDP - VDM), which acts as mix*mover from VDP and (1 - mix)*mover from VDM. Each arm
+* keeps 10 pF, so a move adds no common charge.
 .param mover={0.3p*(1 + range)}
 Cpp vdp cip {5p - mover/2}
 Cmp vdm cip {5p - mover/2}
 Cmm vdm cim {5p - mover/2}
 Cpm vdp cim {5p - mover/2}
-Vmixp mixp 0 pwl(0 0.5 6.15u 0.5 6.22u {0.5 + 1e-15*dc/(2*mover)})
-Vmixm mixm 0 pwl(0 0.5 6.15u 0.5 6.22u {0.5 - 1e-15*dc/(2*mover)})
+
+* dC steps through -1, -1/2, 0, 1/2 and 1 of full scale, two periods each. The first is set while the
+* drivers are parked (VDP = VDM, so no charge moves), and each later one in the 0.4 us after a clock
+* rise. The bench reads the second and third held phases of each step.
+Vmixp mixp 0 pwl(0 0.5 6.15u 0.5 6.22u 0 16u 0 16.4u 0.25 26u 0.25 26.4u 0.5 36u 0.5 36.4u 0.75
++ 46u 0.75 46.4u 1)
+Bmixm mixm 0 V = 1 - v(mixp)
+Bdc dc_ff 0 V = {1e15*mover}*(v(mixp) - v(mixm))
 Bmovep movep 0 V = v(vdm) + v(mixp)*(v(vdp) - v(vdm))
 Bmovem movem 0 V = v(vdm) + v(mixm)*(v(vdp) - v(vdm))
 Cmovep movep cip {mover}
@@ -92,7 +102,7 @@ Bservo_ol vcmfb_ol 0 V = {open_loop}*(0.9 + 0.5*tanh(100*((v(vop_ol) + v(von_ol)
 * the KLU solver and a 5 ns step limit take a third off this run with the same figures. Trapezoidal
 * integration is not used here because it stopped two runs at tt at stage one's reset edges.
 .option klu
-.save v(clk) v(vdp) v(xch.vop) v(xch.von) v(outp) v(outm) v(xch.vcmo)
+.save v(clk) v(vdp) v(xch.vop) v(xch.von) v(outp) v(outm) v(xch.vcmo) v(dc_ff)
 .save v(vop_ol) v(von_ol)
 
 .control
@@ -100,20 +110,10 @@ set num_threads=1
 dc Vinp_ol -0.5m 0.5m 4u
 wrdata stage1_gain.dat v(vop_ol) v(von_ol)
 alterparam open_loop = 0
+reset
 
-* dC in fF over the range's full scale
-if high_range > 0.5
-  set steps = ( -600 -300 0 300 600 )
-else
-  set steps = ( -300 -150 0 150 300 )
-end
-foreach d $steps
-  alterparam dc = $d
-  reset
-  tran 2n 19.1u 0 5n uic
-  set name = transfer_{$d}.dat
-  wrdata $name v(clk) v(vdp) v(xch.vop) v(xch.von) v(outp) v(outm) v(xch.vcmo)
-end
+tran 2n 56.0u 0 5n uic
+wrdata transfer.dat v(clk) v(vdp) v(xch.vop) v(xch.von) v(outp) v(outm) v(xch.vcmo) v(dc_ff)
 * CPU time for the CI time notes
 shell sh $ROOT/benches/cpu_time.sh
 .endc

@@ -1,52 +1,56 @@
-"""Sensitivity, nonlinearity, settling, stage-one levels and headroom from the transfer bench's runs."""
+"""Sensitivity, nonlinearity, settling, stage-one levels and headroom from the transfer bench's steps of dC."""
 import re
 from pathlib import Path
 
 from measure import MeasureError, crossings, endpoint_fit, read_wrdata, run_post, settle_time, span_above, value_at
 
-COLUMNS = ["clk", "vdp", "vop", "von", "outp", "outm", "vcmo"]
+COLUMNS = ["clk", "vdp", "vop", "von", "outp", "outm", "vcmo", "dc_ff"]
+WAVE_FILE = "transfer.dat"
 FULL_SCALE_V = 2.0
 READ_BEFORE_TRACK_S = 50e-9
 GAIN_FILE = "stage1_gain.dat"
 GAIN_DROP_DB = 6.0
 MIN_SWEEP_POINTS = 50
+# a step of dC holds its value to this, in fF, and lasts at least this long
+LEVEL_TOLERANCE_FF = 1e-3
+MIN_LEVEL_S = 5e-6
 
 # the stage1_drift row bounds the wave's equilibrium shift to this per side, measured by its own bench
 DRIFT_ALLOWANCE_V = 0.050
 
 
-def measure_run(path):
-    """The mean held reading of the last two held phases, the settling of the two full-step edges around them
-    and the stage-one extremes over that interval."""
-    wave = read_wrdata(path, COLUMNS)
+def measure_level(wave, start, end, name):
+    """The mean held reading of the second and third held phases after start, the settling of the three
+    excitation edges around them and the stage-one extremes from the first of those edges to the last,
+    all before end. The first held phase is skipped: the sample-and-hold's first track after a step of
+    dC starts from the old level's sample and does not settle to 0.1 %."""
     time = wave["time"]
     clock_level = 0.5 * max(wave["clk"])
-    clock_rises = crossings(time, wave["clk"], clock_level, rising=True)
-    clock_falls = crossings(time, wave["clk"], clock_level, rising=False)
-    if len(clock_falls) < 2:
-        raise MeasureError(f"{path}: fewer than two clock falls")
-    first_fall, last_fall = clock_falls[-2], clock_falls[-1]
-    rises = [instant for instant in clock_rises if first_fall < instant < last_fall]
-    if len(rises) != 1:
-        raise MeasureError(f"{path}: no clock rise between the last two falls")
-    rise = rises[0]
+    edges = sorted(crossings(time, wave["clk"], clock_level, rising=True)
+                   + crossings(time, wave["clk"], clock_level, rising=False))
+    edges = [instant for instant in edges if instant > start][:4]
+    if len(edges) < 4 or edges[3] - READ_BEFORE_TRACK_S >= end:
+        raise MeasureError(f"{name}: fewer than four clock edges in the step")
 
     # each held value is read just before the next track window opens on a clock edge
     held = [value_at(time, wave["outp"], when - READ_BEFORE_TRACK_S) - value_at(time, wave["outm"], when - READ_BEFORE_TRACK_S)
-            for when in (rise, last_fall)]
+            for when in edges[2:4]]
     reading = 0.5 * (held[0] + held[1])
 
     middle = 0.5 * (max(wave["vdp"]) + min(wave["vdp"]))
-    up = [instant for instant in crossings(time, wave["vdp"], middle, rising=True) if rise < instant < last_fall]
-    down = [instant for instant in crossings(time, wave["vdp"], middle, rising=False) if instant > first_fall]
-    if len(up) != 1 or len(down) < 2 or not down[0] < up[0] < down[1]:
-        raise MeasureError(f"{path}: excitation edges missing around the last two held phases")
+    excitation = sorted(crossings(time, wave["vdp"], middle, rising=True)
+                        + crossings(time, wave["vdp"], middle, rising=False))
+    excitation = [instant for instant in excitation if edges[0] < instant < edges[3]]
+    if len(excitation) != 3 or any(not edge < instant < after for edge, instant, after
+                                   in zip(edges, excitation, edges[1:])):
+        raise MeasureError(f"{name}: excitation edges missing around the two held phases")
     stage_one = [p - n for p, n in zip(wave["vop"], wave["von"])]
+    window = [index for index, instant in enumerate(time) if excitation[0] <= instant <= excitation[2]]
     settle = None
-    if max(abs(value) for value in stage_one) > 0.05:
-        settle = max(settle_time(time, stage_one, down[0], up[0]), settle_time(time, stage_one, up[0], down[1]))
+    if max(abs(stage_one[index]) for index in window) > 0.05:
+        settle = max(settle_time(time, stage_one, excitation[0], excitation[1]),
+                     settle_time(time, stage_one, excitation[1], excitation[2]))
 
-    window = [index for index, instant in enumerate(time) if first_fall <= instant <= down[1]]
     sides = {side: (min(wave[side][index] for index in window), max(wave[side][index] for index in window))
              for side in ("vop", "von")}
     high = max(top for _, top in sides.values())
@@ -55,14 +59,30 @@ def measure_run(path):
     return reading, settle, high, low, vcmo, sides
 
 
+def levels(wave):
+    """The steps of dC as (start, end, dC in pF): each stretch of at least MIN_LEVEL_S over which dC holds
+    to LEVEL_TOLERANCE_FF, after the first change. The stretch from the start of the run is the start-up."""
+    time, values = wave["time"], wave["dc_ff"]
+    stretches = []
+    first = 0
+    for index in range(1, len(time) + 1):
+        if index == len(time) or abs(values[index] - values[first]) > LEVEL_TOLERANCE_FF:
+            stretches.append((time[first], time[index - 1], values[first]))
+            first = index
+    found = [(start, end, 1e-3 * value) for start, end, value in stretches[1:] if end - start >= MIN_LEVEL_S]
+    return found
+
+
 def measure_runs(folder):
-    """Each run's measure_run keyed by its dC in pF, from the file names transfer_<dC in fF>.dat."""
+    """Each step's measure_level keyed by its dC in pF, rounded to 0.1 fF."""
+    path = Path(folder) / WAVE_FILE
+    wave = read_wrdata(path, COLUMNS)
     runs = {}
-    for path in sorted(Path(folder).glob("transfer_*.dat")):
-        match = re.fullmatch(r"transfer_(-?\d+)\.dat", path.name)
-        if not match:
-            raise MeasureError(f"{path}: unexpected name")
-        runs[int(match[1]) * 1e-3] = measure_run(path)
+    for start, end, delta in levels(wave):
+        key = round(delta, 4)
+        if key in runs:
+            raise MeasureError(f"{path}: dC = {delta:g} pF stands twice")
+        runs[key] = measure_level(wave, start, end, f"{path} at dC = {delta:g} pF")
     return runs
 
 
@@ -115,7 +135,7 @@ def headroom(sides, ranges, drift=DRIFT_ALLOWANCE_V):
 def main(folder):
     runs = measure_runs(folder)
     if len(runs) < 5 or 0.0 not in runs:
-        raise MeasureError(f"{folder}: need five runs including dC = 0, found {sorted(runs)}")
+        raise MeasureError(f"{folder}: need five steps of dC including 0, found {sorted(runs)}")
 
     deltas = sorted(runs)
     readings = [runs[delta][0] for delta in deltas]

@@ -50,8 +50,8 @@ XMGN1 BX1 RNG VON VSS sg13_hv_nmos w=6u l=0.45u ng=2       $ with the PMOS about
 XMGP1 BX1 RNGB VON VDD sg13_hv_pmos w=6u l=0.4u ng=2
 XMGN2 BX2 RNG VOP VSS sg13_hv_nmos w=6u l=0.45u ng=2
 XMGP2 BX2 RNGB VOP VDD sg13_hv_pmos w=6u l=0.4u ng=2
-XMGR1 BX1 RNGB VSS VSS sg13_hv_nmos w=1u l=1u ng=1         $ weak, so a brief overlap with the range switch draws little
-XMGR2 BX2 RNGB VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XMGR1 BX1 RNGB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1      $ 2 kohm; holds BX within millivolts of VSS through the reset and excitation edges
+XMGR2 BX2 RNGB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * reset switches
 * The PMOS halves are kept small: their drain junctions in the VDD well are the largest DC

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from measure import MeasureError, crossings, endpoint_fit, mean, read_wrdata, settle_time, span_above, value_at  # noqa: E402
+from measure import (MeasureError, crossings, endpoint_fit, gain_range, mean, read_wrdata, settle_time, span_above,  # noqa: E402
+                     value_at)
 
 
 def write_columns(path, time, *waves):
@@ -140,3 +141,13 @@ def test_span_above_walks_out_from_its_start_and_interpolates():
 def test_span_above_flags_the_end_of_the_points():
     assert span_above([0.0, 1.0, 2.0], [9.0, 10.0, 1.0], 5.0, 1) == pytest.approx((0.0, 1 + 5 / 9, True, False))
     assert span_above([0.0, 1.0, 2.0], [1.0, 10.0, 9.0], 5.0, 1) == pytest.approx((1 - 5 / 9, 2.0, False, True))
+
+
+def test_gain_range_reads_signoff_setting():
+    assert gain_range({}) == 0
+    assert gain_range({"SIGNOFF_RANGE": "1"}) == 1
+    assert gain_range({"SIGNOFF_RANGE": "1.0"}) == 1
+    assert gain_range({"SIGNOFF_RANGE": "0"}) == 0
+    for garbled in ("2", "0.5", "high", ""):
+        with pytest.raises(MeasureError):
+            gain_range({"SIGNOFF_RANGE": garbled})

@@ -12,14 +12,31 @@ PERIOD = 5e-6
 VCMO = 1.32
 
 
-def synthetic_run(path, delta_pf, sensitivity, bow=0.0, tau=80e-9, centre=0.0, split=0.0):
-    """A clean transfer run: clock rising at 1 us, excitation edges 0.5 us later, ideal held outputs.
-    split moves VOP up and VON down."""
-    amplitude = sensitivity * delta_pf + bow * delta_pf ** 2
+def level_at(instant, levels):
+    """dC in fF of the bench's steps: 0 until 6.15 us, the first level from 6.22 us, each later one from
+    0.4 us after its ramp starts at 16, 26, ... us."""
+    if instant < 6.15e-6:
+        return 0.0
+    if instant < 6.22e-6:
+        return levels[0] * (instant - 6.15e-6) / 0.07e-6
+    for index in range(1, len(levels)):
+        start = 16e-6 + 10e-6 * (index - 1)
+        if instant < start:
+            return levels[index - 1]
+        if instant < start + 0.4e-6:
+            return levels[index - 1] + (levels[index] - levels[index - 1]) * (instant - start) / 0.4e-6
+    return levels[-1]
+
+
+def synthetic_run(path, levels_ff, sensitivity, bow=0.0, tau=80e-9, centre=0.0, split=0.0):
+    """A clean stepped transfer run: clock rising at 1 us, excitation edges 0.5 us later, ideal held
+    outputs, dC stepping through levels_ff. split moves VOP up and VON down."""
     rows = []
     step = 5e-9
-    for index in range(int(19.1e-6 / step) + 1):
+    for index in range(int(56.05e-6 / step) + 1):
         instant = index * step
+        delta_pf = 1e-3 * level_at(instant, levels_ff)
+        amplitude = sensitivity * delta_pf + bow * delta_pf ** 2
         phase = (instant - 1e-6) % PERIOD
         clk = 3.3 if instant >= 1e-6 and phase < PERIOD / 2 else 0.0
         excitation_phase = (instant - 1.5e-6) % PERIOD
@@ -30,7 +47,7 @@ def synthetic_run(path, delta_pf, sensitivity, bow=0.0, tau=80e-9, centre=0.0, s
         diff = sign * amplitude * (1 - 2 * math.exp(-since / tau))
         out = amplitude
         rows.append((instant, clk, vdp, VCMO + centre + split + diff / 2, VCMO + centre - split - diff / 2,
-                     1.5 + out / 2, 1.5 - out / 2, VCMO))
+                     1.5 + out / 2, 1.5 - out / 2, VCMO, 1e3 * delta_pf))
     path.write_text("\n".join(" ".join(f"{row[0]:.12e} {value:.12e}" for value in row[1:]) for row in rows) + "\n")
 
 
@@ -47,10 +64,13 @@ def synthetic_gain(path, vop_half=0.8, von_half=0.8, vop_centre=VCMO, von_centre
     path.write_text("".join(f"{x:.12e} {vop:.12e} {x:.12e} {von:.12e}\n" for x, vop, von in rows))
 
 
-def make_runs(folder, sensitivity, bow=0.0, skip=None, centre=0.0, split=0.0, gain=None):
-    for delta in (-300, -150, 0, 150, 300):
-        if delta != skip:
-            synthetic_run(folder / f"transfer_{delta}.dat", delta * 1e-3, sensitivity, bow, centre=centre, split=split)
+def make_runs(folder, sensitivity, bow=0.0, skip=None, centre=0.0, split=0.0, gain=None,
+              levels=(-300, -150, 0, 150, 300)):
+    """The stepped run and the gain sweep. A skipped level holds the one before it instead."""
+    held = []
+    for level in levels:
+        held.append(held[-1] if level == skip and held else level)
+    synthetic_run(folder / transfer_post.WAVE_FILE, held, sensitivity, bow, centre=centre, split=split)
     synthetic_gain(folder / transfer_post.GAIN_FILE, **(gain or {}))
 
 
@@ -103,7 +123,7 @@ def test_missing_run_fails(tmp_path):
 
 def test_garbled_run_fails(tmp_path):
     make_runs(tmp_path, 3.33)
-    (tmp_path / "transfer_150.dat").write_text("0 1 2\n")
+    (tmp_path / transfer_post.WAVE_FILE).write_text("0 1 2\n")
     with pytest.raises(MeasureError):
         transfer_post.main(tmp_path)
 
@@ -200,5 +220,28 @@ def test_sweep_inside_the_range_fails(tmp_path):
 
 def test_flat_sweep_fails(tmp_path):
     make_runs(tmp_path, 3.33, gain={"vop_half": 0.0, "von_half": 0.0})
+    with pytest.raises(MeasureError):
+        transfer_post.main(tmp_path)
+
+
+def test_high_range_steps_give_their_sensitivity(tmp_path, capsys):
+    make_runs(tmp_path, 1.667, levels=(-600, -300, 0, 300, 600))
+    transfer_post.main(tmp_path)
+    found = figures(capsys)
+    assert found["sensitivity_v_per_pf"] == pytest.approx(1.667, rel=1e-3)
+    # 1.667 V/pF at 0.6 pF is 1.0 V differential, 0.5 V a side
+    assert found["stage1_high_v"] == pytest.approx(VCMO + 0.5, abs=0.01)
+
+
+def test_steps_in_either_order_read_the_same(tmp_path, capsys):
+    make_runs(tmp_path, 3.33, bow=0.4, levels=(300, 150, 0, -150, -300))
+    transfer_post.main(tmp_path)
+    found = figures(capsys)
+    assert found["sensitivity_v_per_pf"] == pytest.approx(3.33, rel=1e-3)
+    assert found["inl_pct_fs"] == pytest.approx(1.8, rel=0.01)
+
+
+def test_level_standing_twice_fails(tmp_path):
+    make_runs(tmp_path, 3.33, levels=(-300, 0, 150, 0, 300))
     with pytest.raises(MeasureError):
         transfer_post.main(tmp_path)
