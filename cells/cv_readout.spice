@@ -5,10 +5,11 @@
 Xch VDD VSS VDDD VREFP VREFN VCM IBIAS CLK VDP VDM CIP CIM OUTP OUTM
 + CLK_LV CMP_LV CALEN_LV RSTREQ_LV RNG_LV CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 cv_channel
 
-* sar_cal's input pins, from the kit's typical Liberty and the synthesised netlist: 29 flip-flop
-* clocks on CLK_LV, and a nand2b A_N pin and a nor2_2 A pin on CMP_LV
-Cclk_pins CLK_LV VSS 80.3f
+* sar_cal's input pins, from the kit's typical Liberty and the synthesised netlist: 32 flip-flop
+* clocks on CLK_LV, a nand2b A_N pin and a nor2_2 A pin on CMP_LV, and a flip-flop D pin on RANGE
+Cclk_pins CLK_LV VSS 88.6f
 Ccmp_pins CMP_LV VSS 8.0f
+Crange_pins RANGE VSS 1.4f
 
 * the first node of a d_cosim vector is its most significant bit
 Ain [CLK_LV RSTN CMP_LV RANGE] [d_clk d_rstn d_cmp d_range] sar_in

@@ -115,8 +115,14 @@ it is the residual offset after calibration plus (N − 128) × 5 fF of dC.
 equation, sampled at the falling edge of CLK as the StrongARM does. The testbench checks the final
 code against the model for every code, both clamped ends and 200 random imbalances and latch
 offsets, with CAL_DONE on the tenth rising edge after RSTN is released at six phases of CLK and
-again after a second reset. A reset test starts with every input unknown and counts unknown outputs
-once RSTN has been asserted.
+again after a second reset. Each case also moves range_sel in one of ten ways, at six phases of
+CLK: held, toggled through calibration, changed late in calibration, changed in normal operation,
+changed back before or after the request, pulsed between two edges, and changed next to a
+re-centring period. After every edge rst_req and range_hi are compared with the intended sequence
+(range_hi low through calibration and moving only at the edge that ends a reset period, one
+reset period per change, the count starting again after it, the 256-period cycle), and a second
+instance with a cycle of 6 periods runs on the same pins. A reset test starts with every input
+unknown, range_sel included, and counts unknown outputs once RSTN has been asserted.
 
 Continuous operation
 --------------------

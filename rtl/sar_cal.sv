@@ -12,7 +12,7 @@
 // range_hi applies the gain range asked for on range_sel. It is low through calibration, and it
 // changes only at the edge that ends a period with rst_req high, which falls inside stage one's
 // reset. A change of range_sel in normal operation asks for one such period, so the new range also
-// starts from a parked period.
+// starts from a parked period. The period count starts again after every period with rst_req high.
 
 module sar_cal #(
     parameter int RECENTRE_PERIODS = 256
@@ -68,7 +68,7 @@ module sar_cal #(
         else             range_sync <= {range_sync[0], range_sel};
     end
 
-    // re-centring and range changes: period counts from the first normal period, which is number 0
+    // re-centring and range changes: period counts from the first period after rst_req falls, number 0
     logic [W-1:0] period;
     logic         last_cal;
 
