@@ -103,9 +103,9 @@ report and count that disagree all stop the script.
 Results
 -------
 
-The run below is the flow bench of the CI run at d1285e5 on a clean clone, after sar_cal gained
-its re-centring counter (``signoff run signoff/cv_readout.toml``, figures from the flow's own
-metrics).
+The run below is the flow bench (``python3 flow/flow_figures.py``) at commit 4487434, after
+sar_cal gained the range logic, with figures from the flow's own metrics. ``make flow`` at the same
+commit gave the same violations and slacks.
 
 .. list-table::
    :header-rows: 1
@@ -113,26 +113,27 @@ metrics).
    * - quantity
      - value
    * - die
-     - 107.4 um × 107.4 um (11544 um²)
+     - 111.05 um × 111.05 um (12332 um²)
    * - core
-     - 4899 um², 18 rows
+     - 5412 um², 19 rows
    * - standard cells (without fill)
-     - 131, of which 29 registers, 12 clock buffers and inverters and 23 buffers added by
-       repair
+     - 140, of which 32 registers, 9 clock buffers, 4 inverters and 27 buffers added by repair
+   * - cell area (without fill)
+     - 2653 um², of which 1568 um² registers (2313 um² after synthesis)
    * - utilisation
      - 49 %
    * - setup slack, slow and fast
-     - 13.253 ns, 14.178 ns
+     - 13.239 ns, 14.171 ns
    * - hold slack, slow and fast
-     - 0.346 ns, 0.113 ns
+     - 0.344 ns, 0.113 ns
    * - ``slack_slow_ns``, ``slack_fast_ns``
-     - 0.346 ns, 0.113 ns
+     - 0.344 ns, 0.113 ns
    * - routing DRC, antenna and KLayout DRC markers (minimal deck without density)
      - 0, 0, 0
    * - run time (flow and DRC, two threads)
-     - 83 s
+     - 53 s
 
-Hold sets both figures. The repair after the tree inserted three hold buffers, and the fast corner
+Hold sets both figures. The repair after the tree inserted five hold buffers, and the fast corner
 keeps just the 0.1 ns margin that the repair aims at.
 
 Full DRC
