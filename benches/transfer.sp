@@ -32,7 +32,9 @@ Vclk clk_src 0 pwl(0 0
 + 41.0000u 0 41.0020u {vdd} 43.5000u {vdd} 43.5020u 0
 + 46.0000u 0 46.0020u {vdd} 48.5000u {vdd} 48.5020u 0
 + 51.0000u 0 51.0020u {vdd} 53.5000u {vdd} 53.5020u 0
-+ 56.0000u 0 56.0020u {vdd})
++ 56.0000u 0 56.0020u {vdd} 58.5000u {vdd} 58.5020u 0
++ 61.0000u 0 61.0020u {vdd} 63.5000u {vdd} 63.5020u 0
++ 66.0000u 0 66.0020u {vdd} 68.5000u {vdd} 68.5020u 0)
 Rclk clk_src clk 50
 
 * logic inputs: calibration periods until 6.1 us (CALEN and RSTREQ high), then the parked reset and
@@ -62,11 +64,12 @@ Cmp vdm cip {5p - mover/2}
 Cmm vdm cim {5p - mover/2}
 Cpm vdp cim {5p - mover/2}
 
-* dC steps through -1, -1/2, 0, 1/2 and 1 of full scale, two periods each. The first is set while the
-* drivers are parked (VDP = VDM, so no charge moves), and each later one in the 0.4 us after a clock
-* rise. The bench reads the second and third held phases of each step.
-Vmixp mixp 0 pwl(0 0.5 6.15u 0.5 6.22u 0 16u 0 16.4u 0.25 26u 0.25 26.4u 0.5 36u 0.5 36.4u 0.75
-+ 46u 0.75 46.4u 1)
+* dC steps through -1, -1/2, 0, 1/2 and 1 of full scale, two and a half periods each (the first
+* three). The first is set while the drivers are parked (VDP = VDM, so no charge moves), and each
+* later one in the 0.4 us after a clock edge. The bench reads the third and fourth held phases of
+* each step.
+Vmixp mixp 0 pwl(0 0.5 6.15u 0.5 6.22u 0 18.5u 0 18.9u 0.25 31u 0.25 31.4u 0.5 43.5u 0.5 43.9u 0.75
++ 56u 0.75 56.4u 1)
 Bmixm mixm 0 V = 1 - v(mixp)
 Bdc dc_ff 0 V = {1e15*mover}*(v(mixp) - v(mixm))
 Bmovep movep 0 V = v(vdm) + v(mixp)*(v(vdp) - v(vdm))
@@ -112,7 +115,7 @@ wrdata stage1_gain.dat v(vop_ol) v(von_ol)
 alterparam open_loop = 0
 reset
 
-tran 2n 56.0u 0 5n uic
+tran 2n 68.6u 0 5n uic
 wrdata transfer.dat v(clk) v(vdp) v(xch.vop) v(xch.von) v(outp) v(outm) v(xch.vcmo) v(dc_ff)
 * CPU time for the CI time notes
 shell sh $ROOT/benches/cpu_time.sh

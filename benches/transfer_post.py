@@ -20,30 +20,32 @@ DRIFT_ALLOWANCE_V = 0.050
 
 
 def measure_level(wave, start, end, name):
-    """The mean held reading of the second and third held phases after start, the settling of the three
-    excitation edges around them and the stage-one extremes from the first of those edges to the last,
-    all before end. The first held phase is skipped: the sample-and-hold's first track after a step of
-    dC starts from the old level's sample and does not settle to 0.1 %."""
+    """The mean held reading of the third and fourth held phases after start, the settling of the
+    excitation edges that begin them and the stage-one extremes from the first of those edges to the
+    next, all before end. The sample-and-hold's first track after a step of dC starts from the old
+    level's sample and leaves about 0.3 % of the step, and the second track's kick on stage one still
+    shows it, so two held phases are skipped."""
     time = wave["time"]
     clock_level = 0.5 * max(wave["clk"])
     edges = sorted(crossings(time, wave["clk"], clock_level, rising=True)
                    + crossings(time, wave["clk"], clock_level, rising=False))
-    edges = [instant for instant in edges if instant > start][:4]
-    if len(edges) < 4 or edges[3] - READ_BEFORE_TRACK_S >= end:
-        raise MeasureError(f"{name}: fewer than four clock edges in the step")
+    edges = [instant for instant in edges if instant > start][:5]
+    if len(edges) < 5 or edges[4] - READ_BEFORE_TRACK_S >= end:
+        raise MeasureError(f"{name}: fewer than five clock edges in the step")
 
     # each held value is read just before the next track window opens on a clock edge
     held = [value_at(time, wave["outp"], when - READ_BEFORE_TRACK_S) - value_at(time, wave["outm"], when - READ_BEFORE_TRACK_S)
-            for when in edges[2:4]]
+            for when in edges[3:5]]
     reading = 0.5 * (held[0] + held[1])
 
     middle = 0.5 * (max(wave["vdp"]) + min(wave["vdp"]))
     excitation = sorted(crossings(time, wave["vdp"], middle, rising=True)
                         + crossings(time, wave["vdp"], middle, rising=False))
-    excitation = [instant for instant in excitation if edges[0] < instant < edges[3]]
-    if len(excitation) != 3 or any(not edge < instant < after for edge, instant, after
+    excitation = [instant for instant in excitation if edges[0] < instant < edges[4]]
+    if len(excitation) != 4 or any(not edge < instant < after for edge, instant, after
                                    in zip(edges, excitation, edges[1:])):
         raise MeasureError(f"{name}: excitation edges missing around the two held phases")
+    excitation = excitation[1:]
     stage_one = [p - n for p, n in zip(wave["vop"], wave["von"])]
     window = [index for index, instant in enumerate(time) if excitation[0] <= instant <= excitation[2]]
     settle = None

@@ -14,13 +14,13 @@ VCMO = 1.32
 
 def level_at(instant, levels):
     """dC in fF of the bench's steps: 0 until 6.15 us, the first level from 6.22 us, each later one from
-    0.4 us after its ramp starts at 16, 26, ... us."""
+    0.4 us after its ramp starts at 18.5, 31, ... us."""
     if instant < 6.15e-6:
         return 0.0
     if instant < 6.22e-6:
         return levels[0] * (instant - 6.15e-6) / 0.07e-6
     for index in range(1, len(levels)):
-        start = 16e-6 + 10e-6 * (index - 1)
+        start = 18.5e-6 + 12.5e-6 * (index - 1)
         if instant < start:
             return levels[index - 1]
         if instant < start + 0.4e-6:
@@ -33,7 +33,7 @@ def synthetic_run(path, levels_ff, sensitivity, bow=0.0, tau=80e-9, centre=0.0, 
     outputs, dC stepping through levels_ff. split moves VOP up and VON down."""
     rows = []
     step = 5e-9
-    for index in range(int(56.05e-6 / step) + 1):
+    for index in range(int(68.6e-6 / step) + 1):
         instant = index * step
         delta_pf = 1e-3 * level_at(instant, levels_ff)
         amplitude = sensitivity * delta_pf + bow * delta_pf ** 2
