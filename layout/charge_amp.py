@@ -1,7 +1,7 @@
 # Folded-cascode charge amplifier, drawn as a mirror image about x = 0 with the CIP/VON half on the left
 from common import SPACE, WIRE, Plan, Sheet, TableError, Via, Wire, check_centroids, crossing, mos, snap, tap
 
-SWAP = {"CIP": "CIM", "VON": "VOP", "F1": "F2", "T1": "T2"}
+SWAP = {"CIP": "CIM", "VON": "VOP", "F1": "F2", "T1": "T2", "BX1": "BX2"}
 SWAP |= {right: left for left, right in SWAP.items()}
 
 # Supply and tail tracks carry up to 1.2 mA and are drawn 2 um wide.
@@ -43,6 +43,15 @@ XMPT1 = fet("XMPT1", "T1", "BP", "VDD", 11, 1)
 XMSP1 = fet("XMSP1", "CIP", "RSTB", "VON", 6, 0.4, 3)
 XMPC1 = fet("XMPC1", "VON", "CP", "T1", 10, 0.5, 1)
 XMN2, XMNC2, XMSN2, XMP2, XMPT2, XMSP2, XMPC2 = map(swapped, (XMN1, XMNC1, XMSN1, XMP1, XMPT1, XMSP1, XMPC1))
+
+# range switches, at the outer ends of rows 1 and 5
+# Source and drain are swapped against the schematic, so that BX1 lands in the channels under
+# rows 1 and 5, which carry no CIP.
+XMGN1 = fet("XMGN1", "VON", "RNG", "BX1", 6, 0.45, 2)
+XMGP1 = fet("XMGP1", "VON", "RNGB", "BX1", 6, 0.4, 2)
+XMGR1 = fet("XMGR1", "VSS", "RNGB", "BX1", 1, 1)
+XMGN2, XMGP2, XMGR2 = map(swapped, (XMGN1, XMGP1, XMGR1))
+
 DUMMY = fet("dummy", "TAIL", "TAIL", "TAIL", 100, 0.5, 10)
 TOP_DUMMY = fet("dummy", "VDD", "VDD", "VDD", 11, 1)
 
@@ -63,11 +72,11 @@ ROWS = [
     # the wider centre keeps the inner sinks' drains clear of the innermost cascode sources, which
     # land on the same F2 track on the M side
     ("nmos", "VSS", pair(XMN1, XMN2, "ABBA"), 3.0),
-    ("nmos", "VSS", [XMSN1] + pair(XMNC1, XMNC2, "ABBABAAB") + [XMSN2], UNIT_GAP),
+    ("nmos", "VSS", [XMGR1, XMGN1, XMSN1] + pair(XMNC1, XMNC2, "ABBABAAB") + [XMSN2, XMGN2, XMGR2], UNIT_GAP),
     ("nmos", "VSS", [XMNB0, XMNB1, XMNB3, XMNB2], UNIT_GAP),
     ("pmos", "TAIL", [DUMMY] + pair(XMP1, XMP2, "ABBAABBAAB") + [DUMMY], UNIT_GAP),
     ("pmos", "TAIL", [DUMMY] + pair(XMP1, XMP2, "BAABBAABBA") + [DUMMY], UNIT_GAP),
-    ("pmos", "VDD", [XMPB1, XMPB0, XMPT, XMPB2], UNIT_GAP),
+    ("pmos", "VDD", [XMGP1, XMPB1, XMPB0, XMPT, XMPB2, XMGP2], UNIT_GAP),
     ("pmos", "VDD", [XMSP1] + pair(XMPT1, XMPT2, "BAA") + [TOP_DUMMY] + pair(XMPT1, XMPT2, "BBA") + [XMSP2], UNIT_GAP),
     # the wider centre keeps the innermost sources clear of the T1/T2 crossing
     ("pmos", "VDD", pair(XMPC1, XMPC2, "ABBABAAB"), 3.0),
@@ -86,16 +95,20 @@ CHANNELS = [
         ("CIP", "Metal3", 1.8, "pass"),
         ("VSS", "Metal3", 3.2, "shield"),
         ("VON", "Metal3", 4.6, "pass"),
-        ("VCMFB", "Metal3", 6.0, "down"),
-        ("VSS", "Metal3", 8.0, "down"),
+        ("BX1", "Metal3", 6.0, "pass"),
+        ("VCMFB", "Metal3", 7.4, "down"),
+        ("VSS", "Metal3", 9.4, "down"),
     ],
     [   # sinks' drains, cascodes' sources, NMOS switch sources
         ("F2", "Metal3", 0.4, "both"),
         ("F1", "Metal3", 3.2, "both"),
         ("VON", "Metal3", 4.6, "down"),
-        ("CN", "Metal3", 6.0, "down"),
-        ("RST", "Metal3", 7.4, "down"),
-        ("VSS", "Metal3", 9.4, "down"),
+        ("BX1", "Metal3", 6.0, "down"),
+        ("CN", "Metal3", 7.4, "down"),
+        ("RST", "Metal3", 8.8, "down"),
+        ("RNG", "Metal3", 10.2, "down"),
+        ("RNGB", "Metal3", 11.6, "down"),
+        ("VSS", "Metal3", 13.6, "down"),
     ],
     [   # NMOS switch drains and cascodes' drains, NMOS bias
         ("VSS", "Metal3", 0.4, "shield"),
@@ -105,7 +118,7 @@ CHANNELS = [
         ("VON", "Metal3", 7.4, "up"),
         ("CN", "Metal3", 8.8, "down"),
         ("IB", "Metal3", 10.2, "down"),
-        ("VSS", "Metal3", 12.2, "down"),
+        ("VSS", "Metal3", 12.2, "both"),
     ],
     [   # NMOS bias drains, first input row's gates
         ("CN", "Metal3", 0.4, "up"),
@@ -130,7 +143,7 @@ CHANNELS = [
         ("VSS", "Metal3", 12.8, "shield"),
         ("TAIL", "Metal3", 14.8, "down"),
     ],
-    [   # second input row's drains, load capacitor tabs, PMOS bias
+    [   # second input row's drains, load capacitor tabs, PMOS bias and range switches
         ("F2", "Metal3", 0.4, "up"),
         ("F1", "Metal3", 3.2, "up"),
         ("TAIL", "Metal3", 5.2, "up"),
@@ -138,14 +151,16 @@ CHANNELS = [
         ("VSS", "Metal3", 9.2, "pass"),
         ("CP", "Metal3", 11.2, "down"),
         ("BP", "Metal3", 12.6, "down"),
-        ("VDD", "Metal3", 14.6, "down"),
+        ("BX1", "Metal3", 14.0, "down"),
+        ("RNGB", "Metal3", 15.4, "down"),
+        ("VDD", "Metal3", 17.4, "down"),
     ],
     [   # PMOS bias drains, top sources' gates, PMOS switch sources
         ("CN", "Metal3", 0.4, "up"),
         ("CP", "Metal3", 1.8, "up"),
         ("TAIL", "Metal3", 3.8, "up"),
         ("BP", "Metal3", 5.8, "both"),
-        ("VON", "Metal3", 7.2, "down"),
+        ("VON", "Metal3", 7.2, "both"),
         ("RSTB", "Metal3", 8.6, "down"),
         ("VDD", "Metal3", 10.6, "down"),
     ],
@@ -183,6 +198,8 @@ CROSSINGS = [
 TRUNKS = [
     ("VSS", "Metal4", -104.0, 0, 7, 2.0),
     ("VDD", "Metal4", -100.5, 5, 7, 2.0),
+    ("RNGB", "Metal4", -79.0, 1, 5, WIRE),
+    ("BX1", "Metal4", -76.0, 0, 5, WIRE),
     ("TAIL", "Metal4", -57.0, 3, 6, 2.0),
     ("F1", "Metal4", -48.0, 1, 5, WIRE),
     ("VON", "Metal4", -44.0, 0, 8, WIRE),
@@ -195,18 +212,35 @@ TRUNKS = [
     ("IB", "Metal4", -8.0, 2, 3, WIRE),
 ]
 
-# Capacitors of the P half: (name, top net, bottom net, left, width, height, top tab, bottom
+# Capacitors of the P half: (name, top net, bottom net, left, width, height, tier, top tab, bottom
 # tab, channel of the tabs). Cint's halves and the Miller capacitor sit under row 0 with their
-# tabs up, aligned at their top edges. The load capacitor is two halves over the PMOS rows with
-# tabs down (one MIM may not exceed 5625 um2, MIM.g); its VSS bottom plates on Metal5 shield
-# the wiring below from the VON and VOP plates.
+# tabs up, the upper tier (0) aligned at its top edges. The load capacitor is two halves over the
+# PMOS rows with tabs down (one MIM may not exceed 5625 um2, MIM.g); its VSS bottom plates on
+# Metal5 shield the wiring below from the VON and VOP plates.
+#
+# Cint's four halves of a side form a square, with the low range's XCI1A and XCI1B on one
+# diagonal and the high range's XCI1C and XCI1D on the other, so that both ranges share one
+# centroid. The halves of the lower tier (1) have no top tab: their top plates are bridged on
+# TopMetal1 to the halves above. XCI1A's bottom plate takes a lead up the gap beside XCC2 to the
+# VON track, and XCI1D's steps through the crossing of the gaps into XCI1C's.
 CINT = 14.09
 CC = 46
+INNER = -CAP_GAP / 2 - CINT
+OUTER = -3 * CAP_GAP / 2 - 2 * CINT
 BOTTOM_CAPS = [
-    ("XCI1B", "CIP", "VON", -CAP_GAP / 2 - CINT, CINT, CINT, -12.0, -5.0, 0),
-    ("XCI1A", "CIP", "VON", -3 * CAP_GAP / 2 - 2 * CINT, CINT, CINT, -27.0, -31.0, 0),
-    ("XCC2", "VON", "VCMFB", -5 * CAP_GAP / 2 - 2 * CINT - CC, CC, CC, -60.0, -53.0, 0),
+    ("XCI1B", "CIP", "VON", INNER, CINT, CINT, 0, -12.0, -5.0, 0),
+    ("XCI1C", "CIP", "BX1", OUTER, CINT, CINT, 0, -27.0, -31.0, 0),
+    ("XCI1A", "CIP", "VON", OUTER, CINT, CINT, 1, None, OUTER - CAP_GAP / 2, 0),
+    ("XCI1D", "CIP", "BX1", INNER, CINT, CINT, 1, None, None, 0),
+    ("XCC2", "VON", "VCMFB", -5 * CAP_GAP / 2 - 2 * CINT - CC, CC, CC, 0, -60.0, -53.0, 0),
 ]
+RANGES = {"XCI1A": "XCI1 low", "XCI1B": "XCI1 low", "XCI1C": "XCI1 high", "XCI1D": "XCI1 high"}
+MATCHED += [("XCI1 low", "XCI1 high"), ("XCI2 low", "XCI2 high")]
+
+# Metal5 in a gap between two plates is 0.5 um wide, so that it keeps 0.65 um from plates wider
+# than 10 um (M5.f asks 0.6). The TopMetal1 bridges are 3 um wide.
+LEAD = 0.5
+BRIDGE = 3.0
 CL_SIDE = 90
 CL_PIECE = CL_SIDE / 2
 LOAD_CAPS = [
@@ -218,7 +252,7 @@ LOAD_CAPS = [
 CAP_MARGIN = 2.0
 LOAD_FLOOR = 11.5
 
-LABELS = {"VSS": 1, "VDD": 6, "IB": 2, "CIP": 0, "VON": 8, "VCMFB": 0, "RST": 1, "RSTB": 6}
+LABELS = {"VSS": 1, "VDD": 6, "IB": 2, "CIP": 0, "VON": 8, "VCMFB": 0, "RST": 1, "RSTB": 6, "RNG": 1, "RNGB": 1}
 
 
 def width(unit):
@@ -252,7 +286,7 @@ class Amplifier:
         self.plan = Plan("charge_amp", SWAP)
         self.stubs = {}     # (channel, table entry): [(side, x, bar height, net)]
         self.pieces = []    # (device, x, y, weight) for the centroids
-        self.tabs = []      # (channel, net, x, layer, capacitor edge, direction) of the P half
+        self.tabs = []      # (channel, net, x, layer, capacitor edge or start, direction, width) of the P half
         self.floors = []    # bottom of each channel
 
     def check_tables(self):
@@ -282,7 +316,7 @@ class Amplifier:
             if SWAP.get(upper) != lower:
                 raise TableError(f"charge_amp: the crossing of {upper} and {lower} in channel {channel} is not a pair")
         for name, *_, top_tab, bottom_tab, _ in BOTTOM_CAPS + LOAD_CAPS:
-            if max(top_tab, bottom_tab) > 0:
+            if max(tab for tab in (top_tab, bottom_tab, 0) if tab is not None) > 0:
                 raise TableError(f"charge_amp: the P side table places a tab of {name} on the M side")
         for net, _, x, *_ in TRUNKS:
             if x > 0:
@@ -305,15 +339,53 @@ class Amplifier:
     # capacitors under the rows
 
     def bottom_caps(self):
-        top = max(height for *_, height, _, _, _ in BOTTOM_CAPS)
-        for name, top_net, bottom_net, left, size, height, top_tab, bottom_tab, channel in BOTTOM_CAPS:
-            y = top - height
+        top = max(height for *_, height, _, _, _, _ in BOTTOM_CAPS)
+        placed = {}
+        for name, top_net, bottom_net, left, size, height, tier, top_tab, bottom_tab, channel in BOTTOM_CAPS:
+            y = top - height - tier * (height + CAP_GAP)
+            placed[name] = (left, y, size, height)
             for piece in range(2):
-                self.sheet.place(self.sheet.pcell("cmim", w=f"{size:g}u", l=f"{height:g}u"),
-                                 left if piece == 0 else -left - size, y)
-            self.tabs.append((channel, top_net, top_tab, "TopMetal1", top, 1))
-            self.tabs.append((channel, bottom_net, bottom_tab, "Metal5", top, 1))
+                x = left if piece == 0 else -left - size
+                self.sheet.place(self.sheet.pcell("cmim", w=f"{size:g}u", l=f"{height:g}u"), x, y)
+                if name in RANGES:
+                    group = RANGES[name] if piece == 0 else RANGES[name].replace("1", "2")
+                    self.pieces.append((group, x + size / 2, y + height / 2, size * height))
+            if tier == 0:
+                self.tabs.append((channel, top_net, top_tab, "TopMetal1", top, 1, 1.8))
+                self.tabs.append((channel, bottom_net, bottom_tab, "Metal5", top, 1, 1.0))
+            elif bottom_tab is not None:
+                middle = snap(y + height / 2)
+                self.tabs.append((channel, bottom_net, bottom_tab, "Metal5", middle, 1, LEAD))
+                self.plan.side.append(Wire(bottom_net, "Metal5", bottom_tab, middle, left + 1.0, middle, LEAD))
+
+        # lower tier joined to the upper one
+        for name, _, bottom_net, *_, tier, _, bottom_tab, _ in BOTTOM_CAPS:
+            if tier == 0:
+                continue
+            x, y, size, height = placed[name]
+            for side in (-1, 1):
+                middle = side * (x + size / 2)
+                self.sheet.rect("TopMetal1", middle - BRIDGE / 2, y + height - 1.0, middle + BRIDGE / 2,
+                                y + height + CAP_GAP + 1.0)
+            if bottom_tab is None:
+                partner = next(other for other, _, net, *_, upper, _, _, _ in BOTTOM_CAPS
+                               if net == bottom_net and upper == 0)
+                self.step(placed[name], placed[partner])
         return top
+
+    def step(self, lower, upper):
+        """Metal5 from the lower plate's corner to the diagonal upper plate's, through the
+        crossing of the gaps, on both halves."""
+        (low_x, low_y, low_w, low_h), (up_x, up_y, up_w, _) = lower, upper
+        if up_x + up_w > low_x or low_y + low_h > up_y:
+            raise TableError("charge_amp: a stepped plate must lie right of and below its partner")
+        gap_x = (up_x + up_w + low_x) / 2
+        gap_y = (low_y + low_h + up_y) / 2
+        pieces = [(gap_x - LEAD / 2, gap_y - CAP_GAP, low_x + 0.5, gap_y + LEAD / 2),
+                  (up_x + up_w - 0.5, gap_y - LEAD / 2, gap_x + LEAD / 2, gap_y + CAP_GAP)]
+        for x1, y1, x2, y2 in pieces:
+            self.sheet.rect("Metal5", x1, y1, x2, y2)
+            self.sheet.rect("Metal5", -x1, y1, -x2, y2)
 
     def load_caps(self, floor):
         y = floor + LOAD_FLOOR
@@ -321,8 +393,8 @@ class Amplifier:
             for piece in range(2):
                 self.sheet.place(self.sheet.pcell("cmim", w=f"{size:g}u", l=f"{height:g}u"),
                                  left if piece == 0 else -left - size, y)
-            self.tabs.append((channel, top_net, top_tab, "TopMetal1", y, -1))
-            self.tabs.append((channel, bottom_net, bottom_tab, "Metal5", y, -1))
+            self.tabs.append((channel, top_net, top_tab, "TopMetal1", y, -1, 1.8))
+            self.tabs.append((channel, bottom_net, bottom_tab, "Metal5", y, -1, 1.0))
 
     # transistor rows
 
@@ -421,12 +493,12 @@ class Amplifier:
                         plan.side.append(Via(net, x, tracks[(channel, entry)][0], "Metal3", "Metal4", cuts))
 
         # capacitor tabs, landing on their tracks
-        for channel, net, x, layer, edge, toward in self.tabs:
+        for channel, net, x, layer, edge, toward, size in self.tabs:
             y = tracks[(channel, self.entry(channel, net))][0]
             if layer == "TopMetal1":
-                plan.side.append(Wire(net, layer, x, edge - toward * 3.0, x, y + toward * 0.82, 1.8))
+                plan.side.append(Wire(net, layer, x, edge - toward * 3.0, x, y + toward * 0.82, size))
             else:
-                plan.side.append(Wire(net, layer, x, edge, x, y + toward * 0.5, 1.0))
+                plan.side.append(Wire(net, layer, x, edge, x, y + toward * 0.5, size))
             plan.side.append(Via(net, x, y, "Metal3", layer, 2))
 
         # stubs from the devices

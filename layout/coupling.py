@@ -8,14 +8,17 @@ from merge_fingers import NetlistError, logical_lines, number
 
 CELL = "charge_amp"
 INPUTS = ("CIP", "CIM")
-SWAP = {"cip": "cim", "von": "vop", "f1": "f2", "t1": "t2"}
+SWAP = {"cip": "cim", "von": "vop", "f1": "f2", "t1": "t2", "bx1": "bx2"}
 SWAP |= {right: left for left, right in SWAP.items()}
 
 # P side's net for each named row; the M side's is its mirror image
 NAMED = [("own output", "VON"), ("other output", "VOP"), ("RST", "RST"), ("RSTB", "RSTB"),
-         ("VCMFB", "VCMFB"), ("VSS", "VSS"), ("VDD", "VDD")]
+         ("RNG", "RNG"), ("RNGB", "RNGB"), ("VCMFB", "VCMFB"), ("own plate", "BX1"), ("other plate", "BX2"),
+         ("VSS", "VSS"), ("VDD", "VDD")]
+# named nets inside the cell, which must show up in the wiring capacitors instead of the ports
+INTERNAL = {"BX1", "BX2"}
 # rows whose P and M values may differ by at most LIMIT
-SYMMETRIC = {"own output", "other output", "RST", "RSTB", "VCMFB"}
+SYMMETRIC = {"own output", "other output", "RST", "RSTB", "RNG", "RNGB", "VCMFB", "own plate", "other plate"}
 LIMIT = 0.5      # fF
 SHOWN = 0.5      # fF, other nets are listed above this
 
@@ -54,7 +57,9 @@ def couplings(text):
 
 def table(caps, ports):
     """Rows of (name, P pair, M pair, P fF, M fF, required symmetric)."""
-    missing = [net for net in list(INPUTS) + [net for _, net in NAMED] if net.lower() not in ports]
+    nodes = {net for key in caps for net in key}
+    missing = [net for net in list(INPUTS) + [net for _, net in NAMED]
+               if net.lower() not in (nodes if net in INTERNAL else ports)]
     if missing:
         raise NetlistError(f"{CELL} lacks the nets {' '.join(missing)}")
     p, m = (net.lower() for net in INPUTS)
