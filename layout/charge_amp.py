@@ -49,7 +49,7 @@ XMN2, XMNC2, XMSN2, XMP2, XMPT2, XMSP2, XMPC2 = map(swapped, (XMN1, XMNC1, XMSN1
 # rows 1 and 5, which carry no CIP.
 XMGN1 = fet("XMGN1", "VON", "RNG", "BX1", 6, 0.45, 2)
 XMGP1 = fet("XMGP1", "VON", "RNGB", "BX1", 6, 0.4, 2)
-XMGR1 = fet("XMGR1", "VSS", "RNGB", "BX1", 1, 1)
+XMGR1 = fet("XMGR1", "VSS", "RNGB", "BX1", 2, 0.45)
 XMGN2, XMGP2, XMGR2 = map(swapped, (XMGN1, XMGP1, XMGR1))
 
 DUMMY = fet("dummy", "TAIL", "TAIL", "TAIL", 100, 0.5, 10)
