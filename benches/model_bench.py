@@ -1,6 +1,7 @@
-"""Model bench: block simulations that give the model its parameters at one corner, and a short
-channel transient that the model's sensitivity is held against (left out with --blocks). With
---offsets it runs only the decks of the offsets that calibration leaves, once per mismatch sample."""
+"""Model bench: block simulations that give the model its parameters at one corner in both gain ranges,
+and short channel transients at each range's full scale that the model's sensitivity is held against
+(left out with --blocks). With --offsets it runs only the decks of the offsets that calibration
+leaves, once per mismatch sample."""
 import json
 import math
 import os
@@ -25,10 +26,13 @@ SCHEMATIC_CELLS = ["bias", "exc_driver", "sample_hold", "out_buffer", "strongarm
                    "level_up", "level_down", "cv_channel"]
 PARAMETER_FILE = "model_parameters.json"
 TRANSFER_DECK = ROOT / "benches" / "transfer.sp"
-CHANNEL_DELTAS_FF = (-300, 300)
+WORKERS = 2
+
+# charge_amp's RNG and RNGB in each range
+RANGE_PINS = {cv_model.LOW: ("lo", "hi"), cv_model.HIGH: ("hi", "lo")}
 
 
-STAGE_ONE = """model_stage1: capacitances, gains and noise of charge_amp with cmfb in the channel's load
+STAGE_ONE = """model_stage1: capacitances, gains and noise of charge_amp with cmfb in the channel's load, in one range
 .include @HEADER@
 .include @CELLS@
 .option gmin=1e-15
@@ -53,11 +57,11 @@ Cpm exp cim 4.95p
 Cparp cip 0 5p
 Cparm cim 0 5p
 
-* stage one and its loads: amplifying, code 128, chopper straight, tracking
+* stage one and its loads: amplifying in the deck's range, code 128, chopper straight, tracking
 Xbias vdd 0 ibias ib_amp ib_cmfb ib_bufp ib_bufm ib_clk vcmo bias
 Rclk_load ib_clk 0 50k
 Xtrim vdd 0 cip cim exm cm lo lo lo lo lo lo lo hi trim_bank
-Xamp vdd 0 ib_amp cip cim vop von vcmfb lo hi vcmo lo hi charge_amp
+Xamp vdd 0 ib_amp cip cim vop von vcmfb lo hi vcmo @RNG@ @RNGB@ charge_amp
 * Between resets only Cint holds the sense inputs, so 10 Gohm across each Cint gives the operating
 * point the level a reset leaves. Its corner (26 Hz) and noise (1.3 fA/rtHz) lie far below the band.
 Rdcp cip von 10g
@@ -133,7 +137,7 @@ echo "closed_loop_hz = $&fcl"
 * output noise density of stage one
 noise v(von,vop) Vexp dec 20 1k 100meg
 setplot previous
-wrdata stage1_noise.dat onoise_spectrum
+wrdata @NOISE@ onoise_spectrum
 .endc
 .end
 """
@@ -387,10 +391,20 @@ def write_cells(folder, netlist):
     return path
 
 
-def channel_deck(transfer, delta_ff):
-    """The transfer deck for one dC in fF, with its cell include taken out and the corner's header and the
-    model's cells included ahead of its control section, so that the corner's parameters win over the
-    deck's own defaults. A deck whose lines are not the ones expected raises."""
+def channel_deltas_ff(gain_range):
+    """The two dC values of a range's channel runs, its full scale either way, in fF."""
+    full_scale_ff = round(1e3 * cv_model.FULL_SCALE_PF[gain_range])
+    return -full_scale_ff, full_scale_ff
+
+
+def channel_deck(transfer, delta_ff, gain_range):
+    """The transfer deck for one dC in fF and one range, with its cell include taken out and the corner's
+    header and the model's cells included ahead of its control section, so that the corner's parameters
+    win over the deck's own defaults. A deck whose lines are not the ones expected raises.
+
+    The open-loop sweep stays, although the model does not read it: without it the run at tt and
+    -300 fF stopped with "timestep too small" at 4 us.
+    """
     lines = transfer.splitlines()
 
     def find(pattern, what):
@@ -399,20 +413,35 @@ def channel_deck(transfer, delta_ff):
             raise MeasureError(f"transfer deck: {len(found)} lines of {what}, expected one")
         return found[0]
 
+    def steps(index):
+        match = re.fullmatch(r"set\s+steps\s*=\s*\(((\s*[-+]?\d+)+)\s*\)", lines[index].strip(), re.I)
+        if not match:
+            raise MeasureError(f"transfer deck: line {index + 1} is not a list of dC steps")
+        return [int(word) for word in match[1].split()]
+
     include = find(r"\.include\s+\S*cv_channel\.spice", "the cv_channel include")
-    loop = find(r"foreach\s+d(\s+[-+]?\d+)+", "the foreach loop over dC")
+    setting = find(r"\.param\s+range\s*=\s*\S+", "the range parameter")
+    find(r"\.csparam\s+high_range\s*=\s*\{range\}", "the range's csparam")
+    choice = find(r"if\s+high_range\s*>\s*0\.5", "the choice of dC steps by range")
+    loop = find(r"foreach\s+d\s+\$steps", "the foreach loop over dC")
     find(r"alterparam\s+dc\s*=\s*\$d", "alterparam dc")
     find(r"set\s+name\s*=\s*transfer_\{\$d\}\.dat", "the wrdata file name")
     control = find(r"\.control", ".control")
     if include > control:
         raise MeasureError("transfer deck: the cv_channel include stands inside the control section")
+    if loop != choice + 5 or [lines[index].strip().lower() for index in (choice + 2, choice + 4)] != ["else", "end"]:
+        raise MeasureError("transfer deck: the dC steps are not chosen by an if, else and end before the loop")
 
-    values = [int(word) for word in lines[loop].split()[2:]]
+    values = {cv_model.HIGH: steps(choice + 1), cv_model.LOW: steps(choice + 3)}[gain_range]
     if delta_ff not in values:
-        raise MeasureError(f"transfer deck: dC = {delta_ff} fF is not among its runs {values}")
-    lines[loop] = f"foreach d {delta_ff}"
-    lines[control:control] = ["* corner and cells", ".include @HEADER@", ".include @CELLS@", ""]
-    del lines[include]
+        raise MeasureError(f"transfer deck: dC = {delta_ff} fF is not among its runs {values} in the range")
+
+    # edits from the last line up, so that the earlier indices hold
+    edits = {include: [], setting: [f".param range={gain_range}"], choice: [f"foreach d {delta_ff}"],
+             control: ["* corner and cells", ".include @HEADER@", ".include @CELLS@", "", lines[control]]}
+    for index in sorted(edits, reverse=True):
+        end = loop + 1 if index == choice else index + 1
+        lines[index:end] = edits[index]
     return "\n".join(lines) + "\n"
 
 
@@ -541,13 +570,10 @@ def latch_threshold(folder, header, cells):
     return centre
 
 
-def channel_sensitivity(folder):
-    """Sensitivity of the transistor-level channel from its two runs, in V/pF."""
-    readings = {}
-    for delta in CHANNEL_DELTAS_FF:
-        readings[delta] = transfer_post.measure_run(folder / f"transfer_{delta}.dat")[0]
-    low, high = CHANNEL_DELTAS_FF
-    return (readings[high] - readings[low]) / ((high - low) * 1e-3)
+def channel_sensitivity(folder, gain_range):
+    """Sensitivity of the transistor-level channel in one range from its runs at -FS and +FS, in V/pF."""
+    low, high = (transfer_post.measure_run(folder / f"transfer_{delta}.dat")[0] for delta in channel_deltas_ff(gain_range))
+    return (high - low) / (2 * cv_model.FULL_SCALE_PF[gain_range])
 
 
 def block_offsets(folder, header, cells):
@@ -568,6 +594,47 @@ def block_offsets(folder, header, cells):
     return offsets, levels
 
 
+def stage_one(folder, header, cells, gain_range):
+    """Stage one's fields of the model in one range, and its small-signal gain per pF of dC."""
+    suffix = cv_model.SUFFIX[gain_range]
+    noise = f"stage1_noise{suffix}.dat"
+    rng, rngb = RANGE_PINS[gain_range]
+    deck = STAGE_ONE.replace("@RNG@", rng).replace("@RNGB@", rngb).replace("@NOISE@", noise)
+    log = run_deck(folder, f"model_stage1{suffix}", deck, header, cells)
+    stage = figures(log, ["offset_out_mv", "cint_pf", "csense_pf", "open_loop_gain", "stage1_v_per_pf",
+                          "closed_loop_hz"])
+    beta = cv_model.feedback_factor(stage["cint_pf"], stage["csense_pf"])
+    white, corner = stage_one_noise(folder / noise, beta, stage["closed_loop_hz"])
+    fields = {
+        "cint_pf": stage["cint_pf"],
+        "csense_pf": stage["csense_pf"],
+        "open_loop_gain": stage["open_loop_gain"],
+        "closed_loop_hz": stage["closed_loop_hz"],
+        "stage1_offset_mv": stage["offset_out_mv"],
+        "white_nv_rthz": 1e9 * white,
+        "flicker_corner_hz": corner,
+    }
+    return fields, stage["stage1_v_per_pf"]
+
+
+def printed_figures(summaries, stage_gains, buffer_gain, transistors=None):
+    """The bench's figures as (name, value) pairs: the low range's, then the high range's with the suffix
+    _r2, each led by its agreement with the transistors where the channel ran."""
+    lines = []
+    for gain_range in cv_model.GAIN_RANGES:
+        suffix = cv_model.SUFFIX[gain_range]
+        summary = summaries[gain_range]
+        if transistors is not None:
+            channel = transistors[gain_range]
+            error = 100 * abs(summary["sensitivity_v_per_pf"] - channel) / channel
+            lines += [(f"sensitivity_error{suffix}_pct", error), (f"transistor_sensitivity_v_per_pf{suffix}", channel)]
+        lines += [(name + suffix, value) for name, value in summary.items()]
+        lines.append((f"stage1_small_signal_v_per_pf{suffix}", stage_gains[gain_range]))
+        if gain_range == cv_model.LOW:
+            lines.append(("buffer_out_gain", buffer_gain))
+    return lines
+
+
 def main():
     modes = {(): "model", ("--blocks",): "blocks", ("--offsets",): "offsets"}
     mode = modes.get(tuple(sys.argv[1:]))
@@ -578,8 +645,8 @@ def main():
     temp_c = number(setting("SIGNOFF_TEMP"), "SIGNOFF_TEMP") if mode != "offsets" else None
     cells = write_cells(folder, Path(setting("SIGNOFF_NETLIST")))
 
-    offsets, levels = block_offsets(folder, header, cells)
     if mode == "offsets":
+        offsets, levels = block_offsets(folder, header, cells)
         for name, value in offsets.items():
             print(f"{name} = {value:.5g}")
         search = cv_model.search_offset_mv(offsets["latch_offset_mv"], offsets["stage1_release_mv"])
@@ -588,26 +655,29 @@ def main():
         print(f"read_offset_mv = {read:.5g}")
         return
 
-    log = run_deck(folder, "model_stage1", STAGE_ONE, header, cells)
-    stage = figures(log, ["offset_out_mv", "cint_pf", "csense_pf", "open_loop_gain", "stage1_v_per_pf",
-                          "closed_loop_hz"])
-    beta = cv_model.feedback_factor(stage["cint_pf"], stage["csense_pf"])
-    white, corner = stage_one_noise(folder / "stage1_noise.dat", beta, stage["closed_loop_hz"])
+    # channel decks first, so that a changed transfer deck stops the bench before any run
+    decks = {}
+    if mode == "model":
+        transfer = TRANSFER_DECK.read_text()
+        decks = {f"model_channel{cv_model.SUFFIX[gain_range]}_{delta}": channel_deck(transfer, delta, gain_range)
+                 for gain_range in cv_model.GAIN_RANGES for delta in channel_deltas_ff(gain_range)}
 
-    caps = figures(run_deck(folder, "model_caps", CAPACITORS, header, cells), ["bank_pf", "trim_lsb_ff", "hold_pf"])
-    buffer = figures(run_deck(folder, "model_buffer", BUFFER, header, cells),
-                     ["buffer_gain", "buffer_hz", "buffer_nv_rthz"])
-    driver = figures(run_deck(folder, "model_driver", DRIVER, header, cells), ["vex_v"])
+    # block decks two at a time, the offsets' chain beside stage one in both ranges and the rest
+    with ThreadPoolExecutor(WORKERS) as pool:
+        blocks = pool.submit(block_offsets, folder, header, cells)
+        stages = {gain_range: pool.submit(stage_one, folder, header, cells, gain_range)
+                  for gain_range in cv_model.GAIN_RANGES}
+        caps = pool.submit(lambda: figures(run_deck(folder, "model_caps", CAPACITORS, header, cells),
+                                           ["bank_pf", "trim_lsb_ff", "hold_pf"]))
+        buffer = pool.submit(lambda: figures(run_deck(folder, "model_buffer", BUFFER, header, cells),
+                                             ["buffer_gain", "buffer_hz", "buffer_nv_rthz"]))
+        driver = pool.submit(lambda: figures(run_deck(folder, "model_driver", DRIVER, header, cells), ["vex_v"]))
+    offsets, levels = blocks.result()
+    caps, buffer, driver = caps.result(), buffer.result(), driver.result()
+    stages = {gain_range: future.result() for gain_range, future in stages.items()}
 
-    parameters = {
+    measured = {
         "vex_v": driver["vex_v"],
-        "cint_pf": stage["cint_pf"],
-        "csense_pf": stage["csense_pf"],
-        "open_loop_gain": stage["open_loop_gain"],
-        "closed_loop_hz": stage["closed_loop_hz"],
-        "stage1_offset_mv": stage["offset_out_mv"],
-        "white_nv_rthz": 1e9 * white,
-        "flicker_corner_hz": corner,
         "sample_hold_gain": (levels["high"] - levels["low"]) / 0.6,
         "hold_pf": caps["hold_pf"],
         "droop_mv": 1e3 * levels["droop"],
@@ -619,25 +689,23 @@ def main():
         "bank_pf": caps["bank_pf"],
         "temp_c": temp_c,
     }
+    for gain_range, (fields, _) in stages.items():
+        measured.update({name + cv_model.SUFFIX[gain_range]: value for name, value in fields.items()})
     path = folder / PARAMETER_FILE
-    path.write_text(json.dumps(parameters, indent=1) + "\n")
-    summary = cv_model.evaluate(cv_model.load_parameters(path))
+    path.write_text(json.dumps({name: measured[name] for name in cv_model.PARAMETERS}, indent=1) + "\n")
+    parameters = cv_model.load_parameters(path)
+    summaries = {gain_range: cv_model.evaluate(parameters, gain_range) for gain_range in cv_model.GAIN_RANGES}
+    stage_gains = {gain_range: gain for gain_range, (_, gain) in stages.items()}
 
-    # the two channel runs go side by side, one thread each, because they are most of the bench's time
+    # the channel runs are most of the bench's time, so they go two at a time, one thread each
+    transistors = None
     if mode == "model":
-        transfer = TRANSFER_DECK.read_text()
-        decks = {delta: channel_deck(transfer, delta) for delta in CHANNEL_DELTAS_FF}
-        with ThreadPoolExecutor(len(CHANNEL_DELTAS_FF)) as pool:
-            list(pool.map(lambda delta: run_deck(folder, f"model_channel_{delta}", decks[delta], header, cells),
-                          CHANNEL_DELTAS_FF))
-        transistors = channel_sensitivity(folder)
-        print(f"sensitivity_error_pct = {100 * abs(summary['sensitivity_v_per_pf'] - transistors) / transistors:.4g}")
-        print(f"transistor_sensitivity_v_per_pf = {transistors:.5g}")
+        with ThreadPoolExecutor(WORKERS) as pool:
+            list(pool.map(lambda name: run_deck(folder, name, decks[name], header, cells), decks))
+        transistors = {gain_range: channel_sensitivity(folder, gain_range) for gain_range in cv_model.GAIN_RANGES}
 
-    for name, value in summary.items():
-        print(f"{name} = {value:.5g}")
-    print(f"stage1_small_signal_v_per_pf = {stage['stage1_v_per_pf']:.5g}")
-    print(f"buffer_out_gain = {levels['buffer_gain']:.5g}")
+    for name, value in printed_figures(summaries, stage_gains, levels["buffer_gain"], transistors):
+        print(f"{name} = {value:.4g}" if name.startswith("sensitivity_error") else f"{name} = {value:.5g}")
 
 
 if __name__ == "__main__":

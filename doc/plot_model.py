@@ -1,5 +1,6 @@
-"""Plots the model's reading response and noise estimate from the model bench's parameters at one corner,
-and prints the model's residual offset over mismatch when the offset rows' values are given."""
+"""Plots the model's reading response and noise estimate in the low range from the model bench's
+parameters at one corner, and prints the model's residual offset in each range, over mismatch when the
+offset rows' values are given."""
 import csv
 import sys
 
@@ -75,12 +76,16 @@ def main(parameter_file, target, label, values_file=None):
 
     print(f"bandwidth {figures['bandwidth_khz']:.1f} kHz, image rejection {figures['image_rejection_25khz_db']:.1f} dB "
           f"at 25 kHz and {figures['image_rejection_edge_db']:.2f} dB at the bandwidth")
-    print(f"residual offset without mismatch {figures['residual_offset_min_ff']:.2f} to "
-          f"{figures['residual_offset_max_ff']:.2f} fF")
-    if values_file:
-        sigma = cv_model.mismatch_offset_sigma_ff(parameters, *offset_sigmas(values_file))
-        low, high = cv_model.residual_offset_bounds_ff(parameters, sigma)
-        print(f"residual offset over mismatch: sigma {sigma:.3f} fF, 3 sigma bounds {low:.2f} to {high:.2f} fF")
+    sigmas = offset_sigmas(values_file) if values_file else None
+    for gain_range, name in ((cv_model.LOW, "low"), (cv_model.HIGH, "high")):
+        offsets = cv_model.evaluate(parameters, gain_range)
+        print(f"{name} range: residual offset without mismatch {offsets['residual_offset_min_ff']:.2f} to "
+              f"{offsets['residual_offset_max_ff']:.2f} fF")
+        if sigmas:
+            sigma = cv_model.mismatch_offset_sigma_ff(parameters, *sigmas, gain_range)
+            low, high = cv_model.residual_offset_bounds_ff(parameters, sigma, gain_range)
+            print(f"{name} range: residual offset over mismatch: sigma {sigma:.3f} fF, 3 sigma bounds "
+                  f"{low:.2f} to {high:.2f} fF")
 
 
 if __name__ == "__main__":

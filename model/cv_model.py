@@ -13,12 +13,26 @@ SAMPLE_HZ = 2 * CHOP_HZ
 READING_HZ = CHOP_HZ
 BOLTZMANN = 1.380649e-23
 
-# every field that the model bench writes
+# gain ranges, numbered as the transfer deck's range parameter
+LOW, HIGH = 0, 1
+GAIN_RANGES = (LOW, HIGH)
+SUFFIX = {LOW: "", HIGH: "_r2"}
+
+# full scale of dC in pF, where 2*Vex/Cint at Cint of 0.6 and 1.2 pF puts the reading at +-1 V
+FULL_SCALE_PF = {LOW: 0.3, HIGH: 0.6}
+
+# stage one's fields, measured in each range because they follow the feedback capacitance
+RANGE_PARAMETERS = (
+    "cint_pf", "csense_pf", "open_loop_gain", "closed_loop_hz", "stage1_offset_mv", "white_nv_rthz",
+    "flicker_corner_hz",
+)
+
+# every field that the model bench writes, the high range's with its suffix
 PARAMETERS = (
-    "vex_v", "cint_pf", "csense_pf", "open_loop_gain", "closed_loop_hz", "stage1_offset_mv",
-    "white_nv_rthz", "flicker_corner_hz", "sample_hold_gain", "hold_pf", "droop_mv", "buffer_gain",
+    "vex_v", *RANGE_PARAMETERS, "sample_hold_gain", "hold_pf", "droop_mv", "buffer_gain",
     "buffer_hz", "buffer_nv_rthz", "latch_offset_mv", "stage1_release_mv", "hold_offset_mv",
     "buffer_offset_mv", "trim_lsb_ff", "bank_pf", "temp_c",
+    *(name + SUFFIX[HIGH] for name in RANGE_PARAMETERS),
 )
 
 
@@ -44,6 +58,19 @@ def load_parameters(path):
             raise ParameterError(f"{path}: {name} = {value!r} is not a number")
         parameters[name] = float(value)
     return parameters
+
+
+def in_range(parameters, gain_range):
+    """The parameters as a reading in one range sees them, with that range's stage-one fields under
+    their plain names. Every function below that takes no range works on such a set, and on the whole
+    set it works in the low range."""
+    view = dict(parameters)
+    for name in RANGE_PARAMETERS:
+        field = name + SUFFIX[gain_range]
+        if field not in parameters:
+            raise ParameterError(f"{field} missing")
+        view[name] = parameters[field]
+    return view
 
 
 # gain
@@ -160,41 +187,51 @@ def residual_offset_ff(imbalance_ff, offset_ff=0.0, cm_gain=0.0, unit_ff=UNIT_FF
     return 0.5 * calibration_residual_ff(imbalance_ff, code, cm_gain, unit_ff)
 
 
-def residual_offsets_ff(parameters, span_ff=1000.0, step_ff=1.0):
-    """Residual offsets of a reading over one-arm imbalances within +-span, with the measured LSB,
-    common-mode step, search offset (referred through the reference levels as Vex) and read offset."""
-    search = search_offset_mv(parameters["latch_offset_mv"], parameters["stage1_release_mv"])
-    offset = search_offset_ff(search, parameters["cint_pf"], parameters["vex_v"])
-    read = read_offset_ff(parameters["hold_offset_mv"], parameters["buffer_offset_mv"],
-                          parameters["buffer_gain"], sensitivity(parameters))
-    cm_gain = common_mode_gain(parameters["bank_pf"], parameters["cint_pf"], parameters["csense_pf"])
+def residual_offsets_ff(parameters, gain_range=LOW, span_ff=1000.0, step_ff=1.0):
+    """Residual offsets of a reading in one range over one-arm imbalances within +-span.
+
+    The search always runs in the low range, so its offset (referred through the reference levels as
+    Vex), its common-mode step and its residual are the low range's, and the residual keeps its charge
+    in either range. The read offsets refer to dC through the reading range's sensitivity, so they
+    count twice in the high range.
+    """
+    calibration = in_range(parameters, LOW)
+    reading = in_range(parameters, gain_range)
+    search = search_offset_mv(calibration["latch_offset_mv"], calibration["stage1_release_mv"])
+    offset = search_offset_ff(search, calibration["cint_pf"], calibration["vex_v"])
+    cm_gain = common_mode_gain(calibration["bank_pf"], calibration["cint_pf"], calibration["csense_pf"])
+    read = read_offset_ff(reading["hold_offset_mv"], reading["buffer_offset_mv"], reading["buffer_gain"],
+                          sensitivity(reading))
     imbalances = np.arange(-span_ff, span_ff + step_ff / 2, step_ff)
-    return np.array([residual_offset_ff(imbalance, offset, cm_gain, parameters["trim_lsb_ff"]) + read
+    return np.array([residual_offset_ff(imbalance, offset, cm_gain, calibration["trim_lsb_ff"]) + read
                      for imbalance in imbalances])
 
 
-def worst_residual_offset_ff(parameters, span_ff=1000.0, step_ff=1.0):
+def worst_residual_offset_ff(parameters, gain_range=LOW, span_ff=1000.0, step_ff=1.0):
     """Largest residual offset over one-arm imbalances within +-span."""
-    return float(np.max(np.abs(residual_offsets_ff(parameters, span_ff, step_ff))))
+    return float(np.max(np.abs(residual_offsets_ff(parameters, gain_range, span_ff, step_ff))))
 
 
-def mismatch_offset_sigma_ff(parameters, search_sigma_mv, hold_sigma_mv, buffer_sigma_mv):
+def mismatch_offset_sigma_ff(parameters, search_sigma_mv, hold_sigma_mv, buffer_sigma_mv, gain_range=LOW):
     """Sigma of a reading's residual offset from mismatch, in fF of dC.
 
-    Half the search offset's one-arm charge and the read offsets of the hold capacitors and the buffers.
-    Each comes from its own devices' independent draws (Pelgrom, Duinmaijer and Welbers, Matching
-    properties of MOS transistors), so the three add in quadrature.
+    Half the search offset's one-arm charge, referred in the low range where the search runs, and the
+    read offsets of the hold capacitors and the buffers, referred through the reading range's
+    sensitivity. Each comes from its own devices' independent draws (Pelgrom, Duinmaijer and Welbers,
+    Matching properties of MOS transistors), so the three add in quadrature.
     """
-    search = 0.5 * search_offset_ff(search_sigma_mv, parameters["cint_pf"], parameters["vex_v"])
-    gain = sensitivity(parameters)
-    hold = read_offset_ff(hold_sigma_mv, 0.0, parameters["buffer_gain"], gain)
-    buffers = read_offset_ff(0.0, buffer_sigma_mv, parameters["buffer_gain"], gain)
+    calibration = in_range(parameters, LOW)
+    reading = in_range(parameters, gain_range)
+    search = 0.5 * search_offset_ff(search_sigma_mv, calibration["cint_pf"], calibration["vex_v"])
+    gain = sensitivity(reading)
+    hold = read_offset_ff(hold_sigma_mv, 0.0, reading["buffer_gain"], gain)
+    buffers = read_offset_ff(0.0, buffer_sigma_mv, reading["buffer_gain"], gain)
     return math.sqrt(search ** 2 + hold ** 2 + buffers ** 2)
 
 
-def residual_offset_bounds_ff(parameters, sigma_ff, spread=3.0, span_ff=1000.0, step_ff=1.0):
+def residual_offset_bounds_ff(parameters, sigma_ff, gain_range=LOW, spread=3.0, span_ff=1000.0, step_ff=1.0):
     """Lowest and highest residual offset over the imbalances, each widened by spread sigma of mismatch."""
-    offsets = residual_offsets_ff(parameters, span_ff, step_ff)
+    offsets = residual_offsets_ff(parameters, gain_range, span_ff, step_ff)
     return float(np.min(offsets)) - spread * sigma_ff, float(np.max(offsets)) + spread * sigma_ff
 
 
@@ -297,19 +334,20 @@ def image_rejection_db(frequency_hz, parameters, reading_hz=READING_HZ):
                                  / reading_response(image, parameters)))
 
 
-def evaluate(parameters):
-    """The model's figures, in the units that the bench prints."""
-    offsets = residual_offsets_ff(parameters)
-    bandwidth = bandwidth_hz(parameters)
+def evaluate(parameters, gain_range=LOW):
+    """The model's figures in one range, in the units that the bench prints."""
+    reading = in_range(parameters, gain_range)
+    offsets = residual_offsets_ff(parameters, gain_range)
+    bandwidth = bandwidth_hz(reading)
     return {
-        "sensitivity_v_per_pf": sensitivity(parameters),
-        "gain_error_pct": gain_error_pct(parameters),
+        "sensitivity_v_per_pf": sensitivity(reading),
+        "gain_error_pct": gain_error_pct(reading),
         "residual_offset_ff": float(np.max(np.abs(offsets))),
         "residual_offset_min_ff": float(np.min(offsets)),
         "residual_offset_max_ff": float(np.max(offsets)),
-        "ripple_mv": ripple_mv(parameters),
-        "noise_zf_rthz": noise_zf_rthz(parameters),
+        "ripple_mv": ripple_mv(reading),
+        "noise_zf_rthz": noise_zf_rthz(reading),
         "bandwidth_khz": 1e-3 * bandwidth,
-        "image_rejection_25khz_db": image_rejection_db(25e3, parameters),
-        "image_rejection_edge_db": image_rejection_db(bandwidth, parameters),
+        "image_rejection_25khz_db": image_rejection_db(25e3, reading),
+        "image_rejection_edge_db": image_rejection_db(bandwidth, reading),
     }

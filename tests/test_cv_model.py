@@ -22,10 +22,39 @@ def typical(**changes):
         stage1_offset_mv=0.5, white_nv_rthz=2.3, flicker_corner_hz=2e5, sample_hold_gain=1.004,
         hold_pf=4.0, droop_mv=0.03, buffer_gain=0.999, buffer_hz=7e6, buffer_nv_rthz=46.0,
         latch_offset_mv=0.0, stage1_release_mv=0.0, hold_offset_mv=0.0, buffer_offset_mv=0.0, trim_lsb_ff=10.0,
-        bank_pf=1.28, temp_c=27.0,
+        bank_pf=1.28, temp_c=27.0, cint_pf_r2=1.2, csense_pf_r2=18.8, open_loop_gain_r2=1e4,
+        closed_loop_hz_r2=2.6e6, stage1_offset_mv_r2=0.8, white_nv_rthz_r2=2.3, flicker_corner_hz_r2=2e5,
     )
     parameters.update(changes)
     return parameters
+
+
+def high(**changes):
+    return cv_model.in_range(typical(**changes), cv_model.HIGH)
+
+
+# gain ranges
+
+def test_in_range_takes_the_range_fields():
+    low = cv_model.in_range(typical(), cv_model.LOW)
+    assert (low["cint_pf"], low["csense_pf"], low["closed_loop_hz"]) == (0.6, 19.4, 1.3e6)
+    assert (high()["cint_pf"], high()["csense_pf"], high()["closed_loop_hz"]) == (1.2, 18.8, 2.6e6)
+    assert high()["stage1_offset_mv"] == 0.8
+    # the blocks after stage one are the same in both ranges
+    assert high()["sample_hold_gain"] == low["sample_hold_gain"] == 1.004
+
+
+def test_in_range_refuses_a_missing_high_range_field():
+    parameters = typical()
+    del parameters["cint_pf_r2"]
+    assert cv_model.in_range(parameters, cv_model.LOW)["cint_pf"] == 0.6
+    with pytest.raises(cv_model.ParameterError, match="cint_pf_r2"):
+        cv_model.in_range(parameters, cv_model.HIGH)
+
+
+def test_full_scale_puts_the_reading_at_one_volt():
+    for gain_range, cint in ((cv_model.LOW, 0.6), (cv_model.HIGH, 1.2)):
+        assert cv_model.ideal_sensitivity(1.0, cint) * cv_model.FULL_SCALE_PF[gain_range] == pytest.approx(1.0)
 
 
 # gain
@@ -49,6 +78,17 @@ def test_sensitivity_multiplies_every_stage():
     assert cv_model.sensitivity(typical()) == pytest.approx(expected, rel=1e-9)
     assert cv_model.sensitivity(typical(cint_pf=0.66, csense_pf=19.34)) == pytest.approx(
         2 / 0.66 * (1 / (1 + 1 / 330)) * 1.004 * 0.999, rel=1e-9)
+
+
+def test_high_range_halves_the_sensitivity():
+    ideal = dict(open_loop_gain=1e12, open_loop_gain_r2=1e12, sample_hold_gain=1, buffer_gain=1)
+    assert cv_model.sensitivity(high(**ideal)) == pytest.approx(2 / 1.2, rel=1e-9)
+    assert cv_model.sensitivity(high(**ideal)) == pytest.approx(0.5 * cv_model.sensitivity(typical(**ideal)), rel=1e-9)
+    # beta = 1.2/20 = 0.06 in the high range, 0.03 in the low
+    expected = 2 / 1.2 * (1 / (1 + 1 / 600)) * 1.004 * 0.999
+    assert cv_model.sensitivity(high()) == pytest.approx(expected, rel=1e-9)
+    assert cv_model.gain_error_pct(high(open_loop_gain_r2=100, sample_hold_gain=1, buffer_gain=1)) == pytest.approx(
+        -100 / 7)
 
 
 def test_gain_error_sign():
@@ -119,6 +159,36 @@ def test_residual_offsets_add_the_read_offset():
     assert cv_model.worst_residual_offset_ff(typical(hold_offset_mv=-2 * gain / 0.999, buffer_gain=0.999)) == pytest.approx(3)
 
 
+def test_high_range_keeps_the_search_residual_in_ff():
+    # the search runs in the low range: 13.33 mV is 4 fF on one arm in either range
+    for latch, worst in ((40 / 3, 7), (-40 / 3, 3)):
+        assert cv_model.worst_residual_offset_ff(typical(latch_offset_mv=latch), cv_model.HIGH) == pytest.approx(worst)
+        assert cv_model.worst_residual_offset_ff(typical(latch_offset_mv=latch), cv_model.LOW) == pytest.approx(worst)
+    assert cv_model.worst_residual_offset_ff(typical(), cv_model.HIGH) == pytest.approx(5)
+
+
+def test_high_range_doubles_the_read_offset_in_ff():
+    ideal = dict(open_loop_gain=1e12, open_loop_gain_r2=1e12, sample_hold_gain=1, buffer_gain=1)
+    low_gain = cv_model.sensitivity(typical(**ideal))
+    # 2 fF of read offset in the low range is 4 fF in the high range
+    parameters = typical(buffer_offset_mv=2 * low_gain, **ideal)
+    assert cv_model.residual_offsets_ff(parameters, cv_model.LOW).max() == pytest.approx(7)
+    assert cv_model.residual_offsets_ff(parameters, cv_model.HIGH).max() == pytest.approx(9)
+    assert cv_model.residual_offsets_ff(parameters, cv_model.HIGH).min() > 4
+    parameters = typical(hold_offset_mv=-2 * low_gain, **ideal)
+    assert cv_model.worst_residual_offset_ff(parameters, cv_model.LOW) == pytest.approx(3)
+    assert cv_model.worst_residual_offset_ff(parameters, cv_model.HIGH) == pytest.approx(4, abs=0.51)
+    assert cv_model.residual_offsets_ff(parameters, cv_model.HIGH).min() == pytest.approx(-4, abs=0.51)
+
+
+def test_high_range_common_mode_step_is_the_low_range_one():
+    # twice the capacitance at a high-range input would halve k_cm and move the codes if the search used it
+    parameters = typical(csense_pf_r2=38.8)
+    low = cv_model.residual_offsets_ff(parameters, cv_model.LOW)
+    assert cv_model.residual_offsets_ff(parameters, cv_model.HIGH) == pytest.approx(low)
+    assert cv_model.residual_offsets_ff(typical(bank_pf=0.64), cv_model.HIGH) != pytest.approx(low)
+
+
 def test_mismatch_offset_sigma():
     parameters = typical()
     gain = cv_model.sensitivity(parameters)
@@ -127,6 +197,26 @@ def test_mismatch_offset_sigma():
     assert cv_model.mismatch_offset_sigma_ff(parameters, 0.0, 0.0, 0.4 * gain) == pytest.approx(0.4)
     assert cv_model.mismatch_offset_sigma_ff(parameters, 2.0, 0.0, 0.4 * gain) == pytest.approx(0.5)
     assert cv_model.mismatch_offset_sigma_ff(parameters, 2.0, 0.4 * gain / 0.999, 0.0) == pytest.approx(0.5)
+
+
+def test_mismatch_offset_sigma_per_range():
+    parameters = typical(open_loop_gain=1e12, open_loop_gain_r2=1e12, sample_hold_gain=1, buffer_gain=1)
+    gain = cv_model.sensitivity(parameters)
+    # the search's 0.3 fF stays, the buffers' 0.4 fF doubles
+    assert cv_model.mismatch_offset_sigma_ff(parameters, 2.0, 0.0, 0.0, cv_model.HIGH) == pytest.approx(0.3)
+    assert cv_model.mismatch_offset_sigma_ff(parameters, 0.0, 0.0, 0.4 * gain, cv_model.HIGH) == pytest.approx(0.8)
+    assert cv_model.mismatch_offset_sigma_ff(parameters, 0.0, 0.4 * gain, 0.0, cv_model.HIGH) == pytest.approx(0.8)
+    assert cv_model.mismatch_offset_sigma_ff(parameters, 2.0, 0.0, 0.2 * gain, cv_model.HIGH) == pytest.approx(0.5)
+
+
+def test_residual_offset_bounds_per_range():
+    parameters = typical(open_loop_gain=1e12, open_loop_gain_r2=1e12, sample_hold_gain=1, buffer_gain=1,
+                         buffer_offset_mv=1.0)
+    read_low = 1.0 / cv_model.sensitivity(parameters)
+    low = cv_model.residual_offset_bounds_ff(parameters, 0.5, cv_model.LOW)
+    upper = cv_model.residual_offset_bounds_ff(parameters, 0.5, cv_model.HIGH)
+    assert low[1] == pytest.approx(6.5 + read_low)
+    assert upper[1] == pytest.approx(6.5 + 2 * read_low)
 
 
 def test_residual_offset_bounds():
@@ -180,6 +270,19 @@ def test_noise_of_stage_one_alone():
     assert cv_model.noise_zf_rthz(parameters) == pytest.approx(expected, rel=2e-3)
 
 
+def test_noise_of_stage_one_alone_in_the_high_range():
+    parameters = high(flicker_corner_hz_r2=0, hold_pf=1e12, buffer_nv_rthz=0, sample_hold_gain=1, buffer_gain=1)
+    # noise gain 20/1.2 under the high range's pole, over half the sensitivity
+    expected = 1e9 * folded_white(2.3e-9, 20 / 1.2, 200e3, 2.6e6) / cv_model.sensitivity(parameters)
+    assert cv_model.noise_zf_rthz(parameters) == pytest.approx(expected, rel=2e-3)
+
+
+def test_noise_of_buffers_doubles_in_the_high_range():
+    low = typical(white_nv_rthz=0, hold_pf=1e12, buffer_nv_rthz=100, open_loop_gain=1e12, open_loop_gain_r2=1e12)
+    upper = cv_model.in_range(dict(low, white_nv_rthz_r2=0), cv_model.HIGH)
+    assert cv_model.noise_zf_rthz(upper) == pytest.approx(2 * cv_model.noise_zf_rthz(low), rel=1e-9)
+
+
 def test_noise_of_buffers_alone():
     parameters = typical(white_nv_rthz=0, hold_pf=1e12, buffer_nv_rthz=100)
     expected = 1e9 * math.sqrt(2) * 100e-9 / cv_model.sensitivity(parameters)
@@ -214,6 +317,18 @@ def test_image_rejection_of_the_held_average():
     assert cv_model.image_rejection_db(25e3, typical(buffer_hz=200e3)) > expected + 1
 
 
+def test_evaluate_per_range():
+    low = cv_model.evaluate(typical(), cv_model.LOW)
+    upper = cv_model.evaluate(typical(), cv_model.HIGH)
+    assert low == cv_model.evaluate(typical())
+    assert set(low) == set(upper)
+    assert low["sensitivity_v_per_pf"] == pytest.approx(cv_model.sensitivity(typical()))
+    assert upper["sensitivity_v_per_pf"] == pytest.approx(cv_model.sensitivity(high()))
+    assert upper["sensitivity_v_per_pf"] < 0.51 * low["sensitivity_v_per_pf"]
+    assert upper["ripple_mv"] > low["ripple_mv"]
+    assert upper["bandwidth_khz"] > low["bandwidth_khz"]
+
+
 @pytest.mark.parametrize("frequency", [0.0, 100e3, 150e3, -25e3])
 def test_image_rejection_needs_a_frequency_below_half_the_reading_rate(frequency):
     with pytest.raises(cv_model.ParameterError):
@@ -230,6 +345,7 @@ def test_load_parameters(tmp_path):
 
 @pytest.mark.parametrize("change", [
     {"cint_pf": None}, {"cint_pf": "0.6"}, {"vex_v": "one"}, {"open_loop_gain": True}, {"hold_pf": float("nan")},
+    {"cint_pf_r2": "1.2"}, {"closed_loop_hz_r2": float("inf")},
 ])
 def test_load_parameters_refuses_garbled_fields(tmp_path, change):
     path = tmp_path / "model_parameters.json"
@@ -238,12 +354,13 @@ def test_load_parameters_refuses_garbled_fields(tmp_path, change):
         cv_model.load_parameters(path)
 
 
-def test_load_parameters_refuses_missing_field(tmp_path):
+@pytest.mark.parametrize("name", ["trim_lsb_ff", "cint_pf_r2", "white_nv_rthz_r2"])
+def test_load_parameters_refuses_missing_field(tmp_path, name):
     parameters = typical()
-    del parameters["trim_lsb_ff"]
+    del parameters[name]
     path = tmp_path / "model_parameters.json"
     path.write_text(json.dumps(parameters))
-    with pytest.raises(cv_model.ParameterError, match="trim_lsb_ff"):
+    with pytest.raises(cv_model.ParameterError, match=name):
         cv_model.load_parameters(path)
 
 
@@ -387,36 +504,63 @@ def test_write_cells_refuses_a_netlist_without_a_drawn_cell(tmp_path):
         model_bench.write_cells(tmp_path, tmp_path / "absent.spice")
 
 
-def test_channel_deck_from_the_transfer_deck():
+CHOICE = """if high_range > 0.5
+  set steps = ( -600 -300 0 300 600 )
+else
+  set steps = ( -300 -150 0 150 300 )
+end
+foreach d $steps
+"""
+ADDED = (".include @HEADER@", ".include @CELLS@", "* corner and cells", "")
+
+
+@pytest.mark.parametrize("gain_range, delta", [(0, 300), (0, -300), (1, 600), (1, -600), (1, 300)])
+def test_channel_deck_from_the_transfer_deck(gain_range, delta):
     transfer = model_bench.TRANSFER_DECK.read_text()
-    deck = model_bench.channel_deck(transfer, 300)
+    assert CHOICE in transfer
+    deck = model_bench.channel_deck(transfer, delta, gain_range)
     lines = deck.splitlines()
     assert not any("cv_channel.spice" in line for line in lines)
-    assert [line.strip() for line in lines if line.strip().startswith("foreach")] == ["foreach d 300"]
+    assert [line.strip() for line in lines if line.strip().startswith("foreach")] == [f"foreach d {delta}"]
+    assert [line for line in lines if line.startswith(".param range")] == [f".param range={gain_range}"]
     # the corner's parameters must come after the deck's own defaults
     header = lines.index(".include @HEADER@")
     assert lines.index(".include @CELLS@") == header + 1
     assert header < lines.index(".control")
     assert all(index < header for index, line in enumerate(lines) if line.startswith(".param"))
     # every other line as in the deck
-    kept = [line for line in transfer.splitlines() if "cv_channel.spice" not in line and "foreach" not in line]
-    assert [line for line in lines if line not in (".include @HEADER@", ".include @CELLS@", "* corner and cells", "")
-            and "foreach" not in line] == [line for line in kept if line]
+    kept = [line for line in transfer.replace(CHOICE, "").splitlines() if "cv_channel.spice" not in line
+            and not line.startswith(".param range")]
+    assert [line for line in lines if line not in ADDED and "foreach" not in line
+            and not line.startswith(".param range")] == [line for line in kept if line]
+
+
+@pytest.mark.parametrize("gain_range, delta", [(0, 600), (0, -600), (1, 150), (1, -150), (0, 30)])
+def test_channel_deck_refuses_a_dc_outside_the_range(gain_range, delta):
+    with pytest.raises(MeasureError, match=f"{delta} fF"):
+        model_bench.channel_deck(model_bench.TRANSFER_DECK.read_text(), delta, gain_range)
 
 
 @pytest.mark.parametrize("change", [
     (".include ../cells/cv_channel.spice\n", ""),
-    ("foreach d -300 -150 0 150 300", "foreach dc -300 -150 0 150 300"),
-    ("foreach d -300 -150 0 150 300", "foreach d -150 0 150"),
+    ("foreach d $steps", "foreach dc $steps"),
+    ("foreach d $steps", "foreach d -300 -150 0 150 300"),
+    ("if high_range > 0.5", "if range > 0.5"),
+    ("else\n", ""),
+    ("  set steps = ( -600 -300 0 300 600 )", "  set steps = -600 -300 0 300 600"),
+    ("  set steps = ( -300 -150 0 150 300 )", "  set steps = ( -300 -150 x 150 300 )"),
+    (".param range=0\n", ""),
+    (".csparam high_range={range}", ".csparam high_range=0"),
     ("alterparam dc = $d", "alterparam dcap = $d"),
     ("set name = transfer_{$d}.dat", "set name = run_{$d}.dat"),
     (".control\n", ""),
 ])
-def test_channel_deck_refuses_a_changed_transfer_deck(change):
+@pytest.mark.parametrize("gain_range", [0, 1])
+def test_channel_deck_refuses_a_changed_transfer_deck(change, gain_range):
     transfer = model_bench.TRANSFER_DECK.read_text()
     assert change[0] in transfer
     with pytest.raises(MeasureError):
-        model_bench.channel_deck(transfer.replace(change[0], change[1]), 300)
+        model_bench.channel_deck(transfer.replace(change[0], change[1]), 300, gain_range)
 
 
 def test_channel_deck_refuses_an_include_in_the_control_section():
@@ -424,14 +568,19 @@ def test_channel_deck_refuses_an_include_in_the_control_section():
     moved = transfer.replace(".include ../cells/cv_channel.spice\n", "").replace(
         ".control\n", ".control\n.include ../cells/cv_channel.spice\n")
     with pytest.raises(MeasureError):
-        model_bench.channel_deck(moved, 300)
+        model_bench.channel_deck(moved, 300, 0)
 
 
 def test_channel_deck_refuses_a_second_include():
     transfer = model_bench.TRANSFER_DECK.read_text()
     with pytest.raises(MeasureError):
         model_bench.channel_deck(transfer.replace(".include ../cells/cv_channel.spice",
-                                                  ".include ../cells/cv_channel.spice\n.include cv_channel.spice"), 300)
+                                                  ".include ../cells/cv_channel.spice\n.include cv_channel.spice"), 300, 0)
+
+
+def test_channel_deltas_are_the_full_scale():
+    assert model_bench.channel_deltas_ff(cv_model.LOW) == (-300, 300)
+    assert model_bench.channel_deltas_ff(cv_model.HIGH) == (-600, 600)
 
 
 # settings from signoff
@@ -575,28 +724,119 @@ def write_transfer(path, reading, ripple=0.05, vcmo=1.32):
 def test_channel_sensitivity_known_answer(tmp_path):
     write_transfer(tmp_path / "transfer_-300.dat", -0.99)
     write_transfer(tmp_path / "transfer_300.dat", 1.00)
-    assert model_bench.channel_sensitivity(tmp_path) == pytest.approx(1.99 / 0.6, rel=1e-6)
+    write_transfer(tmp_path / "transfer_-600.dat", -0.98)
+    write_transfer(tmp_path / "transfer_600.dat", 1.00)
+    assert model_bench.channel_sensitivity(tmp_path, cv_model.LOW) == pytest.approx(1.99 / 0.6, rel=1e-6)
+    assert model_bench.channel_sensitivity(tmp_path, cv_model.HIGH) == pytest.approx(1.98 / 1.2, rel=1e-6)
 
 
 def test_channel_sensitivity_sign_follows_the_runs(tmp_path):
     write_transfer(tmp_path / "transfer_-300.dat", 1.00)
     write_transfer(tmp_path / "transfer_300.dat", -0.99)
-    assert model_bench.channel_sensitivity(tmp_path) == pytest.approx(-1.99 / 0.6, rel=1e-6)
+    write_transfer(tmp_path / "transfer_-600.dat", 1.00)
+    write_transfer(tmp_path / "transfer_600.dat", -0.98)
+    assert model_bench.channel_sensitivity(tmp_path, cv_model.LOW) == pytest.approx(-1.99 / 0.6, rel=1e-6)
+    assert model_bench.channel_sensitivity(tmp_path, cv_model.HIGH) == pytest.approx(-1.98 / 1.2, rel=1e-6)
 
 
-def test_channel_sensitivity_refuses_a_missing_or_garbled_run(tmp_path):
-    write_transfer(tmp_path / "transfer_-300.dat", -0.99)
+@pytest.mark.parametrize("gain_range, delta", [(0, 300), (1, 600)])
+def test_channel_sensitivity_refuses_a_missing_or_garbled_run(tmp_path, gain_range, delta):
+    write_transfer(tmp_path / f"transfer_-{delta}.dat", -0.99)
+    # the other range's run does not stand in
+    write_transfer(tmp_path / f"transfer_{900 - delta}.dat", 1.00)
     with pytest.raises(MeasureError):
-        model_bench.channel_sensitivity(tmp_path)
-    path = tmp_path / "transfer_300.dat"
+        model_bench.channel_sensitivity(tmp_path, gain_range)
+    path = tmp_path / f"transfer_{delta}.dat"
     write_transfer(path, 1.00)
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:500]) + "\n")
     with pytest.raises(MeasureError):
-        model_bench.channel_sensitivity(tmp_path)
+        model_bench.channel_sensitivity(tmp_path, gain_range)
     path.write_text("\n".join(lines[:1000] + [lines[1000].replace("e", "x", 3)] + lines[1001:]) + "\n")
     with pytest.raises(MeasureError):
-        model_bench.channel_sensitivity(tmp_path)
+        model_bench.channel_sensitivity(tmp_path, gain_range)
+
+
+# stage one in each range and the printed figures
+
+def stage_one_log(cint, csense, gain, closed_loop):
+    return (f"offset_out_mv = 0.2\ncint_pf = {cint}\ncsense_pf = {csense}\nopen_loop_gain = 1.5e4\n"
+            f"stage1_v_per_pf = {gain}\nclosed_loop_hz = {closed_loop}\n")
+
+
+def fake_stage_one(monkeypatch, logs):
+    decks = {}
+
+    def simulate(folder, name, text, header, cells):
+        decks[name] = text
+        beta, pole = (0.03, 1.3e6) if "lo hi charge_amp" in text else (0.06, 2.6e6)
+        rows = [f" {frequency:.10e}  {2.3e-9 / beta / math.sqrt(1 + (frequency / pole) ** 2):.10e} "
+                for frequency in (1e3 * 10 ** (index / 20) for index in range(101))]
+        (folder / re.search(r"^wrdata (\S+) onoise_spectrum$", text, re.M)[1]).write_text("\n".join(rows) + "\n")
+        return logs["lo hi charge_amp" not in text]
+
+    monkeypatch.setattr(model_bench, "run_deck", simulate)
+    return decks
+
+
+def test_stage_one_in_each_range(tmp_path, monkeypatch):
+    logs = {False: stage_one_log(0.6, 19.4, 3.32, 1.3e6), True: stage_one_log(1.2, 18.8, 1.66, 2.6e6)}
+    decks = fake_stage_one(monkeypatch, logs)
+    low, low_gain = model_bench.stage_one(tmp_path, "header", "cells", cv_model.LOW)
+    upper, upper_gain = model_bench.stage_one(tmp_path, "header", "cells", cv_model.HIGH)
+    assert re.search(r"^Xamp .* vcmo lo hi charge_amp$", decks["model_stage1"], re.M)
+    assert re.search(r"^Xamp .* vcmo hi lo charge_amp$", decks["model_stage1_r2"], re.M)
+    assert "stage1_noise_r2.dat" in decks["model_stage1_r2"] and "stage1_noise.dat" in decks["model_stage1"]
+    assert not any(re.search(r"@(?!HEADER@|CELLS@)\w+@", deck) for deck in decks.values())
+    assert (low["cint_pf"], upper["cint_pf"]) == (0.6, 1.2)
+    assert (low["closed_loop_hz"], upper["closed_loop_hz"]) == (1.3e6, 2.6e6)
+    assert (low_gain, upper_gain) == (3.32, 1.66)
+    assert set(low) == set(upper) == set(cv_model.RANGE_PARAMETERS)
+    # each range's noise is referred back through its own feedback factor and pole
+    assert low["white_nv_rthz"] == pytest.approx(2.3, rel=1e-6)
+    assert upper["white_nv_rthz"] == pytest.approx(2.3, rel=1e-6)
+
+
+def test_stage_one_refuses_a_missing_figure(tmp_path, monkeypatch):
+    logs = {False: stage_one_log(0.6, 19.4, 3.32, 1.3e6), True: stage_one_log(1.2, 18.8, 1.66, 2.6e6)}
+    logs[True] = logs[True].replace("cint_pf = 1.2\n", "")
+    fake_stage_one(monkeypatch, logs)
+    model_bench.stage_one(tmp_path, "header", "cells", cv_model.LOW)
+    with pytest.raises(MeasureError, match="cint_pf"):
+        model_bench.stage_one(tmp_path, "header", "cells", cv_model.HIGH)
+
+
+def printed(transistors):
+    summaries = {gain_range: cv_model.evaluate(typical(), gain_range) for gain_range in cv_model.GAIN_RANGES}
+    return model_bench.printed_figures(summaries, {0: 3.32, 1: 1.66}, 0.999, transistors)
+
+
+def test_printed_figures_name_the_high_range():
+    names = [name for name, _ in printed({0: 3.3, 1: 1.65})]
+    low = names[:names.index("buffer_out_gain") + 1]
+    assert low[:2] == ["sensitivity_error_pct", "transistor_sensitivity_v_per_pf"]
+    assert low[2:-2] == list(cv_model.evaluate(typical()))
+    assert low[-2:] == ["stage1_small_signal_v_per_pf", "buffer_out_gain"]
+    assert names[len(low):] == (["sensitivity_error_r2_pct", "transistor_sensitivity_v_per_pf_r2"]
+                                + [name + "_r2" for name in cv_model.evaluate(typical())]
+                                + ["stage1_small_signal_v_per_pf_r2"])
+    assert len(set(names)) == len(names)
+
+
+@pytest.mark.parametrize("transistors", [{0: 3.3, 1: 1.7}, {0: 3.35, 1: 1.62}])
+def test_printed_figures_hold_each_range_against_its_own_run(transistors):
+    figures = dict(printed(transistors))
+    for gain_range, error in ((0, "sensitivity_error_pct"), (1, "sensitivity_error_r2_pct")):
+        model = cv_model.sensitivity(cv_model.in_range(typical(), gain_range))
+        assert figures[error] == pytest.approx(100 * abs(model - transistors[gain_range]) / transistors[gain_range])
+    assert figures["sensitivity_v_per_pf_r2"] == pytest.approx(cv_model.sensitivity(high()))
+    assert figures["stage1_small_signal_v_per_pf_r2"] == 1.66
+
+
+def test_printed_figures_without_the_channel():
+    names = [name for name, _ in printed(None)]
+    assert not any(name.startswith(("sensitivity_error", "transistor")) for name in names)
+    assert "sensitivity_v_per_pf_r2" in names and "bandwidth_khz_r2" in names
 
 
 # the model's offset over mismatch from a sign-off run's values
