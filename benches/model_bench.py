@@ -391,14 +391,18 @@ def write_cells(folder, netlist):
     return path
 
 
-def channel_deltas_ff(gain_range):
-    """The two dC values of a range's channel runs, its full scale either way, in fF."""
-    full_scale_ff = round(1e3 * cv_model.FULL_SCALE_PF[gain_range])
-    return -full_scale_ff, full_scale_ff
+# the channel runs: -FS from the park of the first normal period, +FS from the transfer deck's second
+# step, read as that deck reads it and cut after the step's last held phase
+CHANNEL_MIX = "Vmixp mixp 0 pwl(0 0.5 6.15u 0.5 6.22u 0 18.5u 0 18.9u 1)"
+CHANNEL_STOP = "tran 2n 31.1u 0 5n uic"
 
 
-def channel_deck(transfer, delta_ff, gain_range):
-    """The transfer deck for one dC in fF and one range, with its cell include taken out and the corner's
+def channel_file(gain_range):
+    return f"model_channel{cv_model.SUFFIX[gain_range]}.dat"
+
+
+def channel_deck(transfer, gain_range):
+    """The transfer deck for one range at -FS and +FS, with its cell include taken out and the corner's
     header and the model's cells included ahead of its control section, so that the corner's parameters
     win over the deck's own defaults. A deck whose lines are not the ones expected raises.
 
@@ -413,35 +417,32 @@ def channel_deck(transfer, delta_ff, gain_range):
             raise MeasureError(f"transfer deck: {len(found)} lines of {what}, expected one")
         return found[0]
 
-    def steps(index):
-        match = re.fullmatch(r"set\s+steps\s*=\s*\(((\s*[-+]?\d+)+)\s*\)", lines[index].strip(), re.I)
-        if not match:
-            raise MeasureError(f"transfer deck: line {index + 1} is not a list of dC steps")
-        return [int(word) for word in match[1].split()]
-
     include = find(r"\.include\s+\S*cv_channel\.spice", "the cv_channel include")
     setting = find(r"\.param\s+range\s*=\s*\S+", "the range parameter")
-    find(r"\.csparam\s+high_range\s*=\s*\{range\}", "the range's csparam")
-    choice = find(r"if\s+high_range\s*>\s*0\.5", "the choice of dC steps by range")
-    loop = find(r"foreach\s+d\s+\$steps", "the foreach loop over dC")
-    find(r"alterparam\s+dc\s*=\s*\$d", "alterparam dc")
-    find(r"set\s+name\s*=\s*transfer_\{\$d\}\.dat", "the wrdata file name")
+    mix = find(r"Vmixp\s+mixp\s+0\s+pwl\(0 0\.5 6\.15u 0\.5 6\.22u 0 18\.5u 0 18\.9u 0\.25 .*", "the dC steps")
+    stop = find(r"tran\s+2n\s+\S+\s+0\s+5n\s+uic", "the transient")
+    wave = find(r"wrdata\s+transfer\.dat\s+.*", "the transient's wrdata")
+    gain = find(r"wrdata\s+stage1_gain\.dat\s+.*", "the open-loop sweep's wrdata")
     control = find(r"\.control", ".control")
     if include > control:
         raise MeasureError("transfer deck: the cv_channel include stands inside the control section")
-    if loop != choice + 5 or [lines[index].strip().lower() for index in (choice + 2, choice + 4)] != ["else", "end"]:
-        raise MeasureError("transfer deck: the dC steps are not chosen by an if, else and end before the loop")
-
-    values = {cv_model.HIGH: steps(choice + 1), cv_model.LOW: steps(choice + 3)}[gain_range]
-    if delta_ff not in values:
-        raise MeasureError(f"transfer deck: dC = {delta_ff} fF is not among its runs {values} in the range")
+    mix_end = mix + 1
+    while mix_end < len(lines) and lines[mix_end].startswith("+"):
+        mix_end += 1
+    if not lines[mix_end - 1].rstrip().endswith(")"):
+        raise MeasureError("transfer deck: the dC steps do not end their PWL")
 
     # edits from the last line up, so that the earlier indices hold
-    edits = {include: [], setting: [f".param range={gain_range}"], choice: [f"foreach d {delta_ff}"],
-             control: ["* corner and cells", ".include @HEADER@", ".include @CELLS@", "", lines[control]]}
+    suffix = cv_model.SUFFIX[gain_range]
+    edits = {include: (include + 1, []), setting: (setting + 1, [f".param range={gain_range}"]),
+             mix: (mix_end, [CHANNEL_MIX]), stop: (stop + 1, [CHANNEL_STOP]),
+             wave: (wave + 1, [lines[wave].replace("transfer.dat", channel_file(gain_range), 1)]),
+             gain: (gain + 1, [lines[gain].replace("stage1_gain.dat", f"model_gain{suffix}.dat", 1)]),
+             control: (control + 1, ["* corner and cells", ".include @HEADER@", ".include @CELLS@", "",
+                                     lines[control]])}
     for index in sorted(edits, reverse=True):
-        end = loop + 1 if index == choice else index + 1
-        lines[index:end] = edits[index]
+        end, replacement = edits[index]
+        lines[index:end] = replacement
     return "\n".join(lines) + "\n"
 
 
@@ -571,9 +572,14 @@ def latch_threshold(folder, header, cells):
 
 
 def channel_sensitivity(folder, gain_range):
-    """Sensitivity of the transistor-level channel in one range from its runs at -FS and +FS, in V/pF."""
-    low, high = (transfer_post.measure_run(folder / f"transfer_{delta}.dat")[0] for delta in channel_deltas_ff(gain_range))
-    return (high - low) / (2 * cv_model.FULL_SCALE_PF[gain_range])
+    """Sensitivity of the transistor-level channel in one range from its run at -FS and +FS, in V/pF."""
+    runs = transfer_post.measure_file(folder / channel_file(gain_range))
+    full_scale = cv_model.FULL_SCALE_PF[gain_range]
+    found = sorted(runs)
+    if len(found) != 2 or any(abs(abs(delta) - full_scale) > 1e-6 for delta in found):
+        raise MeasureError(f"{channel_file(gain_range)}: steps of dC at {found} pF, expected -{full_scale:g} and "
+                           f"+{full_scale:g}")
+    return (runs[found[1]][0] - runs[found[0]][0]) / (2 * full_scale)
 
 
 def block_offsets(folder, header, cells):
@@ -659,8 +665,8 @@ def main():
     decks = {}
     if mode == "model":
         transfer = TRANSFER_DECK.read_text()
-        decks = {f"model_channel{cv_model.SUFFIX[gain_range]}_{delta}": channel_deck(transfer, delta, gain_range)
-                 for gain_range in cv_model.GAIN_RANGES for delta in channel_deltas_ff(gain_range)}
+        decks = {f"model_channel{cv_model.SUFFIX[gain_range]}": channel_deck(transfer, gain_range)
+                 for gain_range in cv_model.GAIN_RANGES}
 
     # block decks two at a time, the offsets' chain beside stage one in both ranges and the rest
     with ThreadPoolExecutor(WORKERS) as pool:

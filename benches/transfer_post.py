@@ -76,8 +76,12 @@ def levels(wave):
 
 
 def measure_runs(folder):
+    """Each step's measure_level keyed by its dC in pF, from the bench's run in folder."""
+    return measure_file(Path(folder) / WAVE_FILE)
+
+
+def measure_file(path):
     """Each step's measure_level keyed by its dC in pF, rounded to 0.1 fF."""
-    path = Path(folder) / WAVE_FILE
     wave = read_wrdata(path, COLUMNS)
     runs = {}
     for start, end, delta in levels(wave):

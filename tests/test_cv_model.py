@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import cv_model  # noqa: E402
 import model_bench  # noqa: E402
+from test_transfer_post import synthetic_run  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
@@ -504,55 +505,38 @@ def test_write_cells_refuses_a_netlist_without_a_drawn_cell(tmp_path):
         model_bench.write_cells(tmp_path, tmp_path / "absent.spice")
 
 
-CHOICE = """if high_range > 0.5
-  set steps = ( -600 -300 0 300 600 )
-else
-  set steps = ( -300 -150 0 150 300 )
-end
-foreach d $steps
-"""
-ADDED = (".include @HEADER@", ".include @CELLS@", "* corner and cells", "")
-
-
-@pytest.mark.parametrize("gain_range, delta", [(0, 300), (0, -300), (1, 600), (1, -600), (1, 300)])
-def test_channel_deck_from_the_transfer_deck(gain_range, delta):
+@pytest.mark.parametrize("gain_range", [0, 1])
+def test_channel_deck_from_the_transfer_deck(gain_range):
     transfer = model_bench.TRANSFER_DECK.read_text()
-    assert CHOICE in transfer
-    deck = model_bench.channel_deck(transfer, delta, gain_range)
+    deck = model_bench.channel_deck(transfer, gain_range)
     lines = deck.splitlines()
     assert not any("cv_channel.spice" in line for line in lines)
-    assert [line.strip() for line in lines if line.strip().startswith("foreach")] == [f"foreach d {delta}"]
     assert [line for line in lines if line.startswith(".param range")] == [f".param range={gain_range}"]
+    assert [line for line in lines if line.startswith("Vmixp")] == [model_bench.CHANNEL_MIX]
+    assert not any(line.startswith("+ 56u") for line in lines)
+    assert [line.strip() for line in lines if line.strip().startswith("tran ")] == [model_bench.CHANNEL_STOP]
+    assert any(line.startswith(f"wrdata {model_bench.channel_file(gain_range)} ") for line in lines)
+    assert not any("transfer.dat" in line or "stage1_gain.dat" in line for line in lines)
     # the corner's parameters must come after the deck's own defaults
     header = lines.index(".include @HEADER@")
     assert lines.index(".include @CELLS@") == header + 1
     assert header < lines.index(".control")
     assert all(index < header for index, line in enumerate(lines) if line.startswith(".param"))
-    # every other line as in the deck
-    kept = [line for line in transfer.replace(CHOICE, "").splitlines() if "cv_channel.spice" not in line
-            and not line.startswith(".param range")]
-    assert [line for line in lines if line not in ADDED and "foreach" not in line
-            and not line.startswith(".param range")] == [line for line in kept if line]
 
 
-@pytest.mark.parametrize("gain_range, delta", [(0, 600), (0, -600), (1, 150), (1, -150), (0, 30)])
-def test_channel_deck_refuses_a_dc_outside_the_range(gain_range, delta):
-    with pytest.raises(MeasureError, match=f"{delta} fF"):
-        model_bench.channel_deck(model_bench.TRANSFER_DECK.read_text(), delta, gain_range)
+def test_channel_decks_of_the_two_ranges_write_apart():
+    transfer = model_bench.TRANSFER_DECK.read_text()
+    low, high = (model_bench.channel_deck(transfer, gain_range).splitlines() for gain_range in (0, 1))
+    assert {line for line in low if line.startswith("wrdata")}.isdisjoint(line for line in high if line.startswith("wrdata"))
 
 
 @pytest.mark.parametrize("change", [
     (".include ../cells/cv_channel.spice\n", ""),
-    ("foreach d $steps", "foreach dc $steps"),
-    ("foreach d $steps", "foreach d -300 -150 0 150 300"),
-    ("if high_range > 0.5", "if range > 0.5"),
-    ("else\n", ""),
-    ("  set steps = ( -600 -300 0 300 600 )", "  set steps = -600 -300 0 300 600"),
-    ("  set steps = ( -300 -150 0 150 300 )", "  set steps = ( -300 -150 x 150 300 )"),
     (".param range=0\n", ""),
-    (".csparam high_range={range}", ".csparam high_range=0"),
-    ("alterparam dc = $d", "alterparam dcap = $d"),
-    ("set name = transfer_{$d}.dat", "set name = run_{$d}.dat"),
+    ("18.5u 0 18.9u 0.25", "18.5u 0 18.9u 0.3"),
+    ("tran 2n 68.6u 0 5n uic", "tran 2n 68.6u"),
+    ("wrdata transfer.dat", "wrdata run.dat"),
+    ("wrdata stage1_gain.dat", "wrdata gain.dat"),
     (".control\n", ""),
 ])
 @pytest.mark.parametrize("gain_range", [0, 1])
@@ -560,7 +544,7 @@ def test_channel_deck_refuses_a_changed_transfer_deck(change, gain_range):
     transfer = model_bench.TRANSFER_DECK.read_text()
     assert change[0] in transfer
     with pytest.raises(MeasureError):
-        model_bench.channel_deck(transfer.replace(change[0], change[1]), 300, gain_range)
+        model_bench.channel_deck(transfer.replace(change[0], change[1]), gain_range)
 
 
 def test_channel_deck_refuses_an_include_in_the_control_section():
@@ -568,19 +552,14 @@ def test_channel_deck_refuses_an_include_in_the_control_section():
     moved = transfer.replace(".include ../cells/cv_channel.spice\n", "").replace(
         ".control\n", ".control\n.include ../cells/cv_channel.spice\n")
     with pytest.raises(MeasureError):
-        model_bench.channel_deck(moved, 300, 0)
+        model_bench.channel_deck(moved, 0)
 
 
 def test_channel_deck_refuses_a_second_include():
     transfer = model_bench.TRANSFER_DECK.read_text()
     with pytest.raises(MeasureError):
         model_bench.channel_deck(transfer.replace(".include ../cells/cv_channel.spice",
-                                                  ".include ../cells/cv_channel.spice\n.include cv_channel.spice"), 300, 0)
-
-
-def test_channel_deltas_are_the_full_scale():
-    assert model_bench.channel_deltas_ff(cv_model.LOW) == (-300, 300)
-    assert model_bench.channel_deltas_ff(cv_model.HIGH) == (-600, 600)
+                                                  ".include ../cells/cv_channel.spice\n.include cv_channel.spice"), 0)
 
 
 # settings from signoff
@@ -706,55 +685,38 @@ def test_release_level_refuses_a_short_or_missing_file(tmp_path):
 
 # transistor sensitivity
 
-def write_transfer(path, reading, ripple=0.05, vcmo=1.32):
-    """A transfer run's wrdata: CLK rising at 1 us + 5 us steps, VDP 0.5 us behind CLK, stage one's square
-    wave on VDP, and held outputs whose two phases differ by twice the ripple about the reading."""
-    rows = []
-    for index in range(1911):
-        instant = index * 10e-9
-        clock = instant >= 1e-6 and (instant - 1e-6) % 5e-6 < 2.5e-6
-        drive = instant >= 1.5e-6 and (instant - 1.5e-6) % 5e-6 < 2.5e-6
-        held = reading + (ripple if clock else -ripple)
-        stage = 0.3 if drive else -0.3
-        values = (3.3 * clock, 2.65 if drive else 0.65, vcmo + stage, vcmo - stage, vcmo + held / 2, vcmo - held / 2, vcmo)
-        rows.append(" ".join(f"{instant:.9e} {value:.9e}" for value in values))
-    path.write_text("\n".join(rows) + "\n")
+def write_channel(path, sensitivity, levels_ff):
+    """A channel run as the transfer bench writes it, stepping through levels_ff."""
+    synthetic_run(path, levels_ff, sensitivity)
 
 
-def test_channel_sensitivity_known_answer(tmp_path):
-    write_transfer(tmp_path / "transfer_-300.dat", -0.99)
-    write_transfer(tmp_path / "transfer_300.dat", 1.00)
-    write_transfer(tmp_path / "transfer_-600.dat", -0.98)
-    write_transfer(tmp_path / "transfer_600.dat", 1.00)
-    assert model_bench.channel_sensitivity(tmp_path, cv_model.LOW) == pytest.approx(1.99 / 0.6, rel=1e-6)
-    assert model_bench.channel_sensitivity(tmp_path, cv_model.HIGH) == pytest.approx(1.98 / 1.2, rel=1e-6)
+@pytest.mark.parametrize("sensitivity", [3.3, -3.3])
+def test_channel_sensitivity_known_answer(tmp_path, sensitivity):
+    write_channel(tmp_path / model_bench.channel_file(cv_model.LOW), sensitivity, (-300, 300))
+    write_channel(tmp_path / model_bench.channel_file(cv_model.HIGH), sensitivity / 2, (-600, 600))
+    assert model_bench.channel_sensitivity(tmp_path, cv_model.LOW) == pytest.approx(sensitivity, rel=1e-3)
+    assert model_bench.channel_sensitivity(tmp_path, cv_model.HIGH) == pytest.approx(sensitivity / 2, rel=1e-3)
 
 
-def test_channel_sensitivity_sign_follows_the_runs(tmp_path):
-    write_transfer(tmp_path / "transfer_-300.dat", 1.00)
-    write_transfer(tmp_path / "transfer_300.dat", -0.99)
-    write_transfer(tmp_path / "transfer_-600.dat", 1.00)
-    write_transfer(tmp_path / "transfer_600.dat", -0.98)
-    assert model_bench.channel_sensitivity(tmp_path, cv_model.LOW) == pytest.approx(-1.99 / 0.6, rel=1e-6)
-    assert model_bench.channel_sensitivity(tmp_path, cv_model.HIGH) == pytest.approx(-1.98 / 1.2, rel=1e-6)
-
-
-@pytest.mark.parametrize("gain_range, delta", [(0, 300), (1, 600)])
-def test_channel_sensitivity_refuses_a_missing_or_garbled_run(tmp_path, gain_range, delta):
-    write_transfer(tmp_path / f"transfer_-{delta}.dat", -0.99)
-    # the other range's run does not stand in
-    write_transfer(tmp_path / f"transfer_{900 - delta}.dat", 1.00)
+@pytest.mark.parametrize("gain_range, levels", [(0, (-600, 600)), (1, (-300, 300)), (0, (-300, 0))])
+def test_channel_sensitivity_refuses_other_steps(tmp_path, gain_range, levels):
+    write_channel(tmp_path / model_bench.channel_file(gain_range), 3.3, levels)
     with pytest.raises(MeasureError):
         model_bench.channel_sensitivity(tmp_path, gain_range)
-    path = tmp_path / f"transfer_{delta}.dat"
-    write_transfer(path, 1.00)
+
+
+def test_channel_sensitivity_refuses_a_missing_or_garbled_run(tmp_path):
+    with pytest.raises(MeasureError):
+        model_bench.channel_sensitivity(tmp_path, cv_model.LOW)
+    path = tmp_path / model_bench.channel_file(cv_model.LOW)
+    write_channel(path, 3.3, (-300, 300))
     lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:500]) + "\n")
-    with pytest.raises(MeasureError):
-        model_bench.channel_sensitivity(tmp_path, gain_range)
     path.write_text("\n".join(lines[:1000] + [lines[1000].replace("e", "x", 3)] + lines[1001:]) + "\n")
     with pytest.raises(MeasureError):
-        model_bench.channel_sensitivity(tmp_path, gain_range)
+        model_bench.channel_sensitivity(tmp_path, cv_model.LOW)
+    path.write_text("\n".join(lines[:5000]) + "\n")
+    with pytest.raises(MeasureError):
+        model_bench.channel_sensitivity(tmp_path, cv_model.LOW)
 
 
 # stage one in each range and the printed figures
