@@ -52,7 +52,7 @@ def measure(path):
     up = change_period(rises, ups[0])
     down = change_period(rises, downs[0])
     step = max(index for index, rise in enumerate(rises) if rise < steps[0])
-    if not first + 3 <= up and up + 4 <= step and step + 3 <= down and down + 4 < len(rises):
+    if not (first + 3 <= up and up + 4 <= step and step + 3 <= down and down + 4 < len(rises)):
         raise MeasureError(f"{path}: too few periods between the events")
 
     # each applied change needs exactly one reset period before it, with RSTREQ high

@@ -84,6 +84,12 @@ def test_change_without_its_reset_period_fails(tmp_path):
         channel_range_post.measure(tmp_path / "run.dat")
 
 
+def test_step_too_soon_after_the_change_fails(tmp_path):
+    synthetic(tmp_path / "run.dat", step=16)
+    with pytest.raises(MeasureError, match="too few periods"):
+        channel_range_post.measure(tmp_path / "run.dat")
+
+
 def test_missing_and_garbled_runs_fail(tmp_path):
     with pytest.raises(MeasureError):
         channel_range_post.main(tmp_path)
