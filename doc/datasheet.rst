@@ -47,6 +47,10 @@ Ports
      - 0 to VDDD
      - calibration starts when it rises. It must stay low for at least 20 µs after VDD, VDDD,
        VREFP, VREFN, VCM and IBIAS are valid
+   * - RANGE
+     - input
+     - 0 to VDDD
+     - gain range, held low. Every figure here is of the low range (3.33 V/pF)
    * - VDP, VDM
      - output
      - VREFN to VREFP
@@ -118,7 +122,7 @@ with the MIM capacitor typical.
      - 
      - 10.75 %
    * - residual offset after calibration
-     - −1, 0 and +1 pF imbalance, 5 mismatch samples each, tt
+     - −1, 0 and +1 pF of one-arm imbalance (from VDP to CIP), 5 mismatch samples each, tt
      - −0.33 fF
      - 
      - 5.31 fF
@@ -177,7 +181,9 @@ The readout error with the MIM spread is measured against 2·Vex·ΔC/0.6 pF, so
 MIM capacitor's own spread of Cint, as the sensitivity's is. The offset before trim is what the
 search cancelled plus what it left, (N − 128) × 5 fF of dC plus the residual offset, and it reads
 about 7% beyond the bench imbalance because of the common-mode step of the sense inputs (design
-notes, section Calibration).
+notes, section Calibration). The bank balances a one-arm imbalance from −1.28 to +1.27 pF. An
+imbalance in the form of dC, spread over the four branches, counts twice, so the bank balances
+half that range of it.
 
 In normal operation sar_cal re-centres stage one once every 256 periods (1.28 ms): one period
 ends in a reset, the next starts with the drivers parked and a half step, and OUTP and OUTM hold
@@ -229,7 +235,7 @@ temperature, and the ripple and the residual offset in this table leave out mism
      - +0.19 %
      - +0.01 %
      - +0.34 %
-   * - residual offset after calibration over ±1 pF, no mismatch
+   * - residual offset after calibration over ±1 pF of one-arm imbalance, no mismatch
      - 0.00 to 5.00 fF
      - 0.00 to 5.47 fF
      - 0.01 to 4.52 fF

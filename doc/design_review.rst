@@ -254,3 +254,9 @@ Figures in that run come from the schematic.
        stopped none of the 48 runs over the whole deck and took a seventh off the time points
        at tt. The channel's runs start first, and CI prints each bench's CPU.
      - The per-bench CPU table in :doc:`ci_time`.
+   * - R29
+     - A ±1 pF imbalance spread as dC over four branches counts twice: beyond about ±0.64 pF
+       the search runs out of bank.
+     - moderate
+     - Both documents name the one-arm form.
+     - No bench applies that form.

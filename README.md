@@ -46,6 +46,7 @@ and its use in [doc/datasheet.rst](doc/datasheet.rst).
 | IBIAS | input | 10 µA into the IP | bias |
 | CLK | input | 0 to VDD, 200 kHz | excitation clock |
 | RSTN | input | 0 to VDDD | calibration starts when it rises. It must stay low for at least 20 µs after VDD, VDDD, VREFP, VREFN, VCM and IBIAS are valid |
+| RANGE | input | 0 to VDDD | gain range, held low. Every figure here is of the low range (3.33 V/pF) |
 | VDP, VDM | output | VREFN to VREFP | excitation outputs |
 | CIP, CIM | input | VCMO (0.4·VDD) | sense inputs |
 | OUTP, OUTM | output | VCMO ± 0.6 V | differential output into 10 pF |
@@ -65,7 +66,7 @@ Where a row was not measured at every corner, the corners that ran are given.
 | function | ≤ 10 % | 1.68 to 2.14 % | tt, ss_mimtyp, ff_mimtyp | extracted | met |
 | function_mim_spread (the project's own row) | reported | 10.75 (ss) and 8.79 (ff) % | ss, ff | extracted | reported |
 | calibration_time | ≤ 60 µs | 49.9 µs | tt, ss, ff | extracted | met |
-| residual_offset | ±20 fF | −0.33 to 5.31 fF | 15 mismatch runs at −1, 0, +1 pF, tt | extracted | met |
+| residual_offset | ±20 fF | −0.33 to 5.31 fF | 15 mismatch runs at −1, 0, +1 pF of one-arm imbalance, tt | extracted | met |
 | offset_before_trim | reported | −534.9 to 535.9 fF | the same 15 runs | extracted | reported |
 | supply_current | ≤ 3.0 mA | 1.92 mA | tt | extracted | met |
 | sensitivity | 3.135 to 3.465 V/pF | 3.306 to 3.310 V/pF | tt, ss_mimtyp, ff_mimtyp | extracted | met |
