@@ -258,5 +258,5 @@ Figures in that run come from the schematic.
      - A ±1 pF imbalance spread as dC over four branches counts twice: beyond about ±0.64 pF
        the search runs out of bank.
      - moderate
-     - Both documents name the one-arm form.
+     - The datasheet and the README name the one-arm form.
      - No bench applies that form.
