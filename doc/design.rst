@@ -905,6 +905,12 @@ its own image, or a net drawn in two pieces. It also stops when the centroids of
 lie more than 0.01 µm apart, which is checked for the input pair, the sinks, cascodes and top
 sources, and cmfb's sense pairs, tails and mirror.
 
+Every NMOS row of charge_amp has a substrate tie below it and one up each outer end. ``make
+layout`` also stops when any part of N+ Activ outside NWell, in any of the three cells, lies
+farther than 20 µm from a substrate tie (LU.b of the kit's latch-up rules). The kit's deck, which
+signoff runs, passes a diffusion whole when any part of it is that near; without the end ties the
+outer ends of the sinks lie 20.8 µm from the nearest tie.
+
 The table below gives the wiring capacitance of the sense inputs in signoff's extraction of
 charge_amp at 3bbd8ed (``signoff extract signoff/core.toml charge_amp``). ``layout/coupling.py``
 prints it in every ``make reduced`` and fails when the two sides of one of the first five rows

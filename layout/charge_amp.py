@@ -417,6 +417,17 @@ class Amplifier:
         for x in ends:
             self.stub(index, well, x, middle, "down")
 
+        # An NMOS row is tied at its outer ends too, up the full height of its diffusion: the tie
+        # below alone leaves the far corners of the sinks' 18 um fingers 20.8 um from it (LU.b: 20).
+        # Its Activ keeps 0.3 um from the thick oxide (TGO.b, 0.27) and 0.4 um from the tie below,
+        # whose contacts reach within 0.08 um of their common edge (Cnt.b, 0.18) and whose pSD must
+        # not leave a gap under 0.31 um (pSD.b); a Metal1 strap joins the two.
+        if kind == "nmos":
+            for outer, inner in ((left - 2.0, left - 1.1), (right + 2.0, right + 1.1)):
+                low = min(outer, inner)
+                tap(sheet, "p", low, y - 2.4, low + 0.9, y + height)
+                sheet.rect("Metal1", low + 0.2, middle, low + 0.7, y - 1.9)
+
         # devices and their stubs
         for unit, x, size in zip(units, xs, sizes):
             _, bars = mos(sheet, kind, x, y, unit["w"], unit["l"], unit["ng"], height)

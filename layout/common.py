@@ -416,3 +416,36 @@ def check_centroids(name, units, groups, tolerance=0.01):
             if abs(point[0] - first[0]) > tolerance or abs(point[1] - first[1]) > tolerance:
                 raise TableError(f"{name}: the centroid of {device} ({point[0]:.3f}, {point[1]:.3f}) is not that of "
                                  f"{group[0]} ({first[0]:.3f}, {first[1]:.3f})")
+
+
+# Latch-up rule LU.b of the kit: every part of N+ Activ outside NWell lies within 20 um of a
+# substrate tie (P+ Activ outside NWell). The kit's deck passes a whole diffusion when any part of
+# it is that near; this takes each part, against a circle drawn inside the true one.
+LATCHUP_REACH = 20.0
+
+
+def far_from_ties(cell, reach=LATCHUP_REACH):
+    """The pieces of N+ Activ outside NWell in `cell` that lie farther than `reach` um from every
+    substrate tie, as boxes (x1, y1, x2, y2) in um."""
+    layout = cell.layout()
+
+    def region(name):
+        return pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
+
+    activ, psd, nwell = region("Activ"), region("pSD"), region("NWell")
+    if activ.is_empty():
+        raise TableError(f"{cell.name}: no Activ to check for substrate ties")
+    outside = pya.Region(cell.bbox()) - nwell
+    ties = (activ & psd) & outside
+    nplus = (activ - psd) & outside
+    radius = round(reach / layout.dbu)
+    covered = ties.minkowski_sum(pya.Polygon.ellipse(pya.Box(-radius, -radius, radius, radius), 128))
+    boxes = [piece.bbox().to_dtype(layout.dbu) for piece in (nplus - covered).each_merged()]
+    return [(box.left, box.bottom, box.right, box.top) for box in boxes]
+
+
+def check_ties(cell, reach=LATCHUP_REACH):
+    far = far_from_ties(cell, reach)
+    if far:
+        where = ", ".join(f"({x1:.2f}, {y1:.2f}; {x2:.2f}, {y2:.2f})" for x1, y1, x2, y2 in far)
+        raise TableError(f"{cell.name}: N+ Activ farther than {reach:g} um from a substrate tie (LU.b) at {where}")

@@ -112,6 +112,10 @@ above:
 | cmfb | 603 µm² | 37 fF | clean | match | supply current 62.7 to 65.0 µA (≤ 100 µA) |
 | chopper | 346 µm² | 42 fF | clean | match | on-resistance 404 to 654 Ω (≤ 1 kΩ) |
 
+DRC is the kit's KLayout deck as signoff runs it. Its latch-up rule LU.b passes a diffusion
+when any part of it lies within 20 µm of a substrate tie, so `make layout` checks every part
+as well (design notes, section Layout).
+
 The five planted faults were caught in the same run: the buffer's Miller capacitor a hundredth of
 its size by buffer_phase_margin, a slip in the input-pair pattern of the layout by LVS, the
 drivers' pull-up source on VCM by model_sensitivity, their park switches drawn 10 µm long by
