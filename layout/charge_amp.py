@@ -423,8 +423,7 @@ class Amplifier:
         # whose contacts reach within 0.08 um of their common edge (Cnt.b, 0.18) and whose pSD must
         # not leave a gap under 0.31 um (pSD.b); a Metal1 strap joins the two.
         if kind == "nmos":
-            for outer, inner in ((left - 2.0, left - 1.1), (right + 2.0, right + 1.1)):
-                low = min(outer, inner)
+            for low in (left - 2.0, right + 1.1):
                 tap(sheet, "p", low, y - 2.4, low + 0.9, y + height)
                 sheet.rect("Metal1", low + 0.2, middle, low + 0.7, y - 1.9)
 
