@@ -908,8 +908,8 @@ sources, and cmfb's sense pairs, tails and mirror.
 Every NMOS row of charge_amp has a substrate tie below it and one up each outer end. ``make
 layout`` also stops when any part of N+ Activ outside NWell, in any of the three cells, lies
 farther than 20 µm from a substrate tie (LU.b of the kit's latch-up rules). The kit's deck, which
-signoff runs, passes a diffusion whole when any part of it is that near; without the end ties the
-outer ends of the sinks lie 20.8 µm from the nearest tie.
+signoff runs, passes a diffusion whole when any part of it is that near; without the end ties
+(the drawn layout at 14a5f68) the outer ends of the sinks lie 20.8 µm from the nearest tie.
 
 The table below gives the wiring capacitance of the sense inputs in signoff's extraction of
 charge_amp at 3bbd8ed (``signoff extract signoff/core.toml charge_amp``). ``layout/coupling.py``

@@ -262,8 +262,9 @@ Figures in that run come from the schematic.
      - No bench applies that form.
    * - R30
      - With a substrate tie only below each row, the outer top corners of charge_amp's sinks,
-       whose fingers are 18 µm wide, lie 20.8 µm from the nearest tie, against the 20 µm of
-       LU.b. The kit's deck passes them, because each diffusion has some part in reach.
+       whose fingers are 18 µm wide, lie 20.8 µm from the nearest tie (drawn layout at
+       14a5f68), against the 20 µm of LU.b. The kit's deck passes them, because each
+       diffusion has some part in reach.
      - serious
      - Every NMOS row of charge_amp is tied at both outer ends as well as below.
      - ``make layout`` stops when any part of N+ Activ outside NWell lies farther than 20 µm from
